@@ -1,0 +1,6 @@
+* vensettle step bench, fast mode (lp = 0): 4 MS/s, settling at 110 ns into 1 pF per side
+.param tper = 250n tp1 = 125n tp2 = 120n tsmp = 110n tsmp2 = 0
+.param nst = 40 lpmode = 0
+.include ../spice/vensettle.spice
+.include step.inc
+.end

@@ -1,0 +1,92 @@
+# Design failures
+
+What failed while the first cut was built, its cause and its fix. Figures name the run that made
+them: `signoff sim signoff/vensettle.toml BENCH --corner C` (a bench at one corner) or the whole
+`signoff run signoff/vensettle.toml` on 2026-12-25.
+
+## OTA
+
+- **Model bins.** First OTA netlists stopped with `Dsub is negative` (nfet_01v8, L = 1 um, 2 um
+  fingers, nf = 2), and a sweep of the kit's models showed the current per finger of one device
+  moving by 5 to 60% between nf = 1, nf = 2 and nf >= 4 at 1 to 2 um finger widths. Cause: the
+  kit's binned models pick their bin by finger width and finger count. Fix: every matched MOS of the
+  OTA and bias is drawn with 4 um fingers and nf >= 2 (checked: the same current per finger for
+  nf = 2 to 8 at 4 um), and each mirror ratio is a ratio of finger counts.
+- **Output CM off by 33 to 76 mV (first harness, fast mode).** Cause: the driver replica for the
+  first-stage CM loop ran at VDS = VGS (0.6 V) against 0.9 V on the drivers, and the first-stage
+  CM sense had only a 1.5:1 mirror to the load, so tail and mirror errors moved the first-stage
+  output CM by 12 to 19 mV, which the second stage multiplied into the output CM. Fix: the replica's
+  drain is held near the output CM by a follower (MRF/MRQ), the whole NMOS load follows the CM
+  sense through a larger ratio, and the same replica sets vcmref in the bias. Departure after the
+  fix: within 15 mV in both modes at the four corners (DC harness with an ideal CMFB).
+- **PMOS split on vcmc dropped.** A small PMOS load on vcmc (the plan's "split") carried a fixed
+  14 uA that did not scale with the mode: in low-power mode it was half the second-stage current
+  and moved the output CM by 26 to 52 mV. A scaled PMOS steering pair instead had its source only
+  0.1 V above the output, so it turned off at the top of the swing. Fix: the tracking transistors
+  MTA/MTB alone carry the CM correction (90 uA, 1/2.7 of the stage). The plan's figure
+  cmfb_share_pct (tracking transistor against the PMOS split alone) has no split to compare with.
+- **Low-power first-stage CM collapse.** With the NMOS load moved to L = 2 um (for noise) the
+  vbnc foot, a triode device whose drop falls with the 1/8 current, left the load with 0.09 V VDS in
+  low-power mode; the first-stage CM loop ran out of range and the outputs went to 0.2 V
+  (step_lp at tt, cm_err 132 mV, then 446 mV). Fix: the foot is two triode devices, and MSB shorts
+  one of them in fast mode, so the load keeps 0.12 to 0.33 V VDS in both modes at every corner.
+- **Noise: indirect compensation.** The first cut compensated from each output to its NMOS
+  cascode's source (indirect). noise_fast at tt, 125 C: 548 uV (amplifier part 520 uV), against
+  350 uV. The integrated output noise was led by the NMOS load (239 uV each) and the NMOS cascodes
+  (165 uV each): with indirect compensation their noise currents reach the output through Cc at
+  high frequency. Recorded attempts:
+  1. plain Miller (Cc to the first-stage output), same sizes: amplifier noise 457 uV;
+  2. the NMOS load in strong inversion (L = 2 um, 8 fingers): 376 uV with indirect, 347 uV plain
+     Miller at 1 pF;
+  3. Cc 2 pF with the first stage at 260 uA (gm1 1.4 mS) and the load of attempt 2: total 337 uV at
+     tt, but 357 uV (fast) and 376 uV (low power) at ff_cold, 125 C, where the cap corner lowers Cs
+     and the bandwidth is widest.
+  Fix: plain Miller with Cc = 3.2 pF, the first stage at 260 uA and the NMOS load in strong
+  inversion (fast mode; in low-power mode it is in weak inversion and still leads). With 2.8 pF
+  noise_lp at ff_cold was 344 uV, and 354 uV once the CM sense devices were doubled (below). Plain Miller has a
+  right-half-plane zero at gm2/Cc; it scales with the mode, like the crossover, and the phase margin
+  stays above 60 deg at every corner in both modes (loop benches).
+- **Planted fault not caught (first cut).** The plan's planted fault, the Miller capacitors at a
+  quarter of their value, left pm_dm_fast at 68 deg (tt), 87 deg (ss_cold), 73 deg (ss_hot) and
+  61.5 deg (ff_cold) on the indirectly compensated first cut (loop_fast on a patched copy): no row
+  caught it. On the final plain-Miller OTA the same slip gives 52 deg (tt), 63 deg (ss_cold),
+  56 deg (ss_hot) and 49 deg (ff_cold) (whole run, faults check), so the planted fault is the
+  plan's quarter value.
+- **Noise against output-CM accuracy.** With the tracking transistors as strong as the drivers (8 +
+  8 fingers) the output CM under mismatch improved from 59.5 mV to 25 mV (mismatch_cm, worst of 20
+  samples at ss_cold and ss_hot), but the tracking transistors' own noise lifted noise_fast to
+  351 uV and noise_lp to 368 uV at ff_cold, 125 C (whole run). 9 + 7 fingers: 345 and 368 uV; 10 + 6
+  with twice-wider CM sense devices: 337 and 358 uV (those two runs had 32-finger PMOS cascodes,
+  which also added noise). Kept: 10 + 6 fingers, CM sense devices of 4 fingers a side (mismatch_cm
+  59.5 mV with 2, 28.8 mV with 4) and Cc raised from 2.8 to 3.2 pF to pay for the 10 uV of
+  low-power noise that the wider sense devices cost at ff_cold: 344 uV there (whole run).
+- **Longer CM sense devices.** MCA/MCB/MCR at 4 um / 1 um (to cut their mismatch) slowed the
+  first-stage CM loop: nominal output CM error 38 mV and up to 164 mV under mismatch at ss_cold,
+  with settling errors of 0.2%. Not used.
+
+## Benches
+
+- **Loop bench phase margin above 180 deg.** With the Miller capacitors wired to the other side
+  (a positive inner loop), loop_fast printed pm_dm_deg = 286 deg, a pass. Cause: the margin was
+  180 deg plus the continuous phase at crossover, which had risen to +106 deg. Fix: the phase at
+  crossover is taken in (-360, 0] before the margin is formed; the same slip now prints -74 deg.
+- **Held-phase operating point.** loop_fast at tt printed an input CM of 0.57 V against 0.99 V in
+  the step bench, and noise_fast at 125 C had its outputs at the rail. Causes: in p2 the bottom
+  plates bp/bn are joined only to each other, so their level came from junction leakage; and the
+  plan's 1 Tohm DC paths are weaker than the off switches' leakage at 125 C. Fix: bp/bn get a
+  path to the input CM, and all paths are 5 to 50 Mohm, with corners at 16 kHz or below, more than
+  300 times under the lowest loop crossover.
+- **cm_startup_cycles never reached.** With the first OTA the output CM sat 14 mV from 0.9 V, so
+  the start-up figure (within 5 mV of 0.9 V) read 42, all cycles. After the CM fixes above it
+  reads 13 (fast) and 14 (low power) at tt.
+
+## Sampler and CMFB (from their first cut)
+
+- switches bench, first run at tt: ngspice stopped with 'RHS ... invalid' on the lines that pick
+  the worse of the p and n sides. Cause: inside a .control block `>` and `<=` are read as output
+  redirection. Fix: the comparison operators gt, le, ge.
+- Two `signoff sim` runs started at once collided on one output folder. Fix: each parallel run
+  gets its own `--out` folder.
+- First TG sizes came from unit-width DC sweeps with the kit's `.lib ... ss` section; the switches
+  bench (signoff's ss corner: res and cap high) measured the input TG at 1.58 kohm worst at
+  ss_cold against a 2.0 kohm estimate. The schematic's notes quote the bench's figures.
