@@ -1,7 +1,7 @@
 * switches: on-resistance of the sampler's transmission gates at the corner's vdd and temperature
 * The sampler cell alone, phases held DC. Each TG carries a 1 mV drop forced by two sources, and
 * Ron = 1 mV / I is swept over the node voltage: 0.5..1.3 V for the input TGs, the p2 bottom-plate
-* short and the p1 output short; 0.3..0.8 V (vicm) for the p1e summing-node switches. The worst
+* short and the p1 output short; 0.3..1.3 V (vicm: 0.60 V at ss_cold to 1.18 V at ff_cold) for the p1e summing-node switches. The worst
 * point of each sweep is printed, with the time constants of the architecture's budgets:
 *   tau_in_ns  = Ron(input TG) x 2 pF (Cs)                    budget <= 12 ns at ss, 1.62 V
 *   tau_bp_ns  = Ron(bottom-plate short) x 1 pF (Cs in series) budget <= 2 ns
@@ -13,9 +13,9 @@
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vhi hi 0 {vdd}
-* vs sweeps 0.5..1.3 V; vm is vicm, 0.3..0.8 V, mapped from it
+* vs sweeps 0.5..1.3 V; vm is vicm, 0.3..1.3 V, mapped from it
 vs vs 0 0.9
-bm vm 0 v = 0.3 + (v(vs) - 0.5) * 0.625
+bm vm 0 v = 0.3 + (v(vs) - 0.5) * 1.25
 
 * xa: p1 and p1e closed, p2 open. Input TGs: vinp/vinn at vs, bp/bn at vs + 1 mV.
 * p1e switches: vicm at vm, sp/sn at vm + 1 mV. Output short: voutp at vs, voutn at vs + 1 mV.

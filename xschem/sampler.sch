@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 180 470 0 1 {name=l45 lab=sp}
 C {devices/lab_pin.sym} 180 410 0 1 {name=l46 lab=vicm}
 C {devices/lab_pin.sym} 140 440 0 0 {name=l47 lab=p1eb}
 C {devices/lab_pin.sym} 180 440 0 1 {name=l48 lab=vdd}
-T {p1e summing-node switch, p side: N 4/0.15 + P 2/0.35 (N does the work at vicm 0.4-0.6 V). Ron 0.38 kohm at vicm 0.5 V, 3.2 kohm worst at 0.8 V (ss_cold). Hand estimate: channel charge about 2.5 fC, half onto sp (3.3 pF): 0.4 mV common mode, signal independent.} 300 410 0 0 0.2 0.2 {}
+T {p1e summing-node switch, p side: N 4/0.15 + P 2/0.35. The bias puts vicm at 0.60 V (ss_cold), 0.83 V (ss_hot), 0.99 V (tt), 1.18 V (ff_cold); Ron 10.5 kohm worst at 0.91 V at ss_cold, about 6 kohm at ss_hot near its vicm (switches bench): 13 ns with the 2 pF of Cs, well inside the 125 ns of p1. Hand estimate: channel charge about 2.5 fC, half onto sp (3.3 pF): 0.4 mV common mode, signal independent.} 300 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 560 0 0 {name=MNSUMN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l49 lab=sn}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l50 lab=vicm}
