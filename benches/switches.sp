@@ -13,9 +13,12 @@
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vhi hi 0 {vdd}
-* vs sweeps 0.5..1.3 V; vm is vicm, 0.3..1.3 V, mapped from it
+* vs sweeps 0.5..1.3 V in 10 mV steps; vm is vicm, 0.3..1.3 V, mapped from it
+.param vmlo = 0.3 vmk = 1.25
+.csparam vmlo = {vmlo}
+.csparam vmk = {vmk}
 vs vs 0 0.9
-bm vm 0 v = 0.3 + (v(vs) - 0.5) * 1.25
+bm vm 0 v = {vmlo} + (v(vs) - 0.5) * {vmk}
 
 * xa: p1 and p1e closed, p2 open. Input TGs: vinp/vinn at vs, bp/bn at vs + 1 mV.
 * p1e switches: vicm at vm, sp/sn at vm + 1 mV. Output short: voutp at vs, voutn at vs + 1 mV.
@@ -73,10 +76,11 @@ echo "in_worst_at_v = $&vs_in_worst"
 echo "bp_worst_at_v = $&vs_bp_worst"
 echo "sum_worst_at_vicm = $&vicm_sum_worst"
 * Ron at 0.9 V node voltage (bp, out) and at vicm 0.5 V (sum), the architecture's spot figures
-let i09 = 40
+* sweep indices of vs = 0.9 V and of vm = 0.5 V, from the sweep (0.5 V, 10 mV steps) and the mapping
+let i09 = floor((0.9 - 0.5) / 0.01 + 0.5)
 let r_bp09 = r_bp[i09] / 1e3
 let r_out09 = r_out[i09] / 1e3
-let i05 = 32
+let i05 = floor((0.5 - vmlo) / vmk / 0.01 + 0.5)
 let r_sum05 = r_sum[i05] / 1e3
 echo "tg_bp_ron_0v9_kohm = $&r_bp09"
 echo "tg_out_ron_0v9_kohm = $&r_out09"
