@@ -1,6 +1,6 @@
 * vensettle noise bench, low-power mode (lp = vdd): sampled kT/C held in p1 plus the amplification phase held in p2
 .param lpmode = 1
 .include ../spice/vensettle.spice
-.param ncin = 0.165p
+
 .include noise.inc
 .end
