@@ -27,14 +27,14 @@ iprp vss oop dc 0 ac 0
 iprn vss oon dc 0 ac 0
 
 * Estimated bottom-plate parasitics of the MIM units (7.5% to substrate), until drawn:
-* Cs = 4 x 0.5 pF per side, bottom plate on bp/bn (the sampled side): 150 fF.
-cbpp bp vss 150f
-cbpn bn vss 150f
-* Cf = 2 x 0.5 pF per side, bottom plate on the outputs: 75 fF; the CMFB's 0.25 pF sense cap and
-* 0.125 pF refresh cap per side have theirs on the output side too: 28 fF. The OTA's 3.2 pF Miller
-* caps have their bottom plates on the outputs as well: 240 fF.
-cbop voutp vss 328f
-cbon voutn vss 328f
+* Cs = 4 x 0.6 pF per side, bottom plate on bp/bn (the sampled side): 180 fF.
+cbpp bp vss 180f
+cbpn bn vss 180f
+* Cf = 2 x 0.6 pF per side, bottom plate on the outputs: 90 fF; the CMFB's 0.1 pF sense cap and
+* 0.3 pF refresh cap per side have theirs on the output side too: 30 fF. The OTA's 3.6 pF Miller
+* caps have their bottom plates on the outputs as well: 270 fF.
+cbop voutp vss 390f
+cbon voutn vss 390f
 
 * Estimated wiring between blocks (about 0.1 fF/um of metal 2 over 100..200 um runs):
 cwsp sp vss 10f

@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1380 1600 0 0 {name=l86 lab=iref}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=l88 lab=vss}
 T {MU2: sink of the vbpc branch.} 1540 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1760 0 0 {name=RX W=0.69 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1760 0 0 {name=RX W=0.69 L=248 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l90 lab=xn}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l91 lab=vss}

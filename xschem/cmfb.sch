@@ -18,17 +18,17 @@ C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vss}
 T {cmfb: passive switched-capacitor CMFB. At DC vcmc = vcmref + (vout_cm - vcm). vcmc drives only OTA gates (about 0.3 pF).} 0 -360 0 0 0.35 0.35 {}
 T {Sense caps always across voutp-vcmc and voutn-vcmc; refresh caps take vcm - vcmref in p1 and sit in parallel with the sense caps in p2.} 0 -320 0 0 0.25 0.25 {}
 T {Error removed per p2 (outputs held): Cr / (Csense + Cr + Cgate) = 0.25 / (0.5 + 0.25 + 0.3) = 24 %: 300 mV to 5 mV in 15-16 cycles (cmfb_check bench: 0.23-0.25 a cycle, 15-16 cycles over the four corners).} 0 -290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -180 0 0 {name=CSEP model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -180 0 0 {name=CSEP model=cap_mim_m3_1 W=6.976 L=6.976 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -210 0 1 {name=l1 lab=vcmc}
 C {devices/lab_pin.sym} 0 -150 0 1 {name=l2 lab=voutp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -180 0 0 {name=CSEN model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -180 0 0 {name=CSEN model=cap_mim_m3_1 W=6.976 L=6.976 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -210 0 1 {name=l3 lab=vcmc}
 C {devices/lab_pin.sym} 120 -150 0 1 {name=l4 lab=voutn}
 T {CSEP, CSEN: sense caps, 0.250 pF each (W = L = 11.03 um, ngspice AC check at tt), bottom plate on the output: load of 0.25 pF a side, matched pair drawn as two instances.} 240 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -40 0 0 {name=CRP model=cap_mim_m3_1 W=7.76 L=7.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -40 0 0 {name=CRP model=cap_mim_m3_1 W=12.08 L=12.08 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -70 0 1 {name=l5 lab=rtp}
 C {devices/lab_pin.sym} 0 -10 0 1 {name=l6 lab=rbp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -40 0 0 {name=CRN model=cap_mim_m3_1 W=7.76 L=7.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -40 0 0 {name=CRN model=cap_mim_m3_1 W=12.08 L=12.08 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l7 lab=rtn}
 C {devices/lab_pin.sym} 120 -10 0 1 {name=l8 lab=rbn}
 T {CRP, CRN: refresh caps, 0.125 pF each (W = L = 7.76 um): half the sense cap, to keep the p2 output load at 0.375 pF a side; bottom plate on the vcm / vout side, top plate on the vcmref / vcmc side, so vcmc sees no bottom-plate parasitic.} 240 -60 0 0 0.2 0.2 {}

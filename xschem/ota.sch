@@ -47,37 +47,37 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l11 lab=s}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l12 lab=s}
 T {(VSG 0.53 V tt, 0.72 V ss_cold); bulk on the tail node (own n-well); 32 fingers each for a common centroid.} 140 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 160 0 0 {name=MPC1 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 160 0 0 {name=MPC1 L=1 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l13 lab=o1a}
 C {devices/lab_pin.sym} 1380 160 0 0 {name=l14 lab=vbpc}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l15 lab=d1a}
 C {devices/lab_pin.sym} 1420 160 0 1 {name=l16 lab=vdd}
 T {MPC1/MPC2: PMOS cascodes, 16 fingers (8 uA a finger, half the pair's count: less capacitance on d1); they lift the} 1540 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=MPC2 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=MPC2 L=1 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l17 lab=o1b}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l18 lab=vbpc}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=d1b}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l20 lab=vdd}
 T {stage-1 gain to about 400 (pair gm/gds alone 20). Gate vbpc: set in bias so the pair keeps about 0.25 V VSD.} 140 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MNC1 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MNC1 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 290 0 1 {name=l21 lab=o1a}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=l22 lab=vbnc}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l23 lab=xa}
 C {devices/lab_pin.sym} 1420 320 0 1 {name=l24 lab=vss}
 T {MNC1/MNC2: NMOS cascodes, 130 uA at 8 uA/um; VDS 0.06..0.38 V above Vdsat over corners and modes (least: ss_hot, fast).} 1540 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNC2 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNC2 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l25 lab=o1b}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l27 lab=xb}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l28 lab=vss}
 T {MNC2: as MNC1.} 140 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 480 0 0 {name=MNL1 L=2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 480 0 0 {name=MNL1 L=2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l29 lab=xa}
 C {devices/lab_pin.sym} 1380 480 0 0 {name=l30 lab=vcmn}
 C {devices/lab_pin.sym} 1420 510 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=l32 lab=vss}
 T {MNL1/MNL2: the NMOS load, 8 fingers of 4/2 um mirrored 4:1 from MCD; L = 2 um keeps it in strong inversion in fast} 1540 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MNL2 L=2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MNL2 L=2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l33 lab=xb}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l34 lab=vcmn}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l35 lab=vss}
@@ -93,27 +93,27 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCA L=0.5 W=16 nf=4 mult=1 ad
 C {devices/lab_pin.sym} 20 830 0 1 {name=l41 lab=cd2}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l42 lab=o1a}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l43 lab=sc}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l44 lab=sc}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l44 lab=vdd}
 T {MCA/MCB: 4 fingers each, sense the first-stage output CM (parallel, gates o1a and o1b); CM up -> less current here,} 140 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=MCB L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l45 lab=cd2}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l46 lab=o1b}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l47 lab=sc}
-C {devices/lab_pin.sym} 1420 800 0 1 {name=l48 lab=sc}
+C {devices/lab_pin.sym} 1420 800 0 1 {name=l48 lab=vdd}
 T {more in MCR -> MCD -> vcmn up -> the load pulls harder -> CM down: negative feedback with one high-impedance node (o1).} 1540 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MCR L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l49 lab=vcmn}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l50 lab=vr1}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l51 lab=sc}
-C {devices/lab_pin.sym} 20 960 0 1 {name=l52 lab=sc}
+C {devices/lab_pin.sym} 20 960 0 1 {name=l52 lab=vdd}
 T {MCR: the width of MCA + MCB, gate at vr1. 4 fingers a side (2 gave 59.5 mV of mismatch_cm). (4/1 um sense devices} 140 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 960 0 0 {name=MCD L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 960 0 0 {name=MCD L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 930 0 1 {name=l53 lab=vcmn}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=l54 lab=vcmn}
 C {devices/lab_pin.sym} 1420 990 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1420 960 0 1 {name=l56 lab=vss}
 T {slowed the local CM loop: the output CM drifted 164 mV under mismatch.) MCD: diode for vcmn.} 1540 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MCD2 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1120 0 0 {name=MCD2 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1090 0 1 {name=l57 lab=cd2}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l58 lab=cd2}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l59 lab=vss}
@@ -179,11 +179,11 @@ C {devices/lab_pin.sym} -20 1920 0 0 {name=l98 lab=vbp}
 C {devices/lab_pin.sym} 20 1890 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 20 1920 0 1 {name=l100 lab=vdd}
 T {at 1.62 V (0.32 V across).} 140 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1920 0 0 {name=CCA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1920 0 0 {name=CCA model=cap_mim_m3_1 W=42.43 L=42.43 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1890 0 1 {name=l101 lab=o1a}
 C {devices/lab_pin.sym} 1400 1950 0 1 {name=l102 lab=outp}
 T {CCA/CCB: Cc = 3.2 pF MIM (40 um square), bottom plate on the output. Cc sets the amplifier noise (kT/Cc), which with} 1540 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CCB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CCB model=cap_mim_m3_1 W=42.43 L=42.43 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2050 0 1 {name=l103 lab=o1b}
 C {devices/lab_pin.sym} 0 2110 0 1 {name=l104 lab=outn}
 T {the sampled kT/C stays under 350 uV at 125 C in both modes (344 uV worst); loop crossover 14.4..23.2 MHz fast, 3.0..4.5 MHz lp.} 140 2060 0 0 0.2 0.2 {}

@@ -24,41 +24,41 @@ C {devices/iopin.sym} -400 640 0 0 {name=p17 lab=vss}
 T {sampler: bottom-plate sampling, Cs = 4 and Cf = 2 units of 0.5 pF per side; LVT TGs (design review DR-7).} 0 -320 0 0 0.35 0.35 {}
 T {Ron figures: switches bench (benches/switches.sp), signoff sim at ss_cold (ss, 1.62 V, -40 C) unless named.} 0 -280 0 0 0.25 0.25 {}
 T {MIM unit: W = L = 15.66 um, 0.500 pF at tt (2 fF/um2 over (W + 0.15 um)^2 in the kit model; ngspice AC check). Each unit its own instance: one mismatch draw each (DR-10: identical units, ratio from counts).} 0 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -160 0 0 {name=CSP1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -160 0 0 {name=CSP1 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -190 0 1 {name=l1 lab=sp}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l2 lab=bp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -160 0 0 {name=CSP2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -160 0 0 {name=CSP2 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -190 0 1 {name=l3 lab=sp}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l4 lab=bp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -160 0 0 {name=CSP3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -160 0 0 {name=CSP3 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -190 0 1 {name=l5 lab=sp}
 C {devices/lab_pin.sym} 240 -130 0 1 {name=l6 lab=bp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -160 0 0 {name=CSP4 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -160 0 0 {name=CSP4 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -190 0 1 {name=l7 lab=sp}
 C {devices/lab_pin.sym} 360 -130 0 1 {name=l8 lab=bp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -160 0 0 {name=CFP1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -160 0 0 {name=CFP1 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -190 0 1 {name=l9 lab=sp}
 C {devices/lab_pin.sym} 540 -130 0 1 {name=l10 lab=voutp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -160 0 0 {name=CFP2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -160 0 0 {name=CFP2 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -190 0 1 {name=l11 lab=sp}
 C {devices/lab_pin.sym} 660 -130 0 1 {name=l12 lab=voutp}
 T {Csp = 4 units (2 pF) bp to sp; Cfp = 2 units (1 pF) sp to voutp: gain Cs/Cf = 2} 900 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -20 0 0 {name=CSN1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -20 0 0 {name=CSN1 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l13 lab=sn}
 C {devices/lab_pin.sym} 0 10 0 1 {name=l14 lab=bn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -20 0 0 {name=CSN2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -20 0 0 {name=CSN2 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l15 lab=sn}
 C {devices/lab_pin.sym} 120 10 0 1 {name=l16 lab=bn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -20 0 0 {name=CSN3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -20 0 0 {name=CSN3 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -50 0 1 {name=l17 lab=sn}
 C {devices/lab_pin.sym} 240 10 0 1 {name=l18 lab=bn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -20 0 0 {name=CSN4 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -20 0 0 {name=CSN4 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -50 0 1 {name=l19 lab=sn}
 C {devices/lab_pin.sym} 360 10 0 1 {name=l20 lab=bn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -20 0 0 {name=CFN1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -20 0 0 {name=CFN1 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -50 0 1 {name=l21 lab=sn}
 C {devices/lab_pin.sym} 540 10 0 1 {name=l22 lab=voutn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -20 0 0 {name=CFN2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -20 0 0 {name=CFN2 model=cap_mim_m3_1 W=17.155 L=17.155 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -50 0 1 {name=l23 lab=sn}
 C {devices/lab_pin.sym} 660 10 0 1 {name=l24 lab=voutn}
 T {Csn = 4 units (2 pF) bn to sn; Cfn = 2 units (1 pF) sn to voutn: gain Cs/Cf = 2} 900 -30 0 0 0.2 0.2 {}
