@@ -1,21 +1,25 @@
 # vensettle: build every view from source, simulate the stage, sign it off.
-#   make        netlists of the leaf cells (xschem -> build/xschem/CELL.spice)
+#   make        netlists of the leaf cells (xschem -> build/xschem/CELL.spice) and the core's layout
+#   make layout the drawn core cells (layout/core.tcl, Magic -> build/layout/CELL.gds)
 #   make run    the whole stage at typical, fast mode: prints its figures
 #   make test   signoff run on each configuration in signoff/, then signoff/pending
 SHELL := /bin/bash
 CELLS := sampler ota cmfb bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/cmfb.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists run test tools clean
-all: netlists
+.PHONY: all netlists layout run test tools clean
+all: netlists layout
 
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (the sky130A kit's parent folder)"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "make: no xschemrc at $(XSCHEMRC)"; exit 1; }
-	@for t in xschem ngspice signoff; do command -v $$t >/dev/null || { echo "make: $$t is not on PATH"; exit 1; }; done
+	@test -f "$(MAGICRC)" || { echo "make: no magicrc at $(MAGICRC)"; exit 1; }
+	@for t in xschem ngspice magic signoff; do command -v $$t >/dev/null || { echo "make: $$t is not on PATH"; exit 1; }; done
 
 netlists: $(NETLISTS)
 
@@ -26,12 +30,22 @@ build/xschem/%.spice: xschem/%.sch | tools
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "make: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# One headless Magic run draws every cell of layout/core.tcl; a cell whose GDS is missing fails.
+$(LAYOUTS) &: layout/core.tcl | tools
+	@mkdir -p build/layout; rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 \
+	  || { cat build/layout/core.log; exit 1; }
+	@grep '^core.tcl:' build/layout/core.log || true
+	@for f in $(LAYOUTS); do test -s $$f || { echo "make: no $$f (see build/layout/core.log)"; exit 1; }; done
+
 run: netlists
 	signoff sim signoff/vensettle.toml step_fast --corner tt
 
 # signoff's last line is its verdict: only SIGNOFF PASS is signed off. The verdicts are printed
 # again after the pending list, so that the run ends with them.
-test: netlists
+test: netlists layout
 	@mkdir -p build; rc=0; : > build/verdicts.txt; \
 	for c in $(CONFIGS); do \
 	  signoff run $$c 2>&1 | tee build/signoff-run.log; st=$${PIPESTATUS[0]}; \

@@ -1,0 +1,219 @@
+# layout/core.tcl: the vensettle core, drawn with the sky130A kit's own device procedures. Run by
+# `make layout` from the project's root (magic -dnull -noconsole, the kit's sky130A.magicrc); it
+# writes build/layout/CELL.gds for each cell of core_cells (nothing that it writes is committed).
+# A cell is rows of kit fingers (one kit MOS per row segment, its fingers sharing diffusion),
+# metal2 stubs from every terminal to metal1 tracks, metal3 risers, the kit's guard rings, and its
+# ports labelled on metal in its top. Units: um.
+if {![info exists core_cells]} {set core_cells {cmfb}}
+snap internal
+
+# ---- shared procs -------------------------------------------------------------------------------
+proc q {v} {expr {round($v * 200) / 200.0}}
+proc at {x1 y1 x2 y2} {box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um}
+proc rect {layer x1 y1 x2 y2} {at $x1 $y1 $x2 $y2; paint $layer}
+proc selbox {type} {             ;# bounding box (um) of one layer's paint in the edit cell
+    at -500 -500 500 500; select clear; select area $type
+    set b [lmap v [select bbox] {expr {$v * [cif scale out]}}]; select clear; return $b
+}
+# One kit device (kind, its parameters) in a cell of its own, drawn once; ::geo holds the box of
+# its gates (MOS) or its plate (MIM) in the cell's coordinates.
+proc kit {kind pars} {
+    global cell geo kits
+    set key "$kind $pars"
+    if {[info exists kits($key)]} {return $kits($key)}
+    set name ${cell}_[array size kits]
+    set kits($key) $name
+    load $name; box values 0 0 0 0
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $pars]
+    property FIXED_BBOX {}       ;# the kit's MIM sets one; the cell's box is its paint
+    if {[string match *cap_mim* $kind]} {
+        set geo($name) [selbox mimcap]
+    } else {                     ;# gates, and the poly contacts' centre line
+        set g [selbox [string map {_ ""} [regsub {^sky130_fd_pr__(.fet)_01v8} $kind {\1}]]]
+        set c [selbox pc]
+        set geo($name) [concat $g [expr {([lindex $c 1] + [lindex $c 3]) / 2}]]
+    }
+    load $cell
+    return $name
+}
+# Place a kit cell so that its point (cx, cy) lands on (x, y); orient h mirrors it left to right.
+proc place {name cx cy x y {orient ""}} {
+    at $x $y $x $y
+    if {$orient eq "h"} {set cx [expr {-$cx}]}
+    getcell $name {*}$orient child [q $cx]um [q $cy]um
+}
+# A row of fingers of one kit MOS, sharing diffusion: nets = {d0 g1 d1 ... gn dn}, diffusion
+# columns at x0 + k * pitch, the diffusion's centre line at y. side t or b puts every gate contact
+# on top or bottom; straps then leave the gates that way and the diffusion the other way.
+# Pitch: at least 0.54 (gate contacts on one side at L 0.15, a via1 on every column).
+proc row {kind w l x0 y nets side {pitch 0}} {
+    global geo term
+    set n [expr {([llength $nets] - 1) / 2}]
+    set p [expr {max($pitch, $l + 0.29, 0.54)}]
+    set t [expr {$side eq "t"}]
+    set name [kit $kind [list w $w l $l nf $n guard 0 topc $t botc [expr {!$t}] min_allc 0 \
+                             gate_to_diffcont [expr {($p - $l) / 2}]]]
+    lassign $geo($name) gx1 gy1 gx2 gy2 pcy
+    set gy [expr {($gy1 + $gy2) / 2}]
+    place $name [expr {$gx1 + $l / 2 - $p / 2}] $gy $x0 $y
+    set yd [expr {$y - ($t ? 1 : -1) * max(0, $w / 2 - 0.2)}]   ;# via1 at the diffusion's far end
+    set yg [expr {$y + $pcy - $gy}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set x [expr {$x0 + $k * $p}]
+        lappend term([lindex $nets [expr {2 * $k}]]) [list $x $yd]
+        if {$k == $n} break
+        lappend term([lindex $nets [expr {2 * $k + 1}]]) [list [expr {$x + $p / 2}] $yg]
+    }
+    return $p
+}
+# Two matched devices A and B in one row, fingers in the order seq (ABBAABBA: common centroid in x),
+# a dummy at each end (gate off, both sides on the end diffusion: a shorted dummy). Between A and
+# B the column is the shared source s; between two fingers of one device, its drain.
+proc pair {kind w l x0 y seq da ga db gb s off side} {
+    set d(A) $da; set d(B) $db; set g(A) $ga; set g(B) $gb
+    set c [string index $seq 0]
+    set nets [list $d($c) $off $d($c)]
+    foreach c [split $seq ""] nx [lrange [split $seq ""] 1 end] {
+        lappend nets $g($c) [expr {$nx eq "" ? $d($c) : ($nx eq $c ? $d($c) : $s)}]
+    }
+    lappend nets $off [lindex $nets end]
+    return [row $kind $w $l $x0 $y $nets $side]
+}
+# The common centroid of two rows: ABBAABBA over BAABBAAB, both devices centred in x and in y.
+proc centroid {kind w l x0 y1 y2 da ga db gb s off} {
+    pair $kind $w $l $x0 $y1 ABBAABBA $da $ga $db $gb $s $off b
+    pair $kind $w $l $x0 $y2 BAABBAAB $da $ga $db $gb $s $off t
+}
+# A kit via n (1 m1-m2, 2 m2-m3, 3 m3-m4) centred on x y.
+proc via {n x y} {
+    set h [lindex {0 0.13 0.14 0.16} $n]
+    at [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    sky130::via${n}_draw
+}
+# Strap a net: a metal2 stub and two via1 from each of its terminals with y in [ylo, yhi] to a
+# metal1 track at y, which runs from the first stub to the last, or to the x in reach if farther.
+proc strap {net y {reach {}} {ylo -1e9} {yhi 1e9}} {
+    set xs $reach
+    foreach t $::term($net) {
+        lassign $t x ty
+        if {$ty < $ylo || $ty > $yhi} continue
+        via 1 $x $ty; via 1 $x $y
+        rect m2 [expr {$x - 0.13}] [expr {min($ty, $y)}] [expr {$x + 0.13}] [expr {max($ty, $y)}]
+        lappend xs $x
+    }
+    rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$y - 0.13}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [expr {$y + 0.13}]
+}
+# A metal3 riser at x from a metal1 track at y1 to y2, where it ends on a metal1 track (end 1),
+# in a metal3 plate (end 3) or on a via3 to metal4 (end 4).
+proc rise {x y1 y2 {end 1}} {
+    via 1 $x $y1; via 2 $x $y1
+    rect m3 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+    switch $end {1 {via 2 $x $y2; via 1 $x $y2} 4 {via 3 $x $y2}}
+}
+# Guard ring (the kit's guard_ring: tap diffusion and li all round, metal1 on top and bottom) on
+# the contact centre lines x1 y1 x2 y2; well n: n+ taps in an nwell that covers the ring and all
+# inside it; p: p+ taps in the substrate (vss, the one substrate net).
+proc ring {x1 y1 x2 y2 well} {
+    set xc [expr {($x1 + $x2) / 2}]; set yc [expr {($y1 + $y2) / 2}]
+    at $xc $yc $xc $yc
+    set t [expr {$well eq "n" ? {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+                              : {plus_diff_type psd plus_contact_type psc sub_type psub}}]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+        [dict merge $sky130::ruleset $t {viagt 100 viagb 100}]
+    property FIXED_BBOX {}
+}
+# A MIM cap of side a with its plate's lower-left corner at x y; flip puts its bottom-plate
+# contact on the left.
+proc mim {a x y {flip 0}} {
+    global geo
+    set name [kit sky130_fd_pr__cap_mim_m3_1 [list w $a l $a]]
+    lassign $geo($name) cx1 cy1
+    place $name [expr {$flip ? -$cx1 - $a : $cx1}] $cy1 $x $y [expr {$flip ? "h" : ""}]
+}
+# A port: its label on metal (layer m1..m4) at x y, in the cell's top.
+proc pin {net layer x y} {
+    at [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
+    label $net c $layer
+    select clear; select area label; port make; select clear
+}
+
+# ---- cmfb: passive switched-capacitor CMFB (xschem/cmfb.sch) ------------------------------------
+proc draw_cmfb {} {
+    # Every size, here only (LVS holds them to the schematic):
+    set cs 11.03       ;# sense caps CSEP/CSEN, side (um): 0.25 pF, vcmc to voutp/voutn
+    set cr 7.76        ;# refresh caps CRP/CRN, side (um): 0.125 pF, half the sense cap
+    set wn 0.42        ;# every NMOS switch W (um), L 0.15: minimum, its charge lands on the caps
+    set ln 0.15
+    set wb 1.0         ;# PMOS bottom-plate switches (to vcm, vout) W: Ron 26 kohm at ss_cold
+    set wt 0.42        ;# PMOS top-plate switches (to vcmref, vcmc) W: minimum, injection on vcmc
+    set lp 0.35        ;# every PMOS L: the shortest pfet_01v8_lvt
+    set n sky130_fd_pr__nfet_01v8_lvt
+    set pm sky130_fd_pr__pfet_01v8_lvt
+    # Columns (x = (k - 6) * p, k 0..12): both rows share them, so the NMOS and PMOS of each
+    # transmission gate meet on one metal2 stub; the p half mirrors the n half about x = 0 (vcmc).
+    set p [expr {$lp + 0.29}]
+    set x0 [expr {-6 * $p}]
+    # Heights: NMOS gate tracks, NMOS row in a p+ ring, the channel's six tracks, PMOS row in an
+    # n+ ring, PMOS gate tracks, then the caps.
+    set yn 2.35                              ;# p2, p1 tracks at 0, 0.5; the p+ ring at 1.1
+    set t0 [expr {$yn + 1.55}]               ;# channel tracks t0 .. t0 + 2.5
+    set yp [expr {$t0 + 4.4}]                ;# the n+ ring at t0 + 3.1
+    row $n $wn $ln $x0 $yn {voutp p2 rbp p1 vcm} b $p
+    row $n $wn $ln [expr {$x0 + 4 * $p}] $yn {vcmref p1 rtp p2 vcmc p2 rtn p1 vcmref} b $p
+    row $n $wn $ln [expr {$x0 + 10 * $p}] $yn {vcm p1 rbn p2 voutn} b $p
+    row $pm $wb $lp $x0 $yp {voutp p2b rbp p1b vcm} t
+    row $pm $wt $lp [expr {$x0 + 4 * $p}] $yp {vcmref p1b rtp p2b vcmc p2b rtn p1b vcmref} t
+    row $pm $wb $lp [expr {$x0 + 10 * $p}] $yp {vcm p1b rbn p2b voutn} t
+    set xr [expr {-$x0 + 0.9}]
+    ring -$xr 1.1 $xr [expr {$yn + 0.94}] p
+    ring -$xr [expr {$yp - 1.3}] $xr [expr {$yp + 1.6}] n
+    # Caps: CRP CSEP | CSEN CRN, the left half mirrored, bottom-plate contacts outward.
+    set yv [expr {$yp + 3.5}]                ;# via3 to the top plates, 1.34 um below any plate
+    set yc [expr {$yv + 1.8}]                ;# lower edge of the bottom plates
+    set xs 1.0                               ;# half the gap between the sense plates
+    set xe [expr {$xs + $cs + 3.46}]         ;# refresh plates' inner edges
+    mim $cs [expr {-$xs - $cs}] [expr {$yc + 0.2}] 1
+    mim $cs $xs [expr {$yc + 0.2}]
+    mim $cr [expr {-$xe - $cr}] [expr {$yc + 0.2}] 1
+    mim $cr $xe [expr {$yc + 0.2}]
+    # Straps: channel tracks (bottom up), gate tracks; risers to the plates.
+    set xo [expr {$xr + 0.8}]                ;# voutp/voutn risers, under the sense caps
+    set xb [expr {$xe + $cr / 2 + 1.5}]      ;# rbp/rbn risers, under the refresh caps
+    set xt [expr {$xe + $cr / 2 - 1.5}]      ;# rtp/rtn risers to the refresh top plates
+    foreach {net i reach} [list voutp 0 -$xo voutn 0 $xo rbp 1 -$xb rbn 1 $xb vcm 2 {} vcmref 3 {} \
+                               rtp 4 -$xt rtn 4 $xt vcmc 5 {}] {
+        strap $net [expr {$t0 + 0.5 * $i}] $reach
+    }
+    strap p1 0.5; strap p2 0; strap p1b [expr {$yp + 2.2}]; strap p2b [expr {$yp + 2.7}]
+    foreach s {-1 1} {
+        rise [expr {$s * $xo}] $t0 [expr {$yc + 1}] 3
+        rise [expr {$s * $xb}] [expr {$t0 + 0.5}] [expr {$yc + 1}] 3
+        rise [expr {$s * $xt}] [expr {$t0 + 2}] $yv 4
+        rect m4 [expr {$s * $xt - 0.2}] $yv [expr {$s * $xt + 0.2}] [expr {$yc + 1.5}]
+    }
+    rise 0 [expr {$t0 + 2.5}] $yv 4
+    rect m4 -0.2 $yv 0.2 [expr {$yc + 2}]
+    rect m4 [expr {-$xs - 0.6}] [expr {$yc + 1}] [expr {$xs + 0.6}] [expr {$yc + 2}]
+    # Ports.
+    foreach {net x y} [list voutp [expr {0.5 - $xo}] $t0 voutn [expr {$xo - 0.5}] $t0 \
+                           vcm 0 [expr {$t0 + 1}] vcmref 0 [expr {$t0 + 1.5}] p1 0 0.5 p2 0 0 \
+                           p1b 0 [expr {$yp + 2.2}] p2b 0 [expr {$yp + 2.7}] \
+                           vdd 0 [expr {$yp + 1.6}] vss 0 1.1] {
+        pin $net m1 $x $y
+    }
+    pin vcmc m4 0 [expr {$yc + 1.5}]
+}
+
+# ---- draw each cell of core_cells into build/layout/CELL.gds -----------------------------------
+file mkdir build/layout
+foreach cell $core_cells {
+    array unset term; array unset kits; array unset geo
+    load $cell
+    draw_$cell
+    select top cell
+    drc style drc(full); drc check; drc catchup
+    puts "core.tcl: $cell drawn, Magic DRC (full) [drc list count total] errors"
+    gds write build/layout/$cell.gds
+}
+quit -noprompt

@@ -90,3 +90,15 @@ them: `signoff sim signoff/vensettle.toml BENCH --corner C` (a bench at one corn
 - First TG sizes came from unit-width DC sweeps with the kit's `.lib ... ss` section; the switches
   bench (signoff's ss corner: res and cap high) measured the input TG at 1.58 kohm worst at
   ss_cold against a 2.0 kohm estimate. The schematic's notes quote the bench's figures.
+
+## Layout (layout/core.tcl)
+
+- **vcmc shorted to vdd (first cmfb cut).** `signoff extract signoff/core.toml cmfb` stopped with
+  "the ports vcmc and vdd are shorted", while Magic's DRC was clean (a metal1 track lying on a
+  metal1 ring is legal geometry). Cause: the channel's top track (vcmc) lay on the n+ ring's bottom
+  side, because the rows' heights were fixed numbers. Fix: the PMOS row's height follows from the
+  channel's six tracks (yp = t0 + 4.4, the ring 0.6 um above the last track).
+- **Guard ring corners.** The kit's guard_ring with mcon strips on all four sides (viagl, viagr,
+  viagt, viagb) failed Magic's full rules at every corner, where the strips meet: mcon spacing
+  (mcon.2) and metal1 width (met1.1). Fix: metal1 on the top and bottom sides only; li joins all
+  four sides.
