@@ -1,15 +1,19 @@
 * switches: on-resistance of the sampler's transmission gates at the corner's vdd and temperature
 * The sampler cell alone, phases held DC. Each TG carries a 1 mV drop forced by two sources, and
 * Ron = 1 mV / I is swept over the node voltage: 0.5..1.3 V for the input TGs, the p2 bottom-plate
-* short and the p1 output short; 0.3..1.3 V (vicm: 0.60 V at ss_cold to 1.18 V at ff_cold) for the p1e summing-node switches. The worst
-* point of each sweep is printed, with the time constants of the architecture's budgets:
-*   tau_in_ns  = Ron(input TG) x 2 pF (Cs)                    budget <= 12 ns at ss, 1.62 V
-*   tau_bp_ns  = Ron(bottom-plate short) x 1 pF (Cs in series) budget <= 2 ns
-*   tau_out_ns = Ron(output short) x 1.2 pF (half of 2.4 pF a side), the differential reset
+* short and the p1 output short; 0.3..1.3 V for the p1e summing-node switches (vicm: 0.66 V at
+* ss_cold to 1.23 V at ff_cold). The worst point of each sweep is printed, with the time constants
+* of the architecture's budgets:
+*   tau_in_ns  = Ron(input TG) x 2.4 pF (Cs)                  budget <= 12 ns at ss, 1.62 V
+*   tau_bp_ns  = Ron(bottom-plate short) x 1.2 pF (Cs in series) budget <= 2 ns
+*   tau_out_ns = Ron(output short) x 1.35 pF (half of about 2.7 pF a side: SAR 1 pF, Cf 1.2 pF,
+*                CMFB sense 0.1 pF, bottom plates 0.4 pF), the differential reset
 *   out_reset_log10 = log10 of the reset residual exp(-120 ns / tau_out) (budget <= -4), the
 *                     OTA's own output conductance left out (it only shortens the reset)
-*   tau_samp_ns = (Ron(input TG) + Ron(p1e switch at the same sweep point)) x 2 pF, the series
-*                 path that charges Cs while p1e is closed, worst over the sweep
+*   tau_samp_ns = (Ron(input TG) + Ron(p1e switch at the same sweep point)) x 2.4 pF, the series
+*                 path that charges Cs while p1e is closed, worst over the sweep; budget <= 12 ns
+*                 like the input TG's (a 1 mV residue of it at the end of p1 read as 0.5% of gain
+*                 error at ss_hot: design failures notes)
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vhi hi 0 {vdd}
@@ -54,11 +58,11 @@ let tg_in_ron_kohm = vecmax(r_in) / 1e3
 let tg_sum_ron_kohm = vecmax(r_sum) / 1e3
 let tg_bp_ron_kohm = vecmax(r_bp) / 1e3
 let tg_out_ron_kohm = vecmax(r_out) / 1e3
-let tau_in_ns = tg_in_ron_kohm * 1e3 * 2e-12 * 1e9
-let tau_bp_ns = tg_bp_ron_kohm * 1e3 * 1e-12 * 1e9
-let tau_out_ns = tg_out_ron_kohm * 1e3 * 1.2e-12 * 1e9
+let tau_in_ns = tg_in_ron_kohm * 1e3 * 2.4e-12 * 1e9
+let tau_bp_ns = tg_bp_ron_kohm * 1e3 * 1.2e-12 * 1e9
+let tau_out_ns = tg_out_ron_kohm * 1e3 * 1.35e-12 * 1e9
 let out_reset_log10 = -120 / tau_out_ns / 2.302585
-let tau_samp_ns = vecmax(r_in + r_sum) * 2e-12 * 1e9
+let tau_samp_ns = vecmax(r_in + r_sum) * 2.4e-12 * 1e9
 * where the worst points fall
 let vs_in_worst = vecmax((r_in ge vecmax(r_in)) * v(vs))
 let vs_bp_worst = vecmax((r_bp ge vecmax(r_bp)) * v(vs))

@@ -84,23 +84,23 @@ C {devices/lab_pin.sym} 180 290 0 1 {name=l38 lab=bn}
 C {devices/lab_pin.sym} 140 320 0 0 {name=l39 lab=p1b}
 C {devices/lab_pin.sym} 180 320 0 1 {name=l40 lab=vdd}
 T {input TG, n side: same as p side (matched).} 300 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=MNSUMP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=MNSUMP L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l41 lab=sp}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l42 lab=vicm}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l43 lab=p1e}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 440 0 0 {name=MPSUMP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 440 0 0 {name=MPSUMP L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 470 0 1 {name=l45 lab=sp}
 C {devices/lab_pin.sym} 180 410 0 1 {name=l46 lab=vicm}
 C {devices/lab_pin.sym} 140 440 0 0 {name=l47 lab=p1eb}
 C {devices/lab_pin.sym} 180 440 0 1 {name=l48 lab=vdd}
 T {p1e summing-node switch, p side: N 4/0.15 + P 2/0.35. The bias puts vicm at 0.60 V (ss_cold), 0.83 V (ss_hot), 0.99 V (tt), 1.18 V (ff_cold); Ron 10.5 kohm worst at 0.91 V at ss_cold, about 6 kohm at ss_hot near its vicm (switches bench): 13 ns with the 2 pF of Cs, well inside the 125 ns of p1. Hand estimate: channel charge about 2.5 fC, half onto sp (3.3 pF): 0.4 mV common mode, signal independent.} 300 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 560 0 0 {name=MNSUMN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 560 0 0 {name=MNSUMN L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l49 lab=sn}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l50 lab=vicm}
 C {devices/lab_pin.sym} -20 560 0 0 {name=l51 lab=p1e}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 560 0 0 {name=MPSUMN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 560 0 0 {name=MPSUMN L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 590 0 1 {name=l53 lab=sn}
 C {devices/lab_pin.sym} 180 530 0 1 {name=l54 lab=vicm}
 C {devices/lab_pin.sym} 140 560 0 0 {name=l55 lab=p1eb}
