@@ -141,8 +141,8 @@ proc pin {net layer x y} {
 # ---- cmfb: passive switched-capacitor CMFB (xschem/cmfb.sch) ------------------------------------
 proc draw_cmfb {} {
     # Every size, here only (LVS holds them to the schematic):
-    set cs 11.03       ;# sense caps CSEP/CSEN, side (um): 0.25 pF, vcmc to voutp/voutn
-    set cr 7.76        ;# refresh caps CRP/CRN, side (um): 0.125 pF, half the sense cap
+    set cs 6.976       ;# sense caps CSEP/CSEN, side (um): 0.1 pF, vcmc to voutp/voutn
+    set cr 12.08       ;# refresh caps CRP/CRN, side (um): 0.3 pF, three sense caps: a p2 leaves 1/4
     set wn 0.42        ;# every NMOS switch W (um), L 0.15: minimum, its charge lands on the caps
     set ln 0.15
     set wb 1.0         ;# PMOS bottom-plate switches (to vcm, vout) W: Ron 26 kohm at ss_cold
