@@ -1,8 +1,10 @@
 # Design failures
 
-What failed while the first cut was built, its cause and its fix. Figures name the run that made
-them: `signoff sim signoff/vensettle.toml BENCH --corner C` (a bench at one corner) or the whole
-`signoff run signoff/vensettle.toml` on 2026-12-25.
+What failed while the first cut was built and while its review (findings FR-1 to FR-7) was
+repaired, its cause and its fix. Figures name the run that made them: `signoff sim
+signoff/vensettle.toml BENCH --corner C` (a bench at one corner), the same on a copy of the
+netlists with the sizes of an attempt ("attempt run"), or the whole `signoff run
+signoff/vensettle.toml`, all on 2026-12-25. Noise figures are at 125 C.
 
 ## OTA
 
@@ -90,6 +92,59 @@ them: `signoff sim signoff/vensettle.toml BENCH --corner C` (a bench at one corn
 - First TG sizes came from unit-width DC sweeps with the kit's `.lib ... ss` section; the switches
   bench (signoff's ss corner: res and cap high) measured the input TG at 1.58 kohm worst at
   ss_cold against a 2.0 kohm estimate. The schematic's notes quote the bench's figures.
+
+## The first cut's review (FR-1, FR-2, FR-4)
+
+- **noise_lp over 350 uV once the sampled part is kT/C (FR-1).** With the sampled part counted as
+  2kT(Cs+Cf+Cin)/Cf^2 from the capacitances measured at the corner, the first cut (with the PMOS
+  cascodes of FR-4 below) read 356.9 uV in low-power mode at ff_cold (sampled 197.6, amplifier
+  297.3) and 342.3 uV in fast mode (attempt runs, noise_* at ff_cold). Cause: the held-p1 .noise had
+  counted 179 uV for the sampled part, and the cap-low corner takes Cf to 0.895 pF. Attempts:
+  1. sampling units 0.5 -> 0.6 pF and Cc 3.2 -> 3.6 pF: 337.0 uV (low power), 321.9 uV (fast);
+     settle_fast at ss_hot 0.0139 -> 0.0175%;
+  2. with it, NMOS cascodes of 8 fingers (headroom for the load, FR-4): 358.2 uV. In low-power mode
+     at ff, 125 C the drivers carried 13 of 34 uA and the tracking transistors the rest, so gm2 fell
+     and the tracking devices' noise rose;
+  3. the CM mirror diode MCD cascoded like the load, to match its VDS: 416 uV. Cause of 2 and 3,
+     found from the operating points: the CM sense devices MCA/MCR sat at VDS 0.04 V (triode) at
+     ff, 125 C, their sources one LVT VSG above the first stage's 0.40 V output and their drains one
+     regular-Vt diode VGS (0.57 V) up, so the first stage's CM target moved with small drain
+     differences;
+  4. LVT load and diodes (lower VGS, same W/L): 316.3 uV low power, but 335.2 uV fast, where MCT's
+     channel-length modulation (VDS 1.1 V against the main tail's 0.3 V, 15% more current) with the
+     sense pair still in triode left the drivers 111 of 262 uA;
+  5. the sense devices' bulk on vdd: the body effect lifts their sources most where they are lowest
+     (ff, 125 C: 0.29 to 0.33 V of VDS, saturated) and least at ss, -40 C, where MCT keeps 90 mV
+     over Vdsat: 306.4 uV low power, 325.1 uV fast.
+  Fix: 1, 2, 4 and 5 together (the diode's cascode of 3 dropped). Whole run: noise_fast 326.5 uV,
+  noise_lp 306.6 uV at ff_cold, the worst corner.
+- **Two samples lost after a change of lp (FR-2).** mode_change at tt: the output CM 92, 62, 43 mV
+  off after fast -> low power and 96, 67, 48 mV after low power -> fast (attempt run, sizes of
+  FR-1). Cause: vcmref (the replica of the drivers) moves 110 mV with the mode and the sense caps
+  hold vcmc's old offset; a refresh of 0.125 pF against 0.25 pF takes back a third a cycle. The
+  replicas at one current density in both modes would cost about 15 uA of low-power current (the
+  replica needs 15 uA a finger), which power_lp (0.231 of 0.25 mW) has not. Fix: sense 0.1 pF and
+  refresh 0.3 pF (a cycle leaves a quarter; the output load in p2 stays 0.4 pF a side): no sample
+  lost at any corner, worst first sample 57.5 mV of CM (ss_hot, to low power).
+- **DC gain at ss_hot (FR-4).** 70.1 dB at +-0.4 V a side. Cause: the first stage's PMOS side, the
+  cascode's gm/gds of 9.7 (L 0.5 um, VDS 0.33 V) over the pair's gds of 89 uS: 109 kohm against
+  293 kohm on the NMOS side. Fix: PMOS cascodes at L 1 um, W doubled (same Vdsat): 73.5 dB; with
+  the NMOS cascodes of 8 fingers (MNL 102 mV over saturation at ss_hot, was 41 mV): 78.1 dB
+  (whole run). Phase margin unchanged (70.0 deg at ff_cold).
+- **Input CM window.** With the PMOS cascodes at L 1 um the operating input CM sat 60 mV above
+  the window's lower edge at ss_cold (80 mV in the first cut). vicm 60 mV higher (RX 300 -> 248 um):
+  90 mV at ss_cold, 100 mV at ss_hot, 80 mV at ff_cold. Raising vbpc as well (for MU2's 0.15 V)
+  lifted the lower edge more than vicm and was undone; MU2 is in weak inversion there with a Vdsat
+  of 43 mV, so 0.15 V keeps it saturated.
+- **Gain error 0.53% at ss_hot after vicm was raised.** The summing nodes sat 1.1 mV apart, with the
+  input's sign, at the end of p1: the p1e switches (4 um NMOS, 2 um PMOS) at 0.92 V, mid-rail at
+  1.62 V, reach 6 to 10 kohm, and with Cs 2.4 pF the sampling did not settle in 120 ns. The plan's
+  switch budgets named the input TG only. Fix: p1e switches 10 um each (worst 2.2 kohm, sampling
+  tau 6.2 ns at ss_cold, row tg_sampling_tau): gain_err_fast 0.034% at ss_hot, and 0.023% at
+  ss_cold, where the first cut had 0.049% from the same residue.
+- **Low-power settling at 0.5 us (stretch).** settle_lp_500ns is 0.058% at ss_hot (the first cut
+  0.042%): the larger Cc and sampling caps that noise needed slow the low-power loop. A stretch
+  row: printed, it gates nothing; more low-power bandwidth would cost low-power current.
 
 ## Layout (layout/core.tcl)
 
