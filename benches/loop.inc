@@ -1,9 +1,9 @@
 * loop.inc: vensettle loop-gain bench, shared by loop_fast.sp and loop_lp.sp (deck sets lpmode).
-* Switches held in p2 (amplification): p2 = vdd, p1 = p1e = 0, complements accordingly. DC paths
-* from dcpath.inc. Middlebrook double injection at the stage's probe sources (vprp/vprn: 0 V in
-* series at each OTA output, + side on voutp; iprp/iprn: 0 A into the OTA side oop/oon), set from
-* the control block with alter: differential (opposite sign on the two sides) and common mode
-* (same sign), one voltage and one current run each.
+* The stage held in p2 (amplification), with its DC paths: held_p2.inc. Middlebrook double
+* injection at the stage's probe sources (vprp/vprn: 0 V in series at each OTA output, + side on
+* voutp; iprp/iprn: 0 A into the OTA side oop/oon), set from the control block with alter:
+* differential (opposite sign on the two sides) and common mode (same sign), one voltage and one
+* current run each.
 *   A = OTA side (oop), B = load side (voutp); return ratio T (positive for negative feedback):
 *   Tv = -v(A)/v(B) with voltage injection; Ti = -i_o/i_B with current injection of 1 into A,
 *   i_B = current from A to B through the probe (= -i(vprp)), i_o = i_B - 1 the OTA's share;
@@ -11,25 +11,7 @@
 *   The loop gain with its sign is -T: cm_loop_dc_sign = sign(-Re T_cm) at the lowest frequency
 *   (0.01 Hz, below every DC-path corner), -1 for negative feedback. PM = 180 + phase(T) at |T| = 1.
 
-vvdd vdd 0 dc {vdd}
-vp1 p1 0 dc 0
-vp1b p1b 0 dc {vdd}
-vp1e p1e 0 dc 0
-vp1eb p1eb 0 dc {vdd}
-vp2 p2 0 dc {vdd}
-vp2b p2b 0 dc 0
-vinp inp 0 dc 0.9
-vinn inn 0 dc 0.9
-vvcm vcm 0 dc 0.9
-vlp lp 0 dc {lpmode*vdd}
-iiref vdd iref dc 10u
-
-xdut inp inn outp outn vcm iref lp p1 p1b p1e p1eb p2 p2b vdd 0 vensettle
-* the SAR's sampling capacitance, 1 pF per side
-clp outp 0 1p
-cln outn 0 1p
-
-.include dcpath.inc
+.include held_p2.inc
 
 .save v(outp) v(outn) v(xdut.oop) v(xdut.oon) v(xdut.sp) v(xdut.sn) v(xdut.vcmc) v(xdut.vcmref)
 .save i(v.xdut.vprp) i(v.xdut.vprn)

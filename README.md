@@ -131,7 +131,11 @@ Plain ngspice decks in `benches/`; fast and low-power decks share their text thr
 step_fast/step_lp (supply ramp, alternating full-scale samples, two long p2 phases), loop_fast/
 loop_lp (Middlebrook injection held in p2), noise_fast/noise_lp (sampled charge held in p1 plus
 the p2 noise), icm (input CM window), ota_dc (OTA DC gain), switches (TG on-resistance),
-cmfb_check (the CMFB cell alone). The planted fault is in `tests/faults/`.
+cmfb_check (the CMFB cell alone). inner_loops (benches/inner_loops.py, a command bench) gives the
+three loops inside the cells a loop-gain bench each: the first stage's local CM loop and the replica
+follower loops of the OTA and the bias, each broken by a Middlebrook probe at the gates that one net
+drives, in a copy of the cells that signoff gives, the stage held in p2 (held_p2.inc, shared with
+loop.inc). The planted fault is in `tests/faults/`.
 
 ## Documents
 

@@ -82,6 +82,40 @@ signoff/vensettle.toml`, all on 2026-12-25. Noise figures are at 125 C.
   the start-up figure (within 5 mV of 0.9 V) read 42, all cycles. After the CM fixes above it
   reads 13 (fast) and 14 (low power) at tt.
 
+## Loops inside the cells (issue 6, FR-3)
+
+Figures from `signoff sim signoff/vensettle.toml inner_loops --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0 -j 2` of 2026-12-25 (schematic), unless a debug run is named: a copy of that bench's
+deck at the corner named with one change (kept in the run folder, not committed).
+
+- **Bias replica loop under 45 deg.** The follower loop in the bias (vcmref -> MDR -> rdb -> MRFB ->
+  vcmref) has 37.4 deg (low power) and 42.7 deg (fast) at ss_cold, and at most 47.3 deg at any
+  corner (rows pm_bias_rep_fast/_lp, 45 deg); its twin in the OTA has 71.8 to 77.1 deg. Cause: two
+  low poles together (both near 2 MHz in low power at ss_cold, under 30 dB of DC loop gain): vcmref,
+  where CDR (1 pF) sits behind MRFB, whose only current is MRQB's small one, and rdb. Debug runs at
+  ss_cold (fast / low power): CDR removed 76.3 / 72.2 deg; 0.2 pF from rdb to vcmref 75.3 / 70.3
+  deg; 0.2 to 1 pF from rdb to ground 32 to 37 deg (worse); CDR 4 pF 40.6 / 35.2 deg, 10 pF 47.8 /
+  41.4 deg; MRQB at L = 4 um 35.8 / 32.7 deg. A 10 nA current step into rdb rings as a loop of 36 to
+  46 deg (logarithmic decrement, seven of the eight corner-mode pairs, within 1.6 deg of the loop
+  gain's margin; ss_hot low power has no undershoot to read). Fix: not made yet (the bias's sizes
+  are the lead's); the two rows are pending.
+- **The local CM loop's DC sign reads +1.** inner_loops prints s1cm_dc_sign = +1 at every corner in
+  both modes, with 34 to 40 dB of DC loop gain and 80.6 to 94.5 deg of phase margin. Cause: with the
+  local loop broken, the first stage's CM is left to a positive outer path: o1 CM -> second stage ->
+  output CM -> Cf -> summing-node CM -> the pair's tail node -> the tail's output conductance -> o1
+  CM. The broken circuit then has a right-half-plane pole (near 0.7 MHz at tt, fast) and the return
+  ratio is negative at DC; the closed loop is stable (the phase rises from 180 deg and crosses at
+  263.6, one counter-clockwise encirclement for the one right-half-plane pole). Debug runs at tt,
+  fast: the tail MT as an ideal 260 uA source gives 50.6 dB, sign -1, about 96 deg; the summing
+  nodes' CM pinned to vicm gives 52.4 dB, sign -1, 88.9 deg. Kept: the local loop must stay stronger
+  than that path, and s1cm_dc_db (34 to 40 dB) is that gain margin; the phase margin rows hold the
+  rest.
+- **A voltage step in the gate probe is no closed-loop step.** A 1 mV step in the bias_rep probe's
+  series source moved rdb at once by 0.88 of the step and overshot by 3.6 to 5.4%, which read as a
+  loop of far more margin. Cause: at high frequency the step divides between the capacitances on the
+  two sides of the probe, which the voltage injection alone does not separate (Middlebrook's current
+  injection does). Fix: the time-domain cross-check steps the probe's current source.
+
 ## Sampler and CMFB (from their first cut)
 
 - switches bench, first run at tt: ngspice stopped with 'RHS ... invalid' on the lines that pick
