@@ -182,10 +182,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2080 0 0 {name=CDC model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1400 2050 0 1 {name=l105 lab=vbpc}
 C {devices/lab_pin.sym} 1400 2110 0 1 {name=l106 lab=vss}
 T {CDC: 2 pF MIM on vbpc, filters the resistor noise.} 1540 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2240 0 0 {name=CDR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2210 0 1 {name=l107 lab=vcmref}
-C {devices/lab_pin.sym} 0 2270 0 1 {name=l108 lab=vss}
-T {CDR: 1 pF MIM on vcmref, holds it against the CMFB refresh kicks in p1.} 140 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2240 0 0 {name=CDN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 2210 0 1 {name=l109 lab=vbnc}
 C {devices/lab_pin.sym} 1400 2270 0 1 {name=l110 lab=vss}

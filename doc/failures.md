@@ -97,8 +97,11 @@ deck at the corner named with one change (kept in the run folder, not committed)
   deg; 0.2 to 1 pF from rdb to ground 32 to 37 deg (worse); CDR 4 pF 40.6 / 35.2 deg, 10 pF 47.8 /
   41.4 deg; MRQB at L = 4 um 35.8 / 32.7 deg. A 10 nA current step into rdb rings as a loop of 36 to
   46 deg (logarithmic decrement, seven of the eight corner-mode pairs, within 1.6 deg of the loop
-  gain's margin; ss_hot low power has no undershoot to read). Fix: not made yet (the bias's sizes
-  are the lead's); the two rows are pending.
+  gain's margin; ss_hot low power has no undershoot to read). Fix: CDR removed, which makes the loop
+  its OTA twin's (inner_loops: 72.2 to 79.6 deg at every corner in both modes). vcmref loads only
+  the CMFB's refresh caps in p1; without CDR the stage's figures stayed the same at every corner
+  (step_fast, step_lp, mode_change on the attempt's netlists: output CM, vcmc departure and
+  settling equal to the fourth digit).
 - **The local CM loop's DC sign reads +1.** inner_loops prints s1cm_dc_sign = +1 at every corner in
   both modes, with 34 to 40 dB of DC loop gain and 80.6 to 94.5 deg of phase margin. Cause: with the
   local loop broken, the first stage's CM is left to a positive outer path: o1 CM -> second stage ->
