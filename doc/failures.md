@@ -99,9 +99,9 @@ deck at the corner named with one change (kept in the run folder, not committed)
   46 deg (logarithmic decrement, seven of the eight corner-mode pairs, within 1.6 deg of the loop
   gain's margin; ss_hot low power has no undershoot to read). Fix: CDR removed, which makes the loop
   its OTA twin's (inner_loops: 72.2 to 79.6 deg at every corner in both modes). vcmref loads only
-  the CMFB's refresh caps in p1; without CDR the stage's figures stayed the same at every corner
-  (step_fast, step_lp, mode_change on the attempt's netlists: output CM, vcmc departure and
-  settling equal to the fourth digit).
+  the CMFB's refresh caps in p1; without CDR the stage's figures stayed the same (attempt runs:
+  step_fast's output CM and vcmc departure at tt and ff_cold, and mode_change's first samples at
+  every corner, equal to the fourth digit).
 - **The local CM loop's DC sign reads +1.** inner_loops prints s1cm_dc_sign = +1 at every corner in
   both modes, with 34 to 40 dB of DC loop gain and 80.6 to 94.5 deg of phase margin. Cause: with the
   local loop broken, the first stage's CM is left to a positive outer path: o1 CM -> second stage ->
