@@ -1,8 +1,10 @@
 * vensettle: fully differential switched-capacitor gain-of-two stage (SKY130, 1.8 V devices).
-* The stage above the leaf cells. It holds the four xschem cells (sampler, ota, cmfb, bias), the
-* 0 V / 0 A probe sources at the OTA outputs for Middlebrook injection, and, until the blocks are
-* drawn, estimated loads: wiring on the nets between blocks, and the bottom-plate parasitic of each
-* MIM capacitor (the cap_mim_m3_1 model has none), taken as 7.5% of the plate's capacitance.
+* The stage above the leaf cells. It holds the four cells (sampler, ota, cmfb, bias), the 0 V / 0 A
+* probe sources at the OTA outputs for Middlebrook injection, and estimated loads for what no
+* extraction holds: the bottom-plate parasitic of each MIM capacitor of the sampler (the
+* cap_mim_m3_1 model has none; the sampler is not drawn), taken as 7.5% of the plate's capacitance,
+* and the wiring of the nets between cells. The drawn cells (signoff/vensettle.toml gives each its
+* layout) bring their own parasitics in their extracted netlists: their estimates are not here.
 *
 * Phases come from the bench: p1 samples (input TGs on, outputs and first-stage outputs shorted),
 * p1e is p1 with its falling edge 1 ns early (summing nodes to vicm: bottom-plate sampling), p2
@@ -26,15 +28,15 @@ vprn voutn oon dc 0 ac 0
 iprp vss oop dc 0 ac 0
 iprn vss oon dc 0 ac 0
 
-* Estimated bottom-plate parasitics of the MIM units (7.5% to substrate), until drawn:
+* Estimated bottom-plate parasitics of the sampler's MIM units (7.5% to substrate):
 * Cs = 4 x 0.6 pF per side, bottom plate on bp/bn (the sampled side): 180 fF.
 cbpp bp vss 180f
 cbpn bn vss 180f
-* Cf = 2 x 0.6 pF per side, bottom plate on the outputs: 90 fF; the CMFB's 0.1 pF sense cap and
-* 0.3 pF refresh cap per side have theirs on the output side too: 30 fF. The OTA's 3.6 pF Miller
-* caps have their bottom plates on the outputs as well: 270 fF.
-cbop voutp vss 390f
-cbon voutn vss 390f
+* Cf = 2 x 0.6 pF per side, bottom plate on the outputs: 90 fF. The OTA's 3.6 pF Miller caps have
+* their bottom plates on the outputs as well: 270 fF until the OTA is drawn. (The CMFB's caps are
+* drawn: their bottom plates are in its extraction.)
+cbop voutp vss 360f
+cbon voutn vss 360f
 
 * Estimated wiring between blocks (about 0.1 fF/um of metal 2 over 100..200 um runs):
 cwsp sp vss 10f
