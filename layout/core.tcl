@@ -4,7 +4,7 @@
 # A cell is rows of kit fingers (one kit MOS per row segment, its fingers sharing diffusion),
 # metal2 stubs from every terminal to metal1 tracks, metal3 risers, the kit's guard rings, and its
 # ports labelled on metal in its top. Units: um.
-if {![info exists core_cells]} {set core_cells {cmfb}}
+if {![info exists core_cells]} {set core_cells {cmfb bias}}
 snap internal
 
 # ---- shared procs -------------------------------------------------------------------------------
@@ -16,7 +16,7 @@ proc selbox {type} {             ;# bounding box (um) of one layer's paint in th
     set b [lmap v [select bbox] {expr {$v * [cif scale out]}}]; select clear; return $b
 }
 # One kit device (kind, its parameters) in a cell of its own, drawn once; ::geo holds the box of
-# its gates (MOS) or its plate (MIM) in the cell's coordinates.
+# its gates (MOS), its plate (MIM) or its end contacts (resistor) in the cell's coordinates.
 proc kit {kind pars} {
     global cell geo kits
     set key "$kind $pars"
@@ -28,6 +28,8 @@ proc kit {kind pars} {
     property FIXED_BBOX {}       ;# the kit's MIM sets one; the cell's box is its paint
     if {[string match *cap_mim* $kind]} {
         set geo($name) [selbox mimcap]
+    } elseif {[string match *res_* $kind]} {   ;# poly resistor: its end contacts
+        set geo($name) [selbox xpc]
     } else {                     ;# gates, and the poly contacts' centre line
         set g [selbox [string map {_ ""} [regsub {^sky130_fd_pr__(.fet)_01v8} $kind {\1}]]]
         set c [selbox pc]
@@ -203,6 +205,180 @@ proc draw_cmfb {} {
         pin $net m1 $x $y
     }
     pin vcmc m4 0 [expr {$yc + 1.5}]
+}
+
+# ---- bias: wide-swing cascode bias with binary legs (xschem/bias.sch) ---------------------------
+# A folded poly resistor (the kit's res_high_po_0p69 with snake 1: nx fingers of length l, both end
+# contacts at the bottom) with its left end contact's centre at x y; an mcon on each end contact,
+# its terminals n0 (left) and n1 (right). Returns the right contact's x.
+proc res {nx l x y n0 n1} {
+    global geo term
+    set kind sky130_fd_pr__res_high_po_0p69
+    set pars [list w 0.69 l $l nx $nx snake 1 guard 0]
+    set name [kit $kind $pars]
+    lassign $geo($name) x1 y1 x2 y2
+    # Flattened into the cell: Magic writes a resistor in a subcell without its RPM layer, and
+    # then it reads back as res_generic_po.
+    flatten -doinplace [place $name [expr {$x1 + 0.345}] [expr {($y1 + $y2) / 2}] $x $y]
+    set xr [expr {$x + $x2 - $x1 - 0.69}]
+    foreach xt [list $x $xr] net [list $n0 $n1] {
+        at [expr {$xt - 0.085}] [expr {$y - 0.085}] [expr {$xt + 0.085}] [expr {$y + 0.085}]
+        sky130::mcon_draw
+        lappend term($net) [list $xt $y]
+    }
+    return $xr
+}
+# Rows of one band, left to right from x, gap um apart: each {kind w l pitch nets}. Returns the
+# last column's x.
+proc band {x y side gap rows} {
+    foreach r $rows {
+        lassign $r kind w l pitch nets
+        set pp [row $kind $w $l $x $y $nets $side $pitch]
+        set x [expr {$x + $pp * ([llength $nets] - 1) / 2 + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+# Strap the net's terminals with y in [ylo, yhi] to a track at y, which reaches the x in reach and
+# the net's spine (a metal3 riser at spine(net), right of every row) if it has one.
+proc track {net y ylo yhi {reach {}}} {
+    global spine tracks
+    if {[info exists spine($net)]} {lappend reach $spine($net)}
+    strap $net $y $reach $ylo $yhi
+    lappend tracks($net) $y
+}
+proc draw_bias {} {
+    global term spine tracks
+    # Every size, here only (LVS holds them to the schematic):
+    set wu 4.0         ;# every matched MOS finger W (um): the kit's models bin by finger width
+    set lu 1.0         ;# the NMOS mirror's L: MI0 and the legs, 2-finger units of 4 / 1 um
+    set lm 0.5         ;# PMOS mirror, vbnc diode MBC, replica MDR/MRFB, MA, MC: L 0.5
+    set lq 8.0         ;# MRQB, the follower's small load: 2 / 8
+    set lf 1.0         ;# MBL1/MBL2, the triode foot: 0.42 / 1
+    set ls 0.15        ;# leg switches (W 2), MSB (W 1), inverter (MIN 0.5, MIP 1): minimum L
+    set n sky130_fd_pr__nfet_01v8
+    set nl ${n}_lvt
+    set p sky130_fd_pr__pfet_01v8
+    set pl ${p}_lvt
+    set pd 0.8         ;# pitch where a diffusion strap crosses its row (metal2 stubs 0.4 apart)
+    # Heights (bottom up): the mirror band N1 (gates down) and its drain tracks; band N2 (vbnc and
+    # vcmref generators, gates up) with tracks below and above; the PMOS band P (gates down), the
+    # vdd well and MA's own well, with tracks below and above; the cap band; the resistors under
+    # the big caps. Tracks 0.5 apart; a ring 0.6 from the nearest track.
+    set y1 4.125                             ;# N1: iref, lpb tracks at 0, 0.5; p+ ring at 1.1
+    set t1 [expr {$y1 + 3.35}]               ;# N1 drain tracks t1 .. t1 + 2.5, N2's t1 + 3 .. 4
+    set y2 [expr {$t1 + 7.35}]               ;# N2: p+ ring from y2 - 2.75 to y2 + 3.025
+    set t2 [expr {$y2 + 3.625}]              ;# N2 gate tracks t2 .. t2 + 2 (lp, shared with P)
+    set y3 [expr {$t2 + 7.125}]              ;# P: gate tracks t2 + 2 .. 3.5, n+ rings at y3 - 3.025
+    set t3 [expr {$y3 + 3.35}]               ;# P diffusion tracks t3 .. t3 + 2 (xn, shared)
+    set tc [expr {$t3 + 2.5}]                ;# cap band tc .. tc + 3
+    set yr [expr {$tc + 5.8}]                ;# resistors' end contacts; their p+ ring at yr - 2.2
+    array unset spine; array unset tracks
+    set x 63.0
+    foreach net {vss vdd vbp lpb vicm vbpc vbnc rdb vcmref yn} {
+        set spine($net) $x; set x [expr {$x + 0.8}]
+    }
+    # Widths are written as decimals: row halves W, and Tcl's 1 / 2 is 0.
+    # N1: the mirror, 20 units of one 2-finger device (S g D g S, sources shared), mirror-
+    # symmetric about the centre but for the two 1-unit legs ML1 (vbp) and ML2 (l2) beside it:
+    # MI0 8 units (iref), ML4 4 (l4), ML3 2 (l3), MU1 2 (vicm), MU2 2 (vbpc); a shorted dummy at
+    # each end. Then the leg switches MS2, MS3 (shared drain vbp) and MS4.
+    set nets {vss vss vss}
+    foreach d {vicm l4 iref l3 iref l4 iref vbpc iref vbp l2 iref vbpc iref l4 iref l3 iref l4 vicm} {
+        lappend nets iref $d iref vss
+    }
+    lappend nets vss vss
+    set xr1 [band 1.6 $y1 b 2.0 [list [list $n $wu $lu 0 $nets] \
+        [list $n 2.0 $ls 0 {l2 lpb vbp lpb l3}] [list $n 2.0 $ls 0 {vbp lpb l4}]]]
+    ring 0.7 1.1 [expr {$xr1 + 0.9}] [expr {$y1 + 2.75}] p
+    track iref 0 -1e9 $t1
+    track lpb 0.5 -1e9 $y1
+    strap vss 1.1 {} -1e9 $y1                ;# the dummies' gates, on the ring
+    track vss [expr {$y1 + 2.75}] $y1 $t1
+    foreach {net i} {vicm 0 vbpc 1 l2 2 l3 3 l4 4 vbp 5} {
+        track $net [expr {$t1 + 0.5 * $i}] $y1 $t1
+    }
+    # N2: MRQB, MDR, MRFB (LVT), the vbnc diode MBC over its triode foot MBL1/MBL2, MSB, MIN.
+    set mrfb vcmref
+    for {set k 0} {$k < 6} {incr k} {lappend mrfb rdb vdd rdb vcmref}
+    set xr2 [band 1.6 $y2 t 1.8 [list [list $nl 2.0 $lq 0 {vcmref vcmref vss}] \
+        [list $nl $wu $lm $pd {vss vcmref rdb vcmref vss}] [list $nl $wu $lm $pd $mrfb] \
+        [list $n $wu $lm $pd {ybc vbnc vbnc vbnc ybc}] [list $n 0.42 $lf 0 {ybc vbnc yb2 vbnc vss}] \
+        [list $n 1.0 $ls 0 {yb2 lpb vss}] [list $n 0.5 $ls $pd {vss lp lpb}]]]
+    ring 0.7 [expr {$y2 - 2.75}] [expr {$xr2 + 0.9}] [expr {$y2 + 3.025}] p
+    set lo [expr {$t1 + 2.75}]; set hi [expr {$t2 + 2.25}]
+    foreach {net i} {ybc 0 yb2 1 vdd 2} {
+        track $net [expr {$t1 + 3 + 0.5 * $i}] $lo $y2
+    }
+    track vss [expr {$y2 - 2.75}] $lo $y2
+    foreach {net i} {vbnc 0 lpb 1 vcmref 2 rdb 3} {
+        track $net [expr {$t2 + 0.5 * $i}] $lo $hi
+    }
+    # P: MA in its own n-well (xn, its bulk), then in the vdd well the PMOS mirror as 2-finger
+    # units R D R C R (MPR 3 units, rdb; MPD, the vbp diode; MPC, vbnc) between shorted dummies,
+    # the cascode replica MC (LVT) and the inverter's MIP.
+    set xd 2.2
+    row $pl $wu $lm $xd $y3 {xn vicm vicm vicm xn} b $pd
+    ring [expr {$xd - 0.9}] [expr {$y3 - 3.025}] [expr {$xd + 2 * $pd + 0.9}] [expr {$y3 + 2.75}] n
+    lappend term(xn) [list [expr {$xd + $pd}] [expr {$y3 + 2.75}]]
+    set xp [expr {$xd + 2 * $pd + 4.8}]
+    set nets {vdd vdd vdd}
+    foreach d {rdb vbp rdb vbnc rdb} {lappend nets vbp $d vbp vdd}
+    lappend nets vdd vdd
+    set xr3 [band $xp $y3 b 2.0 [list [list $p $wu $lm $pd $nets] \
+        [list $pl $wu $lm $pd {yn vbpc vbpc vbpc yn}] [list $p 1.0 $ls 0 {vdd lp lpb}]]]
+    ring [expr {$xp - 0.9}] [expr {$y3 - 3.025}] [expr {$xr3 + 0.9}] [expr {$y3 + 2.75}] n
+    set lo [expr {$t2 + 2.25}]; set hi [expr {$t3 + 2.25}]
+    strap lp [expr {$t2 + 2}] {} $t1 $hi
+    foreach {net i} {vbp 1 vbpc 2 vicm 3} {
+        track $net [expr {$t2 + 2 + 0.5 * $i}] $lo $hi
+    }
+    strap vdd [expr {$y3 - 3.025}] {} $lo $y3     ;# the dummies' gates, on the ring
+    track vdd [expr {$y3 + 2.75}] $y3 $hi
+    foreach {net i} {vbnc 0 rdb 1 yn 2 lpb 3} {
+        track $net [expr {$t3 + 0.5 * $i}] $y3 $hi
+    }
+    # The resistors under CDI and CDC, in a p+ ring: RX (xn to vdd) and RY (yn to vdd), each one
+    # kit resistor folded into 31 um fingers (Magic extracts l within 0.1% of the schematic's).
+    set xx [res 8 30.916 3.0 $yr xn vdd]
+    set xy [res 20 31.14 [expr {$xx + 1.8}] $yr yn vdd]
+    ring 1.5 [expr {$yr - 2.2}] [expr {$xy + 1.5}] [expr {$yr + 33.75}] p
+    lappend term(vss) [list 25.0 [expr {$yr - 2.2}]]
+    strap xn [expr {$t3 + 2}]
+    # Caps: CDI (vicm) | CDC (vbpc) over the resistors; CDR (vcmref) | CDN (vbnc) over bands N2 and
+    # P; bottom-plate contacts outward. Risers from the cap band: up to CDI and CDC, down to CDR
+    # and CDN, each top plate's via3 2 um from its plate (its metal3 1.34 um from any plate).
+    set xi 2.4; set xc [expr {$xi + 31.5 + 2}]         ;# CDI's and CDC's plates (left edges)
+    set xr 2.4; set xn [expr {$xr + 22 + 1.8}]         ;# CDR's and CDN's
+    set yq [expr {$tc - 24}]                           ;# CDR's and CDN's lower edge
+    array set up {vss {6 10 30 60} vicm 20 vbpc 50 vcmref 16 vbnc 40 yn {} vdd {}}
+    foreach {net i} {vss 0 vicm 1 vbpc 2 vcmref 3 vbnc 4 yn 5 vdd 6} {
+        track $net [expr {$tc + 0.5 * $i}] [expr {$tc - 0.25}] 1e9 $up($net)
+        set tcap($net) [expr {$tc + 0.5 * $i}]
+    }
+    foreach net [array names spine] {
+        set ys [lsort -real -unique $tracks($net)]
+        foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {rise $spine($net) $a $b}
+    }
+    set yc [expr {$yr + 1.12}]                         ;# CDI's and CDC's lower edge
+    mim 31.5 $xi $yc 1
+    mim 31.5 $xc $yc
+    mim 22 $xr $yq 1
+    mim 22 $xn $yq
+    foreach {net yv yp} [list vicm [expr {$yc - 2}] [expr {$yc + 1.5}] vbpc [expr {$yc - 2}] \
+            [expr {$yc + 1.5}] vcmref $tc [expr {$tc - 3.5}] vbnc $tc [expr {$tc - 3.5}]] {
+        set x $up($net)
+        rise $x $tcap($net) $yv 4
+        rect m4 [expr {$x - 0.2}] [expr {min($yv, $yp)}] [expr {$x + 0.2}] [expr {max($yv, $yp)}]
+    }
+    foreach {x y} [list 10 [expr {$yc + 1}] 60 [expr {$yc + 1}] 6 [expr {$tc - 3}] 30 [expr {$tc - 3}]] {
+        rise $x $tcap(vss) $y 3                        ;# into a bottom plate
+    }
+    # Ports.
+    foreach {net y} [list iref 0 vicm $t1 vbpc [expr {$t1 + 0.5}] vbp [expr {$t1 + 2.5}] \
+                         vbnc $t2 vcmref [expr {$t2 + 1}] vdd [expr {$y3 + 2.75}] vss 1.1] {
+        pin $net m1 [expr {[info exists spine($net)] && $net ne {vss} ? $spine($net) : 30}] $y
+    }
+    pin lp m1 [lindex $term(lp) 0 0] [expr {$t2 + 2}]
 }
 
 # ---- draw each cell of core_cells into build/layout/CELL.gds -----------------------------------
