@@ -277,7 +277,7 @@ proc draw_bias {} {
     foreach net {vss vdd vbp lpb vicm vbpc vbnc rdb vcmref yn} {
         set spine($net) $x; set x [expr {$x + 0.8}]
     }
-    # Widths are written as decimals: row halves W, and Tcl's 1 / 2 is 0.
+    # (Widths are written as decimals: row halves W, and in Tcl 1 / 2 is 0.)
     # N1: the mirror, 20 units of one 2-finger device (S g D g S, sources shared), mirror-
     # symmetric about the centre but for the two 1-unit legs ML1 (vbp) and ML2 (l2) beside it:
     # MI0 8 units (iref), ML4 4 (l4), ML3 2 (l3), MU1 2 (vicm), MU2 2 (vbpc); a shorted dummy at
@@ -347,8 +347,8 @@ proc draw_bias {} {
     # Caps: CDI (vicm) | CDC (vbpc) over the resistors; CDR (vcmref) | CDN (vbnc) over bands N2 and
     # P; bottom-plate contacts outward. Risers from the cap band: up to CDI and CDC, down to CDR
     # and CDN, each top plate's via3 2 um from its plate (its metal3 1.34 um from any plate).
-    set xi 2.4; set xc [expr {$xi + 31.5 + 2}]         ;# CDI's and CDC's plates (left edges)
-    set xr 2.4; set xn [expr {$xr + 22 + 1.8}]         ;# CDR's and CDN's
+    set xdi 2.4; set xdc [expr {$xdi + 31.5 + 2}]      ;# CDI's and CDC's plates (left edges)
+    set xdr 2.4; set xdn [expr {$xdr + 22 + 1.8}]      ;# CDR's and CDN's
     set yq [expr {$tc - 24}]                           ;# CDR's and CDN's lower edge
     array set up {vss {6 10 30 60} vicm 20 vbpc 50 vcmref 16 vbnc 40 yn {} vdd {}}
     foreach {net i} {vss 0 vicm 1 vbpc 2 vcmref 3 vbnc 4 yn 5 vdd 6} {
@@ -360,10 +360,10 @@ proc draw_bias {} {
         foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {rise $spine($net) $a $b}
     }
     set yc [expr {$yr + 1.12}]                         ;# CDI's and CDC's lower edge
-    mim 31.5 $xi $yc 1
-    mim 31.5 $xc $yc
-    mim 22 $xr $yq 1
-    mim 22 $xn $yq
+    mim 31.5 $xdi $yc 1
+    mim 31.5 $xdc $yc
+    mim 22 $xdr $yq 1
+    mim 22 $xdn $yq
     foreach {net yv yp} [list vicm [expr {$yc - 2}] [expr {$yc + 1.5}] vbpc [expr {$yc - 2}] \
             [expr {$yc + 1.5}] vcmref $tc [expr {$tc - 3.5}] vbnc $tc [expr {$tc - 3.5}]] {
         set x $up($net)

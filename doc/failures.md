@@ -81,6 +81,11 @@ signoff/vensettle.toml`, all on 2026-12-25. Noise figures are at 125 C.
 - **cm_startup_cycles never reached.** With the first OTA the output CM sat 14 mV from 0.9 V, so
   the start-up figure (within 5 mV of 0.9 V) read 42, all cycles. After the CM fixes above it
   reads 13 (fast) and 14 (low power) at tt.
+- **Bias supply current 152 uA.** bias_legs at tt (`signoff sim signoff/core.toml bias_legs`)
+  first printed isupply_ua = 152 (fast) against the 55 uA of the design (two 10 uA branches, MPR's
+  30 uA, two 2.5 uA sinks). Cause: the bench's measuring devices (the copies of MPD and MPC, the
+  13-finger cascode fixture) were fed from the cell's own vdd source. Fix: they have their own
+  supply; isupply_ua reads 55.9 (fast) and 11.9 uA (low power).
 
 ## Loops inside the cells (issue 6, FR-3)
 
@@ -194,3 +199,26 @@ deck at the corner named with one change (kept in the run folder, not committed)
   viagt, viagb) failed Magic's full rules at every corner, where the strips meet: mcon spacing
   (mcon.2) and metal1 width (met1.1). Fix: metal1 on the top and bottom sides only; li joins all
   four sides.
+- **Bias resistors read back as res_generic_po.** `signoff extract signoff/core.toml bias`: "res_generic_po:
+  2 in the layout, 0 in the schematic; res_high_po: 0 in the layout, 2 in the schematic", with
+  Magic's own DRC clean. Cause: Magic writes a kit resistor that sits in a subcell without its RPM
+  layer (86/20; only a sliver at the parent's level), and reading the GDS back makes
+  poly-with-resistor-marker but no RPM a generic poly resistor. Fix: `res` flattens each placed
+  resistor into the cell (`flatten -doinplace`); both then extract as res_high_po_0p69.
+- **Bias cap top plates open.** The same extraction: "port vicm lacks 1 cap_mim_m3_1 top plate"
+  (also vbpc, vbnc). Cause: a cap-band track had no terminal in its band, so `strap` drew it only
+  around the net's spine, and the riser to the plate stood beside it. Fix: the track reaches the
+  riser's x (`track`'s reach list).
+- **MIM spacing to unrelated metal3 (capm.11, 1.34 um).** Magic's full rules, 492 errors on the
+  first bias cut: risers in the channel between two caps 0.65 um from a plate, a bottom plate's
+  metal3 0.9 um from its neighbour's plate, and a via3 placed 1.34 um below its plate whose metal3
+  pad then lies 1.12 um from it. Fix: risers at least 1.53 um from any plate, plates 1.6 um or
+  more apart where a bottom plate faces another cap, each top plate's via3 2 um from its plate.
+- **Integer widths in `row`.** A W written as 1 put the via1 of a W 1 device at its diffusion's
+  centre (`row` halves W in Tcl's expr, where 1 / 2 is 0), 0.01 um from the gate strap's metal2
+  (met2.2, MIP). Fix: every W is written as a decimal (1.0).
+- **A port label off its metal.** The vss label placed on the spine's x at the ring's height,
+  where there was no metal1, gave Magic a metal1 island the size of the label (met1.6, minimum
+  area). Fix: the label sits on the ring's metal1.
+- **N-well spacing (nwell.2a, 1.27 um)** between MA's own n-well (xn) and the vdd well: the rings
+  were 1.7 um apart. Fix: 4.8 um between MA's last column and the PMOS row's first.
