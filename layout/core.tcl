@@ -270,11 +270,11 @@ proc draw_bias {} {
     set t2 [expr {$y2 + 3.625}]              ;# N2 gate tracks t2 .. t2 + 2 (lp, shared with P)
     set y3 [expr {$t2 + 7.125}]              ;# P: gate tracks t2 + 2 .. 3.5, n+ rings at y3 - 3.025
     set t3 [expr {$y3 + 3.35}]               ;# P diffusion tracks t3 .. t3 + 2 (xn, shared)
-    set tc [expr {$t3 + 2.5}]                ;# cap band tc .. tc + 3
-    set yr [expr {$tc + 5.8}]                ;# resistors' end contacts; their p+ ring at yr - 2.2
+    set tc [expr {$t3 + 2.5}]                ;# cap band tc .. tc + 2.5
+    set yr [expr {$tc + 5.3}]                ;# resistors' end contacts; their p+ ring at yr - 2.2
     array unset spine; array unset tracks
     set x 63.0
-    foreach net {vss vdd vbp lpb vicm vbpc vbnc rdb vcmref yn} {
+    foreach net {vss vdd vbp lpb vicm vbpc vbnc rdb yn} {
         set spine($net) $x; set x [expr {$x + 0.8}]
     }
     # (Widths are written as decimals: row halves W, and in Tcl 1 / 2 is 0.)
@@ -344,14 +344,13 @@ proc draw_bias {} {
     ring 1.5 [expr {$yr - 2.2}] [expr {$xy + 1.5}] [expr {$yr + 33.75}] p
     lappend term(vss) [list 25.0 [expr {$yr - 2.2}]]
     strap xn [expr {$t3 + 2}]
-    # Caps: CDI (vicm) | CDC (vbpc) over the resistors; CDR (vcmref) | CDN (vbnc) over bands N2 and
-    # P; bottom-plate contacts outward. Risers from the cap band: up to CDI and CDC, down to CDR
-    # and CDN, each top plate's via3 2 um from its plate (its metal3 1.34 um from any plate).
+    # Caps: CDI (vicm) | CDC (vbpc) over the resistors, CDN (vbnc) over bands N2 and P; their
+    # bottom-plate contacts outward. Risers from the cap band: up to CDI and CDC, down to CDN, each
+    # top plate's via3 2 um from its plate (its metal3 1.34 um from any plate).
     set xdi 2.4; set xdc [expr {$xdi + 31.5 + 2}]      ;# CDI's and CDC's plates (left edges)
-    set xdr 2.4; set xdn [expr {$xdr + 22 + 1.8}]      ;# CDR's and CDN's
-    set yq [expr {$tc - 24}]                           ;# CDR's and CDN's lower edge
-    array set up {vss {6 10 30 60} vicm 20 vbpc 50 vcmref 16 vbnc 40 yn {} vdd {}}
-    foreach {net i} {vss 0 vicm 1 vbpc 2 vcmref 3 vbnc 4 yn 5 vdd 6} {
+    set xdn 26.2; set yq [expr {$tc - 24}]             ;# CDN's lower left corner
+    array set up {vss {10 30 60} vicm 20 vbpc 50 vbnc 40 yn {} vdd {}}
+    foreach {net i} {vss 0 vicm 1 vbpc 2 vbnc 3 yn 4 vdd 5} {
         track $net [expr {$tc + 0.5 * $i}] [expr {$tc - 0.25}] 1e9 $up($net)
         set tcap($net) [expr {$tc + 0.5 * $i}]
     }
@@ -362,23 +361,25 @@ proc draw_bias {} {
     set yc [expr {$yr + 1.12}]                         ;# CDI's and CDC's lower edge
     mim 31.5 $xdi $yc 1
     mim 31.5 $xdc $yc
-    mim 22 $xdr $yq 1
     mim 22 $xdn $yq
     foreach {net yv yp} [list vicm [expr {$yc - 2}] [expr {$yc + 1.5}] vbpc [expr {$yc - 2}] \
-            [expr {$yc + 1.5}] vcmref $tc [expr {$tc - 3.5}] vbnc $tc [expr {$tc - 3.5}]] {
+            [expr {$yc + 1.5}] vbnc $tc [expr {$tc - 3.5}]] {
         set x $up($net)
         rise $x $tcap($net) $yv 4
         rect m4 [expr {$x - 0.2}] [expr {min($yv, $yp)}] [expr {$x + 0.2}] [expr {max($yv, $yp)}]
     }
-    foreach {x y} [list 10 [expr {$yc + 1}] 60 [expr {$yc + 1}] 6 [expr {$tc - 3}] 30 [expr {$tc - 3}]] {
+    foreach {x y} [list 10 [expr {$yc + 1}] 60 [expr {$yc + 1}] 30 [expr {$tc - 3}]] {
         rise $x $tcap(vss) $y 3                        ;# into a bottom plate
     }
     # Ports.
-    foreach {net y} [list iref 0 vicm $t1 vbpc [expr {$t1 + 0.5}] vbp [expr {$t1 + 2.5}] \
-                         vbnc $t2 vcmref [expr {$t2 + 1}] vdd [expr {$y3 + 2.75}] vss 1.1] {
-        pin $net m1 [expr {[info exists spine($net)] && $net ne {vss} ? $spine($net) : 30}] $y
+    foreach {net y} [list vicm $t1 vbpc [expr {$t1 + 0.5}] vbp [expr {$t1 + 2.5}] vbnc $t2 \
+                         vdd [expr {$y3 + 2.75}]] {
+        pin $net m1 $spine($net) $y
     }
-    pin lp m1 [lindex $term(lp) 0 0] [expr {$t2 + 2}]
+    foreach {net y} [list iref 0 vcmref [expr {$t2 + 1}] lp [expr {$t2 + 2}]] {
+        pin $net m1 [lindex $term($net) 0 0] $y
+    }
+    pin vss m1 30 1.1
 }
 
 # ---- draw each cell of core_cells into build/layout/CELL.gds -----------------------------------
