@@ -4,7 +4,7 @@
 # A cell is rows of kit fingers (one kit MOS per row segment, its fingers sharing diffusion),
 # metal2 stubs from every terminal to metal1 tracks, metal3 risers, the kit's guard rings, and its
 # ports labelled on metal in its top. Units: um.
-if {![info exists core_cells]} {set core_cells {cmfb}}
+if {![info exists core_cells]} {set core_cells {cmfb ota}}
 snap internal
 
 # ---- shared procs -------------------------------------------------------------------------------
@@ -203,6 +203,229 @@ proc draw_cmfb {} {
         pin $net m1 $x $y
     }
     pin vcmc m4 0 [expr {$yc + 1.5}]
+}
+
+# ---- ota: two-stage Miller OTA (xschem/ota.sch) -------------------------------------------------
+# A row of several devices' fingers sharing diffusion, centred on xc. seq has one character a
+# finger: a letter is a device of devs (letter -> {a gate b}), - a dummy, | a break in the
+# diffusion (one empty column). Fingers alternate in direction, the first of each piece with its
+# a on the left, so neighbours share a diffusion; a dummy has both sides on its neighbour's net,
+# and its gate on devs' -, or on that net if - is = (a shorted dummy, which LVS drops). A column
+# that two neighbours see as different nets stops the script. Returns the pitch.
+proc line {kind w l xc y seq devs side} {
+    set p [expr {max($l + 0.29, 0.54)}]
+    set x [expr {$xc - ([string length $seq] + [regexp -all {\|} $seq]) * $p / 2}]
+    foreach part [split $seq |] {
+        set n [string length $part]
+        set col [lrepeat [expr {$n + 1}] {}]
+        set o 0
+        for {set i 0} {$i < $n} {incr i} {
+            set c [string index $part $i]
+            if {$c eq "-"} continue
+            lassign [dict get $devs $c] a g b
+            foreach j [list $i [expr {$i + 1}]] e [expr {$o ? [list $b $a] : [list $a $b]}] {
+                if {[lindex $col $j] ni [list {} $e]} {error "line $part: column $j is [lindex $col $j] and $e"}
+                lset col $j $e
+            }
+            set o [expr {!$o}]
+        }
+        foreach pass [split $part ""] {          ;# dummies take their neighbour's net
+            for {set i 0} {$i < $n} {incr i} {
+                if {[string index $part $i] ne "-"} continue
+                set a [lindex $col $i]; set b [lindex $col [expr {$i + 1}]]
+                if {$a eq ""} {lset col $i $b} elseif {$b eq ""} {lset col [expr {$i + 1}] $a} \
+                    elseif {$a ne $b} {error "line $part: dummy $i between $a and $b"}
+            }
+        }
+        set nets [lindex $col 0]
+        for {set i 0} {$i < $n} {incr i} {
+            set c [string index $part $i]
+            set g [expr {$c ne "-" ? [lindex [dict get $devs $c] 1] :
+                         [dict get $devs -] eq "=" ? [lindex $col $i] : [dict get $devs -]}]
+            lappend nets $g [lindex $col [expr {$i + 1}]]
+        }
+        row $kind $w $l $x $y $nets $side $p
+        set x [expr {$x + ($n + 2) * $p}]
+    }
+    return $p
+}
+# The terminals of a row at y: its gates' (g) or its diffusion's (d) line, as {ylo yhi} for strap.
+proc side {y s what} {
+    set k [expr {($s eq "t") == ($what eq "g") ? 1 : -1}]
+    return [lsort -real [list [expr {$y + $k * 0.1}] [expr {$y + $k * 2.6}]]]
+}
+# A channel's tracks: nets on y0, y0 + dy, ...; each {net reach} straps the terminals in the
+# window; ::ty(tag.net) keeps each track's y. Returns the next free y.
+proc tracks {tag y0 dy window args} {
+    foreach {net reach} $args {
+        strap $net $y0 $reach {*}$window
+        set ::ty($tag.$net) $y0
+        set y0 [expr {$y0 + $dy}]
+    }
+    return $y0
+}
+# A metal2 link at x joining metal1 tracks at ys; a metal3 riser at x through tracks at ys (end as
+# in rise, at the last).
+proc link {x args} {
+    foreach y $args {via 1 $x $y}
+    rect m2 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$args] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$args]
+}
+proc riser {x ys {end 1}} {
+    set ys [lsort -real $ys]
+    foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
+        rise $x $a $b [expr {$b == [lindex $ys end] ? $end : 1}]
+    }
+}
+
+proc draw_ota {} {
+    global ty
+    set pn sky130_fd_pr__pfet_01v8      ;# vbp mirrors: tail, CM-sense tail, replica, loads
+    set pl sky130_fd_pr__pfet_01v8_lvt  ;# input pair, cascodes, CM sense, reset switch
+    set nn sky130_fd_pr__nfet_01v8      ;# NMOS cascodes
+    set nl sky130_fd_pr__nfet_01v8_lvt  ;# loads, drivers, tracking, replica, reset switch
+    set w 4                             ;# every matched finger 4 um wide (the models bin on it)
+    set dy 0.5                          ;# track pitch
+    # Rows bottom up (y: diffusion centre line). A row's first gate track is 2.9 from its centre,
+    # its first diffusion track 2.5. Ring lines: 0.5 beyond the last track; 1.5 from a p ring to
+    # an n ring, 2.0 between n rings of two nets (n-well spacing).
+    # NMOS, in one p+ ring: N1 drivers and tracking (ABBA, the tracking pair split to both ends),
+    # replica MRN, its follower MRF, MRQ; N2 loads MNL1/2 (ABBA) with the diodes MCD, MCD2;
+    # N3 cascodes MNC1/2 (A4|B8|A4, no shared net) and the reset switch MRSN.
+    set yNB 0
+    set yN1 [expr {$yNB + 0.5 + 4 * $dy + 2.5}]     ;# C0: outp outn rd vr1 vdd
+    set yN2 [expr {$yN1 + 2.9 + 7 * $dy + 2.9}]     ;# C1: 5 + vss + 2 gate tracks
+    set yN3 [expr {$yN2 + 2.5 + 8 * $dy + 2.5}]     ;# C2: 5 + 4 diffusion tracks
+    set yNT [expr {$yN3 + 2.9 + 2 * $dy}]           ;# C3: vbnc rst
+    # PMOS cascodes MPC1/2 in an n+ ring at vdd: A6|B16|A20|B16|A6, breaks at +-11 and +-29
+    # pitches; the d1 risers pass at the inner breaks. MRSP beside them.
+    set yBB [expr {$yNT + 1.5}]
+    set yC [expr {$yBB + 0.5 + $dy + 2.9}]          ;# C4: vbpc rstb
+    set yBT [expr {$yC + 2.5 + 3 * $dy + 0.5}]      ;# C5: d1a d1b o1a o1b
+    # Input pair in its own n+ ring at s: ABBAABBA x4 over BAABBAAB x4, dummies, shared s.
+    set yQB [expr {$yBT + 2.0}]
+    set yQ1 [expr {$yQB + 0.5 + 2 * $dy + 2.9}]     ;# C6: s inp inn
+    set yQ2 [expr {$yQ1 + 2.5 + 4 * $dy + 2.5}]     ;# C7: d1a d1b s d1a d1b
+    set yQT [expr {$yQ2 + 2.9 + 2 * $dy + 0.5}]     ;# C8: inp inn s
+    # vdd n+ ring: P2 tail MT, CM-sense tail MCT and replica MRP (vbp mirrors) round the CM sense
+    # MCA/MCB/MCR; P1 second-stage loads MLA/MLB (ABBA).
+    set yAB [expr {$yQT + 2.0}]
+    set yP2 [expr {$yAB + 0.5 + 3 * $dy + 2.5}]     ;# C9: sc rd cd2 vcmn (s, vdd pass)
+    set yP1 [expr {$yP2 + 2.9 + 5 * $dy + 2.9}]     ;# C10: 4 + vbp + vdd gate tracks
+    set yAT [expr {$yP1 + 2.5 + $dy + 0.5}]         ;# C11: outp outn
+    # Columns (x, um): rows within +-38.71 in the vdd ring and +-46.44 (cascodes); risers beyond.
+    set xout 39.61; set xvdd 40.41; set xA 41.11; set xcm 41.9; set xr 42.7; set xo1 47.3
+    set xs 15.0; set xin 15.8; set xd1 [expr {11 * 1.29}]; set xQ 16.5
+    set xvss 29.6; set xx 28.3; set xN 30.4
+
+    # N1: drivers A/B (MN2A/B: outp/outn, o1a/o1b) and tracking C/D (MTA/B, vcmc) in pairs of
+    # fingers round a vss column: A and B share a centroid, C and D share one 0.4 um from it.
+    set p [line $nl $w 0.5 0 $yN1 -AAAABBBBCCBBDDDDCCAADDCCAABBBBAA- \
+        {A {vss o1a outp} B {vss o1b outn} C {vss vcmc outp} D {vss vcmc outn} - =} t]
+    line $nl $w 0.5 [expr {-18 * $p - 4 * $p}] $yN1 -NN- {N {vss vr1 rd} - =} t
+    line $nl $w 0.5 [expr {18 * $p + 8 * $p}] $yN1 FFFFFFFFFFFF {F {vr1 rd vdd}} t
+    row $nl 2 8 -28.75 [expr {$yN1 - 1}] {vr1 vr1 vss} t            ;# MRQ, L 8 W 2
+    # N2: loads MNL1/2, MCD (vcmn) left, MCD2 (cd2) right.
+    set p [line $nl $w 2 0 $yN2 -AABBBBAAAABBBBAA- {A {vss vcmn xa} B {vss vcmn xb} - =} b]
+    line $nl $w 2 [expr {-11 * $p}] $yN2 MM {M {vss vcmn vcmn}} b
+    line $nl $w 2 [expr {11 * $p}] $yN2 MM {M {vss cd2 cd2}} b
+    # N3: cascodes MNC1/2 (regular Vt), MRSN (L 0.15, W 2).
+    line $nn $w 0.5 0 $yN3 AAAA|BBBBBBBB|AAAA {A {xa vbnc o1a} B {xb vbnc o1b}} t
+    row $nl 2 0.15 10.3 [expr {$yN3 - 1}] {o1a rst o1b} t
+    # MPC1/2 and MRSP (L 0.35, W 2).
+    line $pl $w 1.0 0 $yC AAAAAA|BBBBBBBBBBBBBBBB|AAAAAAAAAAAAAAAAAAAA|BBBBBBBBBBBBBBBB|AAAAAA \
+        {A {d1a vbpc o1a} B {d1b vbpc o1b}} b
+    row $pl 2 0.35 48.5 [expr {$yC + 1}] {o1a rstb o1b} b
+    # Input pair MP1 (A: d1a, inp) / MP2 (B: d1b, inn): AABBBBAA x4 over BBAAAABB x4, every
+    # other column the shared tail s, dummies shorted on s.
+    set dev {A {s inp d1a} B {s inn d1b} - =}
+    line $pl $w 0.5 0 $yQ1 -[string repeat AABBBBAA 4]- $dev b
+    line $pl $w 0.5 0 $yQ2 -[string repeat BBAAAABB 4]- $dev t
+    # P2: MT (T) and MCT (C) left, CM sense (R: MCR, A: MCA, B: MCB) in the middle, MT and MRP
+    # (R) right; dummies' gates on vdd.
+    line $pl $w 0.5 0 $yP2 RAARRBBRRBBRRAAR {R {vcmn vr1 sc} A {cd2 o1a sc} B {cd2 o1b sc}} t
+    line $pn $w 0.5 -22.12 $yP2 -[string repeat T 22][string repeat C 13] \
+        {T {vdd vbp s} C {vdd vbp sc} - =} t
+    line $pn $w 0.5 22.91 $yP2 -[string repeat T 30]RRRRRR- {T {vdd vbp s} R {vdd vbp rd} - =} t
+    # P1: MLA/MLB, AABBBBAA x12 round vdd columns, dummies shorted on vdd.
+    line $pn $w 0.5 0 $yP1 -[string repeat AABBBBAA 12]- {A {vdd vbp outp} B {vdd vbp outn} - =} b
+
+    # Tracks, bottom up.
+    tracks C0 [expr {$yN1 - 2.5}] -$dy [side $yN1 t d] outp -$xout outn $xout rd $xr vr1 -$xr vdd $xvdd
+    strap vss $yNB {} {*}[side $yN1 t d]
+    set y [tracks C1 [expr {$yN1 + 2.9}] $dy [side $yN1 t g] vcmc {} o1a -$xo1 o1b $xo1 vr1 -$xr rd $xr]
+    strap vss $y [list -$xvss $xvss] [lindex [side $yN1 t g] 0] [lindex [side $yN2 b g] 1]
+    set ty(C1.vss) $y
+    tracks C1 [expr {$y + $dy}] $dy [side $yN2 b g] vcmn -$xcm cd2 $xcm
+    set y [tracks C2 [expr {$yN2 + 2.5}] $dy [side $yN2 b d] vss [list -$xvss $xvss] vcmn -$xcm \
+               cd2 $xcm xa -$xx xb $xx]
+    tracks C2n $y $dy [side $yN3 t d] xa -$xx xb $xx o1a -$xo1 o1b $xo1
+    tracks C3 [expr {$yN3 + 2.9}] $dy [side $yN3 t g] vbnc {} rst 11.5
+    tracks C4 [expr {$yC - 2.9}] -$dy [side $yC b g] vbpc {} rstb 49.5
+    tracks C5 [expr {$yC + 2.5}] $dy [side $yC b d] d1a -$xd1 d1b $xd1 o1a -$xo1 o1b $xo1
+    tracks C6 [expr {$yQ1 - 2.9}] -$dy [side $yQ1 b g] s -$xs inp -$xin inn $xin
+    set y [tracks C7 [expr {$yQ1 + 2.5}] $dy [side $yQ1 b d] d1b $xd1 d1a -$xd1]
+    strap s $y [list -$xs $xs] [lindex [side $yQ1 b d] 0] [lindex [side $yQ2 t d] 1]
+    set ty(C7.s) $y
+    tracks C7u [expr {$y + $dy}] $dy [side $yQ2 t d] d1b $xd1 d1a -$xd1
+    tracks C8 [expr {$yQ2 + 2.9}] $dy [side $yQ2 t g] inp -$xin inn $xin s -$xs
+    tracks C9 [expr {$yP2 - 2.5}] -$dy [side $yP2 t d] sc {} rd $xr cd2 $xcm vcmn -$xcm
+    strap vdd $yAB [list -$xvdd $xvdd] {*}[side $yP2 t d]
+    strap s $yQT [list -$xs $xs] {*}[side $yP2 t d]
+    tracks C10 [expr {$yP2 + 2.9}] $dy [side $yP2 t g] vdd [list -$xvdd $xvdd] vr1 -$xr o1a -$xo1 o1b $xo1
+    strap vbp [expr {$yP2 + 4.9}] {} [lindex [side $yP2 t g] 0] [lindex [side $yP1 b g] 1]
+    set ty(C10.vbp) [expr {$yP2 + 4.9}]
+    tracks C10p [expr {$yP2 + 5.4}] $dy [side $yP1 b g] vdd [list -$xvdd $xvdd]
+    tracks C11 [expr {$yP1 + 2.5}] $dy [side $yP1 b d] outp -$xout outn $xout
+    strap vdd $yAT [list -$xvdd $xvdd] {*}[side $yP1 b d]
+
+    # Rings: p+ round the NMOS, n+ (vdd) round the cascodes and round P1/P2, n+ (s) round the pair.
+    ring -$xN $yNB $xN $yNT p
+    ring -48.1 $yBB 50.1 $yBT n
+    ring -$xQ $yQB $xQ $yQT n
+    ring -$xA $yAB $xA $yAT n
+
+    # Vertical wiring: vss and vdd spines (metal2), the xa/xb links, then metal3 risers.
+    foreach k {-1 1} {
+        link [expr {$k * $xvss}] $yNB $ty(C1.vss) $ty(C2.vss) $yNT
+        link [expr {$k * $xvdd}] $yAB $ty(C10.vdd) $ty(C10p.vdd) $yAT
+        riser [expr {$k * $xvdd}] [list $yBT $yAB]
+        riser [expr {$k * $xs}] [list $ty(C6.s) $ty(C7.s) $ty(C8.s)]
+    }
+    riser $xvdd [list $ty(C0.vdd) $yBT]
+    foreach x {-0.79 0 0.79} {link $x $ty(C8.s) $yQT}   ;# the tail current: QT to the pair
+    link -$xx $ty(C2.xa) $ty(C2n.xa)
+    link $xx $ty(C2.xb) $ty(C2n.xb)
+    riser -$xd1 [list $ty(C5.d1a) $ty(C7.d1a) $ty(C7u.d1a)]
+    riser $xd1 [list $ty(C5.d1b) $ty(C7.d1b) $ty(C7u.d1b)]
+    riser -$xin [list $ty(C6.inp) $ty(C8.inp)]
+    riser $xin [list $ty(C6.inn) $ty(C8.inn)]
+    riser -$xr [list $ty(C0.vr1) $ty(C1.vr1) $ty(C10.vr1)]
+    riser $xr [list $ty(C0.rd) $ty(C1.rd) $ty(C9.rd)]
+    riser -$xcm [list $ty(C1.vcmn) $ty(C2.vcmn) $ty(C9.vcmn)]
+    riser $xcm [list $ty(C1.cd2) $ty(C2.cd2) $ty(C9.cd2)]
+
+    # Miller caps CCA (left) and CCB (right), mirrored, bottom-plate contacts inward; bottom
+    # plates (metal3) on outp/outn, top plates (metal4) on o1a/o1b.
+    set a 42.43                        ;# Cc 3.2 pF a side
+    set g 2.2                          ;# half the gap between the plates
+    set yc [expr {$yAT + 1.5}]         ;# lower edge of the plates
+    set ym [expr {$yc + $a / 2}]
+    mim $a [expr {-$g - $a}] $yc
+    mim $a $g $yc 1
+    foreach k {-1 1} o {a b} out {outp outn} {
+        riser [expr {$k * $xout}] [list $ty(C0.$out) $ty(C11.$out) [expr {$yc + 1}]] 3
+        riser [expr {$k * $xo1}] [list $ty(C1.o1$o) $ty(C2n.o1$o) $ty(C5.o1$o) $ty(C10.o1$o) $ym] 4
+        set x1 [expr {$k * ($xo1 + 0.2)}]; set x2 [expr {$k * ($g + $a - 2)}]
+        rect m4 [expr {min($x1, $x2)}] [expr {$ym - 0.3}] [expr {max($x1, $x2)}] [expr {$ym + 0.3}]
+    }
+
+    # Ports, on metal1.
+    foreach {net tag x} {inp C8 -14.4 inn C8 14.4 outp C0 -35 outn C0 35 vcmc C1 0
+                         rst C3 11.3 rstb C4 49.3 vbp C10 0 vbpc C4 0 vbnc C3 0} {
+        pin $net m1 $x $ty($tag.$net)
+    }
+    pin vdd m1 -39.1 $yAT
+    pin vss m1 -29 $yNB
 }
 
 # ---- draw each cell of core_cells into build/layout/CELL.gds -----------------------------------
