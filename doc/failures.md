@@ -1,8 +1,10 @@
 # Design failures
 
-What failed while the first cut was built, its cause and its fix. Figures name the run that made
-them: `signoff sim signoff/vensettle.toml BENCH --corner C` (a bench at one corner) or the whole
-`signoff run signoff/vensettle.toml` on 2026-12-25.
+What failed while the first cut was built and while its review (findings FR-1 to FR-7) was
+repaired, its cause and its fix. Figures name the run that made them: `signoff sim
+signoff/vensettle.toml BENCH --corner C` (a bench at one corner), the same on a copy of the
+netlists with the sizes of an attempt ("attempt run"), or the whole `signoff run
+signoff/vensettle.toml`, all on 2026-12-25. Noise figures are at 125 C.
 
 ## OTA
 
@@ -79,6 +81,48 @@ them: `signoff sim signoff/vensettle.toml BENCH --corner C` (a bench at one corn
 - **cm_startup_cycles never reached.** With the first OTA the output CM sat 14 mV from 0.9 V, so
   the start-up figure (within 5 mV of 0.9 V) read 42, all cycles. After the CM fixes above it
   reads 13 (fast) and 14 (low power) at tt.
+- **Bias supply current 152 uA.** bias_legs at tt (`signoff sim signoff/core.toml bias_legs`)
+  first printed isupply_ua = 152 (fast) against the 55 uA of the design (two 10 uA branches, MPR's
+  30 uA, two 2.5 uA sinks). Cause: the bench's measuring devices (the copies of MPD and MPC, the
+  13-finger cascode fixture) were fed from the cell's own vdd source. Fix: they have their own
+  supply; isupply_ua reads 55.9 (fast) and 11.9 uA (low power).
+
+## Loops inside the cells (issue 6, FR-3)
+
+Figures from `signoff sim signoff/vensettle.toml inner_loops --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0 -j 2` of 2026-12-25 (schematic), unless a debug run is named: a copy of that bench's
+deck at the corner named with one change (kept in the run folder, not committed).
+
+- **Bias replica loop under 45 deg.** The follower loop in the bias (vcmref -> MDR -> rdb -> MRFB ->
+  vcmref) has 37.4 deg (low power) and 42.7 deg (fast) at ss_cold, and at most 47.3 deg at any
+  corner (rows pm_bias_rep_fast/_lp, 45 deg); its twin in the OTA has 71.8 to 77.1 deg. Cause: two
+  low poles together (both near 2 MHz in low power at ss_cold, under 30 dB of DC loop gain): vcmref,
+  where CDR (1 pF) sits behind MRFB, whose only current is MRQB's small one, and rdb. Debug runs at
+  ss_cold (fast / low power): CDR removed 76.3 / 72.2 deg; 0.2 pF from rdb to vcmref 75.3 / 70.3
+  deg; 0.2 to 1 pF from rdb to ground 32 to 37 deg (worse); CDR 4 pF 40.6 / 35.2 deg, 10 pF 47.8 /
+  41.4 deg; MRQB at L = 4 um 35.8 / 32.7 deg. A 10 nA current step into rdb rings as a loop of 36 to
+  46 deg (logarithmic decrement, seven of the eight corner-mode pairs, within 1.6 deg of the loop
+  gain's margin; ss_hot low power has no undershoot to read). Fix: CDR removed, which makes the loop
+  its OTA twin's (inner_loops: 72.2 to 79.6 deg at every corner in both modes). vcmref loads only
+  the CMFB's refresh caps in p1; without CDR the stage's figures stayed the same (attempt runs:
+  step_fast's output CM and vcmc departure at tt and ff_cold, and mode_change's first samples at
+  every corner, equal to the fourth digit).
+- **The local CM loop's DC sign reads +1.** inner_loops prints s1cm_dc_sign = +1 at every corner in
+  both modes, with 34 to 40 dB of DC loop gain and 80.6 to 94.5 deg of phase margin. Cause: with the
+  local loop broken, the first stage's CM is left to a positive outer path: o1 CM -> second stage ->
+  output CM -> Cf -> summing-node CM -> the pair's tail node -> the tail's output conductance -> o1
+  CM. The broken circuit then has a right-half-plane pole (near 0.7 MHz at tt, fast) and the return
+  ratio is negative at DC; the closed loop is stable (the phase rises from 180 deg and crosses at
+  263.6, one counter-clockwise encirclement for the one right-half-plane pole). Debug runs at tt,
+  fast: the tail MT as an ideal 260 uA source gives 50.6 dB, sign -1, about 96 deg; the summing
+  nodes' CM pinned to vicm gives 52.4 dB, sign -1, 88.9 deg. Kept: the local loop must stay stronger
+  than that path, and s1cm_dc_db (34 to 40 dB) is that gain margin; the phase margin rows hold the
+  rest.
+- **A voltage step in the gate probe is no closed-loop step.** A 1 mV step in the bias_rep probe's
+  series source moved rdb at once by 0.88 of the step and overshot by 3.6 to 5.4%, which read as a
+  loop of far more margin. Cause: at high frequency the step divides between the capacitances on the
+  two sides of the probe, which the voltage injection alone does not separate (Middlebrook's current
+  injection does). Fix: the time-domain cross-check steps the probe's current source.
 
 ## Sampler and CMFB (from their first cut)
 
@@ -91,6 +135,59 @@ them: `signoff sim signoff/vensettle.toml BENCH --corner C` (a bench at one corn
   bench (signoff's ss corner: res and cap high) measured the input TG at 1.58 kohm worst at
   ss_cold against a 2.0 kohm estimate. The schematic's notes quote the bench's figures.
 
+## The first cut's review (FR-1, FR-2, FR-4)
+
+- **noise_lp over 350 uV once the sampled part is kT/C (FR-1).** With the sampled part counted as
+  2kT(Cs+Cf+Cin)/Cf^2 from the capacitances measured at the corner, the first cut (with the PMOS
+  cascodes of FR-4 below) read 356.9 uV in low-power mode at ff_cold (sampled 197.6, amplifier
+  297.3) and 342.3 uV in fast mode (attempt runs, noise_* at ff_cold). Cause: the held-p1 .noise had
+  counted 179 uV for the sampled part, and the cap-low corner takes Cf to 0.895 pF. Attempts:
+  1. sampling units 0.5 -> 0.6 pF and Cc 3.2 -> 3.6 pF: 337.0 uV (low power), 321.9 uV (fast);
+     settle_fast at ss_hot 0.0139 -> 0.0175%;
+  2. with it, NMOS cascodes of 8 fingers (headroom for the load, FR-4): 358.2 uV. In low-power mode
+     at ff, 125 C the drivers carried 13 of 34 uA and the tracking transistors the rest, so gm2 fell
+     and the tracking devices' noise rose;
+  3. the CM mirror diode MCD cascoded like the load, to match its VDS: 416 uV. Cause of 2 and 3,
+     found from the operating points: the CM sense devices MCA/MCR sat at VDS 0.04 V (triode) at
+     ff, 125 C, their sources one LVT VSG above the first stage's 0.40 V output and their drains one
+     regular-Vt diode VGS (0.57 V) up, so the first stage's CM target moved with small drain
+     differences;
+  4. LVT load and diodes (lower VGS, same W/L): 316.3 uV low power, but 335.2 uV fast, where MCT's
+     channel-length modulation (VDS 1.1 V against the main tail's 0.3 V, 15% more current) with the
+     sense pair still in triode left the drivers 111 of 262 uA;
+  5. the sense devices' bulk on vdd: the body effect lifts their sources most where they are lowest
+     (ff, 125 C: 0.29 to 0.33 V of VDS, saturated) and least at ss, -40 C, where MCT keeps 90 mV
+     over Vdsat: 306.4 uV low power, 325.1 uV fast.
+  Fix: 1, 2, 4 and 5 together (the diode's cascode of 3 dropped). Whole run: noise_fast 326.5 uV,
+  noise_lp 306.6 uV at ff_cold, the worst corner.
+- **Two samples lost after a change of lp (FR-2).** mode_change at tt: the output CM 92, 62, 43 mV
+  off after fast -> low power and 96, 67, 48 mV after low power -> fast (attempt run, sizes of
+  FR-1). Cause: vcmref (the replica of the drivers) moves 110 mV with the mode and the sense caps
+  hold vcmc's old offset; a refresh of 0.125 pF against 0.25 pF takes back a third a cycle. The
+  replicas at one current density in both modes would cost about 15 uA of low-power current (the
+  replica needs 15 uA a finger), which power_lp (0.231 of 0.25 mW) has not. Fix: sense 0.1 pF and
+  refresh 0.3 pF (a cycle leaves a quarter; the output load in p2 stays 0.4 pF a side): no sample
+  lost at any corner, worst first sample 57.5 mV of CM (ss_hot, to low power).
+- **DC gain at ss_hot (FR-4).** 70.1 dB at +-0.4 V a side. Cause: the first stage's PMOS side, the
+  cascode's gm/gds of 9.7 (L 0.5 um, VDS 0.33 V) over the pair's gds of 89 uS: 109 kohm against
+  293 kohm on the NMOS side. Fix: PMOS cascodes at L 1 um, W doubled (same Vdsat): 73.5 dB; with
+  the NMOS cascodes of 8 fingers (MNL 102 mV over saturation at ss_hot, was 41 mV): 78.1 dB
+  (whole run). Phase margin unchanged (70.0 deg at ff_cold).
+- **Input CM window.** With the PMOS cascodes at L 1 um the operating input CM sat 60 mV above
+  the window's lower edge at ss_cold (80 mV in the first cut). vicm 60 mV higher (RX 300 -> 248 um):
+  90 mV at ss_cold, 100 mV at ss_hot, 80 mV at ff_cold. Raising vbpc as well (for MU2's 0.15 V)
+  lifted the lower edge more than vicm and was undone; MU2 is in weak inversion there with a Vdsat
+  of 43 mV, so 0.15 V keeps it saturated.
+- **Gain error 0.53% at ss_hot after vicm was raised.** The summing nodes sat 1.1 mV apart, with the
+  input's sign, at the end of p1: the p1e switches (4 um NMOS, 2 um PMOS) at 0.92 V, mid-rail at
+  1.62 V, reach 6 to 10 kohm, and with Cs 2.4 pF the sampling did not settle in 120 ns. The plan's
+  switch budgets named the input TG only. Fix: p1e switches 10 um each (worst 2.2 kohm, sampling
+  tau 6.2 ns at ss_cold, row tg_sampling_tau): gain_err_fast 0.034% at ss_hot, and 0.023% at
+  ss_cold, where the first cut had 0.049% from the same residue.
+- **Low-power settling at 0.5 us (stretch).** settle_lp_500ns is 0.058% at ss_hot (the first cut
+  0.042%): the larger Cc and sampling caps that noise needed slow the low-power loop. A stretch
+  row: printed, it gates nothing; more low-power bandwidth would cost low-power current.
+
 ## Layout (layout/core.tcl)
 
 - **vcmc shorted to vdd (first cmfb cut).** `signoff extract signoff/core.toml cmfb` stopped with
@@ -102,3 +199,26 @@ them: `signoff sim signoff/vensettle.toml BENCH --corner C` (a bench at one corn
   viagt, viagb) failed Magic's full rules at every corner, where the strips meet: mcon spacing
   (mcon.2) and metal1 width (met1.1). Fix: metal1 on the top and bottom sides only; li joins all
   four sides.
+- **Bias resistors read back as res_generic_po.** `signoff extract signoff/core.toml bias`: "res_generic_po:
+  2 in the layout, 0 in the schematic; res_high_po: 0 in the layout, 2 in the schematic", with
+  Magic's own DRC clean. Cause: Magic writes a kit resistor that sits in a subcell without its RPM
+  layer (86/20; only a sliver at the parent's level), and reading the GDS back makes
+  poly-with-resistor-marker but no RPM a generic poly resistor. Fix: `res` flattens each placed
+  resistor into the cell (`flatten -doinplace`); both then extract as res_high_po_0p69.
+- **Bias cap top plates open.** The same extraction: "port vicm lacks 1 cap_mim_m3_1 top plate"
+  (also vbpc, vbnc). Cause: a cap-band track had no terminal in its band, so `strap` drew it only
+  around the net's spine, and the riser to the plate stood beside it. Fix: the track reaches the
+  riser's x (`track`'s reach list).
+- **MIM spacing to unrelated metal3 (capm.11, 1.34 um).** Magic's full rules, 492 errors on the
+  first bias cut: risers in the channel between two caps 0.65 um from a plate, a bottom plate's
+  metal3 0.9 um from its neighbour's plate, and a via3 placed 1.34 um below its plate whose metal3
+  pad then lies 1.12 um from it. Fix: risers at least 1.53 um from any plate, plates 1.6 um or
+  more apart where a bottom plate faces another cap, each top plate's via3 2 um from its plate.
+- **Integer widths in `row`.** A W written as 1 put the via1 of a W 1 device at its diffusion's
+  centre (`row` halves W in Tcl's expr, where 1 / 2 is 0), 0.01 um from the gate strap's metal2
+  (met2.2, MIP). Fix: every W is written as a decimal (1.0).
+- **A port label off its metal.** The vss label placed on the spine's x at the ring's height,
+  where there was no metal1, gave Magic a metal1 island the size of the label (met1.6, minimum
+  area). Fix: the label sits on the ring's metal1.
+- **N-well spacing (nwell.2a, 1.27 um)** between MA's own n-well (xn) and the vdd well: the rings
+  were 1.7 um apart. Fix: 4.8 um between MA's last column and the PMOS row's first.
