@@ -380,6 +380,8 @@ proc draw_bias {} {
         pin $net m1 [lindex $term($net) 0 0] $y
     }
     pin vss m1 30 1.1
+}
+
 # ---- ota: two-stage Miller OTA (xschem/ota.sch) -------------------------------------------------
 # A row of several devices' fingers sharing diffusion, centred on xc. seq has one character a
 # finger: a letter is a device of devs (letter -> {a gate b}), - a dummy, | a break in the
