@@ -401,7 +401,9 @@ proc line {kind w l xc y seq devs side} {
             if {$c eq "-"} continue
             lassign [dict get $devs $c] a g b
             foreach j [list $i [expr {$i + 1}]] e [expr {$o ? [list $b $a] : [list $a $b]}] {
-                if {[lindex $col $j] ni [list {} $e]} {error "line $part: column $j is [lindex $col $j] and $e"}
+                if {[lindex $col $j] ni [list {} $e]} {
+                    error "line $part: column $j is [lindex $col $j] and $e"
+                }
                 lset col $j $e
             }
             set o [expr {!$o}]
@@ -445,7 +447,8 @@ proc tracks {tag y0 dy window args} {
 # in rise, at the last).
 proc link {x args} {
     foreach y $args {via 1 $x $y}
-    rect m2 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$args] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$args]
+    rect m2 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$args] \
+            [expr {$x + 0.13}] [tcl::mathfunc::max {*}$args]
 }
 proc riser {x ys {end 1}} {
     set ys [lsort -real $ys]
@@ -465,11 +468,11 @@ proc draw_ota {} {
     # Rows bottom up (y: diffusion centre line). A row's first gate track is 2.9 from its centre,
     # its first diffusion track 2.5. Ring lines: 0.5 beyond the last track; 1.5 from a p ring to
     # an n ring, 2.0 between n rings of two nets (n-well spacing).
-    # NMOS, in one p+ ring: N1 drivers and tracking (ABBA, the tracking pair split to both ends),
-    # replica MRN, its follower MRF, MRQ; N2 loads MNL1/2 (ABBA) with the diodes MCD, MCD2;
-    # N3 cascodes MNC1/2 (A4|B8|A4, no shared net) and the reset switch MRSN.
+    # NMOS, in one p+ ring: N1 drivers and tracking transistors interdigitated, replica MRN, its
+    # follower MRF, MRQ; N2 loads MNL1/2 (AABBBBAA...) with the diodes MCD, MCD2; N3 cascodes
+    # MNC1/2 (B4|A8|B4: no net in common, so a break between groups) and the reset switch MRSN.
     set yNB 0
-    set yN1 [expr {$yNB + 0.5 + 4 * $dy + 2.5}]     ;# C0: outp outn rd vr1 vdd
+    set yN1 [expr {$yNB + 0.5 + 4 * $dy + 2.5}]     ;# C0: rd outp outn vr1 vdd
     set yN2 [expr {$yN1 + 2.9 + 7 * $dy + 2.9}]     ;# C1: 5 + vss + 2 gate tracks
     set yN3 [expr {$yN2 + 2.5 + 8 * $dy + 2.5}]     ;# C2: 5 + 4 diffusion tracks
     set yNT [expr {$yN3 + 2.9 + 2 * $dy}]           ;# C3: vbnc rst
@@ -477,20 +480,21 @@ proc draw_ota {} {
     # pitches; the d1 risers pass at the inner breaks. MRSP beside them.
     set yBB [expr {$yNT + 1.5}]
     set yC [expr {$yBB + 0.5 + $dy + 2.9}]          ;# C4: vbpc rstb
-    set yBT [expr {$yC + 2.5 + 3 * $dy + 0.5}]      ;# C5: d1a d1b o1a o1b
-    # Input pair in its own n+ ring at s: ABBAABBA x4 over BAABBAAB x4, dummies, shared s.
+    set yBT [expr {$yC + 2.5 + 3 * $dy + 1.0}]      ;# C5: d1a o1a o1b d1b, d1b 1.0 from vdd
+    # Input pair in its own n+ ring at s (its bulk): two rows, common centroid, shared tail s.
     set yQB [expr {$yBT + 2.0}]
     set yQ1 [expr {$yQB + 0.5 + 2 * $dy + 2.9}]     ;# C6: s inp inn
     set yQ2 [expr {$yQ1 + 2.5 + 4 * $dy + 2.5}]     ;# C7: d1a d1b s d1a d1b
     set yQT [expr {$yQ2 + 2.9 + 2 * $dy + 0.5}]     ;# C8: inp inn s
     # vdd n+ ring: P2 tail MT, CM-sense tail MCT and replica MRP (vbp mirrors) round the CM sense
-    # MCA/MCB/MCR; P1 second-stage loads MLA/MLB (ABBA).
+    # MCA/MCB/MCR; P1 second-stage loads MLA/MLB (AABBBBAA...).
     set yAB [expr {$yQT + 2.0}]
     set yP2 [expr {$yAB + 0.5 + 3 * $dy + 2.5}]     ;# C9: sc rd cd2 vcmn (s, vdd pass)
     set yP1 [expr {$yP2 + 2.9 + 5 * $dy + 2.9}]     ;# C10: 4 + vbp + vdd gate tracks
-    set yAT [expr {$yP1 + 2.5 + $dy + 0.5}]         ;# C11: outp outn
+    set yAT [expr {$yP1 + 2.5 + $dy + 1.0}]         ;# C11: outp outn, outn 1.0 from vdd
     # Columns (x, um): rows within +-38.71 in the vdd ring and +-46.44 (cascodes); risers beyond.
-    set xout 39.61; set xvdd 40.41; set xA 41.11; set xcm 41.9; set xr 42.7; set xo1 47.3
+    set xout 39.61; set xvdd 40.41; set xA 41.11; set xcm 41.9; set xr 42.7; set xv 44.3
+    set xo1 47.3
     set xs 15.0; set xin 15.8; set xd1 [expr {11 * 1.29}]; set xQ 16.5
     set xvss 29.6; set xx 28.3; set xN 30.4
 
@@ -506,9 +510,9 @@ proc draw_ota {} {
     line $nl $w 2 [expr {-11 * $p}] $yN2 MM {M {vss vcmn vcmn}} b
     line $nl $w 2 [expr {11 * $p}] $yN2 MM {M {vss cd2 cd2}} b
     # N3: cascodes MNC1/2 (regular Vt), MRSN (L 0.15, W 2).
-    line $nn $w 0.5 0 $yN3 AAAA|BBBBBBBB|AAAA {A {xa vbnc o1a} B {xb vbnc o1b}} t
+    line $nn $w 0.5 0 $yN3 BBBB|AAAAAAAA|BBBB {A {xa vbnc o1a} B {xb vbnc o1b}} t
     row $nl 2 0.15 10.3 [expr {$yN3 - 1}] {o1a rst o1b} t
-    # MPC1/2 and MRSP (L 0.35, W 2).
+    # MPC1/2 (L written 1.0: row halves it, and in Tcl 1 / 2 is 0) and MRSP (L 0.35, W 2).
     line $pl $w 1.0 0 $yC AAAAAA|BBBBBBBBBBBBBBBB|AAAAAAAAAAAAAAAAAAAA|BBBBBBBBBBBBBBBB|AAAAAA \
         {A {d1a vbpc o1a} B {d1b vbpc o1b}} b
     row $pl 2 0.35 48.5 [expr {$yC + 1}] {o1a rstb o1b} b
@@ -518,7 +522,7 @@ proc draw_ota {} {
     line $pl $w 0.5 0 $yQ1 -[string repeat AABBBBAA 4]- $dev b
     line $pl $w 0.5 0 $yQ2 -[string repeat BBAAAABB 4]- $dev t
     # P2: MT (T) and MCT (C) left, CM sense (R: MCR, A: MCA, B: MCB) in the middle, MT and MRP
-    # (R) right; dummies' gates on vdd.
+    # (R) right; dummies shorted on vdd.
     line $pl $w 0.5 0 $yP2 RAARRBBRRBBRRAAR {R {vcmn vr1 sc} A {cd2 o1a sc} B {cd2 o1b sc}} t
     line $pn $w 0.5 -22.12 $yP2 -[string repeat T 22][string repeat C 13] \
         {T {vdd vbp s} C {vdd vbp sc} - =} t
@@ -527,9 +531,11 @@ proc draw_ota {} {
     line $pn $w 0.5 0 $yP1 -[string repeat AABBBBAA 12]- {A {vdd vbp outp} B {vdd vbp outn} - =} b
 
     # Tracks, bottom up.
-    tracks C0 [expr {$yN1 - 2.5}] -$dy [side $yN1 t d] outp -$xout outn $xout rd $xr vr1 -$xr vdd $xvdd
+    tracks C0 [expr {$yN1 - 2.5}] -$dy [side $yN1 t d] rd $xr outp -$xout outn $xout \
+        vr1 -$xr vdd $xv
     strap vss $yNB {} {*}[side $yN1 t d]
-    set y [tracks C1 [expr {$yN1 + 2.9}] $dy [side $yN1 t g] vcmc {} o1a -$xo1 o1b $xo1 vr1 -$xr rd $xr]
+    set y [tracks C1 [expr {$yN1 + 2.9}] $dy [side $yN1 t g] vcmc {} vr1 -$xr rd $xr \
+               o1a -$xo1 o1b $xo1]
     strap vss $y [list -$xvss $xvss] [lindex [side $yN1 t g] 0] [lindex [side $yN2 b g] 1]
     set ty(C1.vss) $y
     tracks C1 [expr {$y + $dy}] $dy [side $yN2 b g] vcmn -$xcm cd2 $xcm
@@ -538,7 +544,7 @@ proc draw_ota {} {
     tracks C2n $y $dy [side $yN3 t d] xa -$xx xb $xx o1a -$xo1 o1b $xo1
     tracks C3 [expr {$yN3 + 2.9}] $dy [side $yN3 t g] vbnc {} rst 11.5
     tracks C4 [expr {$yC - 2.9}] -$dy [side $yC b g] vbpc {} rstb 49.5
-    tracks C5 [expr {$yC + 2.5}] $dy [side $yC b d] d1a -$xd1 d1b $xd1 o1a -$xo1 o1b $xo1
+    tracks C5 [expr {$yC + 2.5}] $dy [side $yC b d] d1a -$xd1 o1a -$xo1 o1b $xo1 d1b $xd1
     tracks C6 [expr {$yQ1 - 2.9}] -$dy [side $yQ1 b g] s -$xs inp -$xin inn $xin
     set y [tracks C7 [expr {$yQ1 + 2.5}] $dy [side $yQ1 b d] d1b $xd1 d1a -$xd1]
     strap s $y [list -$xs $xs] [lindex [side $yQ1 b d] 0] [lindex [side $yQ2 t d] 1]
@@ -548,7 +554,8 @@ proc draw_ota {} {
     tracks C9 [expr {$yP2 - 2.5}] -$dy [side $yP2 t d] sc {} rd $xr cd2 $xcm vcmn -$xcm
     strap vdd $yAB [list -$xvdd $xvdd] {*}[side $yP2 t d]
     strap s $yQT [list -$xs $xs] {*}[side $yP2 t d]
-    tracks C10 [expr {$yP2 + 2.9}] $dy [side $yP2 t g] vdd [list -$xvdd $xvdd] vr1 -$xr o1a -$xo1 o1b $xo1
+    tracks C10 [expr {$yP2 + 2.9}] $dy [side $yP2 t g] vr1 -$xr vdd [list -$xvdd $xvdd] \
+        o1a -$xo1 o1b $xo1
     strap vbp [expr {$yP2 + 4.9}] {} [lindex [side $yP2 t g] 0] [lindex [side $yP1 b g] 1]
     set ty(C10.vbp) [expr {$yP2 + 4.9}]
     tracks C10p [expr {$yP2 + 5.4}] $dy [side $yP1 b g] vdd [list -$xvdd $xvdd]
@@ -568,7 +575,7 @@ proc draw_ota {} {
         riser [expr {$k * $xvdd}] [list $yBT $yAB]
         riser [expr {$k * $xs}] [list $ty(C6.s) $ty(C7.s) $ty(C8.s)]
     }
-    riser $xvdd [list $ty(C0.vdd) $yBT]
+    riser $xv [list $ty(C0.vdd) $yBT]                  ;# MRF's drain, away from outn's riser
     foreach x {-0.79 0 0.79} {link $x $ty(C8.s) $yQT}   ;# the tail current: QT to the pair
     link -$xx $ty(C2.xa) $ty(C2n.xa)
     link $xx $ty(C2.xb) $ty(C2n.xb)
@@ -596,7 +603,7 @@ proc draw_ota {} {
         rect m4 [expr {min($x1, $x2)}] [expr {$ym - 0.3}] [expr {max($x1, $x2)}] [expr {$ym + 0.3}]
     }
 
-    # Ports, on metal1.
+    # Ports, on metal1 away from vias.
     foreach {net tag x} {inp C8 -14.4 inn C8 14.4 outp C0 -35 outn C0 35 vcmc C1 0
                          rst C3 11.3 rstb C4 49.3 vbp C10 0 vbpc C4 0 vbnc C3 0} {
         pin $net m1 $x $ty($tag.$net)
