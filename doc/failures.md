@@ -222,3 +222,27 @@ deck at the corner named with one change (kept in the run folder, not committed)
   area). Fix: the label sits on the ring's metal1.
 - **N-well spacing (nwell.2a, 1.27 um)** between MA's own n-well (xn) and the vdd well: the rings
   were 1.7 um apart. Fix: 4.8 um between MA's last column and the PMOS row's first.
+- **Cascode gates off by half a gate length (ota, met1.2).** The first ota cut had 472 Magic
+  metal1 spacing errors along the PMOS cascode row (L 1 um): each gate strap's via1 sat on its
+  gate's edge, 0.01 um from the kit's gate contact metal1. Cause: L written as 1, and `row`
+  places the kit cell at `$l / 2`, which Tcl's expr takes as 1 / 2 = 0, so the row lay 0.5 um
+  right of its straps (the trap of the bias's integer widths, here in L). Fix: L written 1.0.
+- **Dummies kept by LVS (ota).** The first extraction of the ota: "nfet_01v8_lvt: 16 in the
+  layout, 12 in the schematic ... port outp also has 2 nfet_01v8_lvt source/drain". Cause: the
+  rows ended on a drain (outp, d1a, xa, vcmn, sc), so each end dummy sat on that drain with its
+  gate on the supply; signoff drops a dummy only when its drain, gate and source are one net.
+  Fix: every row with dummies has its fingers in pairs round a source column (AABBBBAA ...), so
+  it ends on vss, vdd or the tail s, and each dummy's gate is on that net; rows with no source in
+  common (CM sense, cascodes, MRF) have none.
+- **A riser's stops 0.5 um apart (ota, met3.2 and met2.2).** The tail's riser stopped on the
+  dummies' gate track and on the ring line 0.5 um above it: the two via2 pads are wider than the
+  metal3 between them, leaving notches under 0.3 um; and the inn track's via, 0.5 um below the
+  ring line, came 0.13 um from the via of a tail-transistor strap landing on that line (met2.2).
+  Fix: the riser stops at the gate track, three metal2 links at x = 0, +-0.79 (where no strap
+  lands on the ring line) carry the tail current up to it, and inp/inn lie 1 um from the line.
+- **o1a/o1b and outp/outn unequal (ota extraction).** First cut: o1a 250.0 / o1b 246.0 fF and
+  outp 262.4 / outn 272.1 fF of wiring. Cause: in each channel one of a pair of tracks had the
+  other as its neighbour and a vdd line (ring or riser) on its far side, the other a bias or
+  row. Fix: channels ordered d1a o1a o1b d1b (and likewise), the outer track 1 um from a vdd
+  ring line, MRF's vdd riser 4.7 um from outn's: 250.7 / 248.3 fF and 264.6 / 268.1 fF
+  (`signoff extract signoff/core.toml ota`).
