@@ -54,37 +54,19 @@ proc row {kind w l x0 y nets side {pitch 0}} {
     set p [expr {max($pitch, $l + 0.29, 0.54)}]
     set t [expr {$side eq "t"}]
     set name [kit $kind [list w $w l $l nf $n guard 0 topc $t botc [expr {!$t}] min_allc 0 \
-                             gate_to_diffcont [expr {($p - $l) / 2}]]]
+                             gate_to_diffcont [expr {($p - $l) / 2.0}]]]
     lassign $geo($name) gx1 gy1 gx2 gy2 pcy
-    set gy [expr {($gy1 + $gy2) / 2}]
-    place $name [expr {$gx1 + $l / 2 - $p / 2}] $gy $x0 $y
-    set yd [expr {$y - ($t ? 1 : -1) * max(0, $w / 2 - 0.2)}]   ;# via1 at the diffusion's far end
+    set gy [expr {($gy1 + $gy2) / 2.0}]
+    place $name [expr {$gx1 + $l / 2.0 - $p / 2.0}] $gy $x0 $y
+    set yd [expr {$y - ($t ? 1 : -1) * max(0, $w / 2.0 - 0.2)}]   ;# via1 at the diffusion's far end
     set yg [expr {$y + $pcy - $gy}]
     for {set k 0} {$k <= $n} {incr k} {
         set x [expr {$x0 + $k * $p}]
         lappend term([lindex $nets [expr {2 * $k}]]) [list $x $yd]
         if {$k == $n} break
-        lappend term([lindex $nets [expr {2 * $k + 1}]]) [list [expr {$x + $p / 2}] $yg]
+        lappend term([lindex $nets [expr {2 * $k + 1}]]) [list [expr {$x + $p / 2.0}] $yg]
     }
     return $p
-}
-# Two matched devices A and B in one row, fingers in the order seq (ABBAABBA: common centroid in x),
-# a dummy at each end (gate off, both sides on the end diffusion: a shorted dummy). Between A and
-# B the column is the shared source s; between two fingers of one device, its drain.
-proc pair {kind w l x0 y seq da ga db gb s off side} {
-    set d(A) $da; set d(B) $db; set g(A) $ga; set g(B) $gb
-    set c [string index $seq 0]
-    set nets [list $d($c) $off $d($c)]
-    foreach c [split $seq ""] nx [lrange [split $seq ""] 1 end] {
-        lappend nets $g($c) [expr {$nx eq "" ? $d($c) : ($nx eq $c ? $d($c) : $s)}]
-    }
-    lappend nets $off [lindex $nets end]
-    return [row $kind $w $l $x0 $y $nets $side]
-}
-# The common centroid of two rows: ABBAABBA over BAABBAAB, both devices centred in x and in y.
-proc centroid {kind w l x0 y1 y2 da ga db gb s off} {
-    pair $kind $w $l $x0 $y1 ABBAABBA $da $ga $db $gb $s $off b
-    pair $kind $w $l $x0 $y2 BAABBAAB $da $ga $db $gb $s $off t
 }
 # A kit via n (1 m1-m2, 2 m2-m3, 3 m3-m4) centred on x y.
 proc via {n x y} {

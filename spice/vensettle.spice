@@ -32,13 +32,13 @@ iprn vss oon dc 0 ac 0
 * Cs = 4 x 0.6 pF per side, bottom plate on bp/bn (the sampled side): 180 fF.
 cbpp bp vss 180f
 cbpn bn vss 180f
-* Cf = 2 x 0.6 pF per side, bottom plate on the outputs: 90 fF. The OTA's 3.6 pF Miller caps have
-* their bottom plates on the outputs as well: 270 fF until the OTA is drawn. (The CMFB's caps are
-* drawn: their bottom plates are in its extraction.)
-cbop voutp vss 360f
-cbon voutn vss 360f
+* Cf = 2 x 0.6 pF per side, bottom plate on the outputs: 90 fF. (The OTA's Miller caps and the
+* CMFB's caps are drawn: their bottom plates are in the cells' extractions.)
+cbop voutp vss 90f
+cbon voutn vss 90f
 
-* Estimated wiring between blocks (about 0.1 fF/um of metal 2 over 100..200 um runs):
+* Estimated wiring of the nets between cells (about 0.1 fF/um of metal 2 over 100..200 um runs);
+* the cells' own wiring is in their extractions:
 cwsp sp vss 10f
 cwsn sn vss 10f
 cwop oop vss 20f
