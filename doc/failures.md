@@ -182,7 +182,7 @@ deck at the corner named with one change (kept in the run folder, not committed)
   input's sign, at the end of p1: the p1e switches (4 um NMOS, 2 um PMOS) at 0.92 V, mid-rail at
   1.62 V, reach 6 to 10 kohm, and with Cs 2.4 pF the sampling did not settle in 120 ns. The plan's
   switch budgets named the input TG only. Fix: p1e switches 10 um each (worst 2.2 kohm, sampling
-  tau 6.2 ns at ss_cold, row tg_sampling_tau): gain_err_fast 0.034% at ss_hot, and 0.023% at
+  tau 7.4 ns at ss_cold with Cs 2.4 pF, row tg_sampling_tau): gain_err_fast 0.034% at ss_hot, and 0.023% at
   ss_cold, where the first cut had 0.049% from the same residue.
 - **Low-power settling at 0.5 us (stretch).** settle_lp_500ns is 0.058% at ss_hot (the first cut
   0.042%): the larger Cc and sampling caps that noise needed slow the low-power loop. A stretch
