@@ -572,7 +572,7 @@ proc draw_ota {} {
 
     # Miller caps CCA (left) and CCB (right), mirrored, bottom-plate contacts inward; bottom
     # plates (metal3) on outp/outn, top plates (metal4) on o1a/o1b.
-    set a 42.43                        ;# Cc 3.2 pF a side
+    set a 42.43                        ;# Cc 3.6 pF a side
     set g 2.2                          ;# half the gap between the plates
     set yc [expr {$yAT + 1.5}]         ;# lower edge of the plates
     set ym [expr {$yc + $a / 2}]
