@@ -1,26 +1,47 @@
 # Design review: findings, tests and results
 
-The plan's design review (findings DR-1 to DR-11, held before any circuit existed) asks for a test
-or run for each finding. This table names them, with the result and the run that made it. "Whole
-run" is `signoff run signoff/vensettle.toml` of 2026-12-25 on the schematic (sampler, ota, cmfb,
-bias as transistors; corners tt, ss_cold, ss_hot, ff_cold; 20 fixed-seed mismatch samples at
-ss_cold and ss_hot); CI repeats it on every landing. The second review of the plan, with its own
-cases, is in the document "Design review of the plan: second round".
+Two reviews ask for a test or run for each finding: the plan's review (findings DR-1 to DR-11, held
+before any circuit existed) and the first cut's review (findings FR-1 to FR-7, held on the first
+cut's netlists, benches and step waveform). The tables name each test or run, its result and the
+run that made it. "Whole run" is `signoff run signoff/vensettle.toml` of 2026-12-25 with ota, cmfb
+and bias simulated from their extracted layouts (Magic, capacitance) and the sampler from its
+schematic; corners tt, ss_cold, ss_hot and ff_cold; 20 fixed-seed mismatch samples at ss_cold and
+ss_hot; CI repeats it on every landing. "Schematic run" is the same run with every cell from its
+schematic, made before the core was drawn. "Core run" is `signoff run signoff/core.toml` (DRC,
+LVS, extraction and the rows on each drawn block alone). The second review of the plan, with its
+own cases, is in the document "Design review of the plan: second round".
+
+## The plan's review (DR-1 to DR-11)
 
 | id | finding | test or run | result | run |
 |---|---|---|---|---|
 | DR-1 | CM loop was positive feedback | loop_fast, loop_lp print cm_loop_dc_sign; rows cm_loop_negative_fast/_lp; step benches start from a supply ramp at every corner | -1 (negative) at all four corners in both modes; the stage starts and settles from the ramp at every corner | whole run |
-| DR-2 | passive CMFB's static error | step benches print vcmc_departure_mv (rows vcmc_departure_fast/_lp, 20 mV); locked row mismatch_cm | vcmc departure at most 11.8 mV (both modes, every corner); mismatch_cm worst 28.8 mV of 60 | whole run |
-| DR-3 | stage gain was -2 | step benches print gain_signed | +1.999 at every corner in both modes | whole run |
-| DR-4 | held-phase benches had no DC operating point | loop and noise benches add DC paths and print their operating point (output CM, input CM, vcmc) beside the step bench's p2 voltages | agree at tt (loop_fast: out CM 0.905 V, in CM 0.994 V, vcmc 0.618 V; step_fast at the sampling instant: 0.904, 0.992, 0.617 V). The plan's 1 Tohm paths lost to switch leakage at 125 C; the paths are 5 to 50 Mohm (design failures notes) | whole run, tt |
-| DR-5 | sampled noise under-counted | noise benches print vn_sampled_uv from (Cs v(sp,bp) + Cf v(sp,voutp) + Cin v(sp)) / Cf and vn_amp_uv | sampled 162 to 181 uV, amplifier 243 to 294 uV, total at most 344 uV (noise_lp, ff_cold, 125 C) | whole run |
-| DR-6 | CMFB start-up and a floating vcms | one vcmc node; step benches print cm_startup_cycles (rows cm_startup_fast/_lp); cmfb_check shows the cell's own rate (row cmfb_cell_settle) | see the README's results table | whole run |
-| DR-7 | TGs dead at mid-rail at the slow corners | LVT TGs; switches bench prints tg_*_ron_kohm and tau over 0.5..1.3 V (rows tg_input_tau, tg_bottom_plate_tau) | input TG 3.2 ns, bottom-plate short 0.93 ns worst (ss_cold), against 12 and 2 ns | whole run |
-| DR-8 | Miller nulling resistor without headroom | no nulling resistor: plain Miller, whose zero gm2/Cc scales with the mode; pm rows at every corner in both modes | pm_dm 70 to 75 deg, pm_cm above 102 deg, both modes, every corner | whole run |
-| DR-9 | fast settling budgeted at typical only | settle_fast at every corner; loop benches print fc_dm_mhz | settle_fast worst 0.012% (ss_hot) against 0.05%; crossover 14.4 MHz at ss_hot, under the plan's 17 MHz budget (Cc was raised for noise), with the settling row met 4 times over | whole run |
-| DR-10 | Cf unit count | sampler: Cf = 2 and Cs = 4 identical 0.5 pF units a side; noise rows at the cap-low corner (ff_cold) | noise met at ff_cold (344 of 350 uV in low-power mode); gain error rows met at every corner | whole run |
-| DR-11 | gain-error split tight | ota_dc prints a0_db at 0 and +-0.4 V a side (rows ota_dc_gain_fast/_lp, 72 dB); gain_err rows | see the README's results table | whole run |
+| DR-2 | passive CMFB's static error | step benches print vcmc_departure_mv (rows vcmc_departure_fast/_lp, 20 mV); locked row mismatch_cm | vcmc departure at most 15.7 mV (fast, ff_cold) and 11.8 mV (low power, ss_cold); mismatch_cm worst 30.4 mV of 60 | whole run |
+| DR-3 | stage gain was -2 | step benches print gain_signed | +1.9993 to +1.9998 at every corner in both modes | whole run |
+| DR-4 | held-phase benches had no DC operating point | loop, noise and inner_loops benches add DC paths and print their operating point beside the step bench's p2 voltages | agree within 7 mV at every corner (loop_fast at tt: out CM 0.913 V, in CM 1.059 V, vcmc 0.626 V; step_fast at the sampling instant: 0.912, 1.053, 0.624 V). The plan's 1 Tohm paths lost to switch leakage at 125 C; the paths are 5 to 50 Mohm (design failures notes) | whole run |
+| DR-5 | sampled noise under-counted | the sampled part as kT/C, 2kT(Cs+Cf+Cin)/Cf^2 from capacitances measured at the corner (FR-1 below); the held-p1 .noise printed beside it | sampled 182.7 uV (kT/C) against 167.3 uV (.noise) at ff_cold, 125 C, fast mode; totals below 350 uV at every corner (FR-1) | whole run |
+| DR-6 | CMFB start-up and a floating vcms | one vcmc node; step benches print cm_startup_cycles (rows cm_startup_fast/_lp); cmfb_check shows the cell's own rate (row cmfb_cell_settle) | output CM settled within 9 cycles (fast) and 3 (low power); the cell alone within 6 cycles at every corner | whole run |
+| DR-7 | TGs dead at mid-rail at the slow corners | LVT TGs; switches bench prints tg_*_ron_kohm and tau over 0.5..1.3 V (rows tg_input_tau, tg_bottom_plate_tau, and tg_sampling_tau for the input TG and p1e switch in series) | worst at ss_cold: input TG 3.8 ns, sampling path 7.4 ns (both 12 ns), bottom-plate short 1.1 ns (2 ns). The p1e switch, outside the plan's budgets, left a gain error of 0.53% at ss_hot before it was widened (design failures notes) | whole run |
+| DR-8 | Miller nulling resistor without headroom | no nulling resistor: plain Miller, whose zero gm2/Cc scales with the mode; pm rows at every corner in both modes | pm_dm 69.3 to 74.7 deg (fast) and 70.1 to 74.4 deg (low power), pm_cm above 100 deg | whole run |
+| DR-9 | fast settling budgeted at typical only | settle_fast at every corner; loop benches print fc_dm_mhz | settle_fast worst 0.0157% (ss_hot) against 0.05%; crossover 12.4 MHz at ss_hot, under the plan's 17 MHz budget (Cc was raised for noise), with the settling row met three times over | whole run |
+| DR-10 | Cf unit count | sampler: Cf = 2 and Cs = 4 identical units a side (0.6 pF since FR-1); noise rows at the cap-low corner (ff_cold) | noise met at ff_cold (326.7 uV fast, 306.8 uV low power); gain error rows met at every corner | whole run |
+| DR-11 | gain-error split tight | ota_dc prints a0_db at 0 and +-0.4 V a side (rows ota_dc_gain_fast/_lp, 72 dB), here and on the drawn OTA in the core run; gain_err rows | A0 at least 78.2 dB (fast, ss_hot) and 86.9 dB (low power); gain error at most 0.034% | whole run; core run |
 
-Not tested yet: the common-centroid drawing of the caps and the input pair (DR-10's layout half)
-comes with the drawn core; the skew corners sf and fs and ff at 125 C are a make sweep of a later
-issue; mode_change_samples has no bench yet (listed in signoff/pending).
+## The first cut's review (FR-1 to FR-7)
+
+| id | finding | test or run | result | run |
+|---|---|---|---|---|
+| FR-1 | sampled noise under-counted, noise_lp would fail | noise benches: the sampled part 2kT(Cs+Cf+Cin)/Cf^2, the capacitances measured in the bench at the corner (held in p1 with p1e open, differential AC currents at 1 MHz into the summing nodes and the outputs; the 2 x 2 impedance matrix inverted: Cs+Cf+Cin and Cf); the held-p1 .noise printed beside it (vn_sampled_noise_uv); once, the amplification phase's on switches swapped for resistors of their own on-resistance (doc/checks/p2_switch_noise.py) | at ff_cold, 125 C: Cs+Cf+Cin 3.50 pF, Cf 1.07 pF, sampled 182.7 uV against 167.3 uV of .noise. With the first cut's sizes noise_lp read 356.9 uV; after the design changes (0.6 pF units, Cc 3.6 pF, LVT load and CM diodes, sense devices' bulk on vdd: design failures notes) noise_fast 326.7 uV and noise_lp 306.8 uV at worst (ff_cold). Amplification phase with resistors: vn_amp_uv 0.1 to 0.3% higher (fast ff_cold 271.36 -> 271.68 uV, low power ff_cold 248.82 -> 249.37, fast tt 254.82 -> 255.31, low power tt 235.23 -> 235.88): the switches carry under 1% of it | whole run; the switch check on the schematic run's noise folders |
+| FR-2 | a change of lp costs several samples | bench mode_change (seven segments: fast steady, to low power, low power steady, back to fast; v_final of each mode from long p2 phases), row mode_change_samples (at most 1) | the CMFB's refresh made three times its sense cap (0.3 against 0.1 pF): 0 samples to discard at every corner in both directions; worst first sample 58.6 mV of output CM (ss_hot, to low power) and 0.021% of settling (ss_cold, to low power). Before, with the first cut's CMFB: 2 samples each way at tt (CM 92 and 62 mV to low power) | whole run |
+| FR-3 | not every feedback loop's stability is shown | command bench inner_loops: each loop broken at a gate by a Middlebrook probe written into a copy of the netlist that signoff gives (schematic or extraction), whole stage held in p2; rows pm_s1cm_*, pm_ota_rep_*, pm_bias_rep_* (45 deg) | the bias's replica loop had 37.4 to 47.3 deg: CDR removed (design failures notes). Extracted: local CM loop 78.7 to 94.6 deg, OTA replica 63.9 to 70.6 deg, bias replica 74.2 to 83.2 deg, every corner, both modes. The local CM loop's DC sign reads +1 with the loop broken (a positive outer path through the tail; the bench's notes), its margin and 34 to 40 dB of DC gain stand | whole run; schematic run |
+| FR-4 | ota_dc_gain_fast misses at ss_hot | PMOS cascodes L 1 um (W doubled), NMOS cascodes 8 fingers (the NMOS load 102 mV over saturation at ss_hot, was 41 mV) | 78.2 dB at ss_hot, +-0.4 V a side (was 70.1 dB); met at every corner on the schematic, the extraction and the drawn OTA alone | whole run; core run |
+| FR-5 | the schematics can't be read | the four sheets redrawn (stacks with wires, vdd on top, vss at the bottom, mirrored halves, a reason beside each device); each sheet's netlist compared before and after (the .subckt line, every device with its model, parameters and nets, every net name) | equal for all four (ota, cmfb and sampler line for line, bias as sets of lines: its devices are listed in another order); LVS then matches the drawn ota, cmfb and bias to them | core run |
+| FR-6 | two documents folders | docs/*.md moved into doc/ | one folder, doc/ | - |
+| FR-7 | the plan's replica-only first-stage load | the pending row plan-first-stage-cm removed (architecture section 3 no longer offers it) | removed | - |
+
+## Drawn core
+
+The common-centroid drawing that DR-10 asked of the input pair is in the drawn OTA (layout/core.tcl:
+AABBBBAA over BBAAAABB, shared tail diffusion, end dummies shorted on the tail). The sampler's caps
+are not drawn (a later block). Not run yet: the skew corners sf and fs and ff at 125 C (make sweep,
+listed in signoff/pending).

@@ -216,7 +216,8 @@ deck at the corner named with one change (kept in the run folder, not committed)
   more apart where a bottom plate faces another cap, each top plate's via3 2 um from its plate.
 - **Integer widths in `row`.** A W written as 1 put the via1 of a W 1 device at its diffusion's
   centre (`row` halves W in Tcl's expr, where 1 / 2 is 0), 0.01 um from the gate strap's metal2
-  (met2.2, MIP). Fix: every W is written as a decimal (1.0).
+  (met2.2, MIP). Fix: every W is written as a decimal (1.0); `row` itself now halves in floating
+  point, which leaves the drawn cells unchanged (KLayout's layout compare of cmfb and bias).
 - **A port label off its metal.** The vss label placed on the spine's x at the ring's height,
   where there was no metal1, gave Magic a metal1 island the size of the label (met1.6, minimum
   area). Fix: the label sits on the ring's metal1.
@@ -246,3 +247,27 @@ deck at the corner named with one change (kept in the run folder, not committed)
   row. Fix: channels ordered d1a o1a o1b d1b (and likewise), the outer track 1 um from a vdd
   ring line, MRF's vdd riser 4.7 um from outn's: 250.7 / 248.3 fF and 264.6 / 268.1 fF
   (`signoff extract signoff/core.toml ota`).
+
+## Extraction and the stage (signoff/vensettle.toml with the drawn core)
+
+- **Rows judged on the extraction.** The whole run with ota, cmfb and bias extracted (capacitance)
+  and the sampler on its schematic meets every row it met on the schematic; the extraction cost
+  little: settle_fast at ss_hot 0.0138 -> 0.0157%, settle_lp at ss_cold 0.0054 -> 0.0065%; the
+  differential phase margins rose by 0.3 to 0.5 deg (69.3 deg worst, ff_cold), since the extracted
+  Miller caps carry Magic's metal4-over-MIM overlap on top of the kit's capacitance (about 4.5%,
+  159 fF a side, listed in signoff/pending); the OTA's replica loop lost most, 71.8 -> 63.9 deg in
+  low-power mode at ss_cold (schematic against extracted whole runs, 2026-12-25).
+- **Run time.** The spec check took 1385 s extracted against 278 s on the schematic (whole runs,
+  5 and 3 parallel jobs on a shared machine). Cause: Magic extracts every finger as a device of its
+  own, 413 in the ota against 29 lines in its schematic (LVS merges them; the simulation does not),
+  and step_fast's 40 mismatch samples simulate them all. Kept: CI still ends inside its 30 minutes
+  on 8 cores (CI log of the landing).
+- **Planted fault no longer caught.** The plan's circuit fault, the Miller caps at a quarter on the
+  OTA's sheet, left pm_dm_fast passing once the OTA was simulated from its layout (the layout
+  still had the full caps). A quarter-size cap in the layout too is no longer one slip: the
+  bottom-plate risers miss the smaller plate and LVS fails ("port outp lacks 1 cap_mim_m3_1 bottom
+  plate"). Fix: circuit fault 1 moved to the part still simulated from its schematic, with the slip
+  this issue met: the sampler's p1e switches at the first cut's 4 and 2 um. On a patched copy,
+  gain_err_fast reads 0.50% at ss_hot (0.052% ss_cold, 0.014% tt and ff_cold; signoff sim of
+  step_fast, extracted core), against 0.3%. A Cc slip in the layout alone is an LVS catch, the
+  layout fault's kind.
