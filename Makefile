@@ -1,6 +1,7 @@
 # vensettle: build every view from source, simulate the stage, sign it off.
 #   make        netlists of the leaf cells (xschem -> build/xschem/CELL.spice) and the core's layout
 #   make layout the drawn core cells (layout/core.tcl, Magic -> build/layout/CELL.gds)
+#   make core-png  the README's picture of the drawn core, doc/core.png
 #   make run    the whole stage at typical, fast mode: prints its figures
 #   make test   signoff run on each configuration in signoff/, then signoff/pending
 SHELL := /bin/bash
@@ -12,7 +13,7 @@ LAYOUTS := build/layout/cmfb.gds build/layout/bias.gds build/layout/ota.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout run test tools clean
+.PHONY: all netlists layout core-png run test tools clean
 all: netlists layout
 
 tools:
@@ -39,6 +40,12 @@ $(LAYOUTS) &: layout/core.tcl | tools
 	  || { cat build/layout/core.log; exit 1; }
 	@grep '^core.tcl:' build/layout/core.log || true
 	@for f in $(LAYOUTS); do test -s $$f || { echo "make: no $$f (see build/layout/core.log)"; exit 1; }; done
+
+# The README's picture of the drawn core (committed, with its generator layout/core_png.py; KLayout's
+# Python module is in $(PYTHON_EXE) on this machine).
+PYTHON_EXE ?= python3
+core-png: layout
+	$(PYTHON_EXE) layout/core_png.py doc/core.png build/layout/ota.gds build/layout/cmfb.gds build/layout/bias.gds
 
 run: netlists
 	signoff sim signoff/vensettle.toml step_fast --corner tt
