@@ -260,8 +260,8 @@ deck at the corner named with one change (kept in the run folder, not committed)
 - **Run time.** The spec check took 1385 s extracted against 278 s on the schematic (whole runs,
   5 and 3 parallel jobs on a shared machine). Cause: Magic extracts every finger as a device of its
   own, 413 in the ota against 29 lines in its schematic (LVS merges them; the simulation does not),
-  and step_fast's 40 mismatch samples simulate them all. Kept: CI still ends inside its 30 minutes
-  on 8 cores (CI log of the landing).
+  and step_fast's 40 mismatch samples simulate them all. Kept: `make test` took 969 s in `.ci/run`
+  on a clean clone (8 cores, 2026-12-25), inside CI's 30 minutes.
 - **Planted fault no longer caught.** The plan's circuit fault, the Miller caps at a quarter on the
   OTA's sheet, left pm_dm_fast passing once the OTA was simulated from its layout (the layout
   still had the full caps). A quarter-size cap in the layout too is no longer one slip: the
