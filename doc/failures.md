@@ -256,7 +256,10 @@ deck at the corner named with one change (kept in the run folder, not committed)
   differential phase margins rose by 0.3 to 0.5 deg (69.3 deg worst, ff_cold), since the extracted
   Miller caps carry Magic's metal4-over-MIM overlap on top of the kit's capacitance (about 4.5%,
   159 fF a side, listed in signoff/pending); the OTA's replica loop lost most, 71.8 -> 63.9 deg in
-  low-power mode at ss_cold (schematic against extracted whole runs, 2026-12-25).
+  low-power mode at ss_cold (schematic against extracted whole runs, 2026-12-25). Its nodes are rd
+  and vr1 only, and the extraction adds 33 fF of wiring to rd and 51 fF to vr1 (core run's ota
+  netlist). Kept: 63.9 deg against the row's 45; the fix, if a later change needs the margin, is
+  MRF drawn beside MRN and MRQ, which shortens both straps.
 - **Run time.** The spec check took 1385 s extracted against 278 s on the schematic (whole runs,
   5 and 3 parallel jobs on a shared machine). Cause: Magic extracts every finger as a device of its
   own, 413 in the ota against 29 lines in its schematic (LVS merges them; the simulation does not),
