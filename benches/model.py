@@ -1,0 +1,713 @@
+#!/usr/bin/env python3
+"""model.py: the vensettle Python model against the transistors, at one corner (command bench).
+
+A command bench of signoff (signoff/vensettle.toml, bench model). It runs block simulations of the
+cells as signoff gives them ($SIGNOFF_NETLIST: the drawn cells extracted, the sampler schematic),
+fits the parameters of model/vensettle_model.py from them, runs the model's step in both modes,
+runs one transistor step a mode, and prints (figures; low power with lp_ in front where both):
+  agree_pct_fs        100 |e_model - e_transistor| / 1.6 V, signed errors at the sampling instant,
+                      worst of both polarities and both modes (the row model_agree)
+  fast_agree_pct_fs, lp_agree_pct_fs  the same a mode
+  sfdr_db, snr_db     the model at 4 MS/s, a coherent 4096-sample sine at 0.99 of full scale,
+                      noise off (SFDR, row sfdr_model) and on (SNR, seeded draws)
+  every fitted parameter, the model's gain error, HD3 and CM error beside the transistors', and
+  the power of each block in the transistor step.
+Block runs a mode (decks written into $SIGNOFF_DIR, each through $SIGNOFF_HEADER):
+  held   the stage held in p2 (benches/loop.inc): differential and CM loop gains, beta at 1 MHz,
+         the operating point with the second stage's and tail's currents (ammeters written into a
+         copy of the ota), the CM current response r_cm, and held at +-FS (DC current into the
+         summing nodes) the DM response to a CM current (k_cd)
+  noise  benches/noise.inc: Cs + Cf + Cin and Cf (held p1), Cs (held p1, input AC), the p2 .noise
+  otadc  the OTA alone (benches/ota_fixture.inc): incremental gain over the output swing
+  slew   the stage held in p2, a full-scale charge step into the summing nodes: each side's
+         largest rising and falling rate
+  step   the transistor step (benches/step.inc with the deck's own timing from step_fast.sp and
+         step_lp.sp), with an ammeter in each block's supply
+Files left in $SIGNOFF_DIR for the datasheet: params.json, settle_fast.csv, settle_lp.csv,
+loop_fast.csv, loop_lp.csv, noise_fast.csv, noise_lp.csv, spectrum.csv, equations.md.
+Exits non-zero, printing no figure, when a simulation fails or a parameter can't be fitted.
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()  # signoff starts a command in the project's root
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import vensettle_model as vm  # noqa: E402
+
+WORK = os.environ.get("SIGNOFF_DIR", "")
+HEADER = os.environ.get("SIGNOFF_HEADER", "")
+NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
+MODES = [("fast", 0, "benches/step_fast.sp"), ("lp", 1, "benches/step_lp.sp")]
+VIN_FS = 0.4          # V, differential input full scale (+-0.2 V a side in the step bench)
+
+
+class Failed(Exception):
+    pass
+
+
+# ---- netlist copies -------------------------------------------------------------------------
+
+# Ammeters in the ota: (net, gate, kind) -> the MOS of subckt ota with that gate and a drain or
+# source on the net move that terminal to NET_am, and vam_NET (0 V) joins NET_am to NET.
+#   outp/outn with gate vbp, pfet: the second stage's loads (I2 a side)
+#   s with gate vbp, pfet: the tail of the input pair
+AMMETERS = [("outp", "vbp", "pfet"), ("outn", "vbp", "pfet"), ("s", "vbp", "pfet")]
+
+
+def probed_cells(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    out, sub, moved = [], None, {a[0]: 0 for a in AMMETERS}
+    for line in lines:
+        tok = line.split()
+        low = [t.lower() for t in tok]
+        if low[:1] == [".subckt"]:
+            sub = low[1]
+        elif low[:1] == [".ends"] and sub == "ota":
+            for net, _, _ in AMMETERS:
+                out.append(f"vam_{net} {net}_am {net} 0")
+            sub = None
+        elif sub == "ota" and low and low[0][0] in "mx" and len(low) > 5 and "fet" in low[5]:
+            d, g, s = low[1:4]
+            for net, gate, kind in AMMETERS:
+                if g == gate and kind in low[5] and net in (d, s):
+                    i = 1 if d == net else 3
+                    tok[i] = net + "_am"
+                    moved[net] += 1
+            line = " ".join(tok)
+        out.append(line)
+    for net, n in moved.items():
+        if n == 0:
+            raise Failed(f"no MOS of subckt ota has a terminal on {net} for its ammeter")
+    return "\n".join(out) + "\n"
+
+
+def probed_stage():
+    """spice/vensettle.spice with a 0 V source in each block's supply: vsup_<instance>."""
+    out, inside, names = [], False, []
+    for line in open(os.path.join(ROOT, "spice/vensettle.spice")):
+        tok = line.split()
+        low = [t.lower() for t in tok]
+        if low[:1] == [".subckt"] and low[1] == "vensettle":
+            inside = True
+        elif low[:1] == [".ends"]:
+            for n in names:
+                out.append(f"vsup_{n} vdd vdd_{n} 0\n")
+            inside = False
+        elif inside and low and low[0].startswith("x"):
+            name = low[0]
+            tok = [f"vdd_{name}" if t.lower() == "vdd" else t for t in tok]
+            names.append(name)
+            line = " ".join(tok) + "\n"
+        out.append(line)
+    if sorted(names) != ["xbias", "xcmfb", "xota", "xsamp"]:
+        raise Failed(f"spice/vensettle.spice: blocks {names}, not xsamp xota xcmfb xbias")
+    return "".join(out)
+
+
+# ---- running ngspice ------------------------------------------------------------------------
+
+TROUBLE = re.compile(r"^\s*error|fail|singular|too small|abort|not available|no such|can't|"
+                     r"cannot|could not|invalid|unknown", re.I | re.M)
+
+
+def run(name, deck):
+    path = os.path.join(WORK, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    r = subprocess.run(["ngspice", "-b", path], cwd=WORK, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    with open(path[:-3] + ".log", "w") as f:
+        f.write(log)
+    bad = [l for l in log.splitlines() if TROUBLE.search(l)]
+    if r.returncode != 0 or bad:
+        raise Failed(f"{name}: ngspice exit {r.returncode}; " + " | ".join(bad[:5]))
+    return log
+
+
+def figures(log, names):
+    """The last value printed as 'name = number' for each name; a missing one fails."""
+    got = {}
+    for l in log.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", l)
+        if m:
+            got[m.group(1)] = m.group(2)
+    out = {}
+    for n in names:
+        if n not in got:
+            raise Failed(f"figure {n} was not printed")
+        v = float(got[n])
+        if not math.isfinite(v):
+            raise Failed(f"figure {n} = {got[n]}")
+        out[n] = v
+    return out
+
+
+def load(name, cols):
+    path = os.path.join(WORK, name)
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise Failed(f"{name}: {e}")
+    if d.shape[0] < 3 or d.shape[1] < cols:
+        raise Failed(f"{name}: {d.shape} values")
+    return d
+
+
+def head(lpmode):
+    return (f".include {HEADER}\n.include cells_probed.spice\n.param lpmode = {lpmode}\n")
+
+
+# ---- block runs ------------------------------------------------------------------------------
+
+HELD = """* model.py: the stage held in p2 ({mode}); loop gains, operating point, CM responses
+{head}.include {root}/spice/vensettle.spice
+.include {root}/benches/loop.inc
+* DC current into the summing nodes, zero unless altered: it holds the output at +-FS through
+* the DC paths across Cf (10 Mohm: 40 nA a side for 0.4 V)
+ihsp 0 xdut.sp dc 0
+ihsn 0 xdut.sn dc 0
+.save i(v.xdut.xota.vam_outp) i(v.xdut.xota.vam_outn) i(v.xdut.xota.vam_s) v(xdut.bp) v(xdut.bn)
+.save v(xdut.vicm)
+.control
+* after loop.inc: tdm and tcm are in the current plot
+let tdre = real(tdm)
+let tdim = imag(tdm)
+let tcre = real(tcm)
+let tcim = imag(tcm)
+wrdata loop.dat tdre tdim tcre tcim
+setplot $pdv
+let bre = real((v(xdut.sp) - v(xdut.sn))/(v(outp) - v(outn)))
+let bim = imag((v(xdut.sp) - v(xdut.sn))/(v(outp) - v(outn)))
+wrdata beta.dat bre bim
+alter @i.xdut.iprp[acmag] = 0
+alter @i.xdut.iprn[acmag] = 0
+op
+let m_cm0 = (v(outp) + v(outn))/2
+let m_vcmc = v(xdut.vcmc)
+let m_vcmref = v(xdut.vcmref)
+let m_vicm = v(xdut.vicm)
+* each ammeter's current flows from NET_am (the device) to NET
+let m_i2p = i(v.xdut.xota.vam_outp)
+let m_i2n = i(v.xdut.xota.vam_outn)
+let m_itail = i(v.xdut.xota.vam_s)
+print m_cm0 m_vcmc m_vcmref m_vicm m_i2p m_i2n m_itail
+* 1 uA into each output: the CM loop's DC response
+alter @i.xdut.iprp[dc] = 1e-6
+alter @i.xdut.iprn[dc] = 1e-6
+op
+let m_cm1 = (v(outp) + v(outn))/2
+print m_cm1
+alter @i.xdut.iprp[dc] = 0
+alter @i.xdut.iprn[dc] = 0
+* held at +FS, then -FS: a CM AC current into both outputs, DM and CM responses
+alter ihsp dc = -4e-8
+alter ihsn dc = 4e-8
+op
+let m_vd_pfs = v(outp) - v(outn)
+print m_vd_pfs
+alter @i.xdut.iprp[acmag] = 1
+alter @i.xdut.iprn[acmag] = 1
+ac dec 10 1k 1g
+let kre = real((v(outp) - v(outn))/((v(outp) + v(outn))/2))
+let kim = imag((v(outp) - v(outn))/((v(outp) + v(outn))/2))
+wrdata kcd_p.dat kre kim
+alter @i.xdut.iprp[acmag] = 0
+alter @i.xdut.iprn[acmag] = 0
+alter ihsp dc = 4e-8
+alter ihsn dc = -4e-8
+op
+let m_vd_nfs = v(outp) - v(outn)
+print m_vd_nfs
+alter @i.xdut.iprp[acmag] = 1
+alter @i.xdut.iprn[acmag] = 1
+ac dec 10 1k 1g
+let kre = real((v(outp) - v(outn))/((v(outp) + v(outn))/2))
+let kim = imag((v(outp) - v(outn))/((v(outp) + v(outn))/2))
+wrdata kcd_n.dat kre kim
+.endc
+.end
+"""
+
+NOISE = """* model.py: capacitances and noise ({mode}), benches/noise.inc
+{head}.include {root}/spice/vensettle.spice
+.include {root}/benches/noise.inc
+.control
+* the output noise density of the p2 .noise: ngspice names the plots of noise.inc's second
+* .noise noise4 (spectrum) and noise5 (integral); the file's frequency span is checked
+setplot noise4
+let vnd = onoise_spectrum
+wrdata noise.dat vnd
+* Cs: held in p1 with p1e open, a differential input: v(sp,sn) / v(bp,bn) = Cs / (Cs + Cf + Cin)
+alter vp1 dc = $&vdd_
+alter vp1b dc = 0
+alter vp1e dc = 0
+alter vp1eb dc = $&vdd_
+alter vp2 dc = 0
+alter vp2b dc = $&vdd_
+alter vinp acmag = 0.5
+alter vinn acmag = 0.5
+alter vinn acphase = 180
+op
+let m_p1_cm = (v(outp) + v(outn))/2
+print m_p1_cm
+ac lin 1 $&finj $&finj
+* r = v(sp,sn)/v(bp,bn) = jw Cs / Y11, Y11 = z22/det from noise.inc's impedance matrix (its
+* imaginary part gave Cs + Cf + Cin): Cs = Im(r Y11)/w, whatever conductance the node has
+* less the share that a residual output voltage (the p1 short is not ideal) drives through Cf:
+* jw Cs v(bp) + jw Cf v(out) = Y11 v(sp)
+let rs = (v(xdut.sp) - v(xdut.sn))/(v(xdut.bp) - v(xdut.bn))
+let ro = (v(outp) - v(outn))/(v(xdut.bp) - v(xdut.bn))
+let m_cs_pf = 1e12*(imag(rs*{{$pzb}}.z22/{{$pzb}}.det)/{{$pzb}}.w - {{$pzb}}.cf*real(ro))
+print m_cs_pf
+.endc
+.end
+"""
+
+OTADC = """* model.py: the OTA's incremental DC gain over its output swing (benches/ota_fixture.inc)
+.include {header}
+.include cells_probed.spice
+.param lpmode = {lpmode}
+.include {root}/benches/ota_fixture.inc
+.csparam vdd_ = {{vdd}}
+.control
+set noaskquit
+op
+let tmp = v(vicm)
+set vop = $&tmp
+alter vicmin dc = $vop
+foreach vt {points}
+  alter vodt dc = $vt
+  op
+  let tmp = v(outp) - v(outn)
+  set vdv = $&tmp
+  ac lin 1 10 10
+  let tmp = abs(v(outp) - v(outn))
+  set gv = $&tmp
+  echo adc $vdv $gv
+end
+.endc
+.end
+"""
+
+SAMPLER = """* model.py: the sampler alone with an ideal amplifier ({mode}): its charge transfer
+.include {header}
+.include cells_probed.spice
+{params}* the stage's phases (benches/step.inc's timing): p1 from the start (the operating point is
+* taken sampling, with the summing nodes on vicm) to t0 + tp1, p1e 1 ns before it, p2 after
+* 2.5 ns; edges 0.2 ns; then every tper
+.param tno = 2.5n ted = 0.2n t0 = 10n
+vvdd vdd 0 dc {{vdd}}
+vp1 p1 0 pulse({{vdd}} 0 {{t0+tp1-ted/2}} {{ted}} {{ted}} {{tper-tp1-ted}} {{tper}})
+vp1b p1b 0 pulse(0 {{vdd}} {{t0+tp1-ted/2}} {{ted}} {{ted}} {{tper-tp1-ted}} {{tper}})
+vp1e p1e 0 pulse({{vdd}} 0 {{t0+tp1-1n-ted/2}} {{ted}} {{ted}} {{tper-tp1+1n-ted}} {{tper}})
+vp1eb p1eb 0 pulse(0 {{vdd}} {{t0+tp1-1n-ted/2}} {{ted}} {{ted}} {{tper-tp1+1n-ted}} {{tper}})
+vp2 p2 0 pulse(0 {{vdd}} {{t0+tp1+tno-ted/2}} {{ted}} {{ted}} {{tp2-ted}} {{tper}})
+vp2b p2b 0 pulse({{vdd}} 0 {{t0+tp1+tno-ted/2}} {{ted}} {{ted}} {{tp2-ted}} {{tper}})
+* the input: one level a cycle, changed 5 ns after p2 rises, as in the step bench
+binp inp 0 v = 0.9 + 0.5*v(lev)
+binn inn 0 v = 0.9 - 0.5*v(lev)
+vlev lev 0 pwl({levels})
+vvicm vicm 0 dc {vicm}
+xs inp inn sp sn bp bn outp outn vicm p1 p1b p1e p1eb p2 p2b vdd 0 sampler
+* the ideal amplifier (sp drives the OTA's inn, sn its inp): 5 mS a side into 200 Mohm to 0.9 V
+* and the SAR's 1 pF, a DC gain of 1e6 and a crossover near 0.8 GHz x beta, far above the
+* OTA's: the charge has moved long before the sampling instant
+vcmo cmo 0 dc 0.9
+gop 0 outp sn sp 5m
+gon 0 outn sp sn 5m
+rop outp cmo 200Meg
+ron outn cmo 200Meg
+clp outp 0 1p
+cln outn 0 1p
+bvod vod 0 v = v(outp) - v(outn)
+.options reltol=1e-5
+.control
+tran 0.1n {tend} 0 0.5n
+{meas}
+.endc
+.end
+"""
+
+SLEW = """* model.py: the stage held in p2 ({mode}), a full-scale charge step into the summing nodes
+{head}.include {root}/spice/vensettle.spice
+.include {root}/benches/held_p2.inc
+* charge -Cs x 0.2 V into sp and +Cs x 0.2 V into sn in 0.5 ns, as p2 finds it after sampling
+* +FS (output to +0.8 V), back (to 0), then the same for -FS (to -0.8 V); with each step a DC
+* current that the DC path across Cf carries at the new output (0.2 V Cs/Cf over rdcf), so that
+* the held output does not drain through it
+.param iq = {iq} ih = {{0.2*{ghold}/rdcf}}
+ihp 0 xdut.sp pwl(0 0 5n 0 5.5n {{-ih}} {t2} {{-ih}} {t2b} 0 {t3} 0 {t3b} {{ih}})
+ihn 0 xdut.sn pwl(0 0 5n 0 5.5n {{ih}} {t2} {{ih}} {t2b} 0 {t3} 0 {t3b} {{-ih}})
+iqp1 0 xdut.sp pulse(0 {{-iq}} 5n 0.1n 0.1n 0.4n 1)
+iqn1 0 xdut.sn pulse(0 {{iq}} 5n 0.1n 0.1n 0.4n 1)
+iqp2 0 xdut.sp pulse(0 {{iq}} {t2} 0.1n 0.1n 0.4n 1)
+iqn2 0 xdut.sn pulse(0 {{-iq}} {t2} 0.1n 0.1n 0.4n 1)
+iqp3 0 xdut.sp pulse(0 {{iq}} {t3} 0.1n 0.1n 0.4n 1)
+iqn3 0 xdut.sn pulse(0 {{-iq}} {t3} 0.1n 0.1n 0.4n 1)
+.save v(outp) v(outn)
+.options reltol=1e-4
+.control
+tran {tstep} {tend} 0 {tstep}
+wrdata slew.dat v(outp) v(outn)
+.endc
+.end
+"""
+
+STEP = """* model.py: the transistor step ({mode}), benches/step.inc, a supply ammeter in each block
+{head}{params}.include stage_probed.spice
+.include {root}/benches/step.inc
+.save i(v.xdut.vsup_xsamp) i(v.xdut.vsup_xota) i(v.xdut.vsup_xcmfb) i(v.xdut.vsup_xbias)
+.control
+print vsp vsn vfp vfn vinp_s vinn_s cmp cmn
+meas tran m_isamp avg i(v.xdut.vsup_xsamp) from=$&tpw0 to=$&tpw1
+meas tran m_iota avg i(v.xdut.vsup_xota) from=$&tpw0 to=$&tpw1
+meas tran m_icmfb avg i(v.xdut.vsup_xcmfb) from=$&tpw0 to=$&tpw1
+meas tran m_ibias avg i(v.xdut.vsup_xbias) from=$&tpw0 to=$&tpw1
+let m_tsp = t0 + nst*tper + tsoff
+let m_tfp = tfp
+print m_isamp m_iota m_icmfb m_ibias m_tsp m_tfp
+wrdata step.dat v(vod) v(voc)
+.endc
+"""
+
+
+def deck_params(path):
+    """The .param lines of a step deck (its timing), read from the deck itself."""
+    lines = [l for l in open(os.path.join(ROOT, path)) if l.lower().startswith(".param")]
+    if not lines:
+        raise Failed(f"{path}: no .param lines")
+    return "".join(lines)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (110n, 0.9u)."""
+    m = re.match(r"^([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
+    if not m:
+        raise Failed(f"not a number: {text}")
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6}[m.group(2)]
+    return float(m.group(1)) * scale
+
+
+def crossing(f, mag, ph):
+    """Frequency where |T| falls through 1 (log interpolation) and the phase there, wrapped
+    into (-360, 0]."""
+    i = np.where((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if len(i) == 0:
+        raise Failed("the loop gain never falls through 1")
+    i = i[0]
+    x = (math.log(mag[i])) / (math.log(mag[i]) - math.log(mag[i + 1]))
+    fc = math.exp(math.log(f[i]) + x * (math.log(f[i + 1]) - math.log(f[i])))
+    p = ph[i] + x * (ph[i + 1] - ph[i])
+    while p > 0:
+        p -= 360
+    while p <= -360:
+        p += 360
+    return fc, 180 + p
+
+
+def fit_mode(name, lpmode, step_deck, vdd, temp_k):
+    tag = f"_{name}"
+    # held p2
+    log = run("held" + tag, HELD.format(mode=name, head=head(lpmode), root=ROOT))
+    held = figures(log, ["m_cm0", "m_vcmc", "m_vcmref", "m_vicm", "m_i2p", "m_i2n", "m_itail", "m_cm1",
+                         "m_vd_pfs", "m_vd_nfs", "pm_dm_deg", "fc_dm_mhz", "pm_cm_deg",
+                         "fc_cm_mhz"])
+    os.replace(os.path.join(WORK, "loop.dat"), os.path.join(WORK, f"loop{tag}.dat"))
+    d = load(f"loop{tag}.dat", 8)
+    f = d[:, 0]
+    tdm = d[:, 1] + 1j * d[:, 3]
+    tcm = d[:, 5] + 1j * d[:, 7]
+    fc, pm = crossing(f, abs(tdm), np.degrees(np.unwrap(np.angle(tdm))))
+    fcc, pmc = crossing(f, abs(tcm), np.degrees(np.unwrap(np.angle(tcm))))
+    t0 = abs(tdm[0])
+    tc0 = abs(tcm[0])
+    if not (t0 > 10 and tc0 > 1.5 and 0 < pm < 90):
+        raise Failed(f"{name}: loop gains out of the fit's range: T0 {t0}, Tc0 {tc0}, PM {pm}")
+    wc = 2 * math.pi * fc
+    # T0 / (1 + s/p1) x (1 - s/z)/(1 + s/z) with the crossover and the phase margin met: the
+    # all-pass keeps |T| (the measured loop falls at 20 dB a decade through its crossover, its
+    # excess phase growing in proportion to f), so |T(wc)| = 1 gives p1, and the phase z
+    p1 = wc / math.sqrt(t0 ** 2 - 1)
+    lag = 180 - pm - math.degrees(math.atan(wc / p1))
+    if not 0 < lag < 180:
+        raise Failed(f"{name}: no excess phase to fit: PM {pm} deg")
+    z = wc / math.tan(math.radians(lag / 2))
+    os.replace(os.path.join(WORK, "beta.dat"), os.path.join(WORK, f"beta{tag}.dat"))
+    b = load(f"beta{tag}.dat", 4)
+    beta = float(np.interp(6.0, np.log10(b[:, 0]), np.hypot(b[:, 1], b[:, 3])))
+    ks = []
+    t1m = complex(np.interp(6.0, np.log10(f), tdm.real), np.interp(6.0, np.log10(f), tdm.imag))
+    for s in ("p", "n"):
+        os.replace(os.path.join(WORK, f"kcd_{s}.dat"), os.path.join(WORK, f"kcd_{s}{tag}.dat"))
+        k = load(f"kcd_{s}{tag}.dat", 4)
+        # DM per CM with both loops closed, at 1 MHz, times 1 + T_dm there: the conversion that
+        # the DM loop then corrects (the model closes that loop itself)
+        k1m = complex(np.interp(6.0, np.log10(k[:, 0]), k[:, 1]),
+                      np.interp(6.0, np.log10(k[:, 0]), k[:, 3]))
+        ks.append((k1m * (1 + t1m)).real)
+    k_cd = 0.5 * (ks[0] * 0.8 / held["m_vd_pfs"] + ks[1] * 0.8 / held["m_vd_nfs"])  # at +0.8 V
+    # noise and capacitances
+    log = run("noise" + tag, NOISE.format(mode=name, head=head(lpmode), root=ROOT))
+    nz = figures(log, ["ctot_pf", "cf_pf", "vn_sampled_uv", "vn_amp_uv", "op_out_cm_v",
+                       "m_cs_pf", "m_p1_cm", "op_p1_out_cm_v"])
+    os.replace(os.path.join(WORK, "noise.dat"), os.path.join(WORK, f"noise{tag}.dat"))
+    nd = load(f"noise{tag}.dat", 2)
+    if not (nd[0, 0] <= 1.01 and nd[-1, 0] >= 0.99e11):
+        raise Failed(f"{name}: noise.dat spans {nd[0, 0]} to {nd[-1, 0]} Hz, not the p2 .noise")
+    ctot = nz["ctot_pf"] * 1e-12
+    cf = nz["cf_pf"] * 1e-12
+    cs = nz["m_cs_pf"] * 1e-12
+    cin = ctot - cs - cf
+    if not (0 < cf < ctot and 0 < cs < ctot and cin > 0):
+        raise Failed(f"{name}: capacitances Cs {cs}, Cf {cf}, Cin {cin} not physical")
+    # OTA DC transfer
+    pts = " ".join(f"{v:.2f}" for v in np.linspace(-1.0, 1.0, 11))
+    log = run("otadc" + tag, OTADC.format(header=HEADER, lpmode=lpmode, root=ROOT, points=pts))
+    rows = [l.split()[1:3] for l in log.splitlines() if l.startswith("adc ")]
+    if len(rows) != 11:
+        raise Failed(f"{name}: otadc printed {len(rows)} of 11 points")
+    a = np.array(rows, dtype=float)
+    a = a[np.argsort(a[:, 0])]
+    if not np.all(a[:, 1] > 1) or np.any(np.diff(a[:, 0]) <= 0):
+        raise Failed(f"{name}: otadc gains or outputs not usable: {a.tolist()}")
+    # slewing: a full-scale charge step, each side's largest rates
+    tw = 250e-9 if lpmode == 0 else 1e-6
+    tstep = 0.05e-9 if lpmode == 0 else 0.4e-9
+    iq = cs * 0.2 / 0.5e-9
+    run("slew" + tag, SLEW.format(mode=name, head=head(lpmode), root=ROOT, iq=f"{iq:.6g}",
+                                  ghold=f"{cs / cf:.6g}", t2=f"{5e-9 + tw:.6g}",
+                                  t2b=f"{5.5e-9 + tw:.6g}", t3=f"{5e-9 + 2 * tw:.6g}",
+                                  t3b=f"{5.5e-9 + 2 * tw:.6g}",
+                                  tstep=f"{tstep:.3g}", tend=f"{5e-9 + 3 * tw:.6g}"))
+    sd = load("slew.dat", 4)
+    os.replace(os.path.join(WORK, "slew.dat"), os.path.join(WORK, f"slew{tag}.dat"))
+    t, vp, vn = sd[:, 0], sd[:, 1], sd[:, 3]
+    w1 = (t > 5e-9) & (t < 5e-9 + tw)
+    w3 = t > 5e-9 + 2 * tw
+    vd1 = (vp - vn)[w1][-1]
+    vd3 = (vp - vn)[w3][-1]
+    if not (vd1 > 0.6 and vd3 < -0.6):
+        raise Failed(f"{name}: the charge steps reached {vd1:.3f} and {vd3:.3f} V, not +-0.8 V")
+    # a side's slew rate: its largest rate while it is 10% to 70% of its way (the charge step's
+    # first nanosecond kicks the outputs through Cf the wrong way, and the tail is linear)
+    def rate(v, w, sign):
+        v0, v1 = v[w][0], v[w][-1]
+        prog = (v[w] - v0) / (v1 - v0)
+        sel = (prog > 0.1) & (prog < 0.7)
+        if sel.sum() < 5 or sign * (v1 - v0) < 0.3:
+            raise Failed(f"{name}: the charge step moved a side by {v1 - v0:.3f} V")
+        return sign * np.gradient(v, t)[w][sel].max() if sign > 0 else \
+            -np.gradient(v, t)[w][sel].min()
+    sr = dict(sr_rise_p=rate(vp, w1, 1), sr_fall_n=rate(vn, w1, -1),
+              sr_fall_p=rate(vp, w3, -1), sr_rise_n=rate(vn, w3, 1))
+    # the output CM's dip in the +FS step (below its value at the window's end), and where it
+    # started from
+    cm = 0.5 * (vp + vn)
+    cm_end = cm[w1][-1]
+    cm_dip = cm[w1].min() - cm_end
+    cm_start = cm[w1][0] - cm_end
+    # the CM's recovery after the dip: one closed-loop pole, fitted where the CM error is
+    # between 60% and 3% of the dip
+    i0 = int(np.argmin(cm[w1]))
+    tt, ce = t[w1][i0:], (cm[w1] - cm_end)[i0:]
+    sel = (ce > 0.6 * cm_dip) & (ce < 0.03 * cm_dip)
+    if sel.sum() < 10:
+        raise Failed(f"{name}: the CM recovery has {sel.sum()} points to fit")
+    tau_cm = -1 / np.polyfit(tt[sel], np.log(-ce[sel]), 1)[0]
+    if not tau_cm > 0:
+        raise Failed(f"{name}: CM recovery time constant {tau_cm}")
+    pc1 = 1 / (tau_cm * (1 + tc0))
+    # the sampler's charge transfer with an ideal amplifier: one input level a cycle, the output
+    # at the sampling instant
+    params = deck_params(step_deck)
+    tper, tp1 = (spice_number(re.search(rf"\b{k}\s*=\s*(\S+)", params).group(1))
+                 for k in ("tper", "tp1"))
+    tsmp = spice_number(re.search(r"\btsmp\s*=\s*(\S+)", params).group(1))
+    levels = np.linspace(-0.45, 0.45, 10)      # differential input, V
+    pwl = ["0", f"{levels[0]:.4f}"]
+    meas = []
+    for k, lv in enumerate(levels):
+        if k:
+            tch = 10e-9 + (k - 1) * tper + tp1 + 2.5e-9 + 5e-9
+            pwl += [f"{tch:.6g}", f"{levels[k - 1]:.4f}", f"{tch + 1e-9:.6g}", f"{lv:.4f}"]
+        ts = 10e-9 + k * tper + tp1 + 2.5e-9 + tsmp
+        meas.append(f"meas tran m_sv{k} find v(vod) at={ts:.6g}")
+    meas.append("print " + " ".join(f"m_sv{k}" for k in range(len(levels))))
+    log = run("sampler" + tag, SAMPLER.format(
+        mode=name, header=HEADER, params="".join(l for l in params.splitlines(True)
+                                                  if "lpmode" not in l),
+        levels=" ".join(pwl), vicm=f"{held['m_vicm']:.6g}", tend=f"{10e-9 + len(levels) * tper:.6g}",
+        meas="\n".join(meas)))
+    sv = figures(log, [f"m_sv{k}" for k in range(len(levels))])
+    f_s = np.array([sv[f"m_sv{k}"] for k in range(len(levels))]) * (1 + 1 / (1e6 * beta))
+    # the model
+    m = vm.Mode(name=name, t_sample=None, cs=cs, cf=cf, cin=cin, beta=beta, t0=t0, p1=p1, z=z,
+                a_vd=a[:, 0], a_inc=a[:, 1], tc0=tc0, pc1=pc1, k_cd=k_cd, kappa_cm=0.0,
+                s_vin=levels, s_out=f_s,
+                cm0=nz["m_p1_cm"] - held["m_cm0"], cm_dep=held["m_vcmc"] - held["m_vcmref"],
+                r_cm=(held["m_cm1"] - held["m_cm0"]) / 1e-6,
+                i2=0.5 * (held["m_i2p"] + held["m_i2n"]),
+                vn_sampled=nz["vn_sampled_uv"] * 1e-6, vn_amp=nz["vn_amp_uv"] * 1e-6,
+                temp_k=temp_k, **sr)
+    # kappa: the model's CM dip in the same +FS step (from the held step's CM) meets the measured
+    m.t_sample = tw
+    def dip(kappa):
+        m.kappa_cm = kappa
+        _, st = vm.step(m, np.array([VIN_FS]), t_end=tw / 2, keep="states", cm_start=cm_start)
+        vc = st[:, 3, 0] - st[:, 4, 0]
+        return vc.min()
+    d0 = dip(0.0)
+    k1 = 1e-10
+    d1 = dip(k1)
+    if not (cm_dip < 0 and d1 < d0):
+        raise Failed(f"{name}: CM dip {cm_dip} V measured, model {d0} -> {d1}: not fitted")
+    kappa = k1 * (cm_dip - d0) / (d1 - d0)
+    for _ in range(3):                  # the dip is nearly linear in kappa: a few secant steps
+        dk = dip(kappa)
+        if abs(dk - cm_dip) < 1e-4:
+            break
+        kappa, k1, d1 = kappa + (cm_dip - dk) * (kappa - k1) / (dk - d1), kappa, dk
+    m.kappa_cm = kappa
+    m.extra = dict(cm_dip_mv=cm_dip * 1e3, cm_dip_model_mv=dip(kappa) * 1e3, itail_ua=held["m_itail"] * 1e6, fc_dm_mhz=fc / 1e6, pm_dm_deg=pm,
+                   fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc, vd_pfs_v=held["m_vd_pfs"])
+    # the transistor step
+    log = run("step" + tag, STEP.format(mode=name, head=head(lpmode).replace(
+        f".param lpmode = {lpmode}\n", ""), params=params, root=ROOT))
+    st = figures(log, ["vsp", "vsn", "vfp", "vfn", "vinp_s", "vinn_s", "cmp", "cmn", "m_isamp",
+                       "m_iota", "m_icmfb", "m_ibias", "m_tsp", "m_tfp", "power_mw",
+                       "settle_err_pct", "gain_err_pct", "cm_err_mv"])
+    os.replace(os.path.join(WORK, "step.dat"), os.path.join(WORK, f"step{tag}.dat"))
+    m.t_sample = spice_number(re.search(r"\btsmp\s*=\s*(\S+)", params).group(1))
+    return m, st, nd, (f, tdm, tcm)
+
+
+def main():
+    for v in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if not os.environ.get(v):
+            raise Failed(f"${v} is not set (signoff sets it)")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    with open(NETLIST) as f:
+        cells = probed_cells(f.read())
+    with open(os.path.join(WORK, "cells_probed.spice"), "w") as f:
+        f.write(cells)
+    with open(os.path.join(WORK, "stage_probed.spice"), "w") as f:
+        f.write(probed_stage())
+    out, params, worst = [], {"corner": os.environ.get("SIGNOFF_CORNER", "")}, 0.0
+    for name, lpmode, deck in MODES:
+        m, st, nd, loops = fit_mode(name, lpmode, deck, vdd, temp_k)
+        pre = "" if name == "fast" else "lp_"
+        # agreement: signed errors at the sampling instant, both polarities
+        e_t = np.array([st["vsp"] - st["vfp"], st["vsn"] - st["vfn"]])
+        e_m = vm.settling_error(m, np.array([VIN_FS, -VIN_FS]))
+        agree = 100 * np.abs(e_m - e_t) / vm.FS
+        worst = max(worst, agree.max())
+        out += [(f"{name}_agree_pct_fs", agree.max()),
+                (f"{pre}tran_err_pos_pct_fs", 100 * e_t[0] / vm.FS),
+                (f"{pre}tran_err_neg_pct_fs", 100 * e_t[1] / vm.FS),
+                (f"{pre}model_err_pos_pct_fs", 100 * e_m[0] / vm.FS),
+                (f"{pre}model_err_neg_pct_fs", 100 * e_m[1] / vm.FS)]
+        # static and CM terms beside the transistors'
+        g_t = (st["vfp"] - st["vfn"]) / (st["vinp_s"] - st["vinn_s"])
+        out += [(f"{pre}model_gain_err_pct", vm.gain_error_pct(m)),
+                (f"{pre}tran_gain_err_pct", 100 * abs(g_t / 2 - 1)),
+                (f"{pre}model_hd3_dbc", vm.third_order_dbc(m)),
+                (f"{pre}model_cm_err_mv", 1000 * vm.cm_error(m)),
+                (f"{pre}tran_cm_err_mv", st["cm_err_mv"]),
+                (f"{pre}cm_mv_per_pct_mismatch", 1000 * vm.cm_per_mirror_mismatch(m)),
+                (f"{pre}mirror_mismatch_equiv_pct", vm.mirror_mismatch_equivalent_pct(m)),
+                (f"{pre}model_vn_uv", 1e6 * vm.sample_noise_rms(m)),
+                (f"{pre}model_vn_sampled_kt_c_uv", 1e6 * vm.sampled_noise(m))]
+        # parameters
+        p = dict(t_sample_ns=m.t_sample * 1e9, cs_pf=m.cs * 1e12, cf_pf=m.cf * 1e12,
+                 cin_pf=m.cin * 1e12, gain_ideal=vm.ideal_gain(m),
+                 sampler_gain=vm.sampler_fit(m)[2], sampler_offset_mv=vm.sampler_fit(m)[3] * 1e3,
+                 beta=m.beta,
+                 loop_t0_db=20 * math.log10(m.t0), p1_khz=m.p1 / 2e3 / math.pi,
+                 z_mhz=m.z / 2e6 / math.pi, gbw_mhz=vm.gbw(m) / 2e6 / math.pi,
+                 a0_db=20 * math.log10(float(np.interp(0.0, m.a_vd, m.a_inc))),
+                 a_fs_db=20 * math.log10(float(min(np.interp([-0.8, 0.8], m.a_vd, m.a_inc)))),
+                 sr_rise_p_v_us=m.sr_rise_p / 1e6, sr_fall_p_v_us=m.sr_fall_p / 1e6,
+                 sr_rise_n_v_us=m.sr_rise_n / 1e6, sr_fall_n_v_us=m.sr_fall_n / 1e6,
+                 itail_ua=m.extra["itail_ua"], i2_ua=m.i2 * 1e6,
+                 cm_loop_t0_db=20 * math.log10(m.tc0), pc1_mhz=m.pc1 / 2e6 / math.pi,
+                 k_cd=m.k_cd, kappa_cm_ns_per_v=m.kappa_cm * 1e9,
+                 cm_dip_mv=m.extra["cm_dip_mv"], cm_dip_model_mv=m.extra["cm_dip_model_mv"],
+                 cm0_mv=m.cm0 * 1e3, cm_dep_mv=m.cm_dep * 1e3,
+                 r_cm_kohm=m.r_cm / 1e3, vn_sampled_uv=m.vn_sampled * 1e6,
+                 vn_amp_uv=m.vn_amp * 1e6, fc_dm_mhz=m.extra["fc_dm_mhz"],
+                 pm_dm_deg=m.extra["pm_dm_deg"], fc_cm_mhz=m.extra["fc_cm_mhz"],
+                 pm_cm_deg=m.extra["pm_cm_deg"])
+        params[name] = p
+        out += [(f"{pre}{k}", v) for k, v in p.items()]
+        # power by block, from the transistor step
+        pw = {b: vdd * st["m_i" + b] * 1e3 for b in ("samp", "ota", "cmfb", "bias")}
+        pw["iref"] = st["power_mw"] - sum(pw.values())
+        out += [(f"{name}_p_{'sampler' if b == 'samp' else b}_mw", v) for b, v in pw.items()]
+        # files for the datasheet
+        write_settle(name, m, st)
+        f, tdm, tcm = loops
+        np.savetxt(os.path.join(WORK, f"loop_{name}.csv"),
+                   np.column_stack([f, 20 * np.log10(abs(tdm)), np.degrees(np.angle(tdm)),
+                                    20 * np.log10(abs(tcm)), np.degrees(np.angle(tcm))]),
+                   delimiter=",", header="f_hz,dm_db,dm_deg,cm_db,cm_deg", comments="", fmt="%.6g")
+        np.savetxt(os.path.join(WORK, f"noise_{name}.csv"),
+                   np.column_stack([nd[:, 0], nd[:, 1] * 1e9]), delimiter=",",
+                   header="f_hz,vn_nv_rthz", comments="", fmt="%.6g")
+        if name == "fast":
+            fast = m
+    # the spectrum at 4 MS/s (fast mode), noise off and on
+    cycles, n = 1021, 4096
+    vin, y = vm.sine_record(fast, n=n, cycles=cycles)
+    sfdr, _ = vm.sfdr_snr(y, cycles)
+    _, yn = vm.sine_record(fast, n=n, cycles=cycles, noise_seed=1)
+    _, snr = vm.sfdr_snr(yn, cycles)
+    sp = vm.spectrum_db(y)
+    np.savetxt(os.path.join(WORK, "spectrum.csv"),
+               np.column_stack([np.arange(len(sp)) * 4e6 / n, sp]), delimiter=",",
+               header="f_hz,dbfs", comments="", fmt="%.6g")
+    with open(os.path.join(WORK, "params.json"), "w") as f:
+        json.dump(params, f, indent=1)
+    with open(os.path.join(WORK, "equations.md"), "w") as f:
+        f.write(vm.EQUATIONS.lstrip())
+    out = [("agree_pct_fs", worst), ("sfdr_db", sfdr), ("snr_db", snr)] + out
+    for k, v in out:
+        if not math.isfinite(v):
+            raise Failed(f"{k} = {v}")
+        print(f"{k} = {v:.6g}")
+
+
+def write_settle(name, m, st):
+    """Signed settling error against time, +FS step, transistors and model, % of FS."""
+    d = load(f"step_{name}.dat", 4)
+    t, vod = d[:, 0], d[:, 1]
+    t2 = st["m_tsp"] - m.t_sample            # p2's 50% point of the measured +FS cycle
+    tm, ym = vm.step(m, np.array([VIN_FS]), t_end=1.1 * m.t_sample, keep=True)
+    final = vm.settled_output(m, VIN_FS)
+    tt = tm[1:]
+    tran = (np.interp(t2 + tt, t, vod) - st["vfp"]) / vm.FS * 100
+    mod = (ym[1:, 0] - final) / vm.FS * 100
+    step = max(1, len(tt) // 2000)
+    np.savetxt(os.path.join(WORK, f"settle_{name}.csv"),
+               np.column_stack([tt[::step] * 1e9, tran[::step], mod[::step]]), delimiter=",",
+               header="t_ns,tran_err_pct_fs,model_err_pct_fs", comments="", fmt="%.6g")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Failed as e:
+        print(f"model: {e}", file=sys.stderr)
+        sys.exit(1)

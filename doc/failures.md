@@ -274,3 +274,50 @@ deck at the corner named with one change (kept in the run folder, not committed)
   gain_err_fast reads 0.50% at ss_hot (0.052% ss_cold, 0.014% tt and ff_cold; signoff sim of
   step_fast, extracted core), against 0.3%. A Cc slip in the layout alone is an LVS catch, the
   layout fault's kind.
+
+## The model (model/vensettle_model.py, bench model; issue 7)
+
+Each attempt below is a run of `signoff sim signoff/vensettle.toml model --corner tt` of
+2026-12-25 (core extracted, sampler schematic), the model against one transistor step a mode.
+
+- **Two poles gave an overshoot the transistors do not have.** The loop fitted as T0/((1 + s/p1)
+  (1 + s/p2)) with the crossover (15.4 MHz) and phase margin (70.3 deg) met overshot by 0.8% at
+  30 ns; the transistor step rises monotonically. Cause: the measured loop gain falls at 20 dB a
+  decade through its crossover and beyond (|T| f constant within 1% from 100 kHz to 30 MHz) while
+  its phase lags 20 deg more at 15 MHz, 58 deg at 50 MHz: excess phase with no loss of gain, the
+  Miller capacitor's right-half-plane zero with a pole beside it. A two-pole fit takes the lag as a
+  roll-off. Fix: T0/(1 + s/p1) x (1 - s/z)/(1 + s/z), z from the phase margin (88 MHz fast, 19 MHz
+  low power); it also gives the output's first dip the wrong way (the transistors: -0.09 V at
+  1 ns).
+- **Cs from 1 MHz impedances was 1 to 5% off.** Cs as v(sp,sn)/v(bp,bn) times Cs + Cf + Cin read
+  2.297 pF in fast mode and 2.392 pF in low power; with the complex admittance and the residual
+  output voltage taken out, 2.396 pF in both, but Cs/Cf = 1.976 still left the model's gain error
+  at 1.2% against the transistors' 0.013%. Cause: a ratio of two measured capacitances, each
+  carrying its own 0.5 to 1% of switch and OTA terms, can't give a gain to 1e-4. Fix: the sampler
+  alone with an ideal amplifier (gain 1e6) in the mode's timing, ten input levels: its charge
+  transfer F_s (gain 2.00001, every parasitic in) is the loop's target. Model gain error 0.0134%
+  against 0.0135% (fast), 0.0109% against 0.0115% (low power).
+- **The slew rates were the charge step's kick.** The largest rate of each side in the held-p2
+  charge step read 113 to 129 V/us in both modes (low power has an eighth of the current). Cause:
+  the 0.5 ns charge pulse moves the outputs through Cf before the OTA acts. Fix: each side's
+  largest rate while it is 10% to 70% of its way: 28.8 to 30.2 V/us fast, 3.7 to 4.9 V/us low
+  power.
+- **The held output drained.** In the held-p2 charge step the output crept by 1.3 mV a
+  microsecond. Cause: the DC paths across Cf (10 Mohm) carry 40 nA at 0.4 V a side. Fix: with each
+  charge step a DC current of 0.2 V Cs/Cf over rdcf into the summing nodes, what the path carries at
+  the new output.
+- **The transistors' tail is 2.7 times the model's.** The model's error at 110 ns is -0.00082% of
+  FS, the transistors' -0.0022% (fast); low power -0.00014 against -0.00047%. Both tails decay
+  with the CM loop (18 ns in the transistors, 16 ns in the model's CM pole from the held step's CM
+  recovery) after the output CM dips 37 mV while the outputs slew (the drivers' square law; the
+  model's kappa meets the dip of the held step). Cause: the model's CM-to-DM conversion, k_cd =
+  -0.058 at +-FS (a CM current's DM share at 1 MHz with both loops closed, times 1 + T_dm), carries
+  the CM error's DM share at a small signal; in the transistor step the DM error is 0.13 of the CM
+  error from 50 ns on. First tried: k_cd read at the CM crossover with both loops closed (-0.044,
+  outside the DM loop): 0.00049% at 110 ns. Kept: the agreement is 0.0014% of FS at tt against the
+  row's 0.02%; the missing share is stated in the datasheet's model section.
+- **Second planted fault: the vcmc track missed its riser.** The first patch kept the tracking
+  fingers on one side of the centre; the vcmc gate track then ran from the first stub to the last
+  and no longer crossed x = 0, where the vcmc riser lands, and LVS failed ("port vcmc lacks 2
+  nfet_01v8_lvt gate"). Fix: one pair of tracking fingers kept on each side of the centre; LVS
+  matches on the patched copy.
