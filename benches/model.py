@@ -164,6 +164,13 @@ def load(name, cols):
     return d
 
 
+def iref_line():
+    """signoff's reference current, where a sweep sets it (SIGNOFF_IREF_VAL): repeated at the end of
+    each deck, since the bench includes (which default it to 10 uA) come after signoff's header."""
+    v = [val for key, val in os.environ.items() if key.upper() == "SIGNOFF_IREF_VAL"]
+    return f".param iref_val = {v[0]}\n" if v else ""
+
+
 def head(lpmode):
     return (f".include {HEADER}\n.include cells_probed.spice\n.param lpmode = {lpmode}\n")
 
@@ -179,7 +186,7 @@ ihsp 0 xdut.sp dc 0
 ihsn 0 xdut.sn dc 0
 .save i(v.xdut.xota.vam_outp) i(v.xdut.xota.vam_outn) i(v.xdut.xota.vam_s) v(xdut.bp) v(xdut.bn)
 .save v(xdut.vicm)
-.control
+{iref}.control
 * after loop.inc: tdm and tcm are in the current plot
 let tdre = real(tdm)
 let tdim = imag(tdm)
@@ -242,7 +249,7 @@ wrdata kcd_n.dat kre kim
 NOISE = """* model.py: capacitances and noise ({mode}), benches/noise.inc
 {head}.include {root}/spice/vensettle.spice
 .include {root}/benches/noise.inc
-.control
+{iref}.control
 * the output noise density of the p2 .noise: ngspice names the plots of noise.inc's second
 * .noise noise4 (spectrum) and noise5 (integral); the file's frequency span is checked
 setplot noise4
@@ -280,7 +287,7 @@ OTADC = """* model.py: the OTA's incremental DC gain over its output swing (benc
 .param lpmode = {lpmode}
 .include {root}/benches/ota_fixture.inc
 .csparam vdd_ = {{vdd}}
-.control
+{iref}.control
 set noaskquit
 op
 let tmp = v(vicm)
@@ -357,7 +364,7 @@ iqp3 0 xdut.sp pulse(0 {{iq}} {t3} 0.1n 0.1n 0.4n 1)
 iqn3 0 xdut.sn pulse(0 {{-iq}} {t3} 0.1n 0.1n 0.4n 1)
 .save v(outp) v(outn)
 .options reltol=1e-4
-.control
+{iref}.control
 tran {tstep} {tend} 0 {tstep}
 wrdata slew.dat v(outp) v(outn)
 .endc
@@ -368,7 +375,7 @@ STEP = """* model.py: the transistor step ({mode}), benches/step.inc, a supply a
 {head}{params}.include stage_probed.spice
 .include {root}/benches/step.inc
 .save i(v.xdut.vsup_xsamp) i(v.xdut.vsup_xota) i(v.xdut.vsup_xcmfb) i(v.xdut.vsup_xbias)
-.control
+{iref}.control
 print vsp vsn vfp vfn vinp_s vinn_s cmp cmn
 meas tran m_isamp avg i(v.xdut.vsup_xsamp) from=$&tpw0 to=$&tpw1
 meas tran m_iota avg i(v.xdut.vsup_xota) from=$&tpw0 to=$&tpw1
@@ -420,7 +427,8 @@ def crossing(f, mag, ph):
 def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     tag = f"_{name}"
     # held p2
-    log = run("held" + tag, HELD.format(mode=name, head=head(lpmode), root=ROOT))
+    log = run("held" + tag, HELD.format(mode=name, head=head(lpmode), root=ROOT,
+                                        iref=iref_line()))
     held = figures(log, ["m_cm0", "m_vcmc", "m_vcmref", "m_vicm", "m_i2p", "m_i2n", "m_itail", "m_cm1",
                          "m_vd_pfs", "m_vd_nfs", "pm_dm_deg", "fc_dm_mhz", "pm_cm_deg",
                          "fc_cm_mhz"])
@@ -459,7 +467,8 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
         ks.append((k1m * (1 + t1m)).real)
     k_cd = 0.5 * (ks[0] * 0.8 / held["m_vd_pfs"] + ks[1] * 0.8 / held["m_vd_nfs"])  # at +0.8 V
     # noise and capacitances
-    log = run("noise" + tag, NOISE.format(mode=name, head=head(lpmode), root=ROOT))
+    log = run("noise" + tag, NOISE.format(mode=name, head=head(lpmode), root=ROOT,
+                                          iref=iref_line()))
     nz = figures(log, ["ctot_pf", "cf_pf", "vn_sampled_uv", "vn_amp_uv", "op_out_cm_v",
                        "m_cs_pf", "m_p1_cm", "op_p1_out_cm_v"])
     os.replace(os.path.join(WORK, "noise.dat"), os.path.join(WORK, f"noise{tag}.dat"))
@@ -474,7 +483,8 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
         raise Failed(f"{name}: capacitances Cs {cs}, Cf {cf}, Cin {cin} not physical")
     # OTA DC transfer
     pts = " ".join(f"{v:.2f}" for v in np.linspace(-1.0, 1.0, 11))
-    log = run("otadc" + tag, OTADC.format(header=HEADER, lpmode=lpmode, root=ROOT, points=pts))
+    log = run("otadc" + tag, OTADC.format(header=HEADER, lpmode=lpmode, root=ROOT, points=pts,
+                                          iref=iref_line()))
     rows = [l.split()[1:3] for l in log.splitlines() if l.startswith("adc ")]
     if len(rows) != 11:
         raise Failed(f"{name}: otadc printed {len(rows)} of 11 points")
@@ -490,7 +500,8 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
                                   ghold=f"{cs / cf:.6g}", t2=f"{5e-9 + tw:.6g}",
                                   t2b=f"{5.5e-9 + tw:.6g}", t3=f"{5e-9 + 2 * tw:.6g}",
                                   t3b=f"{5.5e-9 + 2 * tw:.6g}",
-                                  tstep=f"{tstep:.3g}", tend=f"{5e-9 + 3 * tw:.6g}"))
+                                  tstep=f"{tstep:.3g}", tend=f"{5e-9 + 3 * tw:.6g}",
+                                  iref=iref_line()))
     sd = load("slew.dat", 4)
     os.replace(os.path.join(WORK, "slew.dat"), os.path.join(WORK, f"slew{tag}.dat"))
     t, vp, vn = sd[:, 0], sd[:, 1], sd[:, 3]
@@ -584,7 +595,7 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
                    fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc, vd_pfs_v=held["m_vd_pfs"])
     # the transistor step
     log = run("step" + tag, STEP.format(mode=name, head=head(lpmode).replace(
-        f".param lpmode = {lpmode}\n", ""), params=params, root=ROOT))
+        f".param lpmode = {lpmode}\n", ""), params=params, root=ROOT, iref=iref_line()))
     st = figures(log, ["vsp", "vsn", "vfp", "vfn", "vinp_s", "vinn_s", "cmp", "cmn", "m_isamp",
                        "m_iota", "m_icmfb", "m_ibias", "m_tsp", "m_tfp", "power_mw",
                        "settle_err_pct", "gain_err_pct", "cm_err_mv"])
