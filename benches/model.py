@@ -218,32 +218,25 @@ print m_cm1
 alter @i.xdut.iprp[dc] = 0
 alter @i.xdut.iprn[dc] = 0
 * held at +FS, then -FS: a CM AC current into both outputs, DM and CM responses
-alter ihsp dc = -4e-8
-alter ihsn dc = 4e-8
+{hold_fs}.endc
+.end
+"""
+
+# Held at full scale (sign p: +FS, n: -FS) by 40 nA through each DC path across Cf; the DM and CM
+# responses to a CM AC current into both outputs.
+HOLD_FS = """alter ihsp dc = {i_sp}
+alter ihsn dc = {i_sn}
 op
-let m_vd_pfs = v(outp) - v(outn)
-print m_vd_pfs
+let m_vd_{s}fs = v(outp) - v(outn)
+print m_vd_{s}fs
 alter @i.xdut.iprp[acmag] = 1
 alter @i.xdut.iprn[acmag] = 1
 ac dec 10 1k 1g
 let kre = real((v(outp) - v(outn))/((v(outp) + v(outn))/2))
 let kim = imag((v(outp) - v(outn))/((v(outp) + v(outn))/2))
-wrdata kcd_p.dat kre kim
+wrdata kcd_{s}.dat kre kim
 alter @i.xdut.iprp[acmag] = 0
 alter @i.xdut.iprn[acmag] = 0
-alter ihsp dc = 4e-8
-alter ihsn dc = -4e-8
-op
-let m_vd_nfs = v(outp) - v(outn)
-print m_vd_nfs
-alter @i.xdut.iprp[acmag] = 1
-alter @i.xdut.iprn[acmag] = 1
-ac dec 10 1k 1g
-let kre = real((v(outp) - v(outn))/((v(outp) + v(outn))/2))
-let kim = imag((v(outp) - v(outn))/((v(outp) + v(outn))/2))
-wrdata kcd_n.dat kre kim
-.endc
-.end
 """
 
 NOISE = """* model.py: capacitances and noise ({mode}), benches/noise.inc
@@ -427,8 +420,10 @@ def crossing(f, mag, ph):
 def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     tag = f"_{name}"
     # held p2
+    hold = "".join(HOLD_FS.format(s=sg, i_sp=f"{-k * 4e-8:g}", i_sn=f"{k * 4e-8:g}")
+                   for sg, k in (("p", 1), ("n", -1)))
     log = run("held" + tag, HELD.format(mode=name, head=head(lpmode), root=ROOT,
-                                        iref=iref_line()))
+                                        iref=iref_line(), hold_fs=hold))
     held = figures(log, ["m_cm0", "m_vcmc", "m_vcmref", "m_vicm", "m_i2p", "m_i2n", "m_itail", "m_cm1",
                          "m_vd_pfs", "m_vd_nfs", "pm_dm_deg", "fc_dm_mhz", "pm_cm_deg",
                          "fc_cm_mhz"])
