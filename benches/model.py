@@ -92,6 +92,29 @@ def probed_cells(text):
     return "\n".join(out) + "\n"
 
 
+MIM_F_PER_UM2 = 2e-15   # the kit's cap_mim_m3_1, area term (its perimeter term adds about 1%)
+
+
+def miller_cap(text):
+    """Cc a side, from the ota's MIM capacitors with a plate on outp or outn (area term only)."""
+    sides = {"outp": 0.0, "outn": 0.0}
+    sub = None
+    for line in text.splitlines():
+        low = line.lower().split()
+        if low[:1] == [".subckt"]:
+            sub = low[1]
+        elif low[:1] == [".ends"]:
+            sub = None
+        elif sub == "ota" and len(low) > 3 and "cap_mim" in low[3]:
+            kv = dict(t.split("=", 1) for t in low[4:] if "=" in t)
+            for side in sides:
+                if side in low[1:3]:
+                    sides[side] += float(kv["w"]) * float(kv["l"]) * MIM_F_PER_UM2
+    if not all(sides.values()):
+        raise Failed(f"no MIM capacitor of subckt ota on outp and outn: {sides}")
+    return 0.5 * (sides["outp"] + sides["outn"])
+
+
 def probed_stage():
     """spice/vensettle.spice with a 0 V source in each block's supply: vsup_<instance>."""
     out, inside, names = [], False, []
@@ -606,7 +629,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     with open(NETLIST) as f:
-        cells = probed_cells(f.read())
+        text = f.read()
+    cells = probed_cells(text)
+    cc = miller_cap(text)
     with open(os.path.join(WORK, "cells_probed.spice"), "w") as f:
         f.write(cells)
     with open(os.path.join(WORK, "stage_probed.spice"), "w") as f:
@@ -647,7 +672,8 @@ def main():
                  a_fs_db=20 * math.log10(float(min(np.interp([-0.8, 0.8], m.a_vd, m.a_inc)))),
                  sr_rise_p_v_us=m.sr_rise_p / 1e6, sr_fall_p_v_us=m.sr_fall_p / 1e6,
                  sr_rise_n_v_us=m.sr_rise_n / 1e6, sr_fall_n_v_us=m.sr_fall_n / 1e6,
-                 itail_ua=m.extra["itail_ua"], i2_ua=m.i2 * 1e6,
+                 itail_ua=m.extra["itail_ua"], i2_ua=m.i2 * 1e6, cc_area_pf=cc * 1e12,
+                 sr_tail_limit_v_us=m.extra["itail_ua"] * 1e-6 / (2 * cc) / 1e6,
                  cm_loop_t0_db=20 * math.log10(m.tc0), pc1_mhz=m.pc1 / 2e6 / math.pi,
                  k_cd=m.k_cd, kappa_cm_ns_per_v=m.kappa_cm * 1e9,
                  cm_dip_mv=m.extra["cm_dip_mv"], cm_dip_model_mv=m.extra["cm_dip_model_mv"],

@@ -321,7 +321,7 @@ EQUATIONS = r"""
 | static gain and nonlinearity | vd + g(vd) / beta = F_s(vin), g(vd) = integral of dv / A(v) | A(v): the OTA's incremental DC gain over its output swing |
 | gain error | 100 abs(G/2 - 1), G = (vd(+FS) - vd(-FS)) / 0.8 V | |
 | loop | T(s) = T0 / (1 + s/p1) x (1 - s/z) / (1 + s/z), omega_u = T0 p1 / beta | T0 (DC), p1 and z fitted to the held-p2 loop gain: its crossover and phase margin met |
-| first stage (slewing) | w' = omega_u (S(e) - g(w)), S(e) = e_sl tanh(e / e_sl), e_sl = SR_int / omega_u | SR_int = 2 x the faster side's measured rate |
+| first stage (slewing) | w' = omega_u (S(e) - g(w)), S(e) = e_sl tanh(e / e_sl), e_sl = SR_int / omega_u | SR_int = 2 x the faster side's measured rate; beside it the current limits: the tail's Itail / (2 Cc) a side, and the second stage's load current I2 against its driver |
 | output stage | vd = 2 q - w, q' = z (w - q); vd' is r/2 a side, each side clipped at its own slew rate | SR rise/fall for outp and outn |
 | CM loop | vc = xc - y, xc' = (p' + n')/2, y' = pc1 (Tc0 vc - y) | Tc0 and pc1 (DC gain and crossover of the held-p2 CM loop gain met); vc(0) = cm0 |
 | CM to DM | vo = vd + k_cd (vd / 0.8 V) vc, inside the DM loop (e = beta (G_id vin - vo)) | k_cd: DM per CM output at +-FS, CM current injected, held p2, times 1 + T_dm at 1 MHz |
