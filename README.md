@@ -126,8 +126,8 @@ configuration.
   is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed is on the pending list; `SIGNOFF FAIL` is a red run.
 - xschem (netlists the leaf cells), ngspice (every bench), Magic (draws the core; signoff runs its
-  DRC, extraction and netgen's LVS, and KLayout's DRC deck), python3 (the command bench
-  inner_loops), the sky130A kit under `PDK_ROOT` (`/opt/pdk` here), GNU make, patch (applies the
+  DRC, extraction and netgen's LVS, and KLayout's DRC deck), python3 with numpy (the command
+  benches inner_loops and model, and the model), the sky130A kit under `PDK_ROOT` (`/opt/pdk` here), GNU make, patch (applies the
   planted faults to a copy). `.ci/run` installs the Debian packages among them and stops with the
   name of a missing tool.
 
@@ -179,12 +179,35 @@ ways), bias_legs (the bias cell alone: its leg currents in both modes). inner_lo
 each: the first stage's local CM loop and the replica follower loops of the OTA and the bias, each
 broken by a Middlebrook probe at the gates that one net drives, in a copy of the cells that
 signoff gives (schematic or extraction), the stage held in p2 (held_p2.inc, shared with
-loop.inc).
+loop.inc). model (benches/model.py, a command bench) fits the Python model at the corner and
+compares it with one transistor step a mode (section Model).
 
-Planted faults, in `tests/faults/`: a circuit slip, the sampler's p1e switches left at the first
-cut's size (fails gain_err_fast at ss_hot; the plan's quarter-Cc fault moved here once the OTA
-was simulated from its layout: design failures notes), and a layout slip, the CMFB's vcm strap on
-vcmref's track (DRC clean, fails LVS in signoff/core.toml).
+Planted faults, in `tests/faults/`: two circuit slips and a layout slip.
+- The sampler's p1e switches left at the first cut's size (fails gain_err_fast at ss_hot; the
+  plan's quarter-Cc fault moved here once the OTA was simulated from its layout: design failures
+  notes).
+- The OTA's tracking transistors at a third of their width, in the schematic and the drawn core
+  alike (LVS matches): it moves the model's CMFB error term and fails the project's row
+  cmfb_error_fast.
+- The CMFB's vcm strap on vcmref's track (DRC clean, fails LVS in signoff/core.toml).
+
+## Model
+
+`model/vensettle_model.py` (plain Python with numpy) is the stage one sample at a time, each term
+a function with its formula in its docstring: the sampler's charge transfer and the OTA's DC
+transfer (gain error and nonlinearity), the loop as T0/(1 + s/p1) times an all-pass
+(1 - s/z)/(1 + s/z) that carries the Miller zero's excess phase, a tanh-limited first stage with
+each output side clipped at its own measured slew rate (asymmetric slewing), the CM loop with the
+CM dip that slewing leaves and its conversion to DM at full scale, the CMFB error stated against
+the second stage's mirror mismatch, and kT/C plus the amplification phase's noise as a seeded
+draw. The command bench `model` (benches/model.py) fits its parameters at each corner from block
+runs of the cells that signoff gives (the drawn cells extracted): the stage held in p2 (loop
+gains, operating point, CM responses), the noise bench's capacitances and .noise, the OTA alone
+over its output swing, a full-scale charge step held in p2 (slew rates, CM dip and recovery), and
+the sampler alone with an ideal amplifier. It then compares the model with one transistor step a
+mode (model_agree), runs a coherent 4096-sample sine at 4 MS/s through it (sfdr_model, noise off;
+SNR with noise), and prints every parameter. The datasheet has the equations, the parameters per
+corner and the figures.
 
 ## Documents
 
