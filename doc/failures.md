@@ -321,3 +321,13 @@ Each attempt below is a run of `signoff sim signoff/vensettle.toml model --corne
   and no longer crossed x = 0, where the vcmc riser lands, and LVS failed ("port vcmc lacks 2
   nfet_01v8_lvt gate"). Fix: one pair of tracking fingers kept on each side of the centre; LVS
   matches on the patched copy.
+- **The model's gain error is half the transistors' at ss_cold.** Whole run of 2026-12-25 16:21
+  (`signoff run signoff/vensettle.toml`, SIGNOFF PASS): model 0.0123% against 0.0246% at ss_cold;
+  tt 0.0134 against 0.0135%, ss_hot 0.0346 against 0.0340%, ff_cold 0.0122 against 0.0131%.
+  Cause: the output reset in p1 is not complete at ss_cold. In that run's transistor step
+  (model bench, step_fast.dat) the differential output 5 ns before p1e opens is -127 uV in the
+  +FS cycle and +128 uV in the -FS cycle (0.1 uV at tt): 1.6e-4 of the previous sample stays on
+  Cf, and since each sample follows one of the opposite sign, it reads as gain error. The model
+  has no memory of the previous sample (its sampler run uses an ideal amplifier, which leaves no
+  residue), and its settling error is unaffected (v_final carries the same residue). Kept: a
+  datasheet note; the plan's budget for the residue is 1e-4 of FS (160 uV).
