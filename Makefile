@@ -2,6 +2,7 @@
 #   make        netlists of the leaf cells (xschem -> build/xschem/CELL.spice) and the core's layout
 #   make layout the drawn core cells (layout/core.tcl, Magic -> build/layout/CELL.gds)
 #   make core-png  the README's picture of the drawn core, doc/core.png
+#   make datasheet doc/datasheet.md, its plots and the README's results table, from the sign-off runs
 #   make run    the whole stage at typical, fast mode: prints its figures
 #   make test   signoff run on each configuration in signoff/, then signoff/pending
 SHELL := /bin/bash
@@ -13,7 +14,7 @@ LAYOUTS := build/layout/cmfb.gds build/layout/bias.gds build/layout/ota.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout core-png run test tools clean
+.PHONY: all netlists layout core-png datasheet run test tools clean
 all: netlists layout
 
 tools:
@@ -46,6 +47,16 @@ $(LAYOUTS) &: layout/core.tcl | tools
 PYTHON_EXE ?= python3
 core-png: layout
 	$(PYTHON_EXE) layout/core_png.py doc/core.png build/layout/ota.gds build/layout/cmfb.gds build/layout/bias.gds
+
+# The datasheet (doc/datasheet.md, doc/ds_*.png) and the README's results table, written by
+# doc/datasheet.py from finished whole runs of signoff/vensettle.toml and signoff/core.toml under
+# SIGNOFF_RUNS (it simulates nothing; it fails, naming each figure, where a run lacks one).
+# DATASHEET_ARGS may add --model DIR or --sweep DIR... (make sweep's run folders). It imports numpy
+# and matplotlib; CI does not run make datasheet, so .ci/run does not install them.
+SIGNOFF_RUNS ?= build/signoff
+DATASHEET_ARGS ?=
+datasheet:
+	python3 doc/datasheet.py --signoff $(SIGNOFF_RUNS) $(DATASHEET_ARGS)
 
 run: netlists
 	signoff sim signoff/vensettle.toml step_fast --corner tt
