@@ -198,7 +198,7 @@ def say_netlist(cells):
 def describe(run):
     """The run's name in the document: command, configuration, date, verdict."""
     ver = f", signoff {run.report['version']}" if run.report else ""
-    return f"`{run.command}` ({run.config}{ver}), {run.date or 'undated'}, {run.verdict()}"
+    return f"`{run.command}`, {run.config}{ver}, {run.date or 'undated'}, {run.verdict()}"
 
 
 def sources_note(run):
@@ -776,8 +776,7 @@ def main():
     w("")
     w("## Operating conditions")
     w("")
-    w("The specification's conditions (vensettle specification, \"The brief\"; phases from the vensettle "
-      "architecture, section 2):")
+    w("The specification's conditions (vensettle specification, \"The brief\"):")
     w("")
     w(table(["quantity", "value"], [
         ["supply vdd", "1.62 to 1.98 V (1.8 V typical)"],
@@ -790,16 +789,28 @@ def main():
         ["clock phases", "p1, p1e, p2 and complements from outside, 0 to vdd, 0.2 ns edges, 2.5 ns non-overlap"],
     ]))
     w("")
-    w(table(["mode", "lp", "period", "p1", "p2", "sampling instant"], [
-        ["fast", "0", "250 ns (4 MS/s)", "125 ns", "120 ns", "p2's rise + 110 ns"],
-        ["low power", "1", "2 us (500 kS/s)", "1.05 us", "0.945 us", "p2's rise + 0.9 us (stretch: 0.5 us)"],
-    ]))
-    w("")
     w("Corners of every table (the specification's locked corners):")
     w("")
     w(table(["corner", "process", "vdd (V)", "temperature (C)", "resistors, capacitors"],
             [[c["name"], c["process"], c["vdd"], c["temp"], f"{c.get('res', 'typical')}, {c.get('cap', 'typical')}"]
              for c in corner_cfg]))
+    w("")
+    w("## Modes")
+    w("")
+    w("The pin lp selects the mode; it switches bias legs only (the bias cell's binary-weighted legs "
+      "1 + 1 + 2 + 4), so the OTA, the CMFB and the sampler see scaled bias voltages, and the reference "
+      "current itself does not scale. It is static between samples: after a change, discard the "
+      "samples that the table \"After lp changes\" below gives (mode_change_samples).")
+    w("")
+    w(table(["mode", "lp", "bias legs", "period", "p1", "p2", "sampling instant", "settling to 0.05%", "power at tt"], [
+        ["fast", "0", "all (8 of 8)", "250 ns (4 MS/s)", "125 ns", "120 ns", "p2's rise + 110 ns", "at 110 ns",
+         "at most 2 mW"],
+        ["low power", "1", "the first (1 of 8)", "2 us (500 kS/s)", "1.05 us", "0.945 us",
+         "p2's rise + 0.9 us", "at 0.9 us (stretch: 0.5 us)", "at most 0.25 mW"],
+    ]))
+    w("")
+    w("The phases and their timing are the vensettle architecture's (section 2, \"Phases and timing\"); "
+      "the settling and power limits are the specification's rows (below).")
     w("")
     w("## Runs")
     w("")
@@ -956,8 +967,8 @@ def main():
     w("Differential output noise of one sample at 125 C: the sampled part as kT/C from the capacitances "
       "measured at the corner, 2kT(Cs + Cf + Cin)/Cf^2, and the amplification phase's .noise held in p2, "
       "integrated from 1 Hz to 100 GHz; their root sum of squares is the row's figure. The held-p1 .noise "
-      "of the sampling network is printed beside it (the kit's switch noise model reads low; design "
-      "review DR-5).")
+      "of the sampling network is printed beside it (the kit's switch noise model reads low: \"Design review: findings, tests and "
+      "results\", DR-5).")
     w("")
     for bench, label in (("noise_fast", "Fast mode"), ("noise_lp", "Low-power mode")):
         nrow = []

@@ -86,7 +86,7 @@ the inner loops' margins).
 | model_agree | <= 0.02 % of FS | - | - | - | - | - | not built (no bench model yet) |
 | sfdr_model (stretch) | >= 70 dB | - | - | - | - | - | not run (no bench model yet) |
 
-Run: `signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN, spec/values.csv.
+Run: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN, spec/values.csv.
 <!-- datasheet.py: results table, end -->
 
 The tightest rows: vcmc_departure_fast at ff_cold (15.7 of 20 mV), noise_fast at ff_cold, 125 C

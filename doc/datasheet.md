@@ -30,7 +30,7 @@ The vensettle subcircuit's ports, in order (the stage's SPICE netlist):
 
 ## Operating conditions
 
-The specification's conditions (vensettle specification, "The brief"; phases from the vensettle architecture, section 2):
+The specification's conditions (vensettle specification, "The brief"):
 
 | quantity | value |
 |---|---|
@@ -43,11 +43,6 @@ The specification's conditions (vensettle specification, "The brief"; phases fro
 | load | 1 pF from each output to ground (the SAR) |
 | clock phases | p1, p1e, p2 and complements from outside, 0 to vdd, 0.2 ns edges, 2.5 ns non-overlap |
 
-| mode | lp | period | p1 | p2 | sampling instant |
-|---|---|---|---|---|---|
-| fast | 0 | 250 ns (4 MS/s) | 125 ns | 120 ns | p2's rise + 110 ns |
-| low power | 1 | 2 us (500 kS/s) | 1.05 us | 0.945 us | p2's rise + 0.9 us (stretch: 0.5 us) |
-
 Corners of every table (the specification's locked corners):
 
 | corner | process | vdd (V) | temperature (C) | resistors, capacitors |
@@ -57,12 +52,23 @@ Corners of every table (the specification's locked corners):
 | ss_hot | ss | 1.62 | 125 | high, high |
 | ff_cold | ff | 1.98 | -40 | low, low |
 
+## Modes
+
+The pin lp selects the mode; it switches bias legs only (the bias cell's binary-weighted legs 1 + 1 + 2 + 4), so the OTA, the CMFB and the sampler see scaled bias voltages, and the reference current itself does not scale. It is static between samples: after a change, discard the samples that the table "After lp changes" below gives (mode_change_samples).
+
+| mode | lp | bias legs | period | p1 | p2 | sampling instant | settling to 0.05% | power at tt |
+|---|---|---|---|---|---|---|---|---|
+| fast | 0 | all (8 of 8) | 250 ns (4 MS/s) | 125 ns | 120 ns | p2's rise + 110 ns | at 110 ns | at most 2 mW |
+| low power | 1 | the first (1 of 8) | 2 us (500 kS/s) | 1.05 us | 0.945 us | p2's rise + 0.9 us | at 0.9 us (stretch: 0.5 us) | at most 0.25 mW |
+
+The phases and their timing are the vensettle architecture's (section 2, "Phases and timing"); the settling and power limits are the specification's rows (below).
+
 ## Runs
 
 Every figure below names one of these runs.
 
-- **Whole run**: `signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN; its 19 source inputs (benches, stage netlist, patches) equal this tree's. A run folder spec/BENCH/CORNER/ for each bench and corner; fixed-seed mismatch samples where a row asks for them.
-- **Core run**: `signoff run signoff/core.toml` (kind analog, signoff 1.6c), 2026-12-25 14:41 UTC, SIGNOFF PASS. DRC (Magic's full rules and KLayout's deck), LVS, extraction with capacitance, and the rows on each drawn cell alone; its 5 source inputs (benches, stage netlist, patches) equal this tree's.
+- **Whole run**: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN; its 19 source inputs (benches, stage netlist, patches) equal this tree's. A run folder spec/BENCH/CORNER/ for each bench and corner; fixed-seed mismatch samples where a row asks for them.
+- **Core run**: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 14:41 UTC, SIGNOFF PASS. DRC (Magic's full rules and KLayout's deck), LVS, extraction with capacitance, and the rows on each drawn cell alone; its 5 source inputs (benches, stage netlist, patches) equal this tree's.
 - **Sweep** (make sweep): not given to this generation; what it records (output offset in both modes over 200 samples, the reference current at 9 and 11 uA, the skew corners) is said below where it belongs.
 
 ## Performance: every row at every corner
@@ -90,7 +96,7 @@ A limit is the specification's (or, for a row marked (own), the project's own ba
 | pm_ota_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 69.7 | 67.5 | 70.6 | 69.5 | met |
 | pm_bias_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 81.7 | 78.7 | 83.2 | 80.9 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/values.csv.
 
 - settle_fast: fast mode, full-scale step into 1 pF per side, error at 110 ns; extracted OTA.
 - gain_err_fast: closed-loop gain error from the settled output, untrimmed, fast mode.
@@ -129,7 +135,7 @@ Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c)
 | pm_ota_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 67.3 | 63.9 | 68.3 | 67.1 | met |
 | pm_bias_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 78.3 | 74.2 | 80.1 | 77.6 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/values.csv.
 
 - settle_lp: low-power mode, full-scale step into 1 pF per side, error at 0.9 us; extracted OTA.
 - gain_err_lp: closed-loop gain error from the settled output, untrimmed, low-power mode.
@@ -160,7 +166,7 @@ Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c)
 | tg_bottom_plate_tau (own) | <= 2 ns | sampler (schematic) | 0.33 | 1.12 | 0.533 | 0.202 | met |
 | mode_change_samples (own) | <= 1 samples | core extracted, sampler schematic | 0 | 0 | 0 | 0 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/values.csv.
 
 - icm_window: the OTA's operating input common mode lies inside the cascoded input pair's window.
 - model_agree: model against transistors on end-of-phase settling error, parameters from that corner's block runs.
@@ -180,7 +186,7 @@ offset_mv = 1000 (v_final(+FS) + v_final(-FS)) / 2, the differential output's of
 | fast | ss_cold | 20 | -0.92 | 9.61 | 17.27 | core extracted, sampler schematic | whole run |
 | fast | ss_hot | 20 | -0.80 | 6.47 | 10.81 | core extracted, sampler schematic | whole run |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/step_fast/CORNER_sample_N/run.log.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/step_fast/CORNER_sample_N/run.log.
 
 Low-power mode's offset, and fast mode's over 200 samples, come from the sweep (make sweep: step_lp and step_fast with mismatch at tt) and are not yet recorded here: the whole run samples mismatch in fast mode only.
 
@@ -194,7 +200,7 @@ Low-power mode's offset, and fast mode's over 200 samples, come from the sweep (
 | core (ota + cmfb + bias) | 17,922 (0.0179 mm2) | sum of the three cells' areas |
 | sampler (not drawn) | about 11,879 (an estimate) | estimated from its schematic, as below |
 
-Run: core run (`signoff run signoff/core.toml` (kind analog, signoff 1.6c), 2026-12-25 14:41 UTC, SIGNOFF PASS), report.json figures CELL.area_um2; netlist: the drawn layouts.
+Run: core run (`signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 14:41 UTC, SIGNOFF PASS), report.json figures CELL.area_um2; netlist: the drawn layouts.
 
 The sampler's area is an estimate, not a drawn figure. Its schematic (the whole run's netlists/sampler.schematic.spice) holds 12 cap_mim_m3_1 units (4 + 2 units of 0.6 pF a side), each 17.155 x 17.155 um, and 12 switch transistors. Estimated as: each unit on a pitch of its plate plus 2 um (the metal3 bottom plate's enclosure and the spacing to the next unit), 19.2 um; the units in a 4 x 3 array inside a ring of dummies, 6 x 5 pitches, 11,007 um2; the switches at 20 times their 44 um2 of gate (diffusion, contacts, wells, taps and guard rings), 872 um2; in all about 11,879 um2, and with the core about 0.030 mm2 before the wiring between the blocks.
 
@@ -209,13 +215,13 @@ Mean supply power over whole clock cycles in steady operation, the reference cur
 | ss_hot | 1.43 | 0.21 |
 | ff_cold | 1.76 | 0.256 |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), step_fast and step_lp run.log, power_mw; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), step_fast and step_lp run.log, power_mw; netlist: core extracted, sampler schematic.
 
 Power by block comes from the model bench's block runs, which are not yet recorded.
 
 ## Noise
 
-Differential output noise of one sample at 125 C: the sampled part as kT/C from the capacitances measured at the corner, 2kT(Cs + Cf + Cin)/Cf^2, and the amplification phase's .noise held in p2, integrated from 1 Hz to 100 GHz; their root sum of squares is the row's figure. The held-p1 .noise of the sampling network is printed beside it (the kit's switch noise model reads low; design review DR-5).
+Differential output noise of one sample at 125 C: the sampled part as kT/C from the capacitances measured at the corner, 2kT(Cs + Cf + Cin)/Cf^2, and the amplification phase's .noise held in p2, integrated from 1 Hz to 100 GHz; their root sum of squares is the row's figure. The held-p1 .noise of the sampling network is printed beside it (the kit's switch noise model reads low: "Design review: findings, tests and results", DR-5).
 
 Fast mode:
 
@@ -235,7 +241,7 @@ Low-power mode:
 | ss_hot | 4.3 | 1.36 | 160 | 145 | 222 | 274 |
 | ff_cold | 3.42 | 1.07 | 181 | 164 | 248 | 307 |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), noise_fast and noise_lp run.log at 125 C; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), noise_fast and noise_lp run.log at 125 C; netlist: core extracted, sampler schematic.
 
 ## Loops: crossovers and margins
 
@@ -259,7 +265,7 @@ Low-power mode:
 | ss_hot | 2.55 | 70.1 | 77.1 | 1.28 | 106 | 25.3 | 0.894 |
 | ff_cold | 3.8 | 71.3 | 77.9 | 2.44 | 108 | 27.2 | 0.905 |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), loop_fast and loop_lp run.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), loop_fast and loop_lp run.log; netlist: core extracted, sampler schematic.
 
 The loops inside the cells, each broken at a gate (bench inner_loops): phase margin (deg) and crossover (MHz).
 
@@ -270,7 +276,7 @@ The loops inside the cells, each broken at a gate (bench inner_loops): phase mar
 | ss_hot | 83.1 at 8.15 | 70.6 at 98.4 | 83.2 at 111 | 94 at 1.63 | 68.3 at 20.2 | 80.1 at 21.2 |
 | ff_cold | 78.7 at 15.3 | 69.5 at 155 | 80.9 at 172 | 88.1 at 2.76 | 67.1 at 33 | 77.6 at 34.6 |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), inner_loops command.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), inner_loops command.log; netlist: core extracted, sampler schematic.
 
 ## Input common mode, output common mode, mode change
 
@@ -281,7 +287,7 @@ The OTA's input common-mode window (where its gain falls 3 dB) and its operating
 | ss_cold | fast | 0.567 | 0.657 | 0.767 |
 | ss_cold | low power | 0.527 | 0.657 | 0.887 |
 
-Smallest margin to an edge: 90 mV. Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), icm run.log; netlist: ota, bias (extracted).
+Smallest margin to an edge: 90 mV. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), icm run.log; netlist: ota, bias (extracted).
 
 How far the reference current's tolerance (+-10%) moves the window comes from the sweep (make sweep, iref at 9 and 11 uA) and is not yet recorded here.
 
@@ -294,7 +300,7 @@ Output common mode at the sampling instant, without mismatch (target 0.9 V): its
 | ss_hot | 0.905 | 4.64 | 4.53 | 0.891 | 9.41 | 9.33 |
 | ff_cold | 0.916 | 16.2 | 15.7 | 0.903 | 3.05 | 2.89 |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), step_fast and step_lp run.log; netlist: core extracted, sampler schematic. Under mismatch, see the row mismatch_cm above.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), step_fast and step_lp run.log; netlist: core extracted, sampler schematic. Under mismatch, see the row mismatch_cm above.
 
 After lp changes: the samples to discard (mode_change_samples: those after the change that miss 0.05% settling or 60 mV of output CM), and the first sample's settling error and output CM error:
 
@@ -305,7 +311,7 @@ After lp changes: the samples to discard (mode_change_samples: those after the c
 | ss_hot | 0 | 0 | 0 | 0.0136 | 58.6 | 0.00131 | 51.2 |
 | ff_cold | 0 | 0 | 0 | 0.00203 | 36.6 | 0.00658 | 52 |
 
-Run: whole run (`signoff run signoff/vensettle.toml` (kind models, signoff 1.6c), 2026-12-25 14:56 UTC, SIGNOFF OPEN), mode_change run.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), mode_change run.log; netlist: core extracted, sampler schematic.
 
 ## The model
 
@@ -317,4 +323,4 @@ The settling, loop-gain, noise-density and spectrum plots are drawn from the mod
 
 ![the drawn core: ota, cmfb, bias, left to right](core.png)
 
-The drawn core, left to right ota, cmfb and bias: a picture of the GDS that layout/core.tcl writes, made by `make core-png` (layout/core_png.py), not by this generator. The core run that judged that script's layout: `signoff run signoff/core.toml` (kind analog, signoff 1.6c), 2026-12-25 14:41 UTC, SIGNOFF PASS.
+The drawn core, left to right ota, cmfb and bias: a picture of the GDS that layout/core.tcl writes, made by `make core-png` (layout/core_png.py), not by this generator. The core run that judged that script's layout: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 14:41 UTC, SIGNOFF PASS.
