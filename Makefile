@@ -50,9 +50,10 @@ core-png: layout
 
 # The datasheet (doc/datasheet.md, doc/ds_*.png) and the README's results table, written by
 # doc/datasheet.py from finished whole runs of signoff/vensettle.toml and signoff/core.toml under
-# SIGNOFF_RUNS (it simulates nothing; it fails, naming each figure, where a run lacks one).
-# DATASHEET_ARGS may add --vensettle-run DIR, --core-run DIR, --model DIR or --sweep DIR... (make
-# sweep's run folders). It imports numpy and matplotlib (with Pillow, matplotlib's own dependency);
+# SIGNOFF_RUNS, the model bench's folders among them (spec/model/CORNER/), and doc/core.png (it
+# simulates nothing; it fails, naming each figure, where a run lacks one). DATASHEET_ARGS may add
+# --vensettle-run DIR, --core-run DIR, --model DIR (model folders DIR/CORNER/ in place of the whole
+# run's) or --sweep DIR... (make sweep's run folders). It imports numpy and matplotlib (with Pillow, matplotlib's own dependency);
 # CI does not run make datasheet, so .ci/run does not install them.
 SIGNOFF_RUNS ?= build/signoff
 DATASHEET_ARGS ?=
