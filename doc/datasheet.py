@@ -1412,7 +1412,9 @@ def model_section(w, model, corners, results):
       "second stage's mirror mismatch: cm_mv_per_pct_mismatch = 0.01 I2 r_cm, the output CM error that "
       "1% of mismatch between its load and driver mirrors gives (carried by the tracking transistors; "
       "the share that the switched refresh corrects), and mirror_mismatch_equiv_pct, the mismatch "
-      "that the nominal CM error stands for (100 cm_dep / (I2 r_cm)). One sample's noise of the model "
+      "that the nominal CM error stands for (100 cm_dep / (I2 r_cm)). The model's CM error is signed "
+      "(vcmc - vcmref held in p2), the transistor step's is the magnitude of the worse polarity's "
+      "|v_cm - 0.9 V| at the sampling instant. One sample's noise of the model "
       "(at the corner's temperature, not the noise rows' 125 C) is beside them.")
     w("")
     srow = []
@@ -1422,14 +1424,14 @@ def model_section(w, model, corners, results):
             srow.append([c, label, f("model_gain_err_pct"), f("tran_gain_err_pct"), f("model_cm_err_mv"),
                          f("tran_cm_err_mv"), f("cm_mv_per_pct_mismatch"), f("mirror_mismatch_equiv_pct"),
                          f("model_hd3_dbc"), f("model_vn_uv"), f("model_vn_sampled_kt_c_uv")])
-    w(table(["corner", "mode", "gain error, model (%)", "gain error, transistors (%)", "CM error, model (mV)",
-             "CM error, transistors (mV)", "CM error per 1% mirror mismatch (mV)", "nominal CM error as mismatch (%)",
+    w(table(["corner", "mode", "gain error, model (%)", "gain error, transistors (%)", "CM error, model (mV, signed: vcmc - vcmref)",
+             "CM error, transistors (mV, magnitude, worse polarity)", "CM error per 1% mirror mismatch (mV)", "nominal CM error as mismatch (%)",
              "HD3, model (dBc)", "noise, model (uV rms)", "of it kT/C (uV rms)"], srow))
     w("")
     cm = {r.row["name"]: r for r in results}.get("cmfb_error_fast")
     if cm:
-        w(f"The project's row cmfb_error_fast judges the model's CM error in fast mode ({limit_text(cm.row)}; "
-          "the table of rows above).")
+        w(f"The project's row cmfb_error_fast judges the model's CM error in fast mode ({limit_text(cm.row)}, "
+          "on the signed value: it bounds it from above only; the table of rows above).")
         w("")
     w(f"Run: command.log of each corner's model run ({model.runs_short()}; named above).")
     w("")
