@@ -365,6 +365,24 @@ class RowResult:
             missing(f"{run.path}/report.json: no spec item {row['name']}")
         self.corners = row.get("corners", corners)
 
+    def run_limits(self):
+        """The limits that the run judged the row at, from signoff's text ("(at most 20)")."""
+        text = (self.status or {}).get("text", "")
+        out = {}
+        for word, key in (("at most", "max"), ("at least", "min")):
+            m = re.search(r"\b" + word + r" ([-+0-9.eE]+)", text)
+            if m:
+                out[key] = float(m.group(1))
+        return out
+
+    def limit_text(self):
+        """This tree's limit; where the run judged the row at another, that one beside it."""
+        t = limit_text(self.row)
+        run = self.run_limits()
+        if any(k in run and abs(run[k] - self.row[k]) > 1e-12 * max(1.0, abs(self.row[k])) for k in ("min", "max")):
+            t += " (the run judged it at " + limit_text(dict(run, unit=self.row.get("unit", ""))) + ")"
+        return t
+
     def value_text(self, corner):
         if corner not in self.per:
             if self.not_measured and corner in self.corners:
@@ -429,6 +447,8 @@ PARAMS = {
     "sr_fall_p_v_us": ("V/us", "slew rate, outp falling"),
     "sr_rise_n_v_us": ("V/us", "slew rate, outn rising"),
     "sr_fall_n_v_us": ("V/us", "slew rate, outn falling"),
+    "cc_area_pf": ("pF", "Cc a side, the ota's Miller MIM capacitors on outp/outn (area term only), from its netlist"),
+    "sr_tail_limit_v_us": ("V/us", "Itail / (2 Cc), the tail's slew limit, beside the measured rates"),
     "itail_ua": ("uA", "the input pair's tail current (printed beside; not used by the model)"),
     "i2_ua": ("uA", "I2, the second stage's load current a side"),
     "cm_loop_t0_db": ("dB", "Tc0, the CM loop's DC gain (held p2)"),
@@ -996,7 +1016,9 @@ def main():
           "DIR/CORNER/ of a run folder; the model's section, the power by block and the plots come "
           "from these.")
     elif model is not None:
-        w(f"- **Model runs**: the whole run's bench model, spec/model/CORNER/ ({model.runs_text()}).")
+        w(f"- **Model runs**: the whole run's bench model, spec/model/CORNER/ ({model.runs_text()}). The "
+          "bench's scripts (benches/model.py, model/vensettle_model.py) are not among the report's "
+          "inputs: the report does not show which version of them ran.")
     else:
         w("- **Model runs**: none (see the model's section).")
     if sweeps:
@@ -1024,7 +1046,7 @@ def main():
         w(f"### {title}")
         w("")
         w(table(["row", "limit", "netlist"] + cols + ["met"],
-                [[row_label(r.row), limit_text(r.row), r.netlist or "-"] + [r.value_text(c) for c in cols]
+                [[row_label(r.row), r.limit_text(), r.netlist or "-"] + [r.value_text(c) for c in cols]
                  + [r.met_text()] for r in sel]))
         w("")
         w("Run: whole run (" + V + "), spec/values.csv.")
@@ -1131,7 +1153,7 @@ def main():
         small = []
         for mode, label in MODES:
             vals = [model.fig("tt", f"{mode}_p_{b}_mw") for b in BLOCKS]
-            small += [f"{b} ({label}, {v:.3g} mW)" for b, v in zip(BLOCKS, vals) if v is not None and abs(v) < 0.001]
+            small += [f"{b} ({dict(SHORT)[mode]}, {v:.3g} mW)" for b, v in zip(BLOCKS, vals) if v is not None and abs(v) < 0.001]
             total = sum(v for v in vals if v is not None)
             brow.append([label] + [power_text(v) for v in vals] + [g(total)])
         w("By block and mode at tt: each block's mean supply current over whole cycles of the model "
@@ -1412,9 +1434,10 @@ def model_section(w, model, corners, results):
       "second stage's mirror mismatch: cm_mv_per_pct_mismatch = 0.01 I2 r_cm, the output CM error that "
       "1% of mismatch between its load and driver mirrors gives (carried by the tracking transistors; "
       "the share that the switched refresh corrects), and mirror_mismatch_equiv_pct, the mismatch "
-      "that the nominal CM error stands for (100 cm_dep / (I2 r_cm)). The model's CM error is signed "
-      "(vcmc - vcmref held in p2), the transistor step's is the magnitude of the worse polarity's "
-      "|v_cm - 0.9 V| at the sampling instant. One sample's noise of the model "
+      "that the nominal CM error stands for (100 cm_dep / (I2 r_cm)). The model's CM error is "
+      "vcmc - vcmref held in p2 as the bench prints it (model_cm_err_mv, its magnitude in this tree's "
+      "bench), the transistor step's the magnitude of the worse polarity's |v_cm - 0.9 V| at the "
+      "sampling instant. One sample's noise of the model "
       "(at the corner's temperature, not the noise rows' 125 C) is beside them.")
     w("")
     srow = []
@@ -1424,14 +1447,14 @@ def model_section(w, model, corners, results):
             srow.append([c, label, f("model_gain_err_pct"), f("tran_gain_err_pct"), f("model_cm_err_mv"),
                          f("tran_cm_err_mv"), f("cm_mv_per_pct_mismatch"), f("mirror_mismatch_equiv_pct"),
                          f("model_hd3_dbc"), f("model_vn_uv"), f("model_vn_sampled_kt_c_uv")])
-    w(table(["corner", "mode", "gain error, model (%)", "gain error, transistors (%)", "CM error, model (mV, signed: vcmc - vcmref)",
-             "CM error, transistors (mV, magnitude, worse polarity)", "CM error per 1% mirror mismatch (mV)", "nominal CM error as mismatch (%)",
+    w(table(["corner", "mode", "gain error, model (%)", "gain error, transistors (%)", "CM error, model (mV)",
+             "CM error, transistors (mV)", "CM error per 1% mirror mismatch (mV)", "nominal CM error as mismatch (%)",
              "HD3, model (dBc)", "noise, model (uV rms)", "of it kT/C (uV rms)"], srow))
     w("")
     cm = {r.row["name"]: r for r in results}.get("cmfb_error_fast")
     if cm:
-        w(f"The project's row cmfb_error_fast judges the model's CM error in fast mode ({limit_text(cm.row)}, "
-          "on the signed value: it bounds it from above only; the table of rows above).")
+        w(f"The project's row cmfb_error_fast judges the model's CM error in fast mode, limit "
+          f"{cm.limit_text()}: see the table of rows above.")
         w("")
     w(f"Run: command.log of each corner's model run ({model.runs_short()}; named above).")
     w("")
@@ -1522,7 +1545,7 @@ def readme(path, results, cols, run_text):
         text = f.read()
     results = [r for r in results if r.ran] + [r for r in results if not r.ran]  # not run: last
     body = table(["row", "limit", "netlist"] + cols + ["met"],
-                 [[row_label(r.row), limit_text(r.row), r.netlist or "-"] + [r.value_text(c) for c in cols]
+                 [[row_label(r.row), r.limit_text(), r.netlist or "-"] + [r.value_text(c) for c in cols]
                   + [r.met_text()] for r in results])
     body += f"\n\nRun: {run_text}, spec/values.csv."
     head, rest = text.split(BEGIN)
