@@ -47,7 +47,7 @@ the inner loops' margins).
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|
 | settle_fast | <= 0.05 % | core extracted, sampler schematic | 0.00448 | 0.00989 | 0.0157 | 0.001 | met |
-| settle_lp | <= 0.05 % | core extracted, sampler schematic | 0.0009 | 0.00651 | 0.00474 | 8.75e-05 | met |
+| settle_lp | <= 0.05 % | core extracted, sampler schematic | 0.000938 | 0.00651 | 0.00474 | 7.5e-05 | met |
 | gain_err_fast | <= 0.3 % | core extracted, sampler schematic | 0.0135 | 0.0246 | 0.034 | 0.0131 | met |
 | gain_err_lp | <= 0.3 % | core extracted, sampler schematic | 0.0115 | 0.0117 | 0.0145 | 0.0126 | met |
 | mismatch_settle | <= 0.1 % | core extracted, sampler schematic | - | 0.0157 (worst of 20) | 0.0215 (worst of 20) | - | met |
@@ -61,9 +61,11 @@ the inner loops' margins).
 | power_fast | <= 2 mW | core extracted, sampler schematic | 1.59 | - | - | - | met |
 | power_lp | <= 0.25 mW | core extracted, sampler schematic | 0.231 | - | - | - | met |
 | icm_window | >= 0 mV | ota, bias (extracted) | - | 90 | - | - | met |
-| settle_lp_500ns (stretch) | <= 0.05 % | core extracted, sampler schematic | 0.0339 | 0.0464 | 0.0605 | 0.0122 | missed (stretch) |
+| model_agree | <= 0.02 % of FS | core extracted, sampler schematic | 0.00142 | 0.00312 | 0.0048 | 0.000367 | met |
+| sfdr_model (stretch) | >= 70 dB | core extracted, sampler schematic | 106 | 100 | 94.4 | 121 | met |
+| settle_lp_500ns (stretch) | <= 0.05 % | core extracted, sampler schematic | 0.034 | 0.0464 | 0.0605 | 0.0122 | missed (stretch) |
 | typical_fast (own) | <= 0.05 % | core extracted, sampler schematic | 0.00448 | - | - | - | met |
-| typical_lp (own) | <= 0.05 % | core extracted, sampler schematic | 0.0009 | - | - | - | met |
+| typical_lp (own) | <= 0.05 % | core extracted, sampler schematic | 0.000938 | - | - | - | met |
 | cm_loop_negative_fast (own) | >= -1.5 and <= -0.5 sign | core extracted, sampler schematic | -1 | -1 | -1 | -1 | met |
 | cm_loop_negative_lp (own) | >= -1.5 and <= -0.5 sign | core extracted, sampler schematic | -1 | -1 | -1 | -1 | met |
 | vcmc_departure_fast (own) | <= 20 mV | core extracted, sampler schematic | 11.5 | 2.3 | 4.53 | 15.7 | met |
@@ -83,10 +85,9 @@ the inner loops' margins).
 | pm_ota_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 67.3 | 63.9 | 68.3 | 67.1 | met |
 | pm_bias_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 81.7 | 78.7 | 83.2 | 80.9 | met |
 | pm_bias_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 78.3 | 74.2 | 80.1 | 77.6 | met |
-| model_agree | <= 0.02 % of FS | - | - | - | - | - | not built (no bench model yet) |
-| sfdr_model (stretch) | >= 70 dB | - | - | - | - | - | not run (no bench model yet) |
+| cmfb_error_fast (own) | <= 30 mV (the run judged it at <= 20 mV) | core extracted, sampler schematic | 13.4 | 0.395 | 7.9 | 17.5 | met |
 
-Run: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN, spec/values.csv.
+Run: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS, spec/values.csv.
 <!-- datasheet.py: results table, end -->
 
 The tightest rows: vcmc_departure_fast at ff_cold (15.7 of 20 mV), noise_fast at ff_cold, 125 C

@@ -67,8 +67,9 @@ The phases and their timing are the vensettle architecture's (section 2, "Phases
 
 Every figure below names one of these runs.
 
-- **Whole run**: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN; its 19 source inputs (benches, stage netlist, patches) equal this tree's. A run folder spec/BENCH/CORNER/ for each bench and corner; fixed-seed mismatch samples where a row asks for them.
-- **Core run**: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 14:41 UTC, SIGNOFF PASS. DRC (Magic's full rules and KLayout's deck), LVS, extraction with capacitance, and the rows on each drawn cell alone; its 5 source inputs (benches, stage netlist, patches) equal this tree's.
+- **Whole run**: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS; its 20 source inputs (benches, stage netlist, patches) equal this tree's. A run folder spec/BENCH/CORNER/ for each bench and corner; fixed-seed mismatch samples where a row asks for them.
+- **Core run**: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:22 UTC, SIGNOFF PASS. DRC (Magic's full rules and KLayout's deck), LVS, extraction with capacitance, and the rows on each drawn cell alone; its 5 source inputs (benches, stage netlist, patches) equal this tree's.
+- **Model runs**: the whole run's bench model, spec/model/CORNER/ (tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS) (logs of 2026-12-25 16:07 UTC, 2026-12-25 16:08 UTC; netlist: core extracted, sampler schematic)). The bench's scripts (benches/model.py, model/vensettle_model.py) are not among the report's inputs: the report does not show which version of them ran.
 - **Sweep** (make sweep): not given to this generation; what it records (output offset in both modes over 200 samples, the reference current at 9 and 11 uA, the skew corners) is said below where it belongs.
 
 ## Performance: every row at every corner
@@ -95,8 +96,9 @@ A limit is the specification's (or, for a row marked (own), the project's own ba
 | pm_s1cm_fast (own) | >= 45 deg | core extracted, sampler schematic | 81.3 | 84.8 | 83.1 | 78.7 | met |
 | pm_ota_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 69.7 | 67.5 | 70.6 | 69.5 | met |
 | pm_bias_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 81.7 | 78.7 | 83.2 | 80.9 | met |
+| cmfb_error_fast (own) | <= 30 mV (the run judged it at <= 20 mV) | core extracted, sampler schematic | 13.4 | 0.395 | 7.9 | 17.5 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), spec/values.csv.
 
 - settle_fast: fast mode, full-scale step into 1 pF per side, error at 110 ns; extracted OTA.
 - gain_err_fast: closed-loop gain error from the settled output, untrimmed, fast mode.
@@ -114,19 +116,20 @@ Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c,
 - pm_s1cm_fast: FR-3: the first stage's local CM loop (o1 CM -> MCA/MCB against MCR -> vcmn -> MNL1/2), broken at the NMOS loads' gates, fast mode, held in p2.
 - pm_ota_rep_fast: FR-3: the OTA's replica follower loop (vr1 -> MRN -> rd -> MRF -> vr1), broken at MRF's gate, fast mode, held in p2.
 - pm_bias_rep_fast: FR-3: the bias's replica follower loop (vcmref -> MDR -> rdb -> MRFB -> vcmref), broken at MRFB's gate, fast mode, held in p2.
+- cmfb_error_fast: the model's CMFB error term: |vcmc - vcmref| held in p2, which the passive CMFB hands to the output CM, fast mode.
 
 ### Low-power mode (lp = 1, 500 kS/s)
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|
-| settle_lp | <= 0.05 % | core extracted, sampler schematic | 0.0009 | 0.00651 | 0.00474 | 8.75e-05 | met |
+| settle_lp | <= 0.05 % | core extracted, sampler schematic | 0.000938 | 0.00651 | 0.00474 | 7.5e-05 | met |
 | gain_err_lp | <= 0.3 % | core extracted, sampler schematic | 0.0115 | 0.0117 | 0.0145 | 0.0126 | met |
 | pm_dm_lp | >= 60 deg | core extracted, sampler schematic | 71.2 | 74.4 | 70.1 | 71.3 | met |
 | pm_cm_lp | >= 50 deg | core extracted, sampler schematic | 107 | 105 | 106 | 108 | met |
 | noise_lp (at 125 C) | <= 350 uV rms | core extracted, sampler schematic | 289 | 274 | 274 | 307 | met |
 | power_lp | <= 0.25 mW | core extracted, sampler schematic | 0.231 | - | - | - | met |
-| settle_lp_500ns (stretch) | <= 0.05 % | core extracted, sampler schematic | 0.0339 | 0.0464 | 0.0605 | 0.0122 | missed (stretch) |
-| typical_lp (own) | <= 0.05 % | core extracted, sampler schematic | 0.0009 | - | - | - | met |
+| settle_lp_500ns (stretch) | <= 0.05 % | core extracted, sampler schematic | 0.034 | 0.0464 | 0.0605 | 0.0122 | missed (stretch) |
+| typical_lp (own) | <= 0.05 % | core extracted, sampler schematic | 0.000938 | - | - | - | met |
 | cm_loop_negative_lp (own) | >= -1.5 and <= -0.5 sign | core extracted, sampler schematic | -1 | -1 | -1 | -1 | met |
 | vcmc_departure_lp (own) | <= 20 mV | core extracted, sampler schematic | 2.03 | 11.8 | 9.33 | 2.89 | met |
 | cm_startup_lp (own) | <= 40 cycles | core extracted, sampler schematic | 3 | 3 | 2 | 3 | met |
@@ -135,7 +138,7 @@ Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c,
 | pm_ota_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 67.3 | 63.9 | 68.3 | 67.1 | met |
 | pm_bias_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 78.3 | 74.2 | 80.1 | 77.6 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), spec/values.csv.
 
 - settle_lp: low-power mode, full-scale step into 1 pF per side, error at 0.9 us; extracted OTA.
 - gain_err_lp: closed-loop gain error from the settled output, untrimmed, low-power mode.
@@ -158,15 +161,15 @@ Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c,
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|
 | icm_window | >= 0 mV | ota, bias (extracted) | - | 90 | - | - | met |
-| model_agree | <= 0.02 % of FS | - | - | - | - | - | not built (no bench model yet) |
-| sfdr_model (stretch) | >= 70 dB | - | - | - | - | - | not run (no bench model yet) |
+| model_agree | <= 0.02 % of FS | core extracted, sampler schematic | 0.00142 | 0.00312 | 0.0048 | 0.000367 | met |
+| sfdr_model (stretch) | >= 70 dB | core extracted, sampler schematic | 106 | 100 | 94.4 | 121 | met |
 | cmfb_cell_settle (own) | <= 29 cycles | cmfb (extracted) | 6 | 6 | 6 | 6 | met |
 | tg_input_tau (own) | <= 12 ns | sampler (schematic) | 1.1 | 3.79 | 1.79 | 0.673 | met |
 | tg_sampling_tau (own) | <= 12 ns | sampler (schematic) | 2.85 | 7.43 | 4.35 | 1.78 | met |
 | tg_bottom_plate_tau (own) | <= 2 ns | sampler (schematic) | 0.33 | 1.12 | 0.533 | 0.202 | met |
 | mode_change_samples (own) | <= 1 samples | core extracted, sampler schematic | 0 | 0 | 0 | 0 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), spec/values.csv.
 
 - icm_window: the OTA's operating input common mode lies inside the cascoded input pair's window.
 - model_agree: model against transistors on end-of-phase settling error, parameters from that corner's block runs.
@@ -186,7 +189,7 @@ offset_mv = 1000 (v_final(+FS) + v_final(-FS)) / 2, the differential output's of
 | fast | ss_cold | 20 | -0.92 | 9.61 | 17.27 | core extracted, sampler schematic | whole run |
 | fast | ss_hot | 20 | -0.80 | 6.47 | 10.81 | core extracted, sampler schematic | whole run |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), spec/step_fast/CORNER_sample_N/run.log.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), spec/step_fast/CORNER_sample_N/run.log.
 
 Low-power mode's offset, and fast mode's over 200 samples, come from the sweep (make sweep: step_lp and step_fast with mismatch at tt) and are not yet recorded here: the whole run samples mismatch in fast mode only.
 
@@ -200,7 +203,7 @@ Low-power mode's offset, and fast mode's over 200 samples, come from the sweep (
 | core (ota + cmfb + bias) | 17,922 (0.0179 mm2) | sum of the three cells' areas |
 | sampler (not drawn) | about 11,879 (an estimate) | estimated from its schematic, as below |
 
-Run: core run (`signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 14:41 UTC, SIGNOFF PASS), report.json figures CELL.area_um2; netlist: the drawn layouts.
+Run: core run (`signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:22 UTC, SIGNOFF PASS), report.json figures CELL.area_um2; netlist: the drawn layouts.
 
 The sampler's area is an estimate, not a drawn figure. Its schematic (the whole run's netlists/sampler.schematic.spice) holds 12 cap_mim_m3_1 units (4 + 2 units of 0.6 pF a side), each 17.155 x 17.155 um, and 12 switch transistors. Estimated as: each unit on a pitch of its plate plus 2 um (the metal3 bottom plate's enclosure and the spacing to the next unit), 19.2 um; the units in a 4 x 3 array inside a ring of dummies, 6 x 5 pitches, 11,007 um2; the switches at 20 times their 44 um2 of gate (diffusion, contacts, wells, taps and guard rings), 872 um2; in all about 11,879 um2, and with the core about 0.030 mm2 before the wiring between the blocks.
 
@@ -215,9 +218,18 @@ Mean supply power over whole clock cycles in steady operation, the reference cur
 | ss_hot | 1.43 | 0.21 |
 | ff_cold | 1.76 | 0.256 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), step_fast and step_lp run.log, power_mw; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), step_fast and step_lp run.log, power_mw; netlist: core extracted, sampler schematic.
 
-Power by block comes from the model bench's block runs, which are not yet recorded.
+By block and mode at tt: each block's mean supply current over whole cycles of the model bench's own transistor step (an ammeter in each block's supply), times vdd; iref is the rest of the step's power, the reference current's branch:
+
+| mode | ota (mW) | cmfb (mW) | bias (mW) | sampler (mW) | iref (mW) | sum (mW) |
+|---|---|---|---|---|---|---|
+| fast mode (lp = 0, 4 MS/s) | 1.47 | < 0.001 (-1.2e-06) | 0.101 | < 0.001 (-1.7e-05) | 0.018 | 1.59 |
+| low-power mode (lp = 1, 500 kS/s) | 0.191 | < 0.001 (-7.1e-08) | 0.0215 | < 0.001 (-2.5e-06) | 0.018 | 0.231 |
+
+Below 0.001 mW, as printed: cmfb (fast, -1.24e-06 mW), sampler (fast, -1.68e-05 mW), cmfb (low power, -7.14e-08 mW), sampler (low power, -2.53e-06 mW). The sampler's switches and the CMFB's capacitors draw no DC current from vdd: what their supply carries over a cycle is leakage and displacement current, zero to within the integration, and it can come out slightly negative.
+
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic, command.log, MODE_p_BLOCK_mw.
 
 ## Noise
 
@@ -241,7 +253,7 @@ Low-power mode:
 | ss_hot | 4.3 | 1.36 | 160 | 145 | 222 | 274 |
 | ff_cold | 3.42 | 1.07 | 181 | 164 | 248 | 307 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), noise_fast and noise_lp run.log at 125 C; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), noise_fast and noise_lp run.log at 125 C; netlist: core extracted, sampler schematic.
 
 ## Loops: crossovers and margins
 
@@ -265,7 +277,7 @@ Low-power mode:
 | ss_hot | 2.55 | 70.1 | 77.1 | 1.28 | 106 | 25.3 | 0.894 |
 | ff_cold | 3.8 | 71.3 | 77.9 | 2.44 | 108 | 27.2 | 0.905 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), loop_fast and loop_lp run.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), loop_fast and loop_lp run.log; netlist: core extracted, sampler schematic.
 
 The loops inside the cells, each broken at a gate (bench inner_loops): phase margin (deg) and crossover (MHz).
 
@@ -276,7 +288,7 @@ The loops inside the cells, each broken at a gate (bench inner_loops): phase mar
 | ss_hot | 83.1 at 8.15 | 70.6 at 98.4 | 83.2 at 111 | 94 at 1.63 | 68.3 at 20.2 | 80.1 at 21.2 |
 | ff_cold | 78.7 at 15.3 | 69.5 at 155 | 80.9 at 172 | 88.1 at 2.76 | 67.1 at 33 | 77.6 at 34.6 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), inner_loops command.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), inner_loops command.log; netlist: core extracted, sampler schematic.
 
 ## Input common mode, output common mode, mode change
 
@@ -287,7 +299,7 @@ The OTA's input common-mode window (where its gain falls 3 dB) and its operating
 | ss_cold | fast | 0.567 | 0.657 | 0.767 |
 | ss_cold | low power | 0.527 | 0.657 | 0.887 |
 
-Smallest margin to an edge: 90 mV. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), icm run.log; netlist: ota, bias (extracted).
+Smallest margin to an edge: 90 mV. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), icm run.log; netlist: ota, bias (extracted).
 
 How far the reference current's tolerance (+-10%) moves the window comes from the sweep (make sweep, iref at 9 and 11 uA) and is not yet recorded here.
 
@@ -300,27 +312,212 @@ Output common mode at the sampling instant, without mismatch (target 0.9 V): its
 | ss_hot | 0.905 | 4.64 | 4.53 | 0.891 | 9.41 | 9.33 |
 | ff_cold | 0.916 | 16.2 | 15.7 | 0.903 | 3.05 | 2.89 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), step_fast and step_lp run.log; netlist: core extracted, sampler schematic. Under mismatch, see the row mismatch_cm above.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), step_fast and step_lp run.log; netlist: core extracted, sampler schematic. Under mismatch, see the row mismatch_cm above.
 
 After lp changes: the samples to discard (mode_change_samples: those after the change that miss 0.05% settling or 60 mV of output CM), and the first sample's settling error and output CM error:
 
 | corner | samples to discard | to low power | to fast | first lp sample error (%) | its CM error (mV) | first fast sample error (%) | its CM error (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0.0012 | 44.6 | 0.0049 | 51 |
-| ss_cold | 0 | 0 | 0 | 0.021 | 46.7 | 0.00338 | 30.4 |
-| ss_hot | 0 | 0 | 0 | 0.0136 | 58.6 | 0.00131 | 51.2 |
-| ff_cold | 0 | 0 | 0 | 0.00203 | 36.6 | 0.00658 | 52 |
+| tt | 0 | 0 | 0 | 0.0012 | 44.6 | 0.00491 | 51 |
+| ss_cold | 0 | 0 | 0 | 0.021 | 46.6 | 0.00339 | 30.4 |
+| ss_hot | 0 | 0 | 0 | 0.0136 | 58.6 | 0.00129 | 51.2 |
+| ff_cold | 0 | 0 | 0 | 0.00203 | 36.6 | 0.00651 | 52 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 14:56 UTC, SIGNOFF OPEN), mode_change run.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), mode_change run.log; netlist: core extracted, sampler schematic.
 
 ## The model
 
-The model bench (`model`) is not in the whole run: its configuration has no such bench yet (signoff/pending: not built yet: the Python model (gain error and OTA nonlinearity, asymmetric slewing, two-pole settling, CMFB error, sampled and amplifier noise) and its command bench; row sfdr_model (stretch) with it). The model's equations, its parameters at each corner, its agreement with the transistors, its spectrum and the power by block are not yet recorded.
+The behavioural model (model/vensettle_model.py) steps the stage one sample at a time from the equations below. Its parameters come from block simulations of the cells at each corner (benches/model.py: the stage held in p2, the OTA alone, the sampler with an ideal amplifier, a full-scale charge step, the noise runs); nothing in it is tuned to the transistor step that it is compared with. The model bench then runs that transistor step, once a mode, at the same corner.
+
+Runs: tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS) (logs of 2026-12-25 16:07 UTC, 2026-12-25 16:08 UTC; netlist: core extracted, sampler schematic).
+
+### Equations
+
+As the model writes them (equations.md of the tt run, the same text at every corner):
+
+| term | equation | parameters |
+|---|---|---|
+| charge balance, p2 | vx = beta (vd - F_s(vin)), beta = Cf / (Cs + Cf + Cin) | beta (held p2, 1 MHz); Cs, Cf, Cin (held p1, 1 MHz impedances) for kT/C |
+| sampler | F_s(vin) = c0 + c1 vin + c2 vin^2 + c3 vin^3 (c1 = Cs/Cf with its parasitics) | the sampler alone with an ideal amplifier, ten input levels, the mode's timing |
+| static gain and nonlinearity | vd + g(vd) / beta = F_s(vin), g(vd) = integral of dv / A(v) | A(v): the OTA's incremental DC gain over its output swing |
+| gain error | 100 abs(G/2 - 1), G = (vd(+FS) - vd(-FS)) / 0.8 V | |
+| loop | T(s) = T0 / (1 + s/p1) x (1 - s/z) / (1 + s/z), omega_u = T0 p1 / beta | T0 (DC), p1 and z fitted to the held-p2 loop gain: its crossover and phase margin met |
+| first stage (slewing) | w' = omega_u (S(e) - g(w)), S(e) = e_sl tanh(e / e_sl), e_sl = SR_int / omega_u | SR_int = 2 x the faster side's measured rate; beside it the current limits: the tail's Itail / (2 Cc) a side, and the second stage's load current I2 against its driver |
+| output stage | vd = 2 q - w, q' = z (w - q); vd' is r/2 a side, each side clipped at its own slew rate | SR rise/fall for outp and outn |
+| CM loop | vc = xc - y, xc' = (p' + n')/2, y' = pc1 (Tc0 vc - y) | Tc0 and pc1 (DC gain and crossover of the held-p2 CM loop gain met); vc(0) = cm0 |
+| CM to DM | vo = vd + k_cd (vd / 0.8 V) vc, inside the DM loop (e = beta (G_id vin - vo)) | k_cd: DM per CM output at +-FS, CM current injected, held p2, times 1 + T_dm at 1 MHz |
+| CM dip | xc' = (p' + n')/2 - kappa vd'^2 | kappa: the CM dip of a held-p2 full-scale charge step met |
+| CMFB error | vout_cm - vcm = vcmc - vcmref = dI2 r_cm; per 1% mirror mismatch 0.01 I2 r_cm | r_cm (CM current into the outputs, loop closed), I2 |
+| noise | vn^2 = 2 k T (Cs + Cf + Cin) / Cf^2 + vn_amp^2; a sample's noise a seeded draw | vn_amp: .noise held in p2, integrated |
+
+### Parameters at each corner
+
+Fast mode (lp = 0, 4 MS/s):
+
+| parameter | unit | what it is | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| `t_sample_ns` | ns | sampling instant after p2's 50% point | 110 | 110 | 110 | 110 |
+| `cs_pf` | pF | Cs a side with its parasitics (held p1, 1 MHz) | 2.396 | 2.701 | 2.701 | 2.109 |
+| `cf_pf` | pF | Cf a side (held p1) | 1.212 | 1.355 | 1.358 | 1.081 |
+| `cin_pf` | pF | Cin: the rest of the summing node (OTA input, switches, wiring) | 0.2908 | 0.2632 | 0.3127 | 0.2678 |
+| `gain_ideal` | V/V | G_id = Cs/Cf, the capacitors' charge gain alone | 1.976 | 1.994 | 1.989 | 1.951 |
+| `sampler_gain` | V/V | c1 of F_s: the sampler's charge transfer with an ideal amplifier | 2 | 2 | 2 | 2 |
+| `sampler_offset_mv` | mV | c0 of F_s: the sampler's offset (charge injection) | -1.242e-13 | -1.158e-13 | -0.0008308 | -8.75e-06 |
+| `beta` | V/V | feedback factor in p2 (held p2, 1 MHz) | 0.3071 | 0.3119 | 0.3086 | 0.3048 |
+| `loop_t0_db` | dB | T0, the differential loop's DC gain (held p2) | 77.7 | 78.27 | 69.84 | 78.2 |
+| `p1_khz` | kHz | p1, the differential loop's dominant pole | 2.006 | 2.013 | 3.997 | 2.376 |
+| `z_mhz` | MHz | z, the loop's excess-phase pair (1 - s/z)/(1 + s/z) | 88.42 | 122.6 | 74.17 | 106.1 |
+| `gbw_mhz` | MHz | omega_u = T0 p1 / beta, the OTA's unity-gain frequency | 50.1 | 52.85 | 40.21 | 63.39 |
+| `a0_db` | dB | A(0), the OTA's incremental DC gain at zero output | 87.68 | 88.37 | 79.9 | 88.11 |
+| `a_fs_db` | dB | A at +-0.8 V output, the lower of the two | 87.04 | 87.52 | 78.24 | 87.78 |
+| `sr_rise_p_v_us` | V/us | slew rate, outp rising | 28.78 | 22.68 | 24.28 | 32.36 |
+| `sr_fall_p_v_us` | V/us | slew rate, outp falling | 30.2 | 27.67 | 25.61 | 36.47 |
+| `sr_rise_n_v_us` | V/us | slew rate, outn rising | 28.86 | 22.76 | 24.34 | 32.47 |
+| `sr_fall_n_v_us` | V/us | slew rate, outn falling | 30.12 | 27.6 | 25.55 | 36.38 |
+| `itail_ua` | uA | the input pair's tail current (printed beside; not used by the model) | 237.5 | 220.4 | 244.3 | 233.4 |
+| `i2_ua` | uA | I2, the second stage's load current a side | 241.4 | 219.2 | 240.2 | 246.7 |
+| `cc_area_pf` | pF | Cc a side, the ota's Miller MIM capacitors on outp/outn (area term only), from its netlist | 3.601 | 3.601 | 3.601 | 3.601 |
+| `sr_tail_limit_v_us` | V/us | Itail / (2 Cc), the tail's slew limit, beside the measured rates | 32.98 | 30.6 | 33.93 | 32.41 |
+| `cm_loop_t0_db` | dB | Tc0, the CM loop's DC gain (held p2) | 27.07 | 25.64 | 25.91 | 27.78 |
+| `pc1_mhz` | MHz | pc1, the CM loop's pole | 0.3715 | 0.3373 | 0.3081 | 0.4824 |
+| `k_cd` | V/V | k_cd, DM output per CM output error at +FS, inside the DM loop | -0.05811 | -0.05706 | -0.05719 | -0.06742 |
+| `kappa_cm_ns_per_v` | ns/V | kappa, output CM rate per squared DM rate (the CM dip) | 2.075 | 2.172 | 2.297 | 2.123 |
+| `cm_dip_mv` | mV | CM dip of the held-p2 full-scale charge step, transistors | -36.9 | -41.34 | -34.48 | -44.79 |
+| `cm_dip_model_mv` | mV | the same dip, model (kappa fitted to meet it) | -36.9 | -41.34 | -34.46 | -44.8 |
+| `cm0_mv` | mV | cm0, output CM at p2's start less its value held in p2 | 0.02149 | 0.01167 | -0.1352 | 0.02781 |
+| `cm_dep_mv` | mV | vcmc - vcmref held in p2: the model's output CM error | 13.44 | 0.3953 | 7.903 | 17.5 |
+| `r_cm_kohm` | kohm | r_cm, output CM per CM current into the outputs, CM loop closed | 0.6824 | 0.7478 | 0.8579 | 0.5496 |
+| `vn_sampled_uv` | uV rms | sampled kT/C referred to the output | 148.3 | 123.1 | 161.5 | 138 |
+| `vn_amp_uv` | uV rms | the amplification phase's noise (.noise held p2, integrated) | 211.4 | 173.9 | 241.9 | 192.4 |
+| `fc_dm_mhz` | MHz | crossover of the held-p2 differential loop gain | 15.38 | 16.49 | 12.41 | 19.32 |
+| `pm_dm_deg` | deg | its phase margin | 70.27 | 74.69 | 71.02 | 69.37 |
+| `fc_cm_mhz` | MHz | crossover of the held-p2 CM loop gain | 9.52 | 7.281 | 6.888 | 13.17 |
+| `pm_cm_deg` | deg | its phase margin | 104.6 | 100.5 | 103.8 | 104.7 |
+
+Low-power mode (lp = 1, 500 kS/s):
+
+| parameter | unit | what it is | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| `t_sample_ns` | ns | sampling instant after p2's 50% point | 900 | 900 | 900 | 900 |
+| `cs_pf` | pF | Cs a side with its parasitics (held p1, 1 MHz) | 2.396 | 2.699 | 2.7 | 2.109 |
+| `cf_pf` | pF | Cf a side (held p1) | 1.212 | 1.354 | 1.358 | 1.081 |
+| `cin_pf` | pF | Cin: the rest of the summing node (OTA input, switches, wiring) | 0.2169 | 0.2108 | 0.243 | 0.1929 |
+| `gain_ideal` | V/V | G_id = Cs/Cf, the capacitors' charge gain alone | 1.976 | 1.993 | 1.989 | 1.95 |
+| `sampler_gain` | V/V | c1 of F_s: the sampler's charge transfer with an ideal amplifier | 2 | 2 | 2 | 2 |
+| `sampler_offset_mv` | mV | c0 of F_s: the sampler's offset (charge injection) | -8.07e-14 | -1.189e-13 | -1.116e-13 | -8.75e-06 |
+| `beta` | V/V | feedback factor in p2 (held p2, 1 MHz) | 0.3131 | 0.3165 | 0.3139 | 0.3117 |
+| `loop_t0_db` | dB | T0, the differential loop's DC gain (held p2) | 78.94 | 78.64 | 77.08 | 77.91 |
+| `p1_khz` | kHz | p1, the differential loop's dominant pole | 0.3524 | 0.3481 | 0.3566 | 0.481 |
+| `z_mhz` | MHz | z, the loop's excess-phase pair (1 - s/z)/(1 + s/z) | 18.8 | 21.77 | 14.49 | 23.07 |
+| `gbw_mhz` | MHz | omega_u = T0 p1 / beta, the OTA's unity-gain frequency | 9.957 | 9.405 | 8.114 | 12.14 |
+| `a0_db` | dB | A(0), the OTA's incremental DC gain at zero output | 89.04 | 88.8 | 87.22 | 87.97 |
+| `a_fs_db` | dB | A at +-0.8 V output, the lower of the two | 89.15 | 88.84 | 86.86 | 88.43 |
+| `sr_rise_p_v_us` | V/us | slew rate, outp rising | 3.692 | 2.928 | 3.298 | 4.099 |
+| `sr_fall_p_v_us` | V/us | slew rate, outp falling | 4.919 | 4.058 | 4.432 | 5.465 |
+| `sr_rise_n_v_us` | V/us | slew rate, outn rising | 3.711 | 2.941 | 3.312 | 4.122 |
+| `sr_fall_n_v_us` | V/us | slew rate, outn falling | 4.901 | 4.048 | 4.419 | 5.443 |
+| `itail_ua` | uA | the input pair's tail current (printed beside; not used by the model) | 31.41 | 28.67 | 32.59 | 30.51 |
+| `i2_ua` | uA | I2, the second stage's load current a side | 31.23 | 28.07 | 31.2 | 31.9 |
+| `cc_area_pf` | pF | Cc a side, the ota's Miller MIM capacitors on outp/outn (area term only), from its netlist | 3.601 | 3.601 | 3.601 | 3.601 |
+| `sr_tail_limit_v_us` | V/us | Itail / (2 Cc), the tail's slew limit, beside the measured rates | 4.362 | 3.981 | 4.526 | 4.237 |
+| `cm_loop_t0_db` | dB | Tc0, the CM loop's DC gain (held p2) | 26.5 | 23.99 | 25.29 | 27.21 |
+| `pc1_mhz` | MHz | pc1, the CM loop's pole | 0.06378 | 0.05726 | 0.05599 | 0.08075 |
+| `k_cd` | V/V | k_cd, DM output per CM output error at +FS, inside the DM loop | -0.07615 | -0.06402 | -0.05688 | -0.09917 |
+| `kappa_cm_ns_per_v` | ns/V | kappa, output CM rate per squared DM rate (the CM dip) | 12.49 | 9.046 | 16.41 | 9.94 |
+| `cm_dip_mv` | mV | CM dip of the held-p2 full-scale charge step, transistors | -54.64 | -54.35 | -59.04 | -52.33 |
+| `cm_dip_model_mv` | mV | the same dip, model (kappa fitted to meet it) | -54.55 | -54.34 | -59.04 | -52.3 |
+| `cm0_mv` | mV | cm0, output CM at p2's start less its value held in p2 | 0.03061 | 0.01932 | -0.1364 | 0.03571 |
+| `cm_dep_mv` | mV | vcmc - vcmref held in p2: the model's output CM error | 0.1482 | -8.393 | -6.35 | 5.234 |
+| `r_cm_kohm` | kohm | r_cm, output CM per CM current into the outputs, CM loop closed | 3.703 | 4.483 | 4.906 | 2.874 |
+| `vn_sampled_uv` | uV rms | sampled kT/C referred to the output | 146.8 | 122.4 | 160.2 | 136.5 |
+| `vn_amp_uv` | uV rms | the amplification phase's noise (.noise held p2, integrated) | 193.1 | 154 | 222.3 | 173.7 |
+| `fc_dm_mhz` | MHz | crossover of the held-p2 differential loop gain | 3.118 | 2.976 | 2.547 | 3.784 |
+| `pm_dm_deg` | deg | its phase margin | 71.17 | 74.44 | 70.07 | 71.38 |
+| `fc_cm_mhz` | MHz | crossover of the held-p2 CM loop gain | 1.748 | 1.083 | 1.278 | 2.435 |
+| `pm_cm_deg` | deg | its phase margin | 107 | 104.7 | 106.2 | 107.7 |
+
+Run: params.json of each corner's model run (tt, ss_cold, ss_hot, ff_cold from /work/main/build/signoff/vensettle; named above).
+
+### Agreement with the transistors
+
+The settling error at the sampling instant (110 ns fast, 0.9 us low power), signed, in % of FS, of the +FS and the -FS step, the model's against the transistors'; the agreement is 100 |e_model - e_transistors| / 1.6 V, the worse polarity, and agree_pct_fs the worse mode (the row model_agree, limit <= 0.02 % of FS):
+
+| corner | agree_pct_fs (% FS) | fast (% FS) | low power (% FS) |
+|---|---|---|---|
+| tt | 0.00142 | 0.00142 | 0.000306 |
+| ss_cold | 0.00312 | 0.00312 | 0.0025 |
+| ss_hot | 0.0048 | 0.0048 | 0.00176 |
+| ff_cold | 0.000367 | 0.000367 | 5.88e-05 |
+
+| corner | mode | +FS, transistors (% FS) | +FS, model (% FS) | -FS, transistors (% FS) | -FS, model (% FS) | transistors / model, +FS |
+|---|---|---|---|---|---|---|
+| tt | fast | -0.00224 | -0.000819 | 0.00214 | 0.000819 | 2.73 |
+| tt | low power | -0.000438 | -0.000139 | 0.000444 | 0.000138 | 3.15 |
+| ss_cold | fast | -0.00494 | -0.00182 | 0.00484 | 0.00182 | 2.72 |
+| ss_cold | low power | -0.00326 | -0.000757 | 0.00321 | 0.000752 | 4.30 |
+| ss_hot | fast | -0.00783 | -0.00302 | 0.00763 | 0.00302 | 2.59 |
+| ss_hot | low power | -0.00237 | -0.000607 | 0.00232 | 0.000605 | 3.90 |
+| ff_cold | fast | -0.0005 | -0.000133 | 0.000456 | 0.000133 | 3.77 |
+| ff_cold | low power | -6.88e-05 | -9.91e-06 | 5e-05 | 9.84e-06 | 6.94 |
+
+Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from /work/main/build/signoff/vensettle; named above): agree_pct_fs, MODE_agree_pct_fs, tran_err_pos_pct_fs, model_err_pos_pct_fs and the -FS pair (lp_ in front in low power).
+
+### Gain error, CM error and the CMFB error against mirror mismatch
+
+The model's static terms beside the transistor step's: the gain error 100 |G/2 - 1| (G from the settled +FS and -FS outputs), the output CM error at the sampling instant, the model's third harmonic of a near-full-scale sine (static transfer), and the CMFB error stated against the second stage's mirror mismatch: cm_mv_per_pct_mismatch = 0.01 I2 r_cm, the output CM error that 1% of mismatch between its load and driver mirrors gives (carried by the tracking transistors; the share that the switched refresh corrects), and mirror_mismatch_equiv_pct, the mismatch that the nominal CM error stands for (100 cm_dep / (I2 r_cm)). The model's CM error is vcmc - vcmref held in p2 as the bench prints it (model_cm_err_mv, its magnitude in this tree's bench), the transistor step's the magnitude of the worse polarity's |v_cm - 0.9 V| at the sampling instant. One sample's noise of the model (at the corner's temperature, not the noise rows' 125 C) is beside them.
+
+| corner | mode | gain error, model (%) | gain error, transistors (%) | CM error, model (mV) | CM error, transistors (mV) | CM error per 1% mirror mismatch (mV) | nominal CM error as mismatch (%) | HD3, model (dBc) | noise, model (uV rms) | of it kT/C (uV rms) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | fast | 0.0134 | 0.0135 | 13.4 | 11.8 | 1.65 | 8.16 | -120 | 258 | 148 |
+| tt | low power | 0.0109 | 0.0115 | 0.148 | 1.94 | 1.16 | 0.128 | -143 | 243 | 147 |
+| ss_cold | fast | 0.0123 | 0.0246 | 0.395 | 2.32 | 1.64 | 0.241 | -120 | 213 | 123 |
+| ss_cold | low power | 0.0112 | 0.0117 | 8.39 | 12 | 1.26 | -6.67 | -155 | 197 | 122 |
+| ss_hot | fast | 0.0346 | 0.034 | 7.9 | 4.64 | 2.06 | 3.83 | -106 | 291 | 161 |
+| ss_hot | low power | 0.0139 | 0.0145 | 6.35 | 9.41 | 1.53 | -4.15 | -128 | 274 | 160 |
+| ff_cold | fast | 0.0122 | 0.0131 | 17.5 | 16.2 | 1.36 | 12.9 | -130 | 237 | 138 |
+| ff_cold | low power | 0.0117 | 0.0126 | 5.23 | 3.05 | 0.917 | 5.71 | -124 | 221 | 136 |
+
+The project's row cmfb_error_fast judges the model's CM error in fast mode, limit <= 30 mV (the run judged it at <= 20 mV): see the table of rows above.
+
+Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from /work/main/build/signoff/vensettle; named above).
+
+### Spectrum at 4 MS/s
+
+The model in fast mode at 4 MS/s, a coherent 4096-sample record of a sine at 0.99 of full scale (1021 cycles): SFDR with the noise off (the stretch row sfdr_model), SNR with each sample's noise on (seeded draws):
+
+| corner | SFDR (dB) | SNR (dB) |
+|---|---|---|
+| tt | 106 | 66.7 |
+| ss_cold | 100 | 68.4 |
+| ss_hot | 94.4 | 65.7 |
+| ff_cold | 121 | 67.5 |
+
+Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from /work/main/build/signoff/vensettle; named above): sfdr_db, snr_db.
+
+### What the model leaves out
+
+The transistors' settling tail at the sampling instant is larger than the model's: at tt, -0.00224% of FS against the model's -0.000819% in fast mode (2.7 times), -0.000438% against -0.000139% in low power (3.2 times); 2.6 to 6.9 times over the corners and modes of the table above. The document "Design failures", section "The model" (its note "The transistors' tail is 2.7 times the model's"), gives the cause: both tails decay with the CM loop after the output CM dips while the outputs slew (the second stage's square law, which the model's kappa meets), but the model turns CM error into DM error with k_cd, the DM share of a CM current at a small signal (1 MHz, both loops closed), while in the transistor step the DM error is about 0.13 of the CM error from 50 ns on. The model leaves out that large-signal share of the CM-to-DM conversion; the agreement figures above include it (worst 0.0048% of FS against the row's <= 0.02 % of FS).
+
+It is the nominal circuit: no mismatch, so no offset (the sampler's c0 is its charge injection alone) and no CM error from mismatch other than the one stated per 1% of mirror mismatch above.
 
 ## Plots
 
-The settling, loop-gain, noise-density and spectrum plots are drawn from the model bench's curves (transistor and model), which are not yet recorded; they appear here once the bench is in the whole run.
+![Settling error against time, transistors and model, both modes, tt](ds_settle.png)
 
-![the drawn core: ota, cmfb, bias, left to right](core.png)
+Settling error against time, transistors and model, both modes, tt: |error| of the +FS step in % of FS on a log axis, from p2's 50% point to just past the sampling instant (p2 ends 10 ns after it in fast mode, 45 ns in low power); dotted, 0.05% of the settled value and the sampling instant. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic; files settle_fast.csv, settle_lp.csv.
 
-The drawn core, left to right ota, cmfb and bias: a picture of the GDS that layout/core.tcl writes, made by `make core-png` (layout/core_png.py), not by this generator. The core run that judged that script's layout: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 14:41 UTC, SIGNOFF PASS.
+![DM and CM loop gain and phase, held in p2, fast and low power, tt](ds_loop.png)
+
+Differential (DM) and common-mode (CM) loop gain and phase of the stage held in p2, fast and low power, tt, from the model bench's held-p2 run (the transistors; the phase unwrapped, the margin its distance from -180 deg at the crossover). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic; files loop_fast.csv, loop_lp.csv.
+
+![Differential output noise density held in p2, both modes, tt](ds_noise.png)
+
+Differential output noise density of the stage held in p2 (the transistors' .noise), both modes, tt. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic; files noise_fast.csv, noise_lp.csv.
+
+![The model's output spectrum at 4 MS/s, noise off, tt](ds_spectrum.png)
+
+The model's output spectrum at 4 MS/s, fast mode, a sine at 0.99 of full scale, noise off, tt (the axis stops at -200 dBFS; the record's floor below it is the arithmetic's). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic; files spectrum.csv.
+
+![the drawn core: ota, cmfb, bias, left to right](ds_core.png)
+
+The drawn core, left to right ota, cmfb and bias: a picture of the GDS that layout/core.tcl writes, made by `make core-png` (layout/core_png.py, doc/core.png); this page shows a copy of it at half size (ds_core.png), made by this generator. The core run that judged that script's layout: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:22 UTC, SIGNOFF PASS.
