@@ -10,9 +10,9 @@ a 1.6 Vpp differential sample settled to 0.05% in 110 ns at 4 MS/s. The mode pin
 Every block is transistors (kit devices only), and the whole stage is simulated at the locked
 corners. The core (ota, cmfb, bias) is drawn by one Magic Tcl script, clean in DRC and LVS, and
 the stage is simulated with the core's extracted netlists and the sampler's schematic (the sampler's
-capacitor array is a later block). The Python model is not built yet; the datasheet is generated
-from the sign-off runs (`make datasheet`), with the model's parts said to be not yet recorded. What
-is not met or not built is listed in `signoff/pending`.
+capacitor array is a later block). A Python model of the stage takes its parameters from block
+runs at each corner and is compared with the transistors (section Model). The document
+"vensettle datasheet" is generated from the sign-off runs and the sweeps (`make datasheet`). What is not met or not built is listed in `signoff/pending`.
 
 ```
    vinp ─┐                 p1 p1e p2 (and complements, from the bench)
