@@ -21,8 +21,11 @@ vsl vddl 0 {vdd}
 vm vm 0 {vdd}
 vlp lpl 0 {vdd}
 vlf lpf 0 0
-iif vddf irf 10u
-iil vddl irl 10u
+* reference current, 10 uA by default; signoff's --at iref_val=... or a corner's params sets it
+* (signoff repeats its parameters after the deck's text, so its value wins over this default)
+.param iref_val = 10u
+iif vddf irf {iref_val}
+iil vddl irl {iref_val}
 xf irf lpf vbpf vbpcf vbncf vicmf vcmreff vddf 0 bias
 xl irl lpl vbpl vbpcl vbncl vicml vcmrefl vddl 0 bias
 * Measuring devices of each copy (suffix f or l): MPD's copy, drain held at vbp (E: no load);

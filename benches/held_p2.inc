@@ -15,7 +15,11 @@ vinp inp 0 dc 0.9
 vinn inn 0 dc 0.9
 vvcm vcm 0 dc 0.9
 vlp lp 0 dc {lpmode*vdd}
-iiref vdd iref dc 10u
+* reference current, 10 uA by default; signoff's --at iref_val=... or a corner's params sets it
+* (signoff repeats its parameters after the deck's text, so its value wins over this default; but
+* inner_loops.py's decks include this file after signoff's header, so there this 10u wins)
+.param iref_val = 10u
+iiref vdd iref dc {iref_val}
 
 xdut inp inn outp outn vcm iref lp p1 p1b p1e p1eb p2 p2b vdd 0 vensettle
 * the SAR's sampling capacitance, 1 pF per side

@@ -103,7 +103,10 @@ binp inp 0 v = v(vdd)/{vdd}*(0.9 + 0.2*v(sg))
 binn inn 0 v = v(vdd)/{vdd}*(0.9 - 0.2*v(sg))
 bvcm vcm 0 v = v(vdd)/{vdd}*0.9
 blp lp 0 v = v(vdd)*v(ulp)
-biref vdd iref i = 10u*v(vdd)/{vdd}
+* reference current, 10 uA by default; signoff's --at iref_val=... or a corner's params sets it
+* (signoff repeats its parameters after the deck's text, so its value wins over this default)
+.param iref_val = 10u
+biref vdd iref i = {iref_val}*v(vdd)/{vdd}
 
 xdut inp inn outp outn vcm iref lp p1 p1b p1e p1eb p2 p2b vdd 0 vensettle
 * the SAR's sampling capacitance, 1 pF per side

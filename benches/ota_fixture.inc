@@ -9,7 +9,10 @@
 * - Load: 2 pF per side, the stage's output load in p2.
 vvdd vdd 0 dc {vdd}
 vlp lp 0 dc {lpmode*vdd}
-iiref vdd iref dc 10u
+* reference current, 10 uA by default; signoff's --at iref_val=... or a corner's params sets it
+* (signoff repeats its parameters after the deck's text, so its value wins over this default)
+.param iref_val = 10u
+iiref vdd iref dc {iref_val}
 vrst rst 0 dc 0
 vrstb rstb 0 dc {vdd}
 xbias iref lp vbp vbpc vbnc vicm vcmref vdd 0 bias
