@@ -4,6 +4,7 @@
 #   make core-png  the README's picture of the drawn core, doc/core.png
 #   make run    the whole stage at typical, fast mode: prints its figures
 #   make test   signoff run on each configuration in signoff/, then signoff/pending
+#   make sweep  the sweeps outside CI (sweep/vensettle_sweep.toml), recorded in doc/sweeps.md
 SHELL := /bin/bash
 CELLS := sampler ota cmfb bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -13,7 +14,7 @@ LAYOUTS := build/layout/cmfb.gds build/layout/bias.gds build/layout/ota.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout core-png run test tools clean
+.PHONY: all netlists layout core-png run test sweep tools clean
 all: netlists layout
 
 tools:
@@ -61,6 +62,15 @@ test: netlists layout
 	done; \
 	echo "== signoff/pending: every row, cell and fault not met or not built yet"; cat signoff/pending; \
 	echo "== verdicts"; cat build/verdicts.txt; exit $$rc
+
+# The sweeps that run outside CI (issue 7): skew corners, ff at 125 C, iref +-10%, 200 mismatch
+# samples at ss_cold and ss_hot, the offset samples at tt. Not part of make test; CI never runs it.
+# sweep/sweep.py runs each as one signoff sim command (build/sweep/NAME) and generates
+# doc/sweeps.md from their results, failures too; it exits non-zero when a command failed or
+# missed a row (signoff sim exits 1 on a missed row).
+# About two hours at SWEEP_J=2 (signoff's -j) on a shared machine.
+sweep: netlists layout
+	python3 sweep/sweep.py run; rc=$$?; python3 sweep/sweep.py doc; exit $$rc
 
 clean:
 	rm -rf build

@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""sweep.py: runs vensettle's sweeps outside CI and generates doc/sweeps.md from their results.
+
+    python3 sweep/sweep.py run [SWEEP...]   run the sweeps (all, in order, or those named)
+    python3 sweep/sweep.py doc              write doc/sweeps.md from the recorded runs
+
+make sweep runs both. Each sweep is one `signoff sim` command on sweep/vensettle_sweep.toml;
+signoff simulates and judges. This script only starts the commands, keeps what each printed
+(build/sweep/NAME.log) with its command line, start and end (build/sweep/NAME.json), and turns
+signoff's spec/values.csv, spec/table.md and its row lines into the tables of doc/sweeps.md. It
+judges nothing itself: a row's status is signoff's, printed word for word; the offset statistics
+(mean, sigma, worst) are arithmetic on the samples' values for rows that have no limit.
+A sweep that did not run, or whose command failed or left no values, is written down as such.
+SWEEP_J sets signoff's -j (default 2).
+"""
+import csv
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "sweep/vensettle_sweep.toml"
+OUT = "build/sweep"
+DOC = "doc/sweeps.md"
+
+ALL_BENCHES = ["step_fast", "step_lp", "loop_fast", "loop_lp", "noise_fast", "noise_lp", "switches",
+               "cmfb_check", "icm", "ota_dc", "mode_change", "inner_loops"]
+IREF_BENCHES = ["step_fast", "step_lp", "loop_fast", "loop_lp", "noise_fast", "noise_lp", "icm"]
+LOCKED = "tt,ss_cold,ss_hot,ff_cold"
+
+# name, title, benches, arguments, netlist (words for the document). Run in this order.
+SWEEPS = [
+    ("corners", "Skew corners sf and fs (1.8 V, 27 C), and ff at 125 C (1.98 V)", ALL_BENCHES,
+     ["--corner", "sf,fs,ff_125", "--samples", "0"], "core extracted (ota, cmfb, bias), sampler schematic"),
+    ("iref", "Reference current at 9 and 11 uA (10 uA +-10%) at the four locked corners", IREF_BENCHES,
+     ["--corner", LOCKED, "--at", "iref_val=9u,11u", "--samples", "0"],
+     "core extracted (ota, cmfb, bias), sampler schematic"),
+    ("mismatch_ss_cold", "Mismatch, fast mode, 200 fixed-seed samples at ss_cold", ["step_fast"],
+     ["--corner", "ss_cold", "--samples", "200", "--schematic"], "schematic (every cell)"),
+    ("mismatch_ss_hot", "Mismatch, fast mode, 200 fixed-seed samples at ss_hot", ["step_fast"],
+     ["--corner", "ss_hot", "--samples", "200", "--schematic"], "schematic (every cell)"),
+    ("offset_tt_lp", "Offset, low-power mode, 50 fixed-seed samples at tt", ["step_lp"],
+     ["--corner", "tt", "--samples", "50", "--schematic"], "schematic (every cell)"),
+    ("offset_tt_fast", "Offset, fast mode, 200 fixed-seed samples at tt", ["step_fast"],
+     ["--corner", "tt", "--samples", "200", "--schematic"], "schematic (every cell)"),
+]
+
+# Rows whose figures are the datasheet's offset: no limit, summarised as mean, sigma and worst.
+OFFSET_ROWS = ["offset_fast", "offset_lp"]
+MISSES = []   # rows that signoff did not call met, gathered for the summary at the top
+
+
+def command(name):
+    for n, _, benches, args, _ in SWEEPS:
+        if n == name:
+            return (["signoff", "sim", CONFIG] + benches + args
+                    + ["-j", os.environ.get("SWEEP_J", "2"), "--out", f"{OUT}/{name}"])
+    raise SystemExit(f"sweep.py: no sweep named {name}")
+
+
+def now():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
+
+
+def run(names):
+    os.makedirs(OUT, exist_ok=True)
+    worst = 0
+    for name in names or [s[0] for s in SWEEPS]:
+        cmd = command(name)
+        meta = {"command": " ".join(cmd), "start": now()}
+        print(f"== sweep {name}: {meta['command']}", flush=True)
+        with open(f"{OUT}/{name}.log", "w") as log:
+            p = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for line in p.stdout:
+                sys.stdout.write(line)
+                log.write(line)
+                log.flush()
+            rc = p.wait()
+        meta.update(end=now(), exit=rc)
+        with open(f"{OUT}/{name}.json", "w") as f:
+            json.dump(meta, f, indent=1)
+        worst = max(worst, rc)
+    return worst
+
+
+def load_rows():
+    """Each row's name -> (about, limit words, stretch, own corners), from the configuration and its
+    includes (words for the tables only; signoff judges)."""
+    rows = {}
+
+    def read(path):
+        with open(os.path.join(ROOT, path), "rb") as f:
+            t = tomllib.load(f)
+        if "include" in t:
+            for inc in ([t["include"]] if isinstance(t["include"], str) else t["include"]):
+                read(inc)
+        for r in t.get("spec", []):
+            lim = []
+            if "min" in r:
+                lim.append(f"at least {r['min']:g}")
+            if "max" in r:
+                lim.append(f"at most {r['max']:g}")
+            rows[r["name"]] = (r.get("about", r["name"]), ", ".join(lim) or "no limit", r.get("stretch", False),
+                               ", ".join(r["corners"]) if "corners" in r else "all")
+
+    read(CONFIG)
+    return rows
+
+
+def minutes(meta):
+    t = [datetime.datetime.strptime(meta[k], "%Y-%m-%d %H:%M:%S UTC") for k in ("start", "end")]
+    return f"{(t[1] - t[0]).total_seconds() / 60:.1f}"
+
+
+def fmt(v):
+    return f"{v:.4g}"
+
+
+def sweep_section(name, title, netlist, rows):
+    out = [f"## {title}", ""]
+    meta_path, csv_path = f"{ROOT}/{OUT}/{name}.json", f"{ROOT}/{OUT}/{name}/spec/values.csv"
+    if not os.path.exists(meta_path):
+        return out + [f"Not run: `{' '.join(command(name))}` was not started in this session (see "
+                      "'What was not run').", ""]
+    meta = json.load(open(meta_path))
+    out += [f"Command: `{meta['command']}`", "",
+            f"Run {meta['start']} to {meta['end']} ({minutes(meta)} min), exit status {meta['exit']} "
+            "(signoff sim exits 1 when a row is missed); netlist: {netlist}.".replace("{netlist}", netlist), ""]
+    log = open(f"{ROOT}/{OUT}/{name}.log").read().splitlines()
+    if not os.path.exists(csv_path):
+        return out + ["**Crashed or stopped: no spec/values.csv.** Last lines that signoff printed:", "",
+                      "```"] + log[-15:] + ["```", ""]
+    values = {}
+    wheres = []
+    hot = set()
+    for r in csv.DictReader(open(csv_path)):
+        # the noise rows' locked at = {temp = 125} shows in 'where' as temp=125: one column a corner
+        w = " ".join(t for t in r["where"].split() if t != "temp=125")
+        if w != r["where"]:
+            hot.add(r["row"])
+        values.setdefault(r["row"], {})[w] = (float(r["value"]) if r["value"] not in ("", "nan") else
+                                              r["value"], r["unit"])
+        if " sample " not in w and w not in wheres:
+            wheres.append(w)
+    status = {}
+    for line in log:
+        m = re.match(r"row (\S+), (.*)$", line)
+        if m:
+            status[m.group(1)] = m.group(2)
+    plain = [r for r in values if not any(" sample " in w for w in values[r])]
+    if plain:
+        out += ["| row | row's own corners | limit | unit | " + " | ".join(wheres) + " | signoff | signoff's row line |",
+                "|---|---|---|---|" + "---|" * len(wheres) + "---|---|"]
+        for r in plain:
+            about, lim, stretch, own = rows.get(r, (r, "?", False, "?"))
+            unit = next(iter(values[r].values()))[1]
+            cells = [fmt(values[r][w][0]) if w in values[r] and isinstance(values[r][w][0], float)
+                     else (str(values[r][w][0]) if w in values[r] else "-") for w in wheres]
+            st = status.get(r, "no row line printed")
+            word, _, rest = st.partition(":")
+            name = r + (" (stretch)" if stretch else "") + (" (at 125 C)" if r in hot else "")
+            out.append(f"| {name} | {own} | {lim} | {unit} | " + " | ".join(cells) + f" | {word} | {rest.strip()} |")
+            if word.startswith("missed") or word.startswith("failed") or word.startswith("not measured"):
+                MISSES.append(f"| {name} | {r} | {own} | {lim} {unit} | {word} | {rest.strip()} |")
+        out.append("")
+    sampled = [r for r in values if r not in plain]
+    if sampled:
+        out += ["Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):", "",
+                "| row | limit | unit | corner | samples | mean | sigma | least | greatest | signoff's verdict on the row |",
+                "|---|---|---|---|---|---|---|---|---|---|"]
+        for r in sampled:
+            about, lim, stretch, own = rows.get(r, (r, "?", False, "?"))
+            by = {}
+            for w, (v, unit) in values[r].items():
+                by.setdefault(w.split(" sample ")[0], []).append(v)
+            for c, vs in by.items():
+                vs = [v for v in vs if isinstance(v, float)]
+                n = len(vs)
+                mean = sum(vs) / n
+                sig = math.sqrt(sum((v - mean) ** 2 for v in vs) / (n - 1)) if n > 1 else float("nan")
+                out.append(f"| {r}{' (no limit)' if r in OFFSET_ROWS else ''} | {lim} | {unit} | {c} | {n} | "
+                           f"{fmt(mean)} | {fmt(sig)} | {fmt(min(vs))} | {fmt(max(vs))} | {status.get(r, 'no row line printed')} |")
+        for r in sampled:
+            st = status.get(r, "no row line printed")
+            word, _, rest = st.partition(":")
+            if word.startswith("missed") or word.startswith("failed") or word.startswith("not measured"):
+                MISSES.append(f"| {name} | {r} | {rows.get(r, (0, 0, 0, '?'))[3]} | {rows.get(r, (0, '?'))[1]} | {word} | {rest.strip()} |")
+        out.append("")
+        offs = [r for r in sampled if r in OFFSET_ROWS]
+        if offs:
+            out += ["Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst "
+                    "is the sample of largest magnitude, with its sign."]
+            for r in offs:
+                by = {}
+                for w, (v, unit) in values[r].items():
+                    by.setdefault(w.split(" sample ")[0], []).append((v, w))
+                for c, vs in by.items():
+                    vals = [v for v, _ in vs if isinstance(v, float)]
+                    n = len(vals)
+                    mean = sum(vals) / n
+                    sig = math.sqrt(sum((v - mean) ** 2 for v in vals) / (n - 1))
+                    wv, ww = max(((v, w) for v, w in vs if isinstance(v, float)), key=lambda t: abs(t[0]))
+                    out.append(f"- {r} at {c}: mean {fmt(mean)} mV, sigma {fmt(sig)} mV, worst {fmt(wv)} mV "
+                               f"({ww}), {n} samples.")
+            out.append("")
+    return out
+
+
+def doc():
+    rows = load_rows()
+    lines = [
+        "# vensettle sweeps",
+        "",
+        "Generated by `make sweep` (sweep/sweep.py, from the runs under build/sweep/ that `python3 "
+        "sweep/sweep.py run` made); `python3 sweep/sweep.py doc` rewrites it from those runs. Do not "
+        "edit by hand.",
+        "",
+        "These sweeps run outside CI (issue 7, part 3). Each is one `signoff sim` command on "
+        "sweep/vensettle_sweep.toml, which includes signoff/vensettle.toml whole and adds the corners sf, "
+        "fs (1.8 V, 27 C, the kit's typical resistors and capacitors) and ff_125 (ff, 1.98 V, 125 C, "
+        "low resistors and capacitors), and two recording rows without a limit for the output offset. "
+        "signoff simulates and judges; the verdict column is signoff's row line as printed. The values "
+        "come from each run's spec/values.csv. A row's verdict covers all the corners of that run. "
+        "Rows that a sweep does not apply to are not run there (see each sweep's command). Noise rows "
+        "carry the locked at = {temp = 125}: they are simulated at 125 C at every corner. Mismatch: "
+        "signoff's fixed seeds, sample k with `.option seed=k` (the nominal run has seed 1), no --seed "
+        "given.",
+        "",
+        "signoff's values.csv says 'schematic' in its netlist column, and its row lines 'met on the "
+        "schematic', whenever any cell is a schematic (the sampler, not drawn, always is); the netlist "
+        "named under each sweep is the command's: without --schematic the drawn cells ota, cmfb and "
+        "bias are their extracted layouts (Magic, capacitance), with --schematic every cell is its "
+        "schematic.",
+        "",
+    ]
+    body = []
+    for name, title, _, _, netlist in SWEEPS:
+        body += sweep_section(name, title, netlist, rows)
+    lines += ["## Rows not met", "",
+              "Every row that signoff did not call met in a sweep (its row line; the worst corner and "
+              "the count outside the limit are signoff's). A row judged outside its own corners (for "
+              "example power at sf) is a record, not a sign-off failure.", ""]
+    if MISSES:
+        lines += ["| sweep | row | row's own corners | limit | signoff | signoff's row line |",
+                  "|---|---|---|---|---|---|"] + MISSES + [""]
+    else:
+        lines += ["None in the sweeps that ran.", ""]
+    lines += body
+    notrun = [n for n, *_ in SWEEPS if not os.path.exists(f"{ROOT}/{OUT}/{n}.json")]
+    lines += ["## What was not run", ""]
+    if notrun:
+        lines += [f"- {n}: not started in the session that wrote this file (time)." for n in notrun]
+    else:
+        lines += ["- Every sweep above was started; crashes and misses are recorded in its section."]
+    extra = os.path.join(ROOT, "sweep", "notes.md")
+    if os.path.exists(extra):
+        lines += [""] + open(extra).read().rstrip().splitlines()
+    lines.append("")
+    with open(os.path.join(ROOT, DOC), "w") as f:
+        f.write("\n".join(lines))
+    print(f"sweep.py: wrote {DOC}")
+
+
+if __name__ == "__main__":
+    os.chdir(ROOT)
+    if len(sys.argv) >= 2 and sys.argv[1] == "run":
+        sys.exit(run(sys.argv[2:]))
+    elif len(sys.argv) == 2 and sys.argv[1] == "doc":
+        doc()
+    else:
+        raise SystemExit(__doc__)

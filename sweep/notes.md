@@ -1,0 +1,48 @@
+## Notes on the sweep (hand-written, in sweep/notes.md; sweep/sweep.py appends them)
+
+**The reference current as a parameter.** The benches draw iref from the parameter iref_val,
+10 uA by default (`.param iref_val = 10u` beside each iref source: benches/step.inc,
+mode_change.sp, held_p2.inc, noise.inc, ota_fixture.inc, bias_legs.sp). signoff writes the
+parameters of --at (and of a corner's params) into the deck's header and again after the deck's
+own text, so its value wins over the deck's default (a test deck with the default 10u, run with
+--at 9u,11u and with a corner's params of 8u, printed 9, 11 and 8 uA; 2026-12-25). A command
+bench is different: benches/inner_loops.py writes its decks with signoff's header first and
+held_p2.inc after it, so there the default wins and --at iref_val does not reach it
+(`signoff sim signoff/vensettle.toml inner_loops --corner tt --at iref_val=9u` printed the tt
+figures of 10 uA: s1cm_pm_deg 81.274, ota_rep_pm_deg 69.703; its header.spice holds
+`.param iref_val=9u`). The iref sweep leaves inner_loops out.
+
+**The default against the fixed 10 uA** (runs of 2026-12-25 in the session's scratch
+folder, `signoff sim signoff/vensettle.toml BENCH --corner tt --samples 0 -j 1`, extracted core,
+before and after the change):
+- loop_fast at tt: every printed figure the same to its printed digits (pm_dm_deg 70.243,
+  pm_cm_deg 104.66, fc_dm_mhz 15.423, ...).
+- step_fast at tt: every printed figure the same to its printed digits (settle_err_pct 0.0044756,
+  gain_err_pct 0.013469, offset_mv -0.00025, ...) except the power: pwavg 0.0015851 -> 0.0015852
+  (power_mw 1.585149 -> 1.585155 in the row line, 4 ppm). On the schematic (--schematic) the same
+  change moved settle_err_pct at tt from 0.0031254 to 0.0030879 (power_mw 1.585109 -> 1.585107).
+  Cause: ngspice's .param evaluation gives 10u as 9.999999999999999e-06, one unit in the last
+  place below the 1e-05 that the B source's own parser read from the literal 10u (a B source
+  printing (10u - {p})*1e25 gives 1.69e4 for every way of writing p: 10u, 1e-5, 10e-6,
+  0.00001); every way of writing the parameter goes through that evaluation. A hand rerun of the
+  schematic deck with the literal alone changed to `{10u}` gave the old figures bit for bit, and
+  with `.param iref_val = 10u` and `{iref_val}` the new ones. So the transient's settle_err_pct
+  at tt carries about 1% (relative; 0.3 uV of the 0.8 V output) of numerical noise from a
+  last-bit change in one source.
+
+**The parameter moves iref** (`signoff sim signoff/core.toml bias_legs --corner tt --at
+iref_val=9u,10u,11u`, extracted bias, 2026-12-25): the vbp diode's current ileg_ua 9.2458,
+10.248, 11.247; vicm_v 1.0908, 1.0547, 1.0193 V; leg_ratio 0.12761 to 0.12764.
+
+**Timings** (this machine, 8 cores shared with two other sessions, load 2 to 10): one step_fast
+at tt took 84 s of ngspice with the extracted core and about 11 s on the schematic (-j 1; Magic's
+extraction keeps every finger as a device, 413 in the ota). 200 mismatch samples of step_fast
+with the extracted core are about 4.7 hours of one core a corner, so the mismatch sweeps run on
+the schematic (--schematic), as the specification judges mismatch. Each sweep's own time is in
+its section.
+
+**Cores.** The sweeps ran with signoff's -j 2 (SWEEP_J), the project's rule for a shared machine.
+
+**Corners.** sf and fs carry no res and cap keys (signoff accepts a corner without them, and
+then includes the kit's res_typical__cap_typical); ff_125 takes ff_cold's low resistors and
+capacitors with 1.98 V and 125 C.
