@@ -171,7 +171,7 @@ def sweep_section(name, title, netlist, rows):
     sampled = [r for r in values if r not in plain]
     if sampled:
         out += ["Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):", "",
-                "| row | limit | unit | corner | samples | mean | sigma | least | greatest | signoff's verdict on the row |",
+                "| row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |",
                 "|---|---|---|---|---|---|---|---|---|---|"]
         for r in sampled:
             about, lim, stretch, own = rows.get(r, (r, "?", False, "?"))
@@ -205,7 +205,7 @@ def sweep_section(name, title, netlist, rows):
                     mean = sum(vals) / n
                     sig = math.sqrt(sum((v - mean) ** 2 for v in vals) / (n - 1))
                     wv, ww = max(((v, w) for v, w in vs if isinstance(v, float)), key=lambda t: abs(t[0]))
-                    out.append(f"- {r} at {c}: mean {fmt(mean)} mV, sigma {fmt(sig)} mV, worst {fmt(wv)} mV "
+                    out.append(f"- {r} at {c}: mean {fmt(mean)} mV, sigma {fmt(sig)} mV (n-1), worst {fmt(wv)} mV "
                                f"({ww}), {n} samples.")
             out.append("")
     return out

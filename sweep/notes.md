@@ -46,3 +46,7 @@ its section.
 **Corners.** sf and fs carry no res and cap keys (signoff accepts a corner without them, and
 then includes the kit's res_typical__cap_typical); ff_125 takes ff_cold's low resistors and
 capacitors with 1.98 V and 125 C.
+
+**Reading the iref sweep.** It runs 9 and 11 uA only; the figures at 10 uA at the four locked
+corners are those of the sign-off run (`signoff run signoff/vensettle.toml`, the README's results
+table). The power rows include iref's own current, which the benches draw from vdd.
