@@ -44,8 +44,8 @@ SWEEPS = [
      ["--corner", "ss_cold", "--samples", "200", "--schematic"], "schematic (every cell)"),
     ("mismatch_ss_hot", "Mismatch, fast mode, 200 fixed-seed samples at ss_hot", ["step_fast"],
      ["--corner", "ss_hot", "--samples", "200", "--schematic"], "schematic (every cell)"),
-    ("offset_tt_lp", "Offset, low-power mode, 50 fixed-seed samples at tt", ["step_lp"],
-     ["--corner", "tt", "--samples", "50", "--schematic"], "schematic (every cell)"),
+    ("offset_tt_lp", "Offset, low-power mode, 150 fixed-seed samples at tt", ["step_lp"],
+     ["--corner", "tt", "--samples", "150", "--schematic"], "schematic (every cell)"),
     ("offset_tt_fast", "Offset, fast mode, 200 fixed-seed samples at tt", ["step_fast"],
      ["--corner", "tt", "--samples", "200", "--schematic"], "schematic (every cell)"),
 ]
@@ -256,7 +256,8 @@ def doc():
     if notrun:
         lines += [f"- {n}: not started in the session that wrote this file (time)." for n in notrun]
     else:
-        lines += ["- Every sweep above was started; crashes and misses are recorded in its section."]
+        lines += ["- Every sweep above was started; crashes and misses are recorded in its section. What the "
+                  "sweeps leave out by choice is in the notes below."]
     extra = os.path.join(ROOT, "sweep", "notes.md")
     if os.path.exists(extra):
         lines += [""] + open(extra).read().rstrip().splitlines()

@@ -50,3 +50,16 @@ capacitors with 1.98 V and 125 C.
 **Reading the iref sweep.** It runs 9 and 11 uA only; the figures at 10 uA at the four locked
 corners are those of the sign-off run (`signoff run signoff/vensettle.toml`, the README's results
 table). The power rows include iref's own current, which the benches draw from vdd.
+
+**Left out, and why.**
+- Mismatch with the extracted core: 200 samples of step_fast are about 4.7 hours of one core a
+  corner (84 s a run), against 17 and 18 minutes a corner at -j 2 on the schematic;
+  the specification judges mismatch on the schematic.
+- iref at 9 and 11 uA runs the benches of the rows that iref moves (step_fast, step_lp,
+  loop_fast, loop_lp, noise_fast, noise_lp, icm; their other rows are printed with them) at the
+  four locked corners, not at sf, fs and ff_125, and not switches, cmfb_check, ota_dc,
+  mode_change or inner_loops (inner_loops can't take the parameter, above).
+- The offsets at ss_cold and ss_hot are fast mode only (the mismatch sweeps); low-power mode's
+  offset is at tt only.
+- The figures at 10 uA after the change were compared with the fixed 10 uA at tt only, for
+  step_fast and loop_fast (above).
