@@ -67,12 +67,24 @@ def now():
     return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
 
 
+def tree():
+    """The commit that the sweep runs on, and whether the worktree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git worktree"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
 def run(names):
     os.makedirs(OUT, exist_ok=True)
     worst = 0
     for name in names or [s[0] for s in SWEEPS]:
         cmd = command(name)
-        meta = {"command": " ".join(cmd), "start": now()}
+        meta = {"command": " ".join(cmd), "start": now(), "tree": tree()}
         print(f"== sweep {name}: {meta['command']}", flush=True)
         with open(f"{OUT}/{name}.log", "w") as log:
             p = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -130,7 +142,8 @@ def sweep_section(name, title, netlist, rows):
     meta = json.load(open(meta_path))
     out += [f"Command: `{meta['command']}`", "",
             f"Run {meta['start']} to {meta['end']} ({minutes(meta)} min), exit status {meta['exit']} "
-            "(signoff sim exits 1 when a row is missed); netlist: {netlist}.".replace("{netlist}", netlist), ""]
+            "(signoff sim exits 1 when a row is missed); netlist: {netlist}.".replace("{netlist}", netlist)
+            + (f" Tree: {meta['tree']}." if "tree" in meta else ""), ""]
     log = open(f"{ROOT}/{OUT}/{name}.log").read().splitlines()
     if not os.path.exists(csv_path):
         return out + ["**Crashed or stopped: no spec/values.csv.** Last lines that signoff printed:", "",

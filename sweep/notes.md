@@ -63,3 +63,8 @@ table). The power rows include iref's own current, which the benches draw from v
   offset is at tt only.
 - The figures at 10 uA after the change were compared with the fixed 10 uA at tt only, for
   step_fast and loop_fast (above).
+
+**The tree of the recorded runs** (2026-12-25, branch h_sweep): the benches as in commit 6589d74
+(their iref_val lines are the same as main's at 0539b76), the cells and the sign-off
+configuration as on main at 10ae111, sweep/vensettle_sweep.toml's corners and rows as in 6bf628e
+(offset_lp's sample count 150 from 96ca017). Runs made from now on name their commit themselves.
