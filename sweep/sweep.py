@@ -176,10 +176,10 @@ def sweep_section(name, title, netlist, rows):
                      else (str(values[r][w][0]) if w in values[r] else "-") for w in wheres]
             st = status.get(r, "no row line printed")
             word, _, rest = st.partition(":")
-            name = r + (" (stretch)" if stretch else "") + (" (at 125 C)" if r in hot else "")
-            out.append(f"| {name} | {own} | {lim} | {unit} | " + " | ".join(cells) + f" | {word} | {rest.strip()} |")
+            label = r + (" (stretch)" if stretch else "") + (" (at 125 C)" if r in hot else "")
+            out.append(f"| {label} | {own} | {lim} | {unit} | " + " | ".join(cells) + f" | {word} | {rest.strip()} |")
             if word.startswith("missed") or word.startswith("failed") or word.startswith("not measured"):
-                MISSES.append(f"| {name} | {r} | {own} | {lim} {unit} | {word} | {rest.strip()} |")
+                MISSES.append(f"| {name} | {label} | {own} | {lim} {unit} | {word} | {rest.strip()} |")
         out.append("")
     sampled = [r for r in values if r not in plain]
     if sampled:
@@ -257,7 +257,7 @@ def doc():
     lines += ["## Rows not met", "",
               "Every row that signoff did not call met in a sweep (its row line; the worst corner and "
               "the count outside the limit are signoff's). A row judged outside its own corners (for "
-              "example power at sf) is a record, not a sign-off failure.", ""]
+              "example power_lp at ff_125) is a record, not a sign-off failure.", ""]
     if MISSES:
         lines += ["| sweep | row | row's own corners | limit | signoff | signoff's row line |",
                   "|---|---|---|---|---|---|"] + MISSES + [""]

@@ -8,14 +8,14 @@ signoff's values.csv says 'schematic' in its netlist column, and its row lines '
 
 ## Rows not met
 
-Every row that signoff did not call met in a sweep (its row line; the worst corner and the count outside the limit are signoff's). A row judged outside its own corners (for example power at sf) is a record, not a sign-off failure.
+Every row that signoff did not call met in a sweep (its row line; the worst corner and the count outside the limit are signoff's). A row judged outside its own corners (for example power_lp at ff_125) is a record, not a sign-off failure.
 
 | sweep | row | row's own corners | limit | signoff | signoff's row line |
 |---|---|---|---|---|---|
-| power_lp | power_lp | tt | at most 0.25 mW | missed on the schematic | 0.2771479 mW (at most 0.25) at ff_125; 3 values from 0.22887 to 0.27715, 1 outside |
-| vcmc_departure_fast | vcmc_departure_fast | all | at most 20 mV | missed on the schematic | 22.65314 mV (at most 20) at ff_125; 3 values from 5.415 to 22.653, 1 outside |
-| power_lp | power_lp | tt | at most 0.25 mW | missed on the schematic | 0.2809022 mW (at most 0.25) at ff_cold iref_val=11u; 8 values from 0.17001 to 0.2809, 2 outside |
-| settle_lp_500ns (stretch) | settle_lp_500ns | all | at most 0.05 % | missed on the schematic | 0.08057355 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 0.0069508 to 0.080574, 3 outside |
+| corners | power_lp | tt | at most 0.25 mW | missed on the schematic | 0.2771479 mW (at most 0.25) at ff_125; 3 values from 0.22887 to 0.27715, 1 outside |
+| corners | vcmc_departure_fast | all | at most 20 mV | missed on the schematic | 22.65314 mV (at most 20) at ff_125; 3 values from 5.415 to 22.653, 1 outside |
+| iref | power_lp | tt | at most 0.25 mW | missed on the schematic | 0.2809022 mW (at most 0.25) at ff_cold iref_val=11u; 8 values from 0.17001 to 0.2809, 2 outside |
+| iref | settle_lp_500ns (stretch) | all | at most 0.05 % | missed on the schematic | 0.08057355 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 0.0069508 to 0.080574, 3 outside |
 
 ## Skew corners sf and fs (1.8 V, 27 C), and ff at 125 C (1.98 V)
 
@@ -144,11 +144,11 @@ Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
 Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
 - offset_fast at ss_hot: mean 0.003717 mV, sigma 7.051 mV (n-1), worst -17.92 mV (ss_hot sample 195), 200 samples.
 
-## Offset, low-power mode, 50 fixed-seed samples at tt
+## Offset, low-power mode, 150 fixed-seed samples at tt
 
-Command: `signoff sim sweep/vensettle_sweep.toml step_lp --corner tt --samples 50 --schematic -j 2 --out build/sweep/offset_tt_lp`
+Command: `signoff sim sweep/vensettle_sweep.toml step_lp --corner tt --samples 150 --schematic -j 2 --out build/sweep/offset_tt_lp`
 
-Run 2026-12-25 16:05:42 UTC to 2026-12-25 16:10:11 UTC (4.5 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell).
+Run 2026-12-25 16:28:41 UTC to 2026-12-25 16:41:45 UTC (13.1 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell).
 
 | row | row's own corners | limit | unit | tt | signoff | signoff's row line |
 |---|---|---|---|---|---|---|
@@ -164,10 +164,10 @@ Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
 
 | row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
 |---|---|---|---|---|---|---|---|---|---|
-| offset_lp (no limit) | no limit | mV | tt | 50 | -0.3789 | 7.542 | -13.54 | 15.36 | measured on the schematic: 3.6909 mV (no limit) at tt sample 1; 50 values from -13.543 to 15.363 |
+| offset_lp (no limit) | no limit | mV | tt | 150 | 0.03694 | 6.357 | -13.54 | 15.36 | measured on the schematic: 3.6909 mV (no limit) at tt sample 1; 150 values from -13.543 to 15.363 |
 
 Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
-- offset_lp at tt: mean -0.3789 mV, sigma 7.542 mV (n-1), worst 15.36 mV (tt sample 7), 50 samples.
+- offset_lp at tt: mean 0.03694 mV, sigma 6.357 mV (n-1), worst 15.36 mV (tt sample 7), 150 samples.
 
 ## Offset, fast mode, 200 fixed-seed samples at tt
 
@@ -197,7 +197,7 @@ Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): th
 
 ## What was not run
 
-- Every sweep above was started; crashes and misses are recorded in its section.
+- Every sweep above was started; crashes and misses are recorded in its section. What the sweeps leave out by choice is in the notes below.
 
 ## Notes on the sweep (hand-written, in sweep/notes.md; sweep/sweep.py appends them)
 
@@ -251,3 +251,26 @@ capacitors with 1.98 V and 125 C.
 **Reading the iref sweep.** It runs 9 and 11 uA only; the figures at 10 uA at the four locked
 corners are those of the sign-off run (`signoff run signoff/vensettle.toml`, the README's results
 table). The power rows include iref's own current, which the benches draw from vdd.
+
+**Left out, and why.**
+- Mismatch with the extracted core: 200 samples of step_fast are about 4.7 hours of one core a
+  corner (84 s a run), against 17 and 18 minutes a corner at -j 2 on the schematic;
+  the specification judges mismatch on the schematic.
+- iref at 9 and 11 uA runs the benches of the rows that iref moves (step_fast, step_lp,
+  loop_fast, loop_lp, noise_fast, noise_lp, icm; their other rows are printed with them) at the
+  four locked corners, not at sf, fs and ff_125, and not switches, cmfb_check, ota_dc,
+  mode_change or inner_loops (inner_loops can't take the parameter, above).
+- The offsets at ss_cold and ss_hot are fast mode only (the mismatch sweeps); low-power mode's
+  offset is at tt only.
+- The figures at 10 uA after the change were compared with the fixed 10 uA at tt only, for
+  step_fast and loop_fast (above).
+
+**The tree of the recorded runs** (2026-12-25, branch h_sweep): the benches as in commit 6589d74
+(their iref_val lines are the same as main's at 0539b76), the cells and the sign-off
+configuration as on main at 10ae111, sweep/vensettle_sweep.toml's corners and rows as in 6bf628e
+(offset_lp's sample count 150 from 96ca017). Runs made from now on name their commit themselves.
+
+**Closest to a limit in the mismatch sweeps** (read from the mismatch_ss_cold run's
+values.csv): mismatch_cm at ss_cold, the worst of 200 samples is 59.80 mV against 60 (sample
+193: output CM 0.8408 V, vcmc 58.8 mV below vcmref); the next are 51.7 mV (sample 49) and 44.9 mV
+(sample 180), with a mean of 10.6 mV. The sign-off's 20 samples reach 30.4 mV there.

@@ -68,3 +68,8 @@ table). The power rows include iref's own current, which the benches draw from v
 (their iref_val lines are the same as main's at 0539b76), the cells and the sign-off
 configuration as on main at 10ae111, sweep/vensettle_sweep.toml's corners and rows as in 6bf628e
 (offset_lp's sample count 150 from 96ca017). Runs made from now on name their commit themselves.
+
+**Closest to a limit in the mismatch sweeps** (read from the mismatch_ss_cold run's
+values.csv): mismatch_cm at ss_cold, the worst of 200 samples is 59.80 mV against 60 (sample
+193: output CM 0.8408 V, vcmc 58.8 mV below vcmref); the next are 51.7 mV (sample 49) and 44.9 mV
+(sample 180), with a mean of 10.6 mV. The sign-off's 20 samples reach 30.4 mV there.
