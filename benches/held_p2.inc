@@ -16,8 +16,9 @@ vinn inn 0 dc 0.9
 vvcm vcm 0 dc 0.9
 vlp lp 0 dc {lpmode*vdd}
 * reference current, 10 uA by default; signoff's --at iref_val=... or a corner's params sets it
-* (signoff repeats its parameters after the deck's text, so its value wins over this default; but
-* inner_loops.py's decks include this file after signoff's header, so there this 10u wins)
+* (signoff repeats its parameters after the deck's text, so its value wins over this default; the
+* command benches inner_loops.py and model.py include this file after signoff's header, and so
+* repeat signoff's value after it themselves)
 .param iref_val = 10u
 iiref vdd iref dc {iref_val}
 

@@ -134,7 +134,7 @@ DECK = """* inner_loops.py: the loops inside ota and bias, {mode} mode, the stag
 .param lpmode = {lpmode}
 .include {root}/spice/vensettle.spice
 .include {root}/benches/held_p2.inc
-.save {saves}
+{iref}.save {saves}
 .control
 set noaskquit
 op
@@ -147,6 +147,13 @@ print {pre}op_out_cm_v
 """
 
 
+def iref_line():
+    """signoff's reference current where a sweep sets it (SIGNOFF_IREF_VAL), repeated after
+    held_p2.inc, whose 10 uA default would otherwise come after signoff's header and win."""
+    v = [val for key, val in os.environ.items() if key.upper() == "SIGNOFF_IREF_VAL"]
+    return f".param iref_val = {v[0]}\n" if v else ""
+
+
 def deck(pre, lpmode, cells):
     saves = ["v(outp)", "v(outn)"]
     ops, loops = [], []
@@ -155,7 +162,8 @@ def deck(pre, lpmode, cells):
         ops.append(f"let {pre}{name}_op_v = v({path}.{net})\nprint {pre}{name}_op_v")
         loops.append(LOOP_BLOCK.format(name=name, path=path, net=net, load=load_net(net), pre=pre))
     return DECK.format(mode="low-power" if lpmode else "fast", header=os.environ["SIGNOFF_HEADER"],
-                       cells=cells, lpmode=lpmode, root=ROOT, saves=" ".join(saves),
+                       cells=cells, lpmode=lpmode, root=ROOT, iref=iref_line(),
+                       saves=" ".join(saves),
                        ops="\n".join(ops), loops="".join(loops), pre=pre)
 
 
