@@ -48,6 +48,9 @@ SWEEPS = [
      ["--corner", "tt", "--samples", "150", "--schematic"], "schematic (every cell)"),
     ("offset_tt_fast", "Offset, fast mode, 200 fixed-seed samples at tt", ["step_fast"],
      ["--corner", "tt", "--samples", "200", "--schematic"], "schematic (every cell)"),
+    ("model_corners", "The model against the transistors at sf, fs and ff at 125 C", ["model"],
+     ["--corner", "sf,fs,ff_125", "--samples", "0"],
+     "core extracted (ota, cmfb, bias), sampler schematic"),
 ]
 
 # Rows whose figures are the datasheet's offset: no limit, summarised as mean, sigma and worst.
