@@ -27,6 +27,7 @@ Files left in $SIGNOFF_DIR for the datasheet: params.json, settle_fast.csv, sett
 loop_fast.csv, loop_lp.csv, noise_fast.csv, noise_lp.csv, spectrum.csv, equations.md.
 Exits non-zero, printing no figure, when a simulation fails or a parameter can't be fitted.
 """
+import concurrent.futures
 import json
 import math
 import os
@@ -215,11 +216,11 @@ let tdre = real(tdm)
 let tdim = imag(tdm)
 let tcre = real(tcm)
 let tcim = imag(tcm)
-wrdata loop.dat tdre tdim tcre tcim
+wrdata loop{tag}.dat tdre tdim tcre tcim
 setplot $pdv
 let bre = real((v(xdut.sp) - v(xdut.sn))/(v(outp) - v(outn)))
 let bim = imag((v(xdut.sp) - v(xdut.sn))/(v(outp) - v(outn)))
-wrdata beta.dat bre bim
+wrdata beta{tag}.dat bre bim
 alter @i.xdut.iprp[acmag] = 0
 alter @i.xdut.iprn[acmag] = 0
 op
@@ -257,7 +258,7 @@ alter @i.xdut.iprn[acmag] = 1
 ac dec 10 1k 1g
 let kre = real((v(outp) - v(outn))/((v(outp) + v(outn))/2))
 let kim = imag((v(outp) - v(outn))/((v(outp) + v(outn))/2))
-wrdata kcd_{s}.dat kre kim
+wrdata kcd_{s}{tag}.dat kre kim
 alter @i.xdut.iprp[acmag] = 0
 alter @i.xdut.iprn[acmag] = 0
 """
@@ -270,7 +271,7 @@ NOISE = """* model.py: capacitances and noise ({mode}), benches/noise.inc
 * .noise noise4 (spectrum) and noise5 (integral); the file's frequency span is checked
 setplot noise4
 let vnd = onoise_spectrum
-wrdata noise.dat vnd
+wrdata noise{tag}.dat vnd
 * Cs: held in p1 with p1e open, a differential input: v(sp,sn) / v(bp,bn) = Cs / (Cs + Cf + Cin)
 alter vp1 dc = $&vdd_
 alter vp1b dc = 0
@@ -382,7 +383,7 @@ iqn3 0 xdut.sn pulse(0 {{-iq}} {t3} 0.1n 0.1n 0.4n 1)
 .options reltol=1e-4
 {iref}.control
 tran {tstep} {tend} 0 {tstep}
-wrdata slew.dat v(outp) v(outn)
+wrdata slew{tag}.dat v(outp) v(outn)
 .endc
 .end
 """
@@ -400,7 +401,7 @@ meas tran m_ibias avg i(v.xdut.vsup_xbias) from=$&tpw0 to=$&tpw1
 let m_tsp = t0 + nst*tper + tsoff
 let m_tfp = tfp
 print m_isamp m_iota m_icmfb m_ibias m_tsp m_tfp
-wrdata step.dat v(vod) v(voc)
+wrdata step{tag}.dat v(vod) v(voc)
 .endc
 """
 
@@ -443,14 +444,13 @@ def crossing(f, mag, ph):
 def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     tag = f"_{name}"
     # held p2
-    hold = "".join(HOLD_FS.format(s=sg, i_sp=f"{-k * 4e-8:g}", i_sn=f"{k * 4e-8:g}")
+    hold = "".join(HOLD_FS.format(s=sg, tag=tag, i_sp=f"{-k * 4e-8:g}", i_sn=f"{k * 4e-8:g}")
                    for sg, k in (("p", 1), ("n", -1)))
-    log = run("held" + tag, HELD.format(mode=name, head=head(lpmode), root=ROOT,
+    log = run("held" + tag, HELD.format(mode=name, tag=tag, head=head(lpmode), root=ROOT,
                                         iref=iref_line(), hold_fs=hold))
     held = figures(log, ["m_cm0", "m_vcmc", "m_vcmref", "m_vicm", "m_i2p", "m_i2n", "m_itail", "m_cm1",
                          "m_vd_pfs", "m_vd_nfs", "pm_dm_deg", "fc_dm_mhz", "pm_cm_deg",
                          "fc_cm_mhz"])
-    os.replace(os.path.join(WORK, "loop.dat"), os.path.join(WORK, f"loop{tag}.dat"))
     d = load(f"loop{tag}.dat", 8)
     f = d[:, 0]
     tdm = d[:, 1] + 1j * d[:, 3]
@@ -470,13 +470,11 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     if not 0 < lag < 180:
         raise Failed(f"{name}: no excess phase to fit: PM {pm} deg")
     z = wc / math.tan(math.radians(lag / 2))
-    os.replace(os.path.join(WORK, "beta.dat"), os.path.join(WORK, f"beta{tag}.dat"))
     b = load(f"beta{tag}.dat", 4)
     beta = float(np.interp(6.0, np.log10(b[:, 0]), np.hypot(b[:, 1], b[:, 3])))
     ks = []
     t1m = complex(np.interp(6.0, np.log10(f), tdm.real), np.interp(6.0, np.log10(f), tdm.imag))
     for s in ("p", "n"):
-        os.replace(os.path.join(WORK, f"kcd_{s}.dat"), os.path.join(WORK, f"kcd_{s}{tag}.dat"))
         k = load(f"kcd_{s}{tag}.dat", 4)
         # DM per CM with both loops closed, at 1 MHz, times 1 + T_dm there: the conversion that
         # the DM loop then corrects (the model closes that loop itself)
@@ -485,11 +483,10 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
         ks.append((k1m * (1 + t1m)).real)
     k_cd = 0.5 * (ks[0] * 0.8 / held["m_vd_pfs"] + ks[1] * 0.8 / held["m_vd_nfs"])  # at +0.8 V
     # noise and capacitances
-    log = run("noise" + tag, NOISE.format(mode=name, head=head(lpmode), root=ROOT,
+    log = run("noise" + tag, NOISE.format(mode=name, tag=tag, head=head(lpmode), root=ROOT,
                                           iref=iref_line()))
     nz = figures(log, ["ctot_pf", "cf_pf", "vn_sampled_uv", "vn_amp_uv", "op_out_cm_v",
                        "m_cs_pf", "m_p1_cm", "op_p1_out_cm_v"])
-    os.replace(os.path.join(WORK, "noise.dat"), os.path.join(WORK, f"noise{tag}.dat"))
     nd = load(f"noise{tag}.dat", 2)
     if not (nd[0, 0] <= 1.01 and nd[-1, 0] >= 0.99e11):
         raise Failed(f"{name}: noise.dat spans {nd[0, 0]} to {nd[-1, 0]} Hz, not the p2 .noise")
@@ -514,14 +511,13 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     tw = 250e-9 if lpmode == 0 else 1e-6
     tstep = 0.05e-9 if lpmode == 0 else 0.4e-9
     iq = cs * 0.2 / 0.5e-9
-    run("slew" + tag, SLEW.format(mode=name, head=head(lpmode), root=ROOT, iq=f"{iq:.6g}",
+    run("slew" + tag, SLEW.format(mode=name, tag=tag, head=head(lpmode), root=ROOT, iq=f"{iq:.6g}",
                                   ghold=f"{cs / cf:.6g}", t2=f"{5e-9 + tw:.6g}",
                                   t2b=f"{5.5e-9 + tw:.6g}", t3=f"{5e-9 + 2 * tw:.6g}",
                                   t3b=f"{5.5e-9 + 2 * tw:.6g}",
                                   tstep=f"{tstep:.3g}", tend=f"{5e-9 + 3 * tw:.6g}",
                                   iref=iref_line()))
-    sd = load("slew.dat", 4)
-    os.replace(os.path.join(WORK, "slew.dat"), os.path.join(WORK, f"slew{tag}.dat"))
+    sd = load(f"slew{tag}.dat", 4)
     t, vp, vn = sd[:, 0], sd[:, 1], sd[:, 3]
     w1 = (t > 5e-9) & (t < 5e-9 + tw)
     w3 = t > 5e-9 + 2 * tw
@@ -612,12 +608,11 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     m.extra = dict(cm_dip_mv=cm_dip * 1e3, cm_dip_model_mv=dip(kappa) * 1e3, itail_ua=held["m_itail"] * 1e6, fc_dm_mhz=fc / 1e6, pm_dm_deg=pm,
                    fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc, vd_pfs_v=held["m_vd_pfs"])
     # the transistor step
-    log = run("step" + tag, STEP.format(mode=name, head=head(lpmode).replace(
+    log = run("step" + tag, STEP.format(mode=name, tag=tag, head=head(lpmode).replace(
         f".param lpmode = {lpmode}\n", ""), params=params, root=ROOT, iref=iref_line()))
     st = figures(log, ["vsp", "vsn", "vfp", "vfn", "vinp_s", "vinn_s", "cmp", "cmn", "m_isamp",
                        "m_iota", "m_icmfb", "m_ibias", "m_tsp", "m_tfp", "power_mw",
                        "settle_err_pct", "gain_err_pct", "cm_err_mv"])
-    os.replace(os.path.join(WORK, "step.dat"), os.path.join(WORK, f"step{tag}.dat"))
     m.t_sample = spice_number(re.search(r"\btsmp\s*=\s*(\S+)", params).group(1))
     return m, st, nd, (f, tdm, tcm)
 
@@ -637,8 +632,13 @@ def main():
     with open(os.path.join(WORK, "stage_probed.spice"), "w") as f:
         f.write(probed_stage())
     out, params, worst = [], {"corner": os.environ.get("SIGNOFF_CORNER", "")}, 0.0
-    for name, lpmode, deck in MODES:
-        m, st, nd, loops = fit_mode(name, lpmode, deck, vdd, temp_k)
+    # the two modes' simulations side by side, one ngspice (one thread) each; their files carry
+    # the mode's name
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        fits = [pool.submit(fit_mode, name, lpmode, deck, vdd, temp_k)
+                for name, lpmode, deck in MODES]
+        fits = [f.result() for f in fits]
+    for (name, lpmode, deck), (m, st, nd, loops) in zip(MODES, fits):
         pre = "" if name == "fast" else "lp_"
         # agreement: signed errors at the sampling instant, both polarities
         e_t = np.array([st["vsp"] - st["vfp"], st["vsn"] - st["vfn"]])
