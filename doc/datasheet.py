@@ -1496,6 +1496,13 @@ def model_section(w, model, corners, results):
     w("It is the nominal circuit: no mismatch, so no offset (the sampler's c0 is its charge injection "
       "alone) and no CM error from mismatch other than the one stated per 1% of mirror mismatch above.")
     w("")
+    w("The model has no memory of the previous sample. Where the output reset in p1 is incomplete, the "
+      "transistors keep a share of the previous sample on Cf, and since the step bench's samples "
+      "alternate in sign it reads as gain error: see the gain error table above at ss_cold, and the "
+      "document \"Design failures\", section \"The model\" (its note on the gain error at ss_cold), for the "
+      "residue measured in the transistor step. The settling error is not affected (v_final carries "
+      "the same residue).")
+    w("")
 
     plots = [
         ("ds_settle.png", plot_settle, "Settling error against time, transistors and model, both modes, tt: "

@@ -85,21 +85,29 @@ the inner loops' margins).
 | pm_ota_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 67.3 | 63.9 | 68.3 | 67.1 | met |
 | pm_bias_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 81.7 | 78.7 | 83.2 | 80.9 | met |
 | pm_bias_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 78.3 | 74.2 | 80.1 | 77.6 | met |
-| cmfb_error_fast (own) | <= 30 mV (the run judged it at <= 20 mV) | core extracted, sampler schematic | 13.4 | 0.395 | 7.9 | 17.5 | met |
+| cmfb_error_fast (own) | <= 30 mV | core extracted, sampler schematic | 13.4 | 0.395 | 7.9 | 17.5 | met |
 
-Run: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS, spec/values.csv.
+Run: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS, spec/values.csv.
 <!-- datasheet.py: results table, end -->
 
 The tightest rows: vcmc_departure_fast at ff_cold (15.7 of 20 mV), noise_fast at ff_cold, 125 C
 (327 of 350 uV), power_lp (0.231 of 0.25 mW) and the differential phase margins (69.3 deg at the
 worst corner against 60 deg). The stretch row settle_lp_500ns misses at ss_hot (0.060% at 0.5 us):
 the larger Cc and sampling caps that noise needed slow the low-power loop (design failures notes).
+The model agrees with the transistors within 0.0048% of FS (ss_hot; the row allows 0.02%), and its
+SFDR at 4 MS/s is 94.4 dB at the worst corner (ss_hot; stretch row, 70 dB).
 
 Other figures of the same run: power 1.585 mW (fast) and 0.231 mW (low power) at tt; loop
 crossover 12.4 to 19.4 MHz fast, 2.6 to 3.8 MHz low power; the sampled noise as kT/C from the
 capacitances measured at the corner, 182.7 uV (fast, ff_cold, 125 C), against 167.3 uV from the
 held-p1 .noise; after a change of lp no sample is lost at any corner, the worst first sample
 58.6 mV of output CM (ss_hot, to low power).
+
+Outside CI, the sweeps (document "vensettle sweeps", `make sweep`): the output offset before trim
+has a sigma of 6.27 mV (fast, tt, 200 samples) and 6.36 mV (low power, tt, 150 samples), 10.39 mV
+at ss_cold; mismatch_cm's worst of 200 samples at ss_cold is 59.8 mV against 60; at ff and 125 C
+vcmc_departure_fast reads 22.7 mV (its bar is 20 mV at the locked corners), and power_lp exceeds
+0.25 mW at tt when iref is 10% high (0.254 mW).
 
 The drawn core, from `signoff run signoff/core.toml` of 2026-12-25 (DRC in Magic's full rules and
 KLayout's deck, LVS, extraction with capacitance, and one row on each block alone):

@@ -67,10 +67,16 @@ The phases and their timing are the vensettle architecture's (section 2, "Phases
 
 Every figure below names one of these runs.
 
-- **Whole run**: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS; its 20 source inputs (benches, stage netlist, patches) equal this tree's. A run folder spec/BENCH/CORNER/ for each bench and corner; fixed-seed mismatch samples where a row asks for them.
-- **Core run**: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:22 UTC, SIGNOFF PASS. DRC (Magic's full rules and KLayout's deck), LVS, extraction with capacitance, and the rows on each drawn cell alone; its 5 source inputs (benches, stage netlist, patches) equal this tree's.
-- **Model runs**: the whole run's bench model, spec/model/CORNER/ (tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS) (logs of 2026-12-25 16:07 UTC, 2026-12-25 16:08 UTC; netlist: core extracted, sampler schematic)). The bench's scripts (benches/model.py, model/vensettle_model.py) are not among the report's inputs: the report does not show which version of them ran.
-- **Sweep** (make sweep): not given to this generation; what it records (output offset in both modes over 200 samples, the reference current at 9 and 11 uA, the skew corners) is said below where it belongs.
+- **Whole run**: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS; its 20 source inputs (benches, stage netlist, patches) equal this tree's. A run folder spec/BENCH/CORNER/ for each bench and corner; fixed-seed mismatch samples where a row asks for them.
+- **Core run**: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:35 UTC, SIGNOFF PASS. DRC (Magic's full rules and KLayout's deck), LVS, extraction with capacitance, and the rows on each drawn cell alone; its 5 source inputs (benches, stage netlist, patches) equal this tree's.
+- **Model runs**: the whole run's bench model, spec/model/CORNER/ (tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS) (logs of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic)). The bench's scripts (benches/model.py, model/vensettle_model.py) are not among the report's inputs: the report does not show which version of them ran.
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/corners`, make sweep, 2026-12-25 15:05 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/iref`, make sweep, 2026-12-25 15:30 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/mismatch_ss_cold`, make sweep, 2026-12-25 15:47 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/mismatch_ss_hot`, make sweep, 2026-12-25 16:05 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/offset_tt_lp`, make sweep, 2026-12-25 16:41 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/offset_tt_fast`, make sweep, 2026-12-25 16:27 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/model_corners`, make sweep, 2026-12-25 17:10 UTC, no verdict (signoff sim).
 
 ## Performance: every row at every corner
 
@@ -96,9 +102,9 @@ A limit is the specification's (or, for a row marked (own), the project's own ba
 | pm_s1cm_fast (own) | >= 45 deg | core extracted, sampler schematic | 81.3 | 84.8 | 83.1 | 78.7 | met |
 | pm_ota_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 69.7 | 67.5 | 70.6 | 69.5 | met |
 | pm_bias_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 81.7 | 78.7 | 83.2 | 80.9 | met |
-| cmfb_error_fast (own) | <= 30 mV (the run judged it at <= 20 mV) | core extracted, sampler schematic | 13.4 | 0.395 | 7.9 | 17.5 | met |
+| cmfb_error_fast (own) | <= 30 mV | core extracted, sampler schematic | 13.4 | 0.395 | 7.9 | 17.5 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), spec/values.csv.
 
 - settle_fast: fast mode, full-scale step into 1 pF per side, error at 110 ns; extracted OTA.
 - gain_err_fast: closed-loop gain error from the settled output, untrimmed, fast mode.
@@ -138,7 +144,7 @@ Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c,
 | pm_ota_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 67.3 | 63.9 | 68.3 | 67.1 | met |
 | pm_bias_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 78.3 | 74.2 | 80.1 | 77.6 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), spec/values.csv.
 
 - settle_lp: low-power mode, full-scale step into 1 pF per side, error at 0.9 us; extracted OTA.
 - gain_err_lp: closed-loop gain error from the settled output, untrimmed, low-power mode.
@@ -169,7 +175,7 @@ Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c,
 | tg_bottom_plate_tau (own) | <= 2 ns | sampler (schematic) | 0.33 | 1.12 | 0.533 | 0.202 | met |
 | mode_change_samples (own) | <= 1 samples | core extracted, sampler schematic | 0 | 0 | 0 | 0 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), spec/values.csv.
 
 - icm_window: the OTA's operating input common mode lies inside the cascoded input pair's window.
 - model_agree: model against transistors on end-of-phase settling error, parameters from that corner's block runs.
@@ -188,10 +194,12 @@ offset_mv = 1000 (v_final(+FS) + v_final(-FS)) / 2, the differential output's of
 |---|---|---|---|---|---|---|---|
 | fast | ss_cold | 20 | -0.92 | 9.61 | 17.27 | core extracted, sampler schematic | whole run |
 | fast | ss_hot | 20 | -0.80 | 6.47 | 10.81 | core extracted, sampler schematic | whole run |
+| fast | ss_cold | 200 | 0.18 | 10.39 | -29.72 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/mismatch_ss_cold |
+| fast | ss_hot | 200 | 0.00 | 7.05 | -17.92 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/mismatch_ss_hot |
+| fast | tt | 200 | -0.02 | 6.27 | -15.71 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/offset_tt_fast |
+| low power | tt | 150 | 0.04 | 6.36 | 15.36 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/offset_tt_lp |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), spec/step_fast/CORNER_sample_N/run.log.
-
-Low-power mode's offset, and fast mode's over 200 samples, come from the sweep (make sweep: step_lp and step_fast with mismatch at tt) and are not yet recorded here: the whole run samples mismatch in fast mode only.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), spec/step_fast/CORNER_sample_N/run.log; sweep: `signoff sim (make sweep) --out build/sweep/corners`, make sweep, 2026-12-25 15:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/iref`, make sweep, 2026-12-25 15:30 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_cold`, make sweep, 2026-12-25 15:47 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_hot`, make sweep, 2026-12-25 16:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_lp`, make sweep, 2026-12-25 16:41 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_fast`, make sweep, 2026-12-25 16:27 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/model_corners`, make sweep, 2026-12-25 17:10 UTC, no verdict (signoff sim).
 
 ## Area
 
@@ -203,7 +211,7 @@ Low-power mode's offset, and fast mode's over 200 samples, come from the sweep (
 | core (ota + cmfb + bias) | 17,922 (0.0179 mm2) | sum of the three cells' areas |
 | sampler (not drawn) | about 11,879 (an estimate) | estimated from its schematic, as below |
 
-Run: core run (`signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:22 UTC, SIGNOFF PASS), report.json figures CELL.area_um2; netlist: the drawn layouts.
+Run: core run (`signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:35 UTC, SIGNOFF PASS), report.json figures CELL.area_um2; netlist: the drawn layouts.
 
 The sampler's area is an estimate, not a drawn figure. Its schematic (the whole run's netlists/sampler.schematic.spice) holds 12 cap_mim_m3_1 units (4 + 2 units of 0.6 pF a side), each 17.155 x 17.155 um, and 12 switch transistors. Estimated as: each unit on a pitch of its plate plus 2 um (the metal3 bottom plate's enclosure and the spacing to the next unit), 19.2 um; the units in a 4 x 3 array inside a ring of dummies, 6 x 5 pitches, 11,007 um2; the switches at 20 times their 44 um2 of gate (diffusion, contacts, wells, taps and guard rings), 872 um2; in all about 11,879 um2, and with the core about 0.030 mm2 before the wiring between the blocks.
 
@@ -218,7 +226,7 @@ Mean supply power over whole clock cycles in steady operation, the reference cur
 | ss_hot | 1.43 | 0.21 |
 | ff_cold | 1.76 | 0.256 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), step_fast and step_lp run.log, power_mw; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), step_fast and step_lp run.log, power_mw; netlist: core extracted, sampler schematic.
 
 By block and mode at tt: each block's mean supply current over whole cycles of the model bench's own transistor step (an ammeter in each block's supply), times vdd; iref is the rest of the step's power, the reference current's branch:
 
@@ -229,7 +237,7 @@ By block and mode at tt: each block's mean supply current over whole cycles of t
 
 Below 0.001 mW, as printed: cmfb (fast, -1.24e-06 mW), sampler (fast, -1.68e-05 mW), cmfb (low power, -7.14e-08 mW), sampler (low power, -2.53e-06 mW). The sampler's switches and the CMFB's capacitors draw no DC current from vdd: what their supply carries over a cycle is leakage and displacement current, zero to within the integration, and it can come out slightly negative.
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic, command.log, MODE_p_BLOCK_mw.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic, command.log, MODE_p_BLOCK_mw.
 
 ## Noise
 
@@ -253,7 +261,7 @@ Low-power mode:
 | ss_hot | 4.3 | 1.36 | 160 | 145 | 222 | 274 |
 | ff_cold | 3.42 | 1.07 | 181 | 164 | 248 | 307 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), noise_fast and noise_lp run.log at 125 C; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), noise_fast and noise_lp run.log at 125 C; netlist: core extracted, sampler schematic.
 
 ## Loops: crossovers and margins
 
@@ -277,7 +285,7 @@ Low-power mode:
 | ss_hot | 2.55 | 70.1 | 77.1 | 1.28 | 106 | 25.3 | 0.894 |
 | ff_cold | 3.8 | 71.3 | 77.9 | 2.44 | 108 | 27.2 | 0.905 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), loop_fast and loop_lp run.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), loop_fast and loop_lp run.log; netlist: core extracted, sampler schematic.
 
 The loops inside the cells, each broken at a gate (bench inner_loops): phase margin (deg) and crossover (MHz).
 
@@ -288,7 +296,7 @@ The loops inside the cells, each broken at a gate (bench inner_loops): phase mar
 | ss_hot | 83.1 at 8.15 | 70.6 at 98.4 | 83.2 at 111 | 94 at 1.63 | 68.3 at 20.2 | 80.1 at 21.2 |
 | ff_cold | 78.7 at 15.3 | 69.5 at 155 | 80.9 at 172 | 88.1 at 2.76 | 67.1 at 33 | 77.6 at 34.6 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), inner_loops command.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), inner_loops command.log; netlist: core extracted, sampler schematic.
 
 ## Input common mode, output common mode, mode change
 
@@ -299,9 +307,38 @@ The OTA's input common-mode window (where its gain falls 3 dB) and its operating
 | ss_cold | fast | 0.567 | 0.657 | 0.767 |
 | ss_cold | low power | 0.527 | 0.657 | 0.887 |
 
-Smallest margin to an edge: 90 mV. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), icm run.log; netlist: ota, bias (extracted).
+Smallest margin to an edge: 90 mV. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), icm run.log; netlist: ota, bias (extracted).
 
-How far the reference current's tolerance (+-10%) moves the window comes from the sweep (make sweep, iref at 9 and 11 uA) and is not yet recorded here.
+How far the reference current's tolerance moves it (make sweep; the run folder's name gives the corner and the sweep's values):
+
+| run folder | mode | low (V) | vicm (V) | high (V) | margin (mV) |
+|---|---|---|---|---|---|
+| ss_cold (whole run, 10 uA) | fast | 0.567 | 0.657 | 0.767 | 90 |
+| ss_cold (whole run, 10 uA) | low power | 0.527 | 0.657 | 0.887 | 90 |
+| ff_125 | fast | 1.4 | 1.5 | 1.57 | 70 |
+| ff_125 | low power | 1.4 | 1.5 | 1.7 | 70 |
+| fs | fast | 1.11 | 1.19 | 1.29 | 80 |
+| fs | low power | 1.08 | 1.19 | 1.44 | 80 |
+| sf | fast | 0.819 | 0.919 | 1.01 | 90 |
+| sf | low power | 0.789 | 0.919 | 1.15 | 90 |
+| ff_cold_iref_val_11u | fast | 1.12 | 1.21 | 1.31 | 90 |
+| ff_cold_iref_val_11u | low power | 1.08 | 1.21 | 1.43 | 90 |
+| ff_cold_iref_val_9u | fast | 1.2 | 1.27 | 1.33 | 60 |
+| ff_cold_iref_val_9u | low power | 1.18 | 1.27 | 1.46 | 60 |
+| ss_cold_iref_val_11u | fast | 0.532 | 0.622 | 0.752 | 90 |
+| ss_cold_iref_val_11u | low power | 0.482 | 0.622 | 0.862 | 90 |
+| ss_cold_iref_val_9u | fast | 0.603 | 0.693 | 0.783 | 90 |
+| ss_cold_iref_val_9u | low power | 0.573 | 0.693 | 0.903 | 90 |
+| ss_hot_iref_val_11u | fast | 0.764 | 0.864 | 1 | 100 |
+| ss_hot_iref_val_11u | low power | 0.714 | 0.864 | 1.16 | 100 |
+| ss_hot_iref_val_9u | fast | 0.857 | 0.947 | 1.04 | 90 |
+| ss_hot_iref_val_9u | low power | 0.827 | 0.947 | 1.21 | 90 |
+| tt_iref_val_11u | fast | 0.919 | 1.02 | 1.13 | 100 |
+| tt_iref_val_11u | low power | 0.879 | 1.02 | 1.28 | 100 |
+| tt_iref_val_9u | fast | 1.01 | 1.09 | 1.17 | 80 |
+| tt_iref_val_9u | low power | 0.981 | 1.09 | 1.31 | 80 |
+
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), icm run.log; sweep: `signoff sim (make sweep) --out build/sweep/corners`, make sweep, 2026-12-25 15:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/iref`, make sweep, 2026-12-25 15:30 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_cold`, make sweep, 2026-12-25 15:47 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_hot`, make sweep, 2026-12-25 16:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_lp`, make sweep, 2026-12-25 16:41 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_fast`, make sweep, 2026-12-25 16:27 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/model_corners`, make sweep, 2026-12-25 17:10 UTC, no verdict (signoff sim), icm run.log; netlist: ota, bias (extracted).
 
 Output common mode at the sampling instant, without mismatch (target 0.9 V): its value, its error (worst polarity) and vcmc's departure from vcmref (the residual that the CMFB's refresh corrects):
 
@@ -312,7 +349,7 @@ Output common mode at the sampling instant, without mismatch (target 0.9 V): its
 | ss_hot | 0.905 | 4.64 | 4.53 | 0.891 | 9.41 | 9.33 |
 | ff_cold | 0.916 | 16.2 | 15.7 | 0.903 | 3.05 | 2.89 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), step_fast and step_lp run.log; netlist: core extracted, sampler schematic. Under mismatch, see the row mismatch_cm above.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), step_fast and step_lp run.log; netlist: core extracted, sampler schematic. Under mismatch, see the row mismatch_cm above.
 
 After lp changes: the samples to discard (mode_change_samples: those after the change that miss 0.05% settling or 60 mV of output CM), and the first sample's settling error and output CM error:
 
@@ -323,13 +360,13 @@ After lp changes: the samples to discard (mode_change_samples: those after the c
 | ss_hot | 0 | 0 | 0 | 0.0136 | 58.6 | 0.00129 | 51.2 |
 | ff_cold | 0 | 0 | 0 | 0.00203 | 36.6 | 0.00651 | 52 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), mode_change run.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), mode_change run.log; netlist: core extracted, sampler schematic.
 
 ## The model
 
 The behavioural model (model/vensettle_model.py) steps the stage one sample at a time from the equations below. Its parameters come from block simulations of the cells at each corner (benches/model.py: the stage held in p2, the OTA alone, the sampler with an ideal amplifier, a full-scale charge step, the noise runs); nothing in it is tuned to the transistor step that it is compared with. The model bench then runs that transistor step, once a mode, at the same corner.
 
-Runs: tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS) (logs of 2026-12-25 16:07 UTC, 2026-12-25 16:08 UTC; netlist: core extracted, sampler schematic).
+Runs: tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS) (logs of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic).
 
 ### Equations
 
@@ -477,7 +514,7 @@ The model's static terms beside the transistor step's: the gain error 100 |G/2 -
 | ff_cold | fast | 0.0122 | 0.0131 | 17.5 | 16.2 | 1.36 | 12.9 | -130 | 237 | 138 |
 | ff_cold | low power | 0.0117 | 0.0126 | 5.23 | 3.05 | 0.917 | 5.71 | -124 | 221 | 136 |
 
-The project's row cmfb_error_fast judges the model's CM error in fast mode, limit <= 30 mV (the run judged it at <= 20 mV): see the table of rows above.
+The project's row cmfb_error_fast judges the model's CM error in fast mode, limit <= 30 mV: see the table of rows above.
 
 Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from /work/main/build/signoff/vensettle; named above).
 
@@ -500,24 +537,26 @@ The transistors' settling tail at the sampling instant is larger than the model'
 
 It is the nominal circuit: no mismatch, so no offset (the sampler's c0 is its charge injection alone) and no CM error from mismatch other than the one stated per 1% of mirror mismatch above.
 
+The model has no memory of the previous sample. Where the output reset in p1 is incomplete, the transistors keep a share of the previous sample on Cf, and since the step bench's samples alternate in sign it reads as gain error: see the gain error table above at ss_cold, and the document "Design failures", section "The model" (its note on the gain error at ss_cold), for the residue measured in the transistor step. The settling error is not affected (v_final carries the same residue).
+
 ## Plots
 
 ![Settling error against time, transistors and model, both modes, tt](ds_settle.png)
 
-Settling error against time, transistors and model, both modes, tt: |error| of the +FS step in % of FS on a log axis, from p2's 50% point to just past the sampling instant (p2 ends 10 ns after it in fast mode, 45 ns in low power); dotted, 0.05% of the settled value and the sampling instant. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic; files settle_fast.csv, settle_lp.csv.
+Settling error against time, transistors and model, both modes, tt: |error| of the +FS step in % of FS on a log axis, from p2's 50% point to just past the sampling instant (p2 ends 10 ns after it in fast mode, 45 ns in low power); dotted, 0.05% of the settled value and the sampling instant. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic; files settle_fast.csv, settle_lp.csv.
 
 ![DM and CM loop gain and phase, held in p2, fast and low power, tt](ds_loop.png)
 
-Differential (DM) and common-mode (CM) loop gain and phase of the stage held in p2, fast and low power, tt, from the model bench's held-p2 run (the transistors; the phase unwrapped, the margin its distance from -180 deg at the crossover). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic; files loop_fast.csv, loop_lp.csv.
+Differential (DM) and common-mode (CM) loop gain and phase of the stage held in p2, fast and low power, tt, from the model bench's held-p2 run (the transistors; the phase unwrapped, the margin its distance from -180 deg at the crossover). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic; files loop_fast.csv, loop_lp.csv.
 
 ![Differential output noise density held in p2, both modes, tt](ds_noise.png)
 
-Differential output noise density of the stage held in p2 (the transistors' .noise), both modes, tt. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic; files noise_fast.csv, noise_lp.csv.
+Differential output noise density of the stage held in p2 (the transistors' .noise), both modes, tt. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic; files noise_fast.csv, noise_lp.csv.
 
 ![The model's output spectrum at 4 MS/s, noise off, tt](ds_spectrum.png)
 
-The model's output spectrum at 4 MS/s, fast mode, a sine at 0.99 of full scale, noise off, tt (the axis stops at -200 dBFS; the record's floor below it is the arithmetic's). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 16:16 UTC, SIGNOFF PASS), /work/main/build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:07 UTC; netlist: core extracted, sampler schematic; files spectrum.csv.
+The model's output spectrum at 4 MS/s, fast mode, a sine at 0.99 of full scale, noise off, tt (the axis stops at -200 dBFS; the record's floor below it is the arithmetic's). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic; files spectrum.csv.
 
 ![the drawn core: ota, cmfb, bias, left to right](ds_core.png)
 
-The drawn core, left to right ota, cmfb and bias: a picture of the GDS that layout/core.tcl writes, made by `make core-png` (layout/core_png.py, doc/core.png); this page shows a copy of it at half size (ds_core.png), made by this generator. The core run that judged that script's layout: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:22 UTC, SIGNOFF PASS.
+The drawn core, left to right ota, cmfb and bias: a picture of the GDS that layout/core.tcl writes, made by `make core-png` (layout/core_png.py, doc/core.png); this page shows a copy of it at half size (ds_core.png), made by this generator. The core run that judged that script's layout: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:35 UTC, SIGNOFF PASS.

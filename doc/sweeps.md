@@ -195,6 +195,18 @@ Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
 Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
 - offset_fast at tt: mean -0.02062 mV, sigma 6.269 mV (n-1), worst -15.71 mV (tt sample 195), 200 samples.
 
+## The model against the transistors at sf, fs and ff at 125 C
+
+Command: `signoff sim sweep/vensettle_sweep.toml model --corner sf,fs,ff_125 --samples 0 -j 3 --out build/sweep/model_corners`
+
+Run 2026-12-25 17:07:06 UTC to 2026-12-25 17:10:24 UTC (3.3 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic. Tree: b3f66c1.
+
+| row | row's own corners | limit | unit | sf | fs | ff_125 | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|---|
+| model_agree | all | at most 0.02 | % of FS | 0.001448 | 0.001647 | 0.001575 | met on the schematic | 0.00164726 % of FS (at most 0.02) at fs; 3 values from 0.0014483 to 0.0016473 |
+| sfdr_model (stretch) | all | at least 70 | dB | 106.2 | 103.5 | 102.8 | met on the schematic | 102.803 dB (at least 70) at ff_125; 3 values from 102.8 to 106.23 |
+| cmfb_error_fast | all | at most 30 | mV | 7.199 | 19.57 | 25.14 | met on the schematic | 25.1426 mV (at most 30) at ff_125; 3 values from 7.1993 to 25.143 |
+
 ## What was not run
 
 - Every sweep above was started; crashes and misses are recorded in its section. What the sweeps leave out by choice is in the notes below.
