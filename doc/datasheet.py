@@ -1182,17 +1182,19 @@ def main():
       "of the sampling network is printed beside it (the kit's switch noise model reads low: \"Design review: findings, tests and "
       "results\", DR-5).")
     w("")
-    for bench, label in (("noise_fast", "Fast mode"), ("noise_lp", "Low-power mode")):
-        nrow = []
-        for corner in corners:
-            f = lambda n: g(vrun.fig(bench, corner, n))  # noqa: E731
-            nrow.append([corner, f("ctot_pf"), f("cf_pf"), f("vn_sampled_uv"), f("vn_sampled_noise_uv"),
-                         f("vn_amp_uv"), f("vn_out_uv")])
-        w(f"{label}:")
-        w("")
-        w(table(["corner (125 C)", "Cs + Cf + Cin (pF)", "Cf (pF)", "sampled, kT/C (uV)", "sampled, .noise (uV)",
-                 "amplifier (uV)", "total (uV rms)"], nrow))
-        w("")
+    def mode_tables(benches, names, heads):
+        """One table a mode: a row a corner, the bench's figures names in the columns."""
+        for bench, label in zip(benches, ("Fast mode", "Low-power mode")):
+            rows = [[corner] + [g(vrun.fig(bench, corner, n)) for n in names] for corner in corners]
+            w(f"{label}:")
+            w("")
+            w(table(heads, rows))
+            w("")
+
+    mode_tables(("noise_fast", "noise_lp"),
+                ("ctot_pf", "cf_pf", "vn_sampled_uv", "vn_sampled_noise_uv", "vn_amp_uv", "vn_out_uv"),
+                ["corner (125 C)", "Cs + Cf + Cin (pF)", "Cf (pF)", "sampled, kT/C (uV)",
+                 "sampled, .noise (uV)", "amplifier (uV)", "total (uV rms)"])
     w(f"Run: whole run ({V}), noise_fast and noise_lp run.log at 125 C; netlist: "
       f"{say_netlist(vrun.netlist('noise_fast', vrun.corner_folder('noise_fast', 'tt') or 'tt')) or '?'}.")
     w("")
@@ -1203,17 +1205,11 @@ def main():
     w("Loop gains of the whole stage held in p2, by Middlebrook injection at the OTA's outputs (loop "
       "benches); the DC loop gain at 0.01 Hz and the output CM of the held operating point beside them.")
     w("")
-    for bench, label in (("loop_fast", "Fast mode"), ("loop_lp", "Low-power mode")):
-        lrow = []
-        for corner in corners:
-            f = lambda n: g(vrun.fig(bench, corner, n))  # noqa: E731
-            lrow.append([corner, f("fc_dm_mhz"), f("pm_dm_deg"), f("dm_loop_dc_db"), f("fc_cm_mhz"),
-                         f("pm_cm_deg"), f("cm_loop_dc_db"), f("op_out_cm_v")])
-        w(f"{label}:")
-        w("")
-        w(table(["corner", "DM crossover (MHz)", "DM margin (deg)", "DM DC gain (dB)", "CM crossover (MHz)",
-                 "CM margin (deg)", "CM DC gain (dB)", "output CM (V)"], lrow))
-        w("")
+    mode_tables(("loop_fast", "loop_lp"),
+                ("fc_dm_mhz", "pm_dm_deg", "dm_loop_dc_db", "fc_cm_mhz", "pm_cm_deg", "cm_loop_dc_db",
+                 "op_out_cm_v"),
+                ["corner", "DM crossover (MHz)", "DM margin (deg)", "DM DC gain (dB)",
+                 "CM crossover (MHz)", "CM margin (deg)", "CM DC gain (dB)", "output CM (V)"])
     w(f"Run: whole run ({V}), loop_fast and loop_lp run.log; netlist: "
       f"{say_netlist(vrun.netlist('loop_fast', 'tt')) or '?'}.")
     w("")
