@@ -282,9 +282,6 @@ alter vp2b dc = $&vdd_
 alter vinp acmag = 0.5
 alter vinn acmag = 0.5
 alter vinn acphase = 180
-op
-let m_p1_cm = (v(outp) + v(outn))/2
-print m_p1_cm
 ac lin 1 $&finj $&finj
 * r = v(sp,sn)/v(bp,bn) = jw Cs / Y11, Y11 = z22/det from noise.inc's impedance matrix (its
 * imaginary part gave Cs + Cf + Cin): Cs = Im(r Y11)/w, whatever conductance the node has
@@ -486,7 +483,7 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     log = run("noise" + tag, NOISE.format(mode=name, tag=tag, head=head(lpmode), root=ROOT,
                                           iref=iref_line()))
     nz = figures(log, ["ctot_pf", "cf_pf", "vn_sampled_uv", "vn_amp_uv", "op_out_cm_v",
-                       "m_cs_pf", "m_p1_cm", "op_p1_out_cm_v"])
+                       "m_cs_pf", "op_p1_out_cm_v"])
     nd = load(f"noise{tag}.dat", 2)
     if not (nd[0, 0] <= 1.01 and nd[-1, 0] >= 0.99e11):
         raise Failed(f"{name}: noise.dat spans {nd[0, 0]} to {nd[-1, 0]} Hz, not the p2 .noise")
@@ -578,16 +575,15 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     sv = figures(log, [f"m_sv{k}" for k in range(len(levels))])
     f_s = np.array([sv[f"m_sv{k}"] for k in range(len(levels))]) * (1 + 1 / (1e6 * beta))
     # the model
-    m = vm.Mode(name=name, t_sample=None, cs=cs, cf=cf, cin=cin, beta=beta, t0=t0, p1=p1, z=z,
+    m = vm.Mode(name=name, t_sample=tsmp, cs=cs, cf=cf, cin=cin, beta=beta, t0=t0, p1=p1, z=z,
                 a_vd=a[:, 0], a_inc=a[:, 1], tc0=tc0, pc1=pc1, k_cd=k_cd, kappa_cm=0.0,
                 s_vin=levels, s_out=f_s,
-                cm0=nz["m_p1_cm"] - held["m_cm0"], cm_dep=held["m_vcmc"] - held["m_vcmref"],
+                cm0=nz["op_p1_out_cm_v"] - held["m_cm0"], cm_dep=held["m_vcmc"] - held["m_vcmref"],
                 r_cm=(held["m_cm1"] - held["m_cm0"]) / 1e-6,
                 i2=0.5 * (held["m_i2p"] + held["m_i2n"]),
                 vn_sampled=nz["vn_sampled_uv"] * 1e-6, vn_amp=nz["vn_amp_uv"] * 1e-6,
                 temp_k=temp_k, **sr)
     # kappa: the model's CM dip in the same +FS step (from the held step's CM) meets the measured
-    m.t_sample = tw
     def dip(kappa):
         m.kappa_cm = kappa
         _, st = vm.step(m, np.array([VIN_FS]), t_end=tw / 2, keep="states", cm_start=cm_start)
@@ -605,15 +601,15 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
             break
         kappa, k1, d1 = kappa + (cm_dip - dk) * (kappa - k1) / (dk - d1), kappa, dk
     m.kappa_cm = kappa
-    m.extra = dict(cm_dip_mv=cm_dip * 1e3, cm_dip_model_mv=dip(kappa) * 1e3, itail_ua=held["m_itail"] * 1e6, fc_dm_mhz=fc / 1e6, pm_dm_deg=pm,
-                   fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc, vd_pfs_v=held["m_vd_pfs"])
+    m.extra = dict(cm_dip_mv=cm_dip * 1e3, cm_dip_model_mv=dip(kappa) * 1e3,
+                   itail_ua=held["m_itail"] * 1e6, fc_dm_mhz=fc / 1e6, pm_dm_deg=pm,
+                   fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc)
     # the transistor step
     log = run("step" + tag, STEP.format(mode=name, tag=tag, head=head(lpmode).replace(
         f".param lpmode = {lpmode}\n", ""), params=params, root=ROOT, iref=iref_line()))
     st = figures(log, ["vsp", "vsn", "vfp", "vfn", "vinp_s", "vinn_s", "cmp", "cmn", "m_isamp",
                        "m_iota", "m_icmfb", "m_ibias", "m_tsp", "m_tfp", "power_mw",
                        "settle_err_pct", "gain_err_pct", "cm_err_mv"])
-    m.t_sample = spice_number(re.search(r"\btsmp\s*=\s*(\S+)", params).group(1))
     return m, st, nd, (f, tdm, tcm)
 
 
