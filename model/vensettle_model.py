@@ -61,6 +61,14 @@ class Mode:
     vn_amp: float             # V rms, amplification phase, integrated .noise
     temp_k: float = 300.15    # K, for kT/C
     extra: dict = field(default_factory=dict)   # figures printed beside (not used by the model)
+    g_cum: np.ndarray = field(init=False, repr=False)   # integral of 1/A at a_vd (from a_vd, a_inc)
+
+    def __post_init__(self):
+        """The cumulative integral of 1/A over the DC transfer's points, from the point nearest 0
+        (trapezoids), once: ota_input_for_output reads it at every step of the integration."""
+        inv = 1.0 / self.a_inc
+        cum = np.concatenate([[0.0], np.cumsum(0.5 * (inv[1:] + inv[:-1]) * np.diff(self.a_vd))])
+        self.g_cum = cum - np.interp(0.0, self.a_vd, cum)
 
 
 # ---- static terms -----------------------------------------------------------------------------
@@ -88,14 +96,11 @@ def ota_input_for_output(m, vd):
     A linear between the measured points; no offset: the nominal circuit has none)."""
     vd = np.asarray(vd, dtype=float)
     x = m.a_vd
-    inv = 1.0 / m.a_inc
-    # cumulative integral of 1/A from the point nearest 0
-    cum = np.concatenate([[0.0], np.cumsum(0.5 * (inv[1:] + inv[:-1]) * np.diff(x))])
-    cum -= np.interp(0.0, x, cum)
     lo, hi = x[0], x[-1]
-    inside = np.interp(np.clip(vd, lo, hi), x, cum)
+    inside = np.interp(np.clip(vd, lo, hi), x, m.g_cum)
     # beyond the table: the end gains held
-    return inside + np.where(vd > hi, (vd - hi) * inv[-1], 0) + np.where(vd < lo, (vd - lo) * inv[0], 0)
+    return (inside + np.where(vd > hi, (vd - hi) * (1.0 / m.a_inc[-1]), 0)
+            + np.where(vd < lo, (vd - lo) * (1.0 / m.a_inc[0]), 0))
 
 
 def settled_output(m, vin):
