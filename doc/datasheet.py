@@ -501,6 +501,14 @@ def model_figs():
     return out
 
 
+def shown(path):
+    """PATH as the document prints it: from the repository's top when it lies inside it (a run
+    folder's place on this machine is not the document's business), else as it is."""
+    if path and os.path.realpath(path).startswith(os.path.realpath(ROOT) + os.sep):
+        return os.path.relpath(os.path.realpath(path), os.path.realpath(ROOT))
+    return path
+
+
 def run_root(folder):
     """The signoff run folder that holds FOLDER (the first parent with signoff's .signoff mark),
     links resolved."""
@@ -563,9 +571,9 @@ class Model:
             if whole is not None:
                 command = f"whole run ({describe(whole)})"
             elif root and os.path.isfile(os.path.join(root, "report.json")):
-                command = f"`signoff run` folder {root}"
+                command = f"`signoff run` folder {shown(root)}"
             else:
-                command = f"`signoff sim` --out folder {root or '(none found)'}"
+                command = f"`signoff sim` --out folder {shown(root) or '(none found)'}"
             self.source[c] = (root, command, utc(log), net)
         for c in corners:  # every parameter at every corner
             for mode, _ in MODES:
@@ -615,7 +623,7 @@ class Model:
         for c in self.corners:
             if c in self.source:
                 groups.setdefault(self.source[c][0], []).append(c)
-        return "; ".join(f"{', '.join(cs)} from {root}" for root, cs in groups.items())
+        return "; ".join(f"{', '.join(cs)} from {shown(root)}" for root, cs in groups.items())
 
     def csv(self, corner, kind, mode=None):
         fn = os.path.join(self.path, corner, f"{kind}_{mode}.csv" if mode else f"{kind}.csv")

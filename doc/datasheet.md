@@ -473,7 +473,7 @@ Low-power mode (lp = 1, 500 kS/s):
 | `fc_cm_mhz` | MHz | crossover of the held-p2 CM loop gain | 1.748 | 1.083 | 1.278 | 2.435 |
 | `pm_cm_deg` | deg | its phase margin | 107 | 104.7 | 106.2 | 107.7 |
 
-Run: params.json of each corner's model run (tt, ss_cold, ss_hot, ff_cold from /work/main/build/signoff/vensettle; named above).
+Run: params.json of each corner's model run (tt, ss_cold, ss_hot, ff_cold from build/signoff/vensettle; named above).
 
 ### Agreement with the transistors
 
@@ -497,7 +497,7 @@ The settling error at the sampling instant (110 ns fast, 0.9 us low power), sign
 | ff_cold | fast | -0.0005 | -0.000133 | 0.000456 | 0.000133 | 3.77 |
 | ff_cold | low power | -6.88e-05 | -9.91e-06 | 5e-05 | 9.84e-06 | 6.94 |
 
-Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from /work/main/build/signoff/vensettle; named above): agree_pct_fs, MODE_agree_pct_fs, tran_err_pos_pct_fs, model_err_pos_pct_fs and the -FS pair (lp_ in front in low power).
+Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from build/signoff/vensettle; named above): agree_pct_fs, MODE_agree_pct_fs, tran_err_pos_pct_fs, model_err_pos_pct_fs and the -FS pair (lp_ in front in low power).
 
 ### Gain error, CM error and the CMFB error against mirror mismatch
 
@@ -516,7 +516,7 @@ The model's static terms beside the transistor step's: the gain error 100 |G/2 -
 
 The project's row cmfb_error_fast judges the model's CM error in fast mode, limit <= 30 mV: see the table of rows above.
 
-Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from /work/main/build/signoff/vensettle; named above).
+Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from build/signoff/vensettle; named above).
 
 ### Spectrum at 4 MS/s
 
@@ -529,7 +529,7 @@ The model in fast mode at 4 MS/s, a coherent 4096-sample record of a sine at 0.9
 | ss_hot | 94.4 | 65.7 |
 | ff_cold | 121 | 67.5 |
 
-Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from /work/main/build/signoff/vensettle; named above): sfdr_db, snr_db.
+Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from build/signoff/vensettle; named above): sfdr_db, snr_db.
 
 ### What the model leaves out
 
