@@ -148,8 +148,9 @@ print {pre}op_out_cm_v
 
 
 def iref_line():
-    """signoff's reference current where a sweep sets it (SIGNOFF_IREF_VAL), repeated after
-    held_p2.inc, whose 10 uA default would otherwise come after signoff's header and win."""
+    """signoff's reference current where a sweep sets it (SIGNOFF_IREF_VAL), repeated after the
+    bench includes (held_p2.inc and the others), whose 10 uA default would otherwise come after
+    signoff's header and win. benches/model.py imports it."""
     v = [val for key, val in os.environ.items() if key.upper() == "SIGNOFF_IREF_VAL"]
     return f".param iref_val = {v[0]}\n" if v else ""
 

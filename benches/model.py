@@ -40,6 +40,8 @@ import numpy as np
 ROOT = os.getcwd()  # signoff starts a command in the project's root
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import vensettle_model as vm  # noqa: E402
+# signoff's reference current where a sweep sets it, repeated after the bench includes
+from inner_loops import iref_line  # noqa: E402  (benches/, this script's folder)
 
 WORK = os.environ.get("SIGNOFF_DIR", "")
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
@@ -188,15 +190,11 @@ def load(name, cols):
     return d
 
 
-def iref_line():
-    """signoff's reference current, where a sweep sets it (SIGNOFF_IREF_VAL): repeated at the end of
-    each deck, since the bench includes (which default it to 10 uA) come after signoff's header."""
-    v = [val for key, val in os.environ.items() if key.upper() == "SIGNOFF_IREF_VAL"]
-    return f".param iref_val = {v[0]}\n" if v else ""
-
-
-def head(lpmode):
-    return (f".include {HEADER}\n.include cells_probed.spice\n.param lpmode = {lpmode}\n")
+def head(lpmode=None):
+    """The deck's head: signoff's header, the probed cells and, unless the deck sets it itself
+    (the step decks' own .param lines do), the mode."""
+    mode = "" if lpmode is None else f".param lpmode = {lpmode}\n"
+    return f".include {HEADER}\n.include cells_probed.spice\n{mode}"
 
 
 # ---- block runs ------------------------------------------------------------------------------
@@ -296,10 +294,7 @@ print m_cs_pf
 """
 
 OTADC = """* model.py: the OTA's incremental DC gain over its output swing (benches/ota_fixture.inc)
-.include {header}
-.include cells_probed.spice
-.param lpmode = {lpmode}
-.include {root}/benches/ota_fixture.inc
+{head}.include {root}/benches/ota_fixture.inc
 .csparam vdd_ = {{vdd}}
 {iref}.control
 set noaskquit
@@ -322,9 +317,7 @@ end
 """
 
 SAMPLER = """* model.py: the sampler alone with an ideal amplifier ({mode}): its charge transfer
-.include {header}
-.include cells_probed.spice
-{params}* the stage's phases (benches/step.inc's timing): p1 from the start (the operating point is
+{head}{params}* the stage's phases (benches/step.inc's timing): p1 from the start (the operating point is
 * taken sampling, with the summing nodes on vicm) to t0 + tp1, p1e 1 ns before it, p2 after
 * 2.5 ns; edges 0.2 ns; then every tper
 .param tno = 2.5n ted = 0.2n t0 = 10n
@@ -495,7 +488,7 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
         raise Failed(f"{name}: capacitances Cs {cs}, Cf {cf}, Cin {cin} not physical")
     # OTA DC transfer
     pts = " ".join(f"{v:.2f}" for v in np.linspace(-1.0, 1.0, 11))
-    log = run("otadc" + tag, OTADC.format(header=HEADER, lpmode=lpmode, root=ROOT, points=pts,
+    log = run("otadc" + tag, OTADC.format(head=head(lpmode), root=ROOT, points=pts,
                                           iref=iref_line()))
     rows = [l.split()[1:3] for l in log.splitlines() if l.startswith("adc ")]
     if len(rows) != 11:
@@ -530,8 +523,7 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
         sel = (prog > 0.1) & (prog < 0.7)
         if sel.sum() < 5 or sign * (v1 - v0) < 0.3:
             raise Failed(f"{name}: the charge step moved a side by {v1 - v0:.3f} V")
-        return sign * np.gradient(v, t)[w][sel].max() if sign > 0 else \
-            -np.gradient(v, t)[w][sel].min()
+        return (sign * np.gradient(v, t))[w][sel].max()
     sr = dict(sr_rise_p=rate(vp, w1, 1), sr_fall_n=rate(vn, w1, -1),
               sr_fall_p=rate(vp, w3, -1), sr_rise_n=rate(vn, w3, 1))
     # the output CM's dip in the +FS step (below its value at the window's end), and where it
@@ -568,7 +560,7 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
         meas.append(f"meas tran m_sv{k} find v(vod) at={ts:.6g}")
     meas.append("print " + " ".join(f"m_sv{k}" for k in range(len(levels))))
     log = run("sampler" + tag, SAMPLER.format(
-        mode=name, header=HEADER, params="".join(l for l in params.splitlines(True)
+        mode=name, head=head(), params="".join(l for l in params.splitlines(True)
                                                   if "lpmode" not in l),
         levels=" ".join(pwl), vicm=f"{held['m_vicm']:.6g}", tend=f"{10e-9 + len(levels) * tper:.6g}",
         meas="\n".join(meas)))
@@ -605,8 +597,8 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
                    itail_ua=held["m_itail"] * 1e6, fc_dm_mhz=fc / 1e6, pm_dm_deg=pm,
                    fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc)
     # the transistor step
-    log = run("step" + tag, STEP.format(mode=name, tag=tag, head=head(lpmode).replace(
-        f".param lpmode = {lpmode}\n", ""), params=params, root=ROOT, iref=iref_line()))
+    log = run("step" + tag, STEP.format(mode=name, tag=tag, head=head(), params=params, root=ROOT,
+                                        iref=iref_line()))
     st = figures(log, ["vsp", "vsn", "vfp", "vfn", "vinp_s", "vinn_s", "cmp", "cmn", "m_isamp",
                        "m_iota", "m_icmfb", "m_ibias", "m_tsp", "m_tfp", "power_mw",
                        "settle_err_pct", "gain_err_pct", "cm_err_mv"])
@@ -659,9 +651,10 @@ def main():
                 (f"{pre}model_vn_uv", 1e6 * vm.sample_noise_rms(m)),
                 (f"{pre}model_vn_sampled_kt_c_uv", 1e6 * vm.sampled_noise(m))]
         # parameters
+        c1, c0 = vm.sampler_fit(m)[2:]
         p = dict(t_sample_ns=m.t_sample * 1e9, cs_pf=m.cs * 1e12, cf_pf=m.cf * 1e12,
                  cin_pf=m.cin * 1e12, gain_ideal=vm.ideal_gain(m),
-                 sampler_gain=vm.sampler_fit(m)[2], sampler_offset_mv=vm.sampler_fit(m)[3] * 1e3,
+                 sampler_gain=c1, sampler_offset_mv=c0 * 1e3,
                  beta=m.beta,
                  loop_t0_db=20 * math.log10(m.t0), p1_khz=m.p1 / 2e3 / math.pi,
                  z_mhz=m.z / 2e6 / math.pi, gbw_mhz=vm.gbw(m) / 2e6 / math.pi,
