@@ -382,7 +382,7 @@ As the model writes them (equations.md of the tt run, the same text at every cor
 | first stage (slewing) | w' = omega_u (S(e) - g(w)), S(e) = e_sl tanh(e / e_sl), e_sl = SR_int / omega_u | SR_int = 2 x the faster side's measured rate; beside it the current limits: the tail's Itail / (2 Cc) a side, and the second stage's load current I2 against its driver |
 | output stage | vd = 2 q - w, q' = z (w - q); vd' is r/2 a side, each side clipped at its own slew rate | SR rise/fall for outp and outn |
 | CM loop | vc = xc - y, xc' = (p' + n')/2, y' = pc1 (Tc0 vc - y) | Tc0 and pc1 (DC gain and crossover of the held-p2 CM loop gain met); vc(0) = cm0 |
-| CM to DM | vo = vd + k_cd (vd / 0.8 V) vc, inside the DM loop (e = beta (G_id vin - vo)) | k_cd: DM per CM output at +-FS, CM current injected, held p2, times 1 + T_dm at 1 MHz |
+| CM to DM | vo = vd + k_cd (vd / 0.8 V) vc, inside the DM loop (e = beta (F_s(vin) - vo)) | k_cd: DM per CM output at +-FS, CM current injected, held p2, times 1 + T_dm at 1 MHz |
 | CM dip | xc' = (p' + n')/2 - kappa vd'^2 | kappa: the CM dip of a held-p2 full-scale charge step met |
 | CMFB error | vout_cm - vcm = vcmc - vcmref = dI2 r_cm; per 1% mirror mismatch 0.01 I2 r_cm | r_cm (CM current into the outputs, loop closed), I2 |
 | noise | vn^2 = 2 k T (Cs + Cf + Cin) / Cf^2 + vn_amp^2; a sample's noise a seeded draw | vn_amp: .noise held in p2, integrated |
