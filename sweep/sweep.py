@@ -55,7 +55,7 @@ SWEEPS = [
 
 # Rows whose figures are the datasheet's offset: no limit, summarised as mean, sigma and worst.
 OFFSET_ROWS = ["offset_fast", "offset_lp"]
-MISSES = []   # rows that signoff did not call met, gathered for the summary at the top
+MISS_WORDS = ("missed", "failed", "not measured")   # signoff's row-line words for a row not met
 
 
 def command(name):
@@ -136,12 +136,20 @@ def fmt(v):
     return f"{v:.4g}"
 
 
+def mean_sigma(vs):
+    """Mean and sigma over n - 1 of the values VS (sigma nan for fewer than two)."""
+    n = len(vs)
+    mean = sum(vs) / n
+    return mean, math.sqrt(sum((v - mean) ** 2 for v in vs) / (n - 1)) if n > 1 else float("nan")
+
+
 def sweep_section(name, title, netlist, rows):
-    out = [f"## {title}", ""]
+    """The sweep's section of the document, and its rows not met (lines of the summary table)."""
+    out, misses = [f"## {title}", ""], []
     meta_path, csv_path = f"{ROOT}/{OUT}/{name}.json", f"{ROOT}/{OUT}/{name}/spec/values.csv"
     if not os.path.exists(meta_path):
         return out + [f"Not run: `{' '.join(command(name))}` was not started in this session (see "
-                      "'What was not run').", ""]
+                      "'What was not run').", ""], misses
     meta = json.load(open(meta_path))
     out += [f"Command: `{meta['command']}`", "",
             f"Run {meta['start']} to {meta['end']} ({minutes(meta)} min), exit status {meta['exit']} "
@@ -150,7 +158,7 @@ def sweep_section(name, title, netlist, rows):
     log = open(f"{ROOT}/{OUT}/{name}.log").read().splitlines()
     if not os.path.exists(csv_path):
         return out + ["**Crashed or stopped: no spec/values.csv.** Last lines that signoff printed:", "",
-                      "```"] + log[-15:] + ["```", ""]
+                      "```"] + log[-15:] + ["```", ""], misses
     values = {}
     wheres = []
     hot = set()
@@ -181,8 +189,8 @@ def sweep_section(name, title, netlist, rows):
             word, _, rest = st.partition(":")
             label = r + (" (stretch)" if stretch else "") + (" (at 125 C)" if r in hot else "")
             out.append(f"| {label} | {own} | {lim} | {unit} | " + " | ".join(cells) + f" | {word} | {rest.strip()} |")
-            if word.startswith("missed") or word.startswith("failed") or word.startswith("not measured"):
-                MISSES.append(f"| {name} | {label} | {own} | {lim} {unit} | {word} | {rest.strip()} |")
+            if word.startswith(MISS_WORDS):
+                misses.append(f"| {name} | {label} | {own} | {lim} {unit} | {word} | {rest.strip()} |")
         out.append("")
     sampled = [r for r in values if r not in plain]
     if sampled:
@@ -197,15 +205,14 @@ def sweep_section(name, title, netlist, rows):
             for c, vs in by.items():
                 vs = [v for v in vs if isinstance(v, float)]
                 n = len(vs)
-                mean = sum(vs) / n
-                sig = math.sqrt(sum((v - mean) ** 2 for v in vs) / (n - 1)) if n > 1 else float("nan")
+                mean, sig = mean_sigma(vs)
                 out.append(f"| {r}{' (no limit)' if r in OFFSET_ROWS else ''} | {lim} | {unit} | {c} | {n} | "
                            f"{fmt(mean)} | {fmt(sig)} | {fmt(min(vs))} | {fmt(max(vs))} | {status.get(r, 'no row line printed')} |")
         for r in sampled:
             st = status.get(r, "no row line printed")
             word, _, rest = st.partition(":")
-            if word.startswith("missed") or word.startswith("failed") or word.startswith("not measured"):
-                MISSES.append(f"| {name} | {r} | {rows.get(r, (0, 0, 0, '?'))[3]} | {rows.get(r, (0, '?'))[1]} | {word} | {rest.strip()} |")
+            if word.startswith(MISS_WORDS):
+                misses.append(f"| {name} | {r} | {rows.get(r, (0, 0, 0, '?'))[3]} | {rows.get(r, (0, '?'))[1]} | {word} | {rest.strip()} |")
         out.append("")
         offs = [r for r in sampled if r in OFFSET_ROWS]
         if offs:
@@ -218,13 +225,12 @@ def sweep_section(name, title, netlist, rows):
                 for c, vs in by.items():
                     vals = [v for v, _ in vs if isinstance(v, float)]
                     n = len(vals)
-                    mean = sum(vals) / n
-                    sig = math.sqrt(sum((v - mean) ** 2 for v in vals) / (n - 1))
+                    mean, sig = mean_sigma(vals)
                     wv, ww = max(((v, w) for v, w in vs if isinstance(v, float)), key=lambda t: abs(t[0]))
                     out.append(f"- {r} at {c}: mean {fmt(mean)} mV, sigma {fmt(sig)} mV (n-1), worst {fmt(wv)} mV "
                                f"({ww}), {n} samples.")
             out.append("")
-    return out
+    return out, misses
 
 
 def doc():
@@ -254,16 +260,18 @@ def doc():
         "schematic.",
         "",
     ]
-    body = []
+    body, misses = [], []
     for name, title, _, _, netlist in SWEEPS:
-        body += sweep_section(name, title, netlist, rows)
+        section, missed = sweep_section(name, title, netlist, rows)
+        body += section
+        misses += missed
     lines += ["## Rows not met", "",
               "Every row that signoff did not call met in a sweep (its row line; the worst corner and "
               "the count outside the limit are signoff's). A row judged outside its own corners (for "
               "example power_lp at ff_125) is a record, not a sign-off failure.", ""]
-    if MISSES:
+    if misses:
         lines += ["| sweep | row | row's own corners | limit | signoff | signoff's row line |",
-                  "|---|---|---|---|---|---|"] + MISSES + [""]
+                  "|---|---|---|---|---|---|"] + misses + [""]
     else:
         lines += ["None in the sweeps that ran.", ""]
     lines += body
