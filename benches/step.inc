@@ -142,8 +142,18 @@ while kk < nst + 2
   end
   let kk = kk + 1
 end
+* how settled the start-up left the output CM: its largest move over the last two cycles before
+* each measured sample (cycle nst against nst-2, nst+1 against nst-1, same polarity), in mV
+let tq0 = t0 + (nst-2)*tper + tsoff
+let tq1 = t0 + (nst-1)*tper + tsoff
+meas tran cmq0 find v(voc) at=$&tq0
+meas tran cmq1 find v(voc) at=$&tq1
+let cm_drift_mv = 1000*abs(cmp - cmq0)
+if abs(cmn - cmq1) > abs(cmp - cmq0)
+  let cm_drift_mv = 1000*abs(cmn - cmq1)
+end
 print settle_err_pct gain_err_pct gain_signed cm_err_mv power_mw
-print cm_startup_cycles vcmc_departure_mv offset_mv
+print cm_startup_cycles vcmc_departure_mv offset_mv cm_drift_mv
 * low-power mode: the stretch row's second instant, against the same v_final
 if tsmp2 > 0
   let tsp2 = t0 + nst*tper + tsoff2
