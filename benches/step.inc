@@ -121,6 +121,8 @@ let cm_err_mv = 1000*abs(cmp - 0.9)
 if abs(cmn - 0.9) > abs(cmp - 0.9)
   let cm_err_mv = 1000*abs(cmn - 0.9)
 end
+* signed output CM error, the mean of the two measured samples (the sigma rows take its spread)
+let cm_signed_mv = 1000*((cmp + cmn)/2 - 0.9)
 let vcmc_departure_mv = 1000*abs(dpp)
 if abs(dpn) > abs(dpp)
   let vcmc_departure_mv = 1000*abs(dpn)
@@ -153,7 +155,7 @@ if abs(cmn - cmq1) > abs(cmp - cmq0)
   let cm_drift_mv = 1000*abs(cmn - cmq1)
 end
 print settle_err_pct gain_err_pct gain_signed cm_err_mv power_mw
-print cm_startup_cycles vcmc_departure_mv offset_mv cm_drift_mv
+print cm_startup_cycles vcmc_departure_mv offset_mv cm_drift_mv cm_signed_mv
 * low-power mode: the stretch row's second instant, against the same v_final
 if tsmp2 > 0
   let tsp2 = t0 + nst*tper + tsoff2

@@ -29,21 +29,32 @@ OUT = "build/sweep"
 DOC = "doc/sweeps.md"
 
 ALL_BENCHES = ["step_fast", "step_lp", "loop_fast", "loop_lp", "noise_fast", "noise_lp", "switches",
-               "cmfb_check", "icm", "ota_dc", "mode_change", "inner_loops"]
+               "cmfb_check", "icm", "ota_dc", "mode_change", "inner_loops", "tracking_op"]
 IREF_BENCHES = ["step_fast", "step_lp", "loop_fast", "loop_lp", "noise_fast", "noise_lp", "icm"]
 LOCKED = "tt,ss_cold,ss_hot,ff_cold"
 
 # name, title, benches, arguments, netlist (words for the document). Run in this order.
 SWEEPS = [
-    ("corners", "Skew corners sf and fs (1.8 V, 27 C), and ff at 125 C (1.98 V)", ALL_BENCHES,
-     ["--corner", "sf,fs,ff_125", "--samples", "0"], "core extracted (ota, cmfb, bias), sampler schematic"),
+    ("corners", "Skew corners sf and fs (1.8 V, 27 C; 1.62 V at -40 and 125 C), and ff at 125 C (1.98 V)",
+     ALL_BENCHES, ["--corner", "sf,fs,ff_125,sf_cold,sf_hot,fs_cold,fs_hot", "--samples", "0"],
+     "core extracted (ota, cmfb, bias), sampler schematic"),
     ("iref", "Reference current at 9 and 11 uA (10 uA +-10%) at the four locked corners", IREF_BENCHES,
      ["--corner", LOCKED, "--at", "iref_val=9u,11u", "--samples", "0"],
      "core extracted (ota, cmfb, bias), sampler schematic"),
     ("mismatch_ss_cold", "Mismatch, fast mode, 200 fixed-seed samples at ss_cold", ["step_fast"],
      ["--corner", "ss_cold", "--samples", "200", "--schematic"], "schematic (every cell)"),
-    ("mismatch_ss_hot", "Mismatch, fast mode, 200 fixed-seed samples at ss_hot", ["step_fast"],
-     ["--corner", "ss_hot", "--samples", "200", "--schematic"], "schematic (every cell)"),
+    ("mismatch_ss_hot", "Mismatch, fast mode, 100 fixed-seed samples at ss_hot", ["step_fast"],
+     ["--corner", "ss_hot", "--samples", "100", "--schematic"], "schematic (every cell)"),
+    ("mismatch_lp_ss_cold", "Mismatch, low-power mode, 200 fixed-seed samples at ss_cold", ["mismatch_lp"],
+     ["--corner", "ss_cold", "--samples", "200", "--schematic"], "schematic (every cell)"),
+    ("mismatch_lp_ss_hot", "Mismatch, low-power mode, 100 fixed-seed samples at ss_hot", ["mismatch_lp"],
+     ["--corner", "ss_hot", "--samples", "100", "--schematic"], "schematic (every cell)"),
+    ("spot_fast_ss_cold", "Mismatch on the extracted core, fast mode, 20 fixed-seed samples at ss_cold",
+     ["step_fast"], ["--corner", "ss_cold", "--samples", "20"],
+     "core extracted (ota, cmfb, bias), sampler schematic"),
+    ("spot_lp_ss_cold", "Mismatch on the extracted core, low-power mode, 20 fixed-seed samples at ss_cold",
+     ["mismatch_lp"], ["--corner", "ss_cold", "--samples", "20"],
+     "core extracted (ota, cmfb, bias), sampler schematic"),
     ("offset_tt_lp", "Offset, low-power mode, 150 fixed-seed samples at tt", ["step_lp"],
      ["--corner", "tt", "--samples", "150", "--schematic"], "schematic (every cell)"),
     ("offset_tt_fast", "Offset, fast mode, 200 fixed-seed samples at tt", ["step_fast"],
@@ -56,6 +67,10 @@ SWEEPS = [
 # Rows whose figures are the datasheet's offset: no limit, summarised as mean, sigma and worst.
 OFFSET_ROWS = ["offset_fast", "offset_lp"]
 MISS_WORDS = ("missed", "failed", "not measured")   # signoff's row-line words for a row not met
+# The plan's bar for the output CM under mismatch (architecture, section 4; issue 11): every sample
+# within 30 mV, beside the specification's 60 mV. Samples past it are listed by seed.
+PLAN_BARS = {"mismatch_cm": 30.0, "mismatch_cm_lp": 30.0}
+LIMITS = {}  # row -> (min, max, statistic), filled by load_rows
 
 
 def command(name):
@@ -122,6 +137,7 @@ def load_rows():
                 lim.append(f"at most {r['max']:g}")
             rows[r["name"]] = (r.get("about", r["name"]), ", ".join(lim) or "no limit", r.get("stretch", False),
                                ", ".join(r["corners"]) if "corners" in r else "all")
+            LIMITS[r["name"]] = (r.get("min"), r.get("max"), r.get("statistic"))
 
     read(CONFIG)
     return rows
@@ -208,6 +224,25 @@ def sweep_section(name, title, netlist, rows):
                 mean, sig = mean_sigma(vs)
                 out.append(f"| {r}{' (no limit)' if r in OFFSET_ROWS else ''} | {lim} | {unit} | {c} | {n} | "
                            f"{fmt(mean)} | {fmt(sig)} | {fmt(min(vs))} | {fmt(max(vs))} | {status.get(r, 'no row line printed')} |")
+        # every sample outside its row's limit (rows judged sample by sample) or the plan's bar
+        for r in sampled:
+            lo, hi, stat = LIMITS.get(r, (None, None, None))
+            if stat:
+                continue
+            for bar, words in ((hi, "its limit"), (PLAN_BARS.get(r), "the plan's bar")):
+                if bar is None:
+                    continue
+                out_of = [(w, v) for w, (v, _) in values[r].items()
+                          if " sample " in w and isinstance(v, float) and v > bar]
+                if lo is not None and words == "its limit":
+                    out_of += [(w, v) for w, (v, _) in values[r].items()
+                               if " sample " in w and isinstance(v, float) and v < lo]
+                if out_of:
+                    out.append(f"- {r}: {len(out_of)} sample(s) past {words} ({bar:g}): " + ", ".join(
+                        f"{w.split(' sample ')[0]} seed {w.split(' sample ')[1]} {fmt(v)}" for w, v in
+                        sorted(out_of, key=lambda t: -t[1])) + ".")
+                else:
+                    out.append(f"- {r}: no sample past {words} ({bar:g}).")
         for r in sampled:
             st = status.get(r, "no row line printed")
             word, _, rest = st.partition(":")

@@ -331,3 +331,68 @@ Each attempt below is a run of `signoff sim signoff/vensettle.toml model --corne
   has no memory of the previous sample (its sampler run uses an ideal amplifier, which leaves no
   residue), and its settling error is unaffected (v_final carries the same residue). Kept: a
   datasheet note; the plan's budget for the residue is 1e-4 of FS (160 uV).
+
+## The output CM under mismatch (issue 11, RR-1 and RR-2)
+
+The attempts below were simulated on copies of the netlists with one change each ("attempt runs",
+2026-12-25, not committed): a held-p2 operating point of the whole stage (benches/held_p2.inc with
+the CMFB's DC path, so that the output CM error equals vcmc's departure from vcmref) with
+signoff's mismatch scheme (MC_MM_SWITCH=1, `.option seed=k`, seeds 1 to 100 unless said), and
+`signoff sim signoff/vensettle.toml ... --schematic` for the benches. The held-p2 point reproduces
+the review's cases: seed 4 gives 53 mV held against 75 mV in step_lp, seed 193 520 mV against
+417 mV (low power, ss_cold, first cut). Sd is over the samples; "contributes" is a least-squares
+split of the error over each device's threshold shift (the shift read from its operating point,
+seed against nominal; 150 to 200 seeds, residual under 0.8 mV).
+
+- **The first cut lost its output CM in low power (RR-1) and had no margin in fast mode (RR-2).**
+  First cut, low power, ss_cold: sd 44 mV over seeds 1 to 20, 49, 180, 193; the tracking pair's
+  share 0.29 and gm_t / gm2 0.42 nominal; the first stage's CM 8.2 mV above the replica's target
+  without mismatch. Cause: the output CM error is dI / gm_t; the drivers sit in weak inversion,
+  so the first stage's CM offset raises their current exponentially, and the tracking pair (6 of
+  16 fingers) could not take it; the largest contributors were the CM sense trio (MCA 7.8 mV, MCR
+  7.1 mV), MCD (7.1), MRN (6.7), MRP (5.7) and MCT (5.2). Fix: the sizes below (the design of
+  record in the schematics' notes).
+- **A larger tracking share alone was not enough.** Drivers and tracking transistors at 8 and 8
+  fingers (the load unchanged): share 0.43 and gm_t / gm2 0.78 at ss_cold, low power; sd 15.3 mV,
+  worst 60 mV (43 seeds). With the sense trio at six times its area as well: sd 10.1 mV, worst
+  32.8 mV; the first stage's CM offset still had a 4.7 mV sd, now led by the current ratios that
+  the CM loop compares (MCD against MNL 2.5 mV, MCT against MT 2.2 mV) rather than by the trio.
+- **An error amplifier on the tracking gate was dropped.** A five-transistor LVT PMOS amplifier
+  between vcmc and the tracking gates (its tail from vbp, so scaled by lp), with the gates also fed
+  from vcmc through a 1 pF MIM for the fast path, cut the held-p2 error to sd 1.8 mV (worst 7.3 mV,
+  both modes, ss_cold) with 2.6 to 4.7 mV of systematic offset (the pair's drains sit 0.15 V apart).
+  Its slow path met its bar (DC gain 48 to 55, pole 5.5 to 25 kHz: gain-bandwidth 0.18 of the CM
+  crossover). But in the switched stage (step_lp, ss_cold) the output CM came to rest at 1.02 V in
+  p2 and 0.16 V in p1, the outputs clipped (settle_lp 35%), and mode_change lost 7 samples. Cause:
+  an integrator on vcmc nulls the cycle's average of vcmc - vcmref, which contains p1 and the CM
+  dip while the outputs slew (0.3 V at ss_cold, low power), not the value at the sampling instant;
+  and its weak-inversion pair saturates on that dip, so it balances a weighted sign, not a mean.
+- **Composite diodes drift with the corner.** MCD as three series devices (3 x 6 fingers of 4/2 um,
+  nine times the area) under a cascode: the vcmn mirror ratio spread 4.5% over the locked corners
+  and modes, against 0.5% for one device under the same cascode. An MCD of L 4 um against the
+  load's L 2 um gave a 30% ratio error (vcmc departure 425 mV at ss_cold, low power). Kept: one
+  device, the load and the diode at the same L (3 um), the diode under a cascode (MCDC).
+- **A longer load slowed the local CM loop.** The load and MCD at L 4 um (4.5 times the gate on
+  vcmn): pm_s1cm_fast 41.6 deg at ff_cold and settle_fast 0.112% at ss_hot. L 3 um: 55.1 deg and
+  0.0043%.
+- **The tail at L 1 um changed the mode ratio.** MT and MCT at L 1 um (W/L kept, four times the
+  area): the tail carried 32% less current in fast mode than at L 0.5 um, and the L 1 um devices
+  against the L 0.5 um bias diode gave 16% less in low power than an eighth of that
+  (settle_lp_500ns 0.26%). Kept: L 0.5 um; MT 50 and MCT 12 fingers put the first stage's CM
+  within -7 to +3 mV of its target over the locked corners.
+- **A stack of short devices is weaker than one.** The replica MRN as 3 series x 6 fingers
+  (W/L of two fingers, nine times the area) set vr1 5 to 15 mV high (the tracking share 0.37 at
+  ss_cold, low power). 3 x 7: within 2 mV of the single device at every corner in fast mode.
+- **The composite replicas' loops lost their margin.** With MRN and MDR as composites (ten times
+  the gate) the replica follower loops had 41.8 deg (ota_rep, low power, ss_cold) and 48 deg
+  (bias_rep). A wider follower load (MRQ 4 um) made it worse (35.7 deg), 0.5 pF at rd alone gave
+  41 to 45 deg. Fix: a lead-lag network at rd and rdb (10 kohm of res_high_po and 1 pF), and MCR's
+  larger gate fed through a triode MOS (MRI, about 150 kohm): 67 to 103 deg.
+- **The tracking pair's noise.** With gm_t 1.2 to 1.5 times gm2, noise_fast read 346.8 uV at
+  ff_cold, 125 C (Cc 3.6 pF, schematic). Cc 4.0 pF and the load at L 3 um: 330.8 uV; Cc 4.4 pF gave
+  336 uV but settle_lp_500ns 0.10%.
+- **Low-power power.** The load at 54 fingers with 8 driver and 10 tracking fingers gave power_lp
+  0.2438 mW at tt (of 0.25). 48 fingers with 7 and 9: pm_dm_lp 62.5 deg and noise_lp 340.6 uV. Kept:
+  51 fingers with 8 and 9, and the tail at 50 fingers: 129.8 uA held at tt in low power.
+- **A smaller sense tail cost the local loop.** MCT 8 fingers with MCD at two fingers:
+  pm_s1cm_fast 48.2 deg at ff_cold. Not used.
