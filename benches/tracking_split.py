@@ -28,6 +28,9 @@ Figures (fast mode plain, low power with lp_ in front), per share (m10 = -10 %, 
   ts_S_dep_mv      vcmc - vcmref
 and ts_trk_share_p10_pct / _m10_pct (the tracking pair's share of the injected current at
 +-10 %), ts_idle_share_pct (the tracking pair's idle current over the loads' at x = 0),
+ts_cm_slope_mv_per_pct (the output CM's change per 1 % of load mismatch, from -10 to +10 %),
+ts_gm_t_ms (the tracking pair's transconductance seen from vcmc over the same span, both sides:
+its current change over vcmc's change),
 ts_return_mv (the CM at the second x = 0 step against the first), ts_worst_drift_mv (the largest
 CM drift over a step's last two cycles). The table of every step is written to
 $SIGNOFF_DIR/tracking_split_fast.csv and tracking_split_lp.csv (doc/tracking_split.py turns them
@@ -258,8 +261,10 @@ def main():
                 print(f"{pre}ts_{lab}_{name} = {r[key]:.6g}")
         for lab in ("p10", "m10"):
             print(f"{pre}ts_trk_share_{lab}_pct = {first[lab]['trk_share_pct']:.6g}")
-        r0 = rows[0]
+        r0, hi, lo = rows[0], first["p10"], first["m10"]
         print(f"{pre}ts_idle_share_pct = {100 * r0['i_tk_ua'] / r0['i_ld_ua']:.6g}")
+        print(f"{pre}ts_cm_slope_mv_per_pct = {(hi['cm_err_mv'] - lo['cm_err_mv']) / 20:.6g}")
+        print(f"{pre}ts_gm_t_ms = {(hi['d_trk_ua'] - lo['d_trk_ua']) / (hi['d_vcmc_mv'] - lo['d_vcmc_mv']):.6g}")
         print(f"{pre}ts_worst_drift_mv = {max(r['drift_mv'] for r in rows):.6g}")
     sys.exit(1 if failed else 0)
 

@@ -21,7 +21,9 @@ It simulates nothing: it reads
 - spice/vensettle.spice (the stage's ports), signoff/*.toml (rows, limits, corners) and
   doc/core.png (make core-png), here;
 - optionally --sweep DIR, one or more `signoff sim ... --out DIR` folders of make sweep: mismatch
-  samples (offset_mv of step_fast and step_lp) and runs at another reference current (icm).
+  samples (offset_mv of step_fast and step_lp), runs at another reference current (icm), and the
+  tracking split (tracking_split, with its comparison copy tracking_split_cut: the table and
+  doc/ds_tracking_split.png, through doc/tracking_split.py).
 A figure that a run should hold and does not is an error: the generator prints every such figure
 and exits 1, and writes nothing. What was not run at all (a bench that the run's configuration
 does not have yet, a sweep not given) is said in words in the document.
@@ -688,6 +690,69 @@ def stats(xs):
 
 
 # ---------------------------------------------------------------------------------------------
+# The tracking transistors' worth (make sweep's tracking_split, and tracking_split_cut for the
+# comparison copy; doc/tracking_split.py reads the bench's files and makes the table and the plot)
+
+TRACKING_PNG = "ds_tracking_split.png"
+
+
+def tracking_section(w, sweeps):
+    """The section's text; returns the plot to draw once nothing is missing: a function of the
+    output folder, or None. A sweep folder whose name ends in _cut is the comparison copy."""
+    sys.path.insert(0, os.path.join(ROOT, "doc"))
+    import tracking_split as ts
+    runs = [r for r in sweeps if ts.corners(r.path)]
+    design = [r for r in runs if not os.path.basename(os.path.normpath(r.path)).endswith("_cut")]
+    cut = [r for r in runs if os.path.basename(os.path.normpath(r.path)).endswith("_cut")]
+    w("## The tracking transistors' worth")
+    w("")
+    if not design:
+        w("How a second-stage load mismatch splits between the tracking transistors, the drivers and the "
+          "CMFB's residual comes from the sweep (make sweep, tracking_split) and is not yet recorded here.")
+        w("")
+        return None
+    run, series = design[0], []
+    corner = "tt" if "tt" in ts.corners(run.path) else ts.corners(run.path)[0]
+    for label, r, ls in [("design", run, "-")] + [("comparison copy", c, "--") for c in cut[:1]]:
+        try:
+            series.append((label, ts.read(r.path, corner), ls))
+        except (OSError, ValueError) as e:
+            missing(str(e))
+            return None
+    w(f"A deliberate common-mode error of the second stage's PMOS loads (MLA, MLB): beside each load a "
+      f"current source of a share of that load's own current, both sides alike, in the switched stage "
+      f"(step bench timing, inputs at mid-scale), measured at the sampling instant once the output CM has "
+      f"settled, at {corner}. The injected current splits into the tracking pair's change (MTA + MTB), the "
+      f"drivers' change (MN2A + MN2B) and a remainder that neither carries (the loads' own output "
+      f"conductance, and the CMFB's and capacitors' share): the CMFB's residual. Currents are both sides "
+      f"together, changes against the first share-0 step. The passive CMFB's capacitors carry no DC "
+      f"current, so once settled an imbalance can only be carried by devices whose current moves with "
+      f"the output CM: the tracking pair takes most of it while vcmc can steer it, and what the "
+      f"pair's transconductance sets is the price, vcmc's departure and with it the output CM error "
+      f"per 1% of mismatch.")
+    w("")
+    for line in ts.table(series[0][1]):
+        w(line)
+    w(f"Run: {describe(run)}, spec/tracking_split/{corner}; netlist: {ts.netlist(run.path, corner)}.")
+    w("")
+    if len(series) > 1:
+        w("The comparison copy (its tracking pair's share cut to the first cut's), dashed in the plot:")
+        w("")
+        for line in ts.table(series[1][1]):
+            w(line)
+        w(f"Run: {describe(cut[0])}, spec/tracking_split/{corner}; netlist: {ts.netlist(cut[0].path, corner)}.")
+        w("")
+    w(f"![a second-stage load mismatch: where its current goes]({TRACKING_PNG})")
+    w("")
+    runs_text = "; ".join(r.path for r in [run] + cut[:1])
+
+    def draw(out):
+        ts.plot(series, os.path.join(out, TRACKING_PNG),
+                f"Second-stage load mismatch: where the current goes ({corner})", "Runs: " + runs_text)
+    return draw
+
+
+# ---------------------------------------------------------------------------------------------
 # The sampler's area, an estimate (it is not drawn)
 
 PITCH_ADD_UM = 2.0  # a MIM unit's pitch over its plate: the bottom plate's enclosure and spacing
@@ -1314,6 +1379,7 @@ def main():
     w("")
     w(f"Run: whole run ({V}), mode_change run.log; netlist: {say_netlist(vrun.netlist('mode_change', 'tt')) or '?'}.")
     w("")
+    draw_tracking = tracking_section(w, sweeps)
 
     # -- model
     w("## The model")
@@ -1352,6 +1418,8 @@ def main():
     for fn, fnc, title, files, short in plots:
         fnc(model, os.path.join(args.out, fn), short, f"{model.run_of('tt')}; files {files}")
     small_copy(core_png, os.path.join(args.out, "ds_core.png"))
+    if draw_tracking:
+        draw_tracking(args.out)
     if MISSING:
         return fail()
     with open(os.path.join(args.out, "datasheet.md"), "w") as f:

@@ -66,9 +66,14 @@ def table(data):
     lines = []
     for mode, title in MODES:
         rows = data[mode]
+        hi = next(r for r in rows if r["share_pct"] == 10)
+        lo = next(r for r in rows if r["share_pct"] == -10)
         lines += [f"{title.capitalize()}: loads {g(rows[0]['i_ld_ua'], 4)} uA and tracking pair "
                   f"{g(rows[0]['i_tk_ua'], 4)} uA at share 0 (both sides), an idle share of "
-                  f"{g(100 * rows[0]['i_tk_ua'] / rows[0]['i_ld_ua'])}%.", "",
+                  f"{g(100 * rows[0]['i_tk_ua'] / rows[0]['i_ld_ua'])}%; from -10 to +10% the output CM "
+                  f"moves {g((hi['cm_err_mv'] - lo['cm_err_mv']) / 20)} mV per 1% of mismatch, and the "
+                  f"tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is "
+                  f"{g((hi['d_trk_ua'] - lo['d_trk_ua']) / (hi['d_vcmc_mv'] - lo['d_vcmc_mv']))} mS.", "",
                   "| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) "
                   "| drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) "
                   "| tracking pair's share (%) | CM drift, last two cycles (mV) |",

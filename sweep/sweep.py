@@ -12,6 +12,11 @@ judges nothing itself: a row's status is signoff's, printed word for word; the o
 (mean, sigma, worst) are arithmetic on the samples' values for rows that have no limit.
 A sweep that did not run, or whose command failed or left no values, is written down as such.
 SWEEP_J sets signoff's -j (default 2).
+A sweep named in PATCHED runs on a copy of the tree with a patch applied (the tracking split's
+comparison): the tree's tracked files as they stand, copied to build/sweep/NAME.tree, patched
+(patch -p1), rebuilt there (make netlists layout) and simulated there, its results in
+build/sweep/NAME like any sweep's. Where the patch is not in the tree the sweep is recorded as not
+run, with that reason, and `run` exits non-zero.
 """
 import csv
 import datetime
@@ -19,6 +24,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -51,7 +57,19 @@ SWEEPS = [
     ("model_corners", "The model against the transistors at sf, fs and ff at 125 C", ["model"],
      ["--corner", "sf,fs,ff_125", "--samples", "0"],
      "core extracted (ota, cmfb, bias), sampler schematic"),
+    ("tracking_split", "The tracking transistors' worth: a second-stage load mismatch of -10 to +10% "
+     "and where its current goes, at the four locked corners", ["tracking_split"],
+     ["--corner", LOCKED, "--samples", "0"], "core extracted (ota, cmfb, bias), sampler schematic"),
+    ("tracking_split_cut", "The same on a copy whose tracking pair's share is cut to the first cut's "
+     "(the comparison)", ["tracking_split"], ["--corner", LOCKED, "--samples", "0"],
+     "the patched copy's core extracted (ota, cmfb, bias), sampler schematic"),
 ]
+
+# Sweeps run on a patched copy of the tree: name -> its patch (patch -p1, from the tree's top).
+# The comparison's patch cuts the tracking pair MTA/MTB back to the first cut's share of the
+# second stage, in the schematic and the drawn core alike; it is written once the pair's new
+# sizes are fixed.
+PATCHED = {"tracking_split_cut": "sweep/tracking_first_cut.patch"}
 
 # Rows whose figures are the datasheet's offset: no limit, summarised as mean, sigma and worst.
 OFFSET_ROWS = ["offset_fast", "offset_lp"]
@@ -61,9 +79,33 @@ MISS_WORDS = ("missed", "failed", "not measured")   # signoff's row-line words f
 def command(name):
     for n, _, benches, args, _ in SWEEPS:
         if n == name:
+            out = os.path.join(ROOT, OUT, name) if name in PATCHED else f"{OUT}/{name}"
             return (["signoff", "sim", CONFIG] + benches + args
-                    + ["-j", os.environ.get("SWEEP_J", "2"), "--out", f"{OUT}/{name}"])
+                    + ["-j", os.environ.get("SWEEP_J", "2"), "--out", out])
     raise SystemExit(f"sweep.py: no sweep named {name}")
+
+
+def patched_copy(name, log):
+    """The patched copy of the tree for sweep NAME, built; (folder, None) or (None, the reason)."""
+    patch = PATCHED[name]
+    if not os.path.isfile(os.path.join(ROOT, patch)):
+        return None, (f"{patch} is not in the tree (the comparison's patch, written once the tracking "
+                      "pair's new sizes are fixed)")
+    copy = os.path.join(ROOT, OUT, name + ".tree")
+    shutil.rmtree(copy, ignore_errors=True)
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True)
+    for f in files.stdout.split("\0"):
+        if f and os.path.lexists(os.path.join(ROOT, f)):
+            os.makedirs(os.path.dirname(os.path.join(copy, f)), exist_ok=True)
+            shutil.copy2(os.path.join(ROOT, f), os.path.join(copy, f), follow_symlinks=False)
+    for step in (["patch", "-p1", "-d", copy, "-i", os.path.join(ROOT, patch)],
+                 ["make", "-C", copy, "netlists", "layout"]):
+        log.write("$ " + " ".join(step) + "\n")
+        p = subprocess.run(step, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log.write(p.stdout)
+        if p.returncode != 0:
+            return None, f"`{' '.join(step)}` exited {p.returncode} (see {OUT}/{name}.log)"
+    return copy, None
 
 
 def now():
@@ -90,12 +132,21 @@ def run(names):
         meta = {"command": " ".join(cmd), "start": now(), "tree": tree()}
         print(f"== sweep {name}: {meta['command']}", flush=True)
         with open(f"{OUT}/{name}.log", "w") as log:
-            p = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            for line in p.stdout:
-                sys.stdout.write(line)
-                log.write(line)
-                log.flush()
-            rc = p.wait()
+            cwd, why = ROOT, None
+            if name in PATCHED:
+                meta["patch"] = PATCHED[name]
+                cwd, why = patched_copy(name, log)
+            if why:
+                print(f"sweep.py: {name} not run: {why}", flush=True)
+                rc = 1
+                meta["not_run"] = why
+            else:
+                p = subprocess.Popen(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                for line in p.stdout:
+                    sys.stdout.write(line)
+                    log.write(line)
+                    log.flush()
+                rc = p.wait()
         meta.update(end=now(), exit=rc)
         with open(f"{OUT}/{name}.json", "w") as f:
             json.dump(meta, f, indent=1)
@@ -151,7 +202,13 @@ def sweep_section(name, title, netlist, rows):
         return out + [f"Not run: `{' '.join(command(name))}` was not started in this session (see "
                       "'What was not run').", ""], misses
     meta = json.load(open(meta_path))
-    out += [f"Command: `{meta['command']}`", "",
+    if "not_run" in meta:
+        return out + [f"Not run ({meta['start']}): {meta['not_run']}. Its command would be "
+                      f"`{meta['command']}`" + (f", on a copy of the tree with {meta['patch']} applied"
+                                                 if "patch" in meta else "") + ".", ""], \
+            misses + [f"| {name} | (the whole sweep) | - | - | not run | {meta['not_run']} |"]
+    out += [f"Command: `{meta['command']}`" + (f", run in a copy of the tree with {meta['patch']} applied "
+                                                f"({OUT}/{name}.tree)" if "patch" in meta else ""), "",
             f"Run {meta['start']} to {meta['end']} ({minutes(meta)} min), exit status {meta['exit']} "
             "(signoff sim exits 1 when a row is missed); netlist: {netlist}.".replace("{netlist}", netlist)
             + (f" Tree: {meta['tree']}." if "tree" in meta else ""), ""]
@@ -230,7 +287,27 @@ def sweep_section(name, title, netlist, rows):
                     out.append(f"- {r} at {c}: mean {fmt(mean)} mV, sigma {fmt(sig)} mV (n-1), worst {fmt(wv)} mV "
                                f"({ww}), {n} samples.")
             out.append("")
+    if any(n == name and "tracking_split" in b for n, _, b, _, _ in SWEEPS):
+        out += tracking_tables(name)
     return out, misses
+
+
+def tracking_tables(name):
+    """The tracking_split bench's table at each corner of the sweep (doc/tracking_split.py)."""
+    sys.path.insert(0, os.path.join(ROOT, "doc"))
+    import tracking_split as ts
+    run = os.path.join(ROOT, OUT, name)
+    out = []
+    cs = ts.corners(run)
+    if not cs:
+        return ["**No tracking_split run folder** under this sweep's spec/.", ""]
+    for c in cs:
+        out += [f"### {c}: where a second-stage load mismatch's current goes ({ts.netlist(run, c)})", ""]
+        try:
+            out += ts.table(ts.read(run, c))
+        except (OSError, ValueError) as e:
+            out += [f"**No table at {c}**: {e}", ""]
+    return out
 
 
 def doc():

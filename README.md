@@ -189,13 +189,20 @@ loop_lp (Middlebrook injection held in p2), noise_fast/noise_lp (the sampled par
 capacitances measured at the corner, with the held-p1 .noise beside it, plus the p2 noise), icm
 (input CM window), ota_dc (OTA DC gain), switches (TG on-resistance and time constants),
 cmfb_check (the CMFB cell alone), mode_change (the samples to discard after lp changes, both
-ways), bias_legs (the bias cell alone: its leg currents in both modes). inner_loops
+ways), bias_legs (the bias cell alone: its leg currents in both modes), overrange_fast/overrange_lp
+(a 110% sample, then a full-scale sample of the other sign, both ways round, from a supply ramp:
+the full-scale sample's settling error, the output CM at and after the over-range sample). inner_loops
 (benches/inner_loops.py, a command bench) gives the three loops inside the cells a loop-gain bench
 each: the first stage's local CM loop and the replica follower loops of the OTA and the bias, each
 broken by a Middlebrook probe at the gates that one net drives, in a copy of the cells that
 signoff gives (schematic or extraction), the stage held in p2 (held_p2.inc, shared with
 loop.inc). model (benches/model.py, a command bench) fits the Python model at the corner and
-compares it with one transistor step a mode (section Model).
+compares it with one transistor step a mode (section Model). Outside CI, in the sweep's
+configuration: tracking_split (benches/tracking_split.py, a command bench; make sweep runs it)
+puts a common-mode error of -10 to +10% into the second stage's PMOS loads and measures, in the
+switched stage, where the injected current goes: the tracking pair, the drivers, the remainder
+(the CMFB's residual), with the output CM error and vcmc's departure; doc/tracking_split.py turns
+its files into a table and a plot.
 
 Planted faults, in `tests/faults/`: two circuit slips and a layout slip.
 - The sampler's p1e switches left at the first cut's size (fails gain_err_fast at ss_hot; the
