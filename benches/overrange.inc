@@ -1,6 +1,8 @@
 * overrange.inc: the vensettle over-range bench (issue 11, part 7), shared by overrange_fast.sp and
-* overrange_lp.sp. The SAR's sources can overshoot: a sample of 110% of full scale (the output
-* clips) followed by a full-scale sample of the other sign, both ways round.
+* overrange_lp.sp. The SAR's sources can overshoot: a sample of 110% of full scale followed by a
+* full-scale sample of the other sign, both ways round. The 110% output (+-0.44 V a side) stays
+* inside the second stage's swing: it falls at most 0.021% short of twice its input at the four
+* corners (ovp_short_pct, ovn_short_pct; signoff sim of 2026-12-25 22:23, extracted core).
 * The deck sets: tper (period), tp1 (p1 width), tp2 (p2 width), tsmp (sampling instant after the
 * 50% point of p2's rising edge), nst (start-up cycles, even), nrec (samples watched after each
 * over-range sample, even), lpmode (0 fast, 1 low power). Widths and instants are between 50%
