@@ -29,7 +29,9 @@ def folder(run, corner):
 
 def corners(run):
     d = os.path.join(run, "spec", BENCH)
-    return sorted(n for n in os.listdir(d) if "_sample_" not in n) if os.path.isdir(d) else []
+    order = ["tt", "ss_cold", "ss_hot", "ff_cold"]  # the locked corners first, in the limits' order
+    names = [n for n in os.listdir(d) if "_sample_" not in n] if os.path.isdir(d) else []
+    return sorted(names, key=lambda n: (order.index(n) if n in order else len(order), n))
 
 
 def read(run, corner):

@@ -73,3 +73,19 @@ configuration as on main at 10ae111, sweep/vensettle_sweep.toml's corners and ro
 values.csv): mismatch_cm at ss_cold, the worst of 200 samples is 59.80 mV against 60 (sample
 193: output CM 0.8408 V, vcmc 58.8 mV below vcmref); the next are 51.7 mV (sample 49) and 44.9 mV
 (sample 180), with a mean of 10.6 mV. The sign-off's 20 samples reach 30.4 mV there.
+
+**The tracking split** (sweeps tracking_split and tracking_split_cut; benches/tracking_split.py).
+The passive CMFB's capacitors carry no DC current, so once the CM has settled a load imbalance
+can only go into devices whose current follows the output CM. At the four locked corners the
+tracking pair took 94.9 to 97.4% of +-10% of the loads' current, the drivers 0.9 to 3.9%
+(run tracking_split of 2026-12-25 22:43, extracted core, both modes). The pair's size shows in
+the price more than in the share: a test of the patched-copy path, run through sweep.py's own
+functions at tt with the planted fault's patch (tests/faults/tracking_third_width.patch, the pair
+at a third of its width) standing in for the comparison's patch, 2026-12-25 22:37, extracted
+core, gave a share of 95.4% at +10% (97.3% in the design), an output CM 110 mV above 0.9 V at
+share 0 (13.2 mV) and 2.66 mV of output CM per 1% of mismatch (1.67 mV) in fast mode; 53.3 mV
+(0.12 mV) and 1.47 mV per 1% (1.23 mV) in low power. So the comparison with the first cut's share
+is to be read in the CM columns (output CM error, vcmc's departure, mV per 1%) and in the idle
+share, as much as in the tracking pair's share. The remainder's resolution is about 0.1 uA (the
+low-power rows at +-2% move by that much between neighbouring steps; the CM drift over a step's
+last two cycles is at most 0.03 mV).
