@@ -79,7 +79,8 @@ MISS_WORDS = ("missed", "failed", "not measured")   # signoff's row-line words f
 def command(name):
     for n, _, benches, args, _ in SWEEPS:
         if n == name:
-            out = os.path.join(ROOT, OUT, name) if name in PATCHED else f"{OUT}/{name}"
+            # a patched sweep runs in its copy, build/sweep/NAME.tree: its folder is ../NAME from there
+            out = f"../{name}" if name in PATCHED else f"{OUT}/{name}"
             return (["signoff", "sim", CONFIG] + benches + args
                     + ["-j", os.environ.get("SWEEP_J", "2"), "--out", out])
     raise SystemExit(f"sweep.py: no sweep named {name}")
