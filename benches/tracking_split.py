@@ -11,9 +11,9 @@ bench's timing), where the injected current goes.
 It reads the cells as signoff gives them ($SIGNOFF_NETLIST: the drawn cells extracted unless
 --schematic), writes a copy with six ammeters in the ota, picked by nets, never by device names
 (an extraction renumbers them):
-  loads     pfet, gate vbp, a terminal on outp/outn   -> vam_ldp/vam_ldn (device to output)
-  tracking  nfet, gate vcmc, a terminal on outp/outn  -> vam_tkp/vam_tkn (output to device)
-  drivers   nfet, any other gate but a supply, a terminal on outp/outn -> vam_drp/vam_drn
+  loads     pfet, a channel end on outp/outn           -> vam_ldp/vam_ldn (device to output)
+  tracking  nfet on an output, its gate net on both sides (vcmc) -> vam_tkp/vam_tkn (output to device)
+  drivers   nfet on an output, its gate net on one side only (o1a, o1b) -> vam_drp/vam_drn
 A MOS with its gate on a supply and a terminal on an output (an off dummy) stays on the output and
 is counted; any other device class on an output fails the run (it would carry current that no
 ammeter sees). Both modes are run one after the other at signoff's corner.
@@ -66,17 +66,60 @@ def label(x):
     return "0" if x == 0 else ("p" if x > 0 else "m") + str(abs(x))
 
 
+def mos_on_output(low):
+    """For a device line of subckt ota: (kind, gate, index of its channel end on an output) for a
+    MOS with one channel end on outp or outn, None for any other line; fails where no ammeter
+    would see a current into an output."""
+    if low[0].startswith("*") or not any(t in OUTS for t in low[1:] if "=" not in t):
+        return None
+    if not (low[0][0] in "mx" and len(low) > 5 and "fet" in low[5]):
+        # capacitors (Cc, wiring) stay on the output; anything else would carry current
+        if low[0][0] not in "cx" or (low[0][0] == "x" and "cap" not in " ".join(low)):
+            raise Failed("ota: a device on an output that no ammeter sees: " + " ".join(low))
+        return None
+    ends = [i for i in (1, 3) if low[i] in OUTS]
+    if len(ends) > 1:
+        raise Failed("ota: a MOS with both channel ends on outputs: " + " ".join(low))
+    if not ends:
+        return None               # only its gate (or bulk) on an output: no DC current
+    return ("pfet" if "pfet" in low[5] else "nfet"), low[2], ends[0]
+
+
 def probed_cells(text):
-    """The cells with the six ammeters in subckt ota, and the finger counts of each class."""
+    """The cells with the six ammeters in subckt ota, the MOS lines of each class and the gate
+    nets found. Classes by structure, not by names: every PMOS with a channel end on an output is
+    a load; among the NMOS, a gate net shared by the outp and outn sides is the tracking pair's
+    (MTA/MTB share vcmc, or whatever drives them), a gate net of one side only is a driver's
+    (MN2A on o1a, MN2B on o1b). A MOS gated by a supply is an off dummy and stays on the output."""
     lines = []
     for line in text.splitlines():  # join continuation lines: a device is one line here
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
+    # pass 1: the NMOS gate nets on each output
+    gates, sub = {net: set() for net in OUTS}, None
+    for line in lines:
+        low = line.lower().split()
+        if low[:1] == [".subckt"]:
+            sub = low[1]
+        elif low[:1] == [".ends"]:
+            sub = None
+        elif sub == "ota" and low:
+            m = mos_on_output(low)
+            if m and m[0] == "nfet" and m[1] not in SUPPLIES:
+                gates[low[m[2]]].add(m[1])
+    shared = gates["outp"] & gates["outn"]
+    own = {net: gates[net] - shared for net in OUTS}
+    if len(shared) != 1 or not all(own.values()):
+        raise Failed(f"ota: NMOS gate nets on the outputs {gates}: expected one shared by both "
+                     "sides (the tracking pair) and each side's own (the drivers)")
+    found = {"tracking gate": sorted(shared)[0], "driver gates": sorted(own["outp"] | own["outn"])}
+    # pass 2: move each class's channel end to its ammeter's node
     count = {f"{c}{s}": 0 for c in ("ld", "tk", "dr") for s in "pn"}
     count["dummy"] = 0
-    out, sub = [], None
+    load_gates = set()
+    out = []
     for line in lines:
         tok = line.split()
         low = [t.lower() for t in tok]
@@ -90,33 +133,17 @@ def probed_cells(text):
                 out.append(f"vam_tk{s} {net} {net}_tk 0")
                 out.append(f"vam_dr{s} {net} {net}_dr 0")
             sub = None
-        elif sub == "ota" and low and not low[0].startswith("*") and \
-                any(t in OUTS for t in low[1:] if "=" not in t):
-            is_mos = low[0][0] in "mx" and len(low) > 5 and "fet" in low[5]
-            if not is_mos:
-                # capacitors (Cc, wiring) stay on the output; anything else would carry current
-                if low[0][0] not in "cx" or (low[0][0] == "x" and "cap" not in line.lower()):
-                    raise Failed(f"ota: a device on an output that no ammeter sees: {line}")
-            else:
-                g = low[2]
-                ends = [i for i in (1, 3) if low[i] in OUTS]
-                if len(ends) > 1:
-                    raise Failed(f"ota: a MOS with both channel ends on outputs: {line}")
-                if not ends:
-                    pass                  # only its gate (or bulk) on an output: no DC current
-                elif g in SUPPLIES:
+        elif sub == "ota" and low:
+            m = mos_on_output(low)
+            if m:
+                kind, g, i = m
+                net = low[i]
+                if g in SUPPLIES:
                     count["dummy"] += 1
                 else:
-                    if "pfet" in low[5] and g == "vbp":
-                        cls = "ld"
-                    elif "nfet" in low[5] and g == "vcmc":
-                        cls = "tk"
-                    elif "nfet" in low[5]:
-                        cls = "dr"
-                    else:
-                        raise Failed(f"ota: a MOS on an output of no known class: {line}")
-                    i = ends[0]
-                    net = low[i]
+                    cls = "ld" if kind == "pfet" else ("tk" if g in shared else "dr")
+                    if kind == "pfet":
+                        load_gates.add(g)
                     tok[i] = f"{net}_{cls}"
                     count[cls + OUTS[net]] += 1
                     line = " ".join(tok)
@@ -124,7 +151,8 @@ def probed_cells(text):
     for k, n in count.items():
         if k != "dummy" and n == 0:
             raise Failed(f"ota: no MOS found for ammeter class {k}")
-    return "\n".join(out) + "\n", count
+    found["load gates"] = sorted(load_gates)
+    return "\n".join(out) + "\n", count, found
 
 
 def timing(deck):
@@ -229,12 +257,13 @@ def main():
         if not os.environ.get(v):
             sys.exit(f"tracking_split: {v} is not set (run it through signoff)")
     try:
-        text, count = probed_cells(open(NETLIST).read())
+        text, count, found = probed_cells(open(NETLIST).read())
     except Failed as e:
         sys.exit(f"tracking_split: {e}")
     with open(os.path.join(WORK, "cells_probed.spice"), "w") as f:
         f.write(text)
-    print("tracking_split: ammeter fingers " + ", ".join(f"{k} {n}" for k, n in count.items()))
+    print("tracking_split: MOS lines moved to each ammeter (an extraction has one a finger) " + ", ".join(f"{k} {n}" for k, n in count.items())
+          + "; " + "; ".join(f"{k} {', '.join(v) if isinstance(v, list) else v}" for k, v in found.items()))
     failed = False
     for mode, lpmode, stepdeck, nst, nhold in MODES:
         pre = "" if mode == "fast" else "lp_"
