@@ -262,7 +262,8 @@ def main():
         sys.exit(f"tracking_split: {e}")
     with open(os.path.join(WORK, "cells_probed.spice"), "w") as f:
         f.write(text)
-    print("tracking_split: MOS lines moved to each ammeter (an extraction has one a finger) " + ", ".join(f"{k} {n}" for k, n in count.items())
+    print("tracking_split: MOS lines moved to each ammeter (an extraction has one a finger) "
+          + ", ".join(f"{k} {n}" for k, n in count.items())
           + "; " + "; ".join(f"{k} {', '.join(v) if isinstance(v, list) else v}" for k, v in found.items()))
     failed = False
     for mode, lpmode, stepdeck, nst, nhold in MODES:
