@@ -10,15 +10,15 @@ Legs 1+1+2+4 x 1.25 uA into MPD: 10 uA fast, 1.25 uA with lp = 1 (MS2..MS4 open)
 vicm and vbpc hang on un-scaled 2.5 uA sinks: their level shifts are voltages that the mode must not change. Matched MOS: 4 um fingers, nf >= 2, ratios of finger counts.} 40 -180 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 40 500 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} 40 180 0 0 {name=p2 lab=lp}
-C {devices/opin.sym} 6180 200 0 0 {name=p3 lab=vbp}
-C {devices/opin.sym} 6180 360 0 0 {name=p4 lab=vbpc}
-C {devices/opin.sym} 6180 240 0 0 {name=p5 lab=vbnc}
-C {devices/opin.sym} 6180 320 0 0 {name=p6 lab=vicm}
-C {devices/opin.sym} 6180 280 0 0 {name=p7 lab=vcmref}
+C {devices/opin.sym} 6480 200 0 0 {name=p3 lab=vbp}
+C {devices/opin.sym} 6480 360 0 0 {name=p4 lab=vbpc}
+C {devices/opin.sym} 6480 240 0 0 {name=p5 lab=vbnc}
+C {devices/opin.sym} 6480 320 0 0 {name=p6 lab=vicm}
+C {devices/opin.sym} 6480 280 0 0 {name=p7 lab=vcmref}
 C {devices/iopin.sym} 40 0 0 1 {name=p8 lab=vdd}
 C {devices/iopin.sym} 40 680 0 1 {name=p9 lab=vss}
-N 40 0 5320 0 {}
-N 40 680 5760 680 {}
+N 40 0 5620 0 {}
+N 40 680 6060 680 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 120 100 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=vdd}
 T {MIP/MIN: inverter, lpb = not lp (lp is a static
 pin, decoded here: no logic block)} 250 80 0 0 0.2 0.2 {}
@@ -140,80 +140,105 @@ C {devices/lab_pin.sym} 3480 100 0 0 {name=l17 lab=vbp}
 N 3520 70 3520 0 {}
 N 3520 130 3520 260 {}
 N 3520 260 3520 390 {}
-N 3520 260 3980 260 {}
-C {devices/lab_wire.sym} 3700 260 0 0 {name=l18 lab=rdb}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3540 420 0 1 {name=MDR L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
-T {MDR: replica of the OTA drivers and tracking transistors (LVT,
-15 uA a finger): vcmref is their gate voltage at nominal current} 3580 440 0 0 0.2 0.2 {}
-N 3520 450 3520 680 {}
-N 3560 420 4020 420 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4000 260 0 0 {name=MRFB L=0.5 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+N 3520 260 3800 260 {}
+N 3800 260 4280 260 {}
+N 3800 260 3800 280 {}
+C {devices/lab_pin.sym} 3780 310 0 0 {name=l30 lab=vss}
+N 3800 340 3800 370 {}
+C {devices/lab_wire.sym} 3800 355 0 1 {name=l31 lab=rdbz}
+N 3800 430 3800 450 {}
+C {devices/lab_pin.sym} 3800 450 0 0 {name=l32 lab=vss}
+T {XRZRDB (res_high_po 0.69 x 20 um, about 10 kohm) and XCRRDB
+(MIM 22 x 22 um, about 1 pF): lead-lag at rdb, as at the OTA's rd.
+The replica loop had 48 deg with the composite MDR; with the
+network bias_rep >= 69.8 deg (lead).} 3840 295 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4000 260 0 0 {name=l18 lab=rdb}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3540 420 0 1 {name=MDRa L=0.5 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3540 500 0 1 {name=MDRb L=0.5 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3540 580 0 1 {name=MDRc L=0.5 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+T {MDRa, MDRb, MDRc: replica of the OTA's drivers and tracking transistors, as MRNa..MRNc in the OTA:
+three LVT units of 7 fingers of 4/0.5 um in series (rdb -> mdr_1 -> mdr_2 -> vss), gates vcmref:
+vcmref is their gate voltage at the replica's 30 uA. vcmref's own mismatch reaches the output CM
+one to one, so the replica has the OTA replica's area: 21 unit fingers, 10.5 times the old MDR's (lead).} 3620 465 0 0 0.2 0.2 {}
+N 3520 450 3520 470 {}
+C {devices/lab_wire.sym} 3520 460 0 1 {name=l28 lab=mdr_1}
+N 3520 530 3520 550 {}
+C {devices/lab_wire.sym} 3520 540 0 1 {name=l29 lab=mdr_2}
+N 3520 610 3520 680 {}
+N 3560 420 3600 420 {}
+N 3600 420 3600 500 {}
+N 3600 500 3600 580 {}
+N 3560 500 3600 500 {}
+N 3560 580 3600 580 {}
+N 3600 580 4280 580 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4300 260 0 0 {name=MRFB L=0.5 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {MRFB: follower that holds the replica drain rdb near the
-output CM (0.75..1.2 V), as in the OTA replica} 4120 240 0 0 0.2 0.2 {}
-N 4020 230 4020 0 {}
-N 4020 290 4020 420 {}
-N 4020 420 4020 520 {}
-N 4020 520 4020 550 {}
-C {devices/lab_wire.sym} 4020 340 0 1 {name=l19 lab=vcmref}
+output CM (0.75..1.2 V), as in the OTA replica} 4420 240 0 0 0.2 0.2 {}
+N 4320 230 4320 0 {}
+N 4320 290 4320 520 {}
+N 4320 520 4320 550 {}
+C {devices/lab_wire.sym} 4320 340 0 1 {name=l19 lab=vcmref}
 T {CDR (1 pF on vcmref) removed: replica follower loop 37 to 47 deg with it,
-72 to 80 deg without, like its twin in the OTA (FR-3, bench inner_loops)} 4060 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4000 580 0 0 {name=MRQB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+72 to 80 deg without, like its twin in the OTA (FR-3, bench inner_loops)} 4360 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4300 580 0 0 {name=MRQB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 T {MRQB: MRFB's small load, 2/8; vcmc sits
-within 14 mV of vcmref at every corner (DC harness)} 4120 560 0 0 0.2 0.2 {}
-N 3980 580 3980 520 {}
-N 3980 520 4020 520 {}
-N 4020 610 4020 680 {}
-C {sky130_fd_pr/res_high_po.sym} 4520 100 0 0 {name=RX W=0.69 L=248 model=res_high_po spiceprefix=X mult=1}
+within 14 mV of vcmref at every corner (DC harness)} 4420 560 0 0 0.2 0.2 {}
+N 4280 580 4280 520 {}
+N 4280 520 4320 520 {}
+N 4320 610 4320 680 {}
+C {sky130_fd_pr/res_high_po.sym} 4820 100 0 0 {name=RX W=0.69 L=248 model=res_high_po spiceprefix=X mult=1}
 T {RX: 0.69 x 248 um, about 117 kohm, I0 Rx 0.29 V (300 um before): vicm 60 mV
-higher, 90 mV from the input pair's window edge at ss_cold} 4630 80 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4500 100 0 0 {name=l20 lab=vss}
-N 4520 70 4520 0 {}
-N 4520 130 4520 230 {}
-C {devices/lab_wire.sym} 4520 180 0 1 {name=l21 lab=xn}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4500 260 0 0 {name=MA L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=xn}
+higher, 90 mV from the input pair's window edge at ss_cold} 4930 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4800 100 0 0 {name=l20 lab=vss}
+N 4820 70 4820 0 {}
+N 4820 130 4820 230 {}
+C {devices/lab_wire.sym} 4820 180 0 1 {name=l21 lab=xn}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4800 260 0 0 {name=MA L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=xn}
 T {MA: input-pair replica (LVT, bulk on source like the
-pair): vicm = vdd - I0 Rx - VSG} 4620 240 0 0 0.2 0.2 {}
-N 4480 260 4480 320 {}
-N 4480 320 4520 320 {}
-N 4520 290 4520 320 {}
-N 4520 320 4520 360 {}
-N 4520 360 4520 550 {}
-C {devices/lab_wire.sym} 4520 470 0 1 {name=l22 lab=vicm}
-N 4520 360 4880 360 {}
-N 4880 360 4880 390 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4880 420 0 0 {name=CDI model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+pair): vicm = vdd - I0 Rx - VSG} 4920 240 0 0 0.2 0.2 {}
+N 4780 260 4780 320 {}
+N 4780 320 4820 320 {}
+N 4820 290 4820 320 {}
+N 4820 320 4820 360 {}
+N 4820 360 4820 550 {}
+C {devices/lab_wire.sym} 4820 470 0 1 {name=l22 lab=vicm}
+N 4820 360 5180 360 {}
+N 5180 360 5180 390 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5180 420 0 0 {name=CDI model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 T {CDI: 2 pF MIM on vicm; the summing nodes join it in p1:
-with 1/gm of MA (about 20 kohm) a 40 ns time constant} 4990 400 0 0 0.2 0.2 {}
-N 4880 450 4880 680 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 4500 580 0 0 {name=MU1 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+with 1/gm of MA (about 20 kohm) a 40 ns time constant} 5290 400 0 0 0.2 0.2 {}
+N 5180 450 5180 680 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 4800 580 0 0 {name=MU1 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
 T {MU1: un-scaled 2.5 uA sink (4 fingers of
-MI0), the same in both modes} 4620 560 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4480 580 0 0 {name=l23 lab=iref}
-N 4520 610 4520 680 {}
-C {sky130_fd_pr/res_high_po.sym} 5320 100 0 0 {name=RY W=0.69 L=620 model=res_high_po spiceprefix=X mult=1}
+MI0), the same in both modes} 4920 560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4780 580 0 0 {name=l23 lab=iref}
+N 4820 610 4820 680 {}
+C {sky130_fd_pr/res_high_po.sym} 5620 100 0 0 {name=RY W=0.69 L=620 model=res_high_po spiceprefix=X mult=1}
 T {RY: 0.69 x 620 um, about 292 kohm: 0.44 V more drop than RX, which sets
-the pair VSD (0.25 V) and its margin to the lower window edge} 5430 80 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 5300 100 0 0 {name=l24 lab=vss}
-N 5320 70 5320 0 {}
-N 5320 130 5320 230 {}
-C {devices/lab_wire.sym} 5320 180 0 1 {name=l25 lab=yn}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5300 260 0 0 {name=MC L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
+the pair VSD (0.25 V) and its margin to the lower window edge} 5730 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5600 100 0 0 {name=l24 lab=vss}
+N 5620 70 5620 0 {}
+N 5620 130 5620 230 {}
+C {devices/lab_wire.sym} 5620 180 0 1 {name=l25 lab=yn}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5600 260 0 0 {name=MC L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
 T {MC: cascode replica (LVT, bulk on vdd like the cascodes):
-vbpc puts the cascode sources 0.25 V under the pair source} 5420 240 0 0 0.2 0.2 {}
-N 5280 260 5280 320 {}
-N 5280 320 5320 320 {}
-N 5320 290 5320 320 {}
-N 5320 320 5320 360 {}
-N 5320 360 5320 550 {}
-C {devices/lab_wire.sym} 5320 470 0 1 {name=l26 lab=vbpc}
-N 5320 360 5760 360 {}
-N 5760 360 5760 390 {}
-N 5760 360 6180 360 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5760 420 0 0 {name=CDC model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-T {CDC: 2 pF MIM on vbpc, filters the resistor noise} 5870 400 0 0 0.2 0.2 {}
-N 5760 450 5760 680 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 5300 580 0 0 {name=MU2 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+vbpc puts the cascode sources 0.25 V under the pair source} 5720 240 0 0 0.2 0.2 {}
+N 5580 260 5580 320 {}
+N 5580 320 5620 320 {}
+N 5620 290 5620 320 {}
+N 5620 320 5620 360 {}
+N 5620 360 5620 550 {}
+C {devices/lab_wire.sym} 5620 470 0 1 {name=l26 lab=vbpc}
+N 5620 360 6060 360 {}
+N 6060 360 6060 390 {}
+N 6060 360 6480 360 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6060 420 0 0 {name=CDC model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+T {CDC: 2 pF MIM on vbpc, filters the resistor noise} 6170 400 0 0 0.2 0.2 {}
+N 6060 450 6060 680 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 5600 580 0 0 {name=MU2 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+C {sky130_fd_pr/res_high_po.sym} 3800 310 0 0 {name=RZRDB W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 400 0 0 {name=CRRDB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 T {MU2: un-scaled 2.5 uA sink; its 0.15 V keeps it
-saturated (weak inversion, Vdsat 43 mV): vbpc not raised} 5420 560 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 5280 580 0 0 {name=l27 lab=iref}
-N 5320 610 5320 680 {}
+saturated (weak inversion, Vdsat 43 mV): vbpc not raised} 5720 560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5580 580 0 0 {name=l27 lab=iref}
+N 5620 610 5620 680 {}
