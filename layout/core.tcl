@@ -233,7 +233,8 @@ proc draw_bias {} {
     # Every size, here only (LVS holds them to the schematic):
     set wu 4.0         ;# every matched MOS finger W (um): the kit's models bin by finger width
     set lu 1.0         ;# the NMOS mirror's L: MI0 and the legs, 2-finger units of 4 / 1 um
-    set lm 0.5         ;# PMOS mirror, vbnc diode MBC, replica MDR/MRFB, MA, MC: L 0.5
+    set lm 0.5         ;# PMOS mirror, vbnc diode MBC, replica MDRa..c/MRFB, MA, MC: L 0.5
+    set lz 9.5        ;# RZRDB, 0.69 wide, folded once: Magic extracts l = 20.0 um
     set lq 8.0         ;# MRQB, the follower's small load: 2 / 8
     set lf 1.0         ;# MBL1/MBL2, the triode foot: 0.42 / 1
     set ls 0.15        ;# leg switches (W 2), MSB (W 1), inverter (MIN 0.5, MIP 1): minimum L
@@ -247,8 +248,8 @@ proc draw_bias {} {
     # vdd well and MA's own well, with tracks below and above; the cap band; the resistors under
     # the big caps. Tracks 0.5 apart; a ring 0.6 from the nearest track.
     set y1 4.125                             ;# N1: iref, lpb tracks at 0, 0.5; p+ ring at 1.1
-    set t1 [expr {$y1 + 3.35}]               ;# N1 drain tracks t1 .. t1 + 2.5, N2's t1 + 3 .. 4
-    set y2 [expr {$t1 + 7.35}]               ;# N2: p+ ring from y2 - 2.75 to y2 + 3.025
+    set t1 [expr {$y1 + 3.35}]               ;# N1 drain tracks t1 .. t1 + 2.5, N2's t1 + 3 .. 5
+    set y2 [expr {$t1 + 8.35}]               ;# N2: p+ ring from y2 - 2.75 to y2 + 3.025
     set t2 [expr {$y2 + 3.625}]              ;# N2 gate tracks t2 .. t2 + 2 (lp, shared with P)
     set y3 [expr {$t2 + 7.125}]              ;# P: gate tracks t2 + 2 .. 3.5, n+ rings at y3 - 3.025
     set t3 [expr {$y3 + 3.35}]               ;# P diffusion tracks t3 .. t3 + 2 (xn, shared)
@@ -279,19 +280,31 @@ proc draw_bias {} {
     foreach {net i} {vicm 0 vbpc 1 l2 2 l3 3 l4 4 vbp 5} {
         track $net [expr {$t1 + 0.5 * $i}] $y1 $t1
     }
-    # N2: MRQB, MDR, MRFB (LVT), the vbnc diode MBC over its triode foot MBL1/MBL2, MSB, MIN.
+    # N2: MRQB, the replica MDRa..c, MRFB (LVT), the vbnc diode MBC over its triode foot
+    # MBL1/MBL2, MSB, MIN. The replica is one diffusion of 21 fingers in series units, vss ->
+    # MDRc (7) -> mdr_2 -> MDRb (7) -> mdr_1 -> MDRa (7) -> rdb, a shorted dummy at each end.
+    set mdr {vss vss vss}
+    foreach {u n1 n2} {c mdr_2 vss b mdr_1 mdr_2 a rdb mdr_1} {
+        for {set k 0} {$k < 7} {incr k} {lappend mdr vcmref [expr {$k % 2 ? $n2 : $n1}]}
+    }
+    lappend mdr rdb rdb
     set mrfb vcmref
     for {set k 0} {$k < 6} {incr k} {lappend mrfb rdb vdd rdb vcmref}
     set xr2 [band 1.6 $y2 t 1.8 [list [list $nl 2.0 $lq 0 {vcmref vcmref vss}] \
-        [list $nl $wu $lm $pd {vss vcmref rdb vcmref vss}] [list $nl $wu $lm $pd $mrfb] \
+        [list $nl $wu $lm $pd $mdr] [list $nl $wu $lm $pd $mrfb] \
         [list $n $wu $lm $pd {ybc vbnc vbnc vbnc ybc}] [list $n 0.42 $lf 0 {ybc vbnc yb2 vbnc vss}] \
         [list $n 1.0 $ls 0 {yb2 lpb vss}] [list $n 0.5 $ls $pd {vss lp lpb}]]]
     ring 0.7 [expr {$y2 - 2.75}] [expr {$xr2 + 0.9}] [expr {$y2 + 3.025}] p
+    # RZRDB (rdb -> rdbz), right of the band, end contacts at its centre line: to rdb's track
+    # above, and on metal3 to CRRDB's top plate (below).
+    set xz 57.0
+    res 2 $lz $xz $y2 rdbz rdb
     set lo [expr {$t1 + 2.75}]; set hi [expr {$t2 + 2.25}]
-    foreach {net i} {ybc 0 yb2 1 vdd 2} {
+    foreach {net i} {ybc 0 yb2 1 vdd 2 mdr_2 3 mdr_1 4} {
         track $net [expr {$t1 + 3 + 0.5 * $i}] $lo $y2
     }
     track vss [expr {$y2 - 2.75}] $lo $y2
+    strap vss [expr {$y2 + 3.025}] {} $y2 $hi        ;# the replica's end dummy's gate, on the ring
     foreach {net i} {vbnc 0 lpb 1 vcmref 2 rdb 3} {
         track $net [expr {$t2 + 0.5 * $i}] $lo $hi
     }
@@ -326,12 +339,14 @@ proc draw_bias {} {
     ring 1.5 [expr {$yr - 2.2}] [expr {$xy + 1.5}] [expr {$yr + 33.75}] p
     lappend term(vss) [list 25.0 [expr {$yr - 2.2}]]
     strap xn [expr {$t3 + 2}]
-    # Caps: CDI (vicm) | CDC (vbpc) over the resistors, CDN (vbnc) over bands N2 and P; their
-    # bottom-plate contacts outward. Risers from the cap band: up to CDI and CDC, down to CDN, each
-    # top plate's via3 2 um from its plate (its metal3 1.34 um from any plate).
+    # Caps: CDI (vicm) | CDC (vbpc) over the resistors, CDN (vbnc) | CRRDB (rdbz) over bands N1,
+    # N2 and P; bottom-plate contacts outward but CDC's. Risers from the cap band: up to CDI and
+    # CDC, down to CDN and CRRDB, each top plate's via3 2 um from its plate (its metal3 1.34 um
+    # from any plate); CRRDB's top plate on metal3 from RZRDB at the band N2's centre line.
     set xdi 2.4; set xdc [expr {$xdi + 31.5 + 2}]      ;# CDI's and CDC's plates (left edges)
-    set xdn 26.2; set yq [expr {$tc - 24}]             ;# CDN's lower left corner
-    array set up {vss {10 30 60} vicm 20 vbpc 50 vbnc 40 yn {} vdd {}}
+    set xdn 2.0; set yq [expr {$tc - 24}]              ;# CDN's lower left corner
+    set xdr 27.0                                       ;# CRRDB's left edge, 1.34 from CDN's metal3
+    array set up {vss {10 18 30 60} vicm 20 vbpc 50 vbnc 14 yn {} vdd {}}
     foreach {net i} {vss 0 vicm 1 vbpc 2 vbnc 3 yn 4 vdd 5} {
         track $net [expr {$tc + 0.5 * $i}] [expr {$tc - 0.25}] 1e9 $up($net)
         set tcap($net) [expr {$tc + 0.5 * $i}]
@@ -343,14 +358,20 @@ proc draw_bias {} {
     set yc [expr {$yr + 1.12}]                         ;# CDI's and CDC's lower edge
     mim 31.5 $xdi $yc 1
     mim 31.5 $xdc $yc
-    mim 22 $xdn $yq
+    mim 22 $xdn $yq 1
+    mim 22 $xdr $yq 1
+    set xp [expr {$xdr + 22 + 2}]
+    via 1 $xz $y2; via 2 $xz $y2
+    rect m3 $xp [expr {$y2 - 0.15}] $xz [expr {$y2 + 0.15}]
+    via 3 $xp $y2
+    rect m4 [expr {$xdr + 20}] [expr {$y2 - 0.2}] [expr {$xp + 0.2}] [expr {$y2 + 0.2}]
     foreach {net yv yp} [list vicm [expr {$yc - 2}] [expr {$yc + 1.5}] vbpc [expr {$yc - 2}] \
             [expr {$yc + 1.5}] vbnc $tc [expr {$tc - 3.5}]] {
         set x $up($net)
         rise $x $tcap($net) $yv 4
         rect m4 [expr {$x - 0.2}] [expr {min($yv, $yp)}] [expr {$x + 0.2}] [expr {max($yv, $yp)}]
     }
-    foreach {x y} [list 10 [expr {$yc + 1}] 60 [expr {$yc + 1}] 30 [expr {$tc - 3}]] {
+    foreach {x y} [list 10 [expr {$yc + 1}] 60 [expr {$yc + 1}] 18 [expr {$tc - 3}] 30 [expr {$tc - 3}]] {
         rise $x $tcap(vss) $y 3                        ;# into a bottom plate
     }
     # Ports.
@@ -367,28 +388,41 @@ proc draw_bias {} {
 # ---- ota: two-stage Miller OTA (xschem/ota.sch) -------------------------------------------------
 # A row of several devices' fingers sharing diffusion, centred on xc. seq has one character a
 # finger: a letter is a device of devs (letter -> {a gate b}), - a dummy, | a break in the
-# diffusion (one empty column). Fingers alternate in direction, the first of each piece with its
-# a on the left, so neighbours share a diffusion; a dummy has both sides on its neighbour's net,
-# and its gate on devs' -, or on that net if - is = (a shorted dummy, which LVS drops). A column
-# that two neighbours see as different nets stops the script. Returns the pitch.
+# diffusion (one empty column). Each finger turns the side that its left neighbour's column has
+# to the left, so neighbours share a diffusion and a device with an odd count can end a piece
+# on its drain; the first finger of a piece has its a on the left, or its b after a < . A dummy
+# has both sides on its neighbour's net, and its gate on devs' -, or on that net if - is = (a
+# shorted dummy, which LVS drops). A finger that shares no net with its neighbour stops the
+# script. Returns the pitch.
 proc line {kind w l xc y seq devs side} {
     set p [expr {max($l + 0.29, 0.54)}]
-    set x [expr {$xc - ([string length $seq] + [regexp -all {\|} $seq]) * $p / 2}]
+    set x [expr {$xc - ([string length [string map {< ""} $seq]] + [regexp -all {\|} $seq]) * $p / 2}]
     foreach part [split $seq |] {
+        set flip [string match <* $part]
+        set part [string map {< ""} $part]
         set n [string length $part]
         set col [lrepeat [expr {$n + 1}] {}]
-        set o 0
+        set prev {}
         for {set i 0} {$i < $n} {incr i} {
             set c [string index $part $i]
             if {$c eq "-"} continue
             lassign [dict get $devs $c] a g b
-            foreach j [list $i [expr {$i + 1}]] e [expr {$o ? [list $b $a] : [list $a $b]}] {
-                if {[lindex $col $j] ni [list {} $e]} {
-                    error "line $part: column $j is [lindex $col $j] and $e"
-                }
-                lset col $j $e
+            if {$prev eq ""} {
+                set e [expr {$flip ? [list $b $a] : [list $a $b]}]
+            } elseif {$a eq $prev} {
+                set e [list $a $b]
+            } elseif {$b eq $prev} {
+                set e [list $b $a]
+            } else {
+                error "line $part: finger $i ($c) shares no net with $prev"
             }
-            set o [expr {!$o}]
+            foreach j [list $i [expr {$i + 1}]] v $e {
+                if {[lindex $col $j] ni [list {} $v]} {
+                    error "line $part: column $j is [lindex $col $j] and $v"
+                }
+                lset col $j $v
+            }
+            set prev [lindex $e 1]
         }
         foreach pass [split $part ""] {          ;# dummies take their neighbour's net
             for {set i 0} {$i < $n} {incr i} {
