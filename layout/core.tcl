@@ -115,6 +115,15 @@ proc mim {a x y {flip 0}} {
     lassign $geo($name) cx1 cy1
     place $name [expr {$flip ? -$cx1 - $a : $cx1}] $cy1 $x $y [expr {$flip ? "h" : ""}]
 }
+# A substrate tap strip (p+ diffusion, its contacts, local interconnect and metal1) along y from
+# x1 to x2: a vss track that also taps the substrate.
+proc tap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect psc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$x2 - 0.14}] [expr {$y + 0.145}]
+}
 # A port: its label on metal (layer m1..m4) at x y, in the cell's top.
 proc pin {net layer x y} {
     at [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
@@ -473,27 +482,37 @@ proc riser {x ys {end 1}} {
     }
 }
 
+# seq mirrored left to right, with the letters of map swapped (for the right half of a row).
+proc mirror {seq map} {return [string map $map [string reverse $seq]]}
+# A letter string with each letter written twice (pairs of fingers round a source column).
+proc pairs {s} {return [regsub -all {(.)} $s {\1\1}]}
+
 proc draw_ota {} {
     global ty
     set pn sky130_fd_pr__pfet_01v8      ;# vbp mirrors: tail, CM-sense tail, replica, loads
     set pl sky130_fd_pr__pfet_01v8_lvt  ;# input pair, cascodes, CM sense, reset switch
-    set nn sky130_fd_pr__nfet_01v8      ;# NMOS cascodes
-    set nl sky130_fd_pr__nfet_01v8_lvt  ;# loads, drivers, tracking, replica, reset switch
+    set nn sky130_fd_pr__nfet_01v8      ;# NMOS cascodes, MCD's cascode MCDC, MRI
+    set nl sky130_fd_pr__nfet_01v8_lvt  ;# loads, diodes, drivers, tracking, replica, reset switch
     set w 4                             ;# every matched finger 4 um wide (the models bin on it)
     set dy 0.5                          ;# track pitch
     # Rows bottom up (y: diffusion centre line). A row's first gate track is 2.9 from its centre,
     # its first diffusion track 2.5. Ring lines: 0.5 beyond the last track; 1.5 from a p ring to
-    # an n ring, 2.0 between n rings of two nets (n-well spacing).
-    # NMOS, in one p+ ring: N1 drivers and tracking transistors interdigitated, replica MRN, its
-    # follower MRF, MRQ; N2 loads MNL1/2 (AABBBBAA...) with the diodes MCD, MCD2; N3 cascodes
-    # MNC1/2 (B4|A8|B4: no net in common, so a break between groups) and the reset switch MRSN.
+    # an n ring, 2.0 between n rings of two nets (n-well spacing). Where two rows face one
+    # channel, each row's tracks are a set of their own, the lower row's below, so that no two
+    # stubs cross.
+    # NMOS, in one p+ ring: N1 drivers, tracking transistors and the replica MRNa..c
+    # interdigitated, MRF left; N2a/N2b the loads MNL1/2 with the diodes MCD, MCD2 (L 3, a
+    # two-row common centroid, N2b half a pitch right so that the rows' stubs alternate); N3
+    # cascodes MNC1/2 with MCDC at their ends, MRQ and MRI left, MRSN right; RZRD right of N2,
+    # the MIM CRRD over N2 and N3.
     set yNB 0
-    set yN1 [expr {$yNB + 0.5 + 4 * $dy + 2.5}]     ;# C0: rd outp outn vr1 vdd
-    set yN2 [expr {$yN1 + 2.9 + 7 * $dy + 2.9}]     ;# C1: 5 + vss + 2 gate tracks
-    set yN3 [expr {$yN2 + 2.5 + 8 * $dy + 2.5}]     ;# C2: 5 + 4 diffusion tracks
-    set yNT [expr {$yN3 + 2.9 + 2 * $dy}]           ;# C3: vbnc rst
+    set yN1 [expr {$yNB + 0.5 + 6 * $dy + 2.5}]     ;# C0: rd mrn_1 outp outn mrn_2 vr1 vdd
+    set yN2a [expr {$yN1 + 2.9 + 7 * $dy + 2.9}]    ;# C1: 5 + vss + 2 gate tracks
+    set yN2b [expr {$yN2a + 2.5 + 4 * $dy + 2.5}]   ;# C15: 5 diffusion tracks, both rows
+    set yN3 [expr {$yN2b + 2.9 + 9 * $dy + 2.5}]    ;# C2: 3 gate tracks (N2b), 7 diffusion (N3)
+    set yNT [expr {$yN3 + 2.9 + 3 * $dy + 0.5}]     ;# C3: vbnc rst vdd vr1
     # PMOS cascodes MPC1/2 in an n+ ring at vdd: A6|B16|A20|B16|A6, breaks at +-11 and +-29
-    # pitches; the d1 risers pass at the inner breaks. MRSP beside them.
+    # pitches; the d1 risers pass at the inner breaks. MRSP right of them.
     set yBB [expr {$yNT + 1.5}]
     set yC [expr {$yBB + 0.5 + $dy + 2.9}]          ;# C4: vbpc rstb
     set yBT [expr {$yC + 2.5 + 3 * $dy + 1.0}]      ;# C5: d1a o1a o1b d1b, d1b 1.0 from vdd
@@ -502,64 +521,97 @@ proc draw_ota {} {
     set yQ1 [expr {$yQB + 0.5 + 2 * $dy + 2.9}]     ;# C6: s inp inn
     set yQ2 [expr {$yQ1 + 2.5 + 4 * $dy + 2.5}]     ;# C7: d1a d1b s d1a d1b
     set yQT [expr {$yQ2 + 2.9 + 2 * $dy + 0.5}]     ;# C8: inp inn s
-    # vdd n+ ring: P2 tail MT, CM-sense tail MCT and replica MRP (vbp mirrors) round the CM sense
-    # MCA/MCB/MCR; P1 second-stage loads MLA/MLB (AABBBBAA...).
+    # vdd n+ ring: P2a tail MT with the CM-sense tail MCT (vbp mirrors, gates up), P2b the CM
+    # sense MCA/MCB/MCR (gates down), P1 the second-stage loads MLA/MLB with the replica's MRP.
     set yAB [expr {$yQT + 2.0}]
-    set yP2 [expr {$yAB + 0.5 + 3 * $dy + 2.5}]     ;# C9: sc rd cd2 vcmn (s, vdd pass)
-    set yP1 [expr {$yP2 + 2.9 + 5 * $dy + 2.9}]     ;# C10: 4 + vbp + vdd gate tracks
-    set yAT [expr {$yP1 + 2.5 + $dy + 1.0}]         ;# C11: outp outn, outn 1.0 from vdd
-    # Columns (x, um): rows within +-38.71 in the vdd ring and +-46.44 (cascodes); risers beyond.
-    set xout 39.61; set xvdd 40.41; set xA 41.11; set xcm 41.9; set xr 42.7; set xv 44.3
-    set xo1 47.3
-    set xs 15.0; set xin 15.8; set xd1 [expr {11 * 1.29}]; set xQ 16.5
-    set xvss 29.6; set xx 28.3; set xN 30.4
+    set yP2a [expr {$yAB + 0.5 + 2.5}]              ;# C9: sc (vdd on the ring, s on the pair's)
+    set yP2b [expr {$yP2a + 2.9 + 5 * $dy + 2.9}]   ;# C10: vdd vbp (P2a), sc o1a o1b vr1f (P2b)
+    set yP1 [expr {$yP2b + 2.5 + 4 * $dy + 2.9}]    ;# C10b: vcmn sc cd2 (P2b), vbp vdd (P1)
+    set yAT [expr {$yP1 + 2.5 + 2 * $dy + 1.0}]     ;# C11: rd outp outn, outn 1.0 from vdd
+    # Columns (x, um): rows within +-45.03 in the vdd ring, +-46.44 (cascodes), +-36 (NMOS);
+    # links inside the NMOS ring, risers beyond the vdd ring (o1 1.34 um and more from the
+    # Miller caps' plates).
+    set xN 39.6; set xvss 37.2; set xvr 38.0; set xvn 38.8; set xx 32.0; set xmy 32.8
+    set xA 45.95; set xvdd 45.95; set xout 46.7; set xcm 47.5; set xr 48.3; set xo1 49.1
+    set xs 15.0; set xin 15.8; set xd1 [expr {11 * 1.29}]; set xQ 16.5; set xsc 40.0
+    set xRZ 33.5                        ;# RZRD's rdz contact; rd's 1.17 right
 
     # N1: drivers A/B (MN2A/B: outp/outn, o1a/o1b) and tracking C/D (MTA/B, vcmc) in pairs of
-    # fingers round a vss column: A and B share a centroid, C and D share one 0.4 um from it.
-    set p [line $nl $w 0.5 0 $yN1 -AAAABBBBCCBBDDDDCCAADDCCAABBBBAA- \
-        {A {vss o1a outp} B {vss o1b outn} C {vss vcmc outp} D {vss vcmc outn} - =} t]
-    line $nl $w 0.5 [expr {-18 * $p - 4 * $p}] $yN1 -NN- {N {vss vr1 rd} - =} t
-    line $nl $w 0.5 [expr {18 * $p + 8 * $p}] $yN1 FFFFFFFFFFFF {F {vr1 rd vdd}} t
-    row $nl 2 8 -28.75 [expr {$yN1 - 1}] {vr1 vr1 vss} t            ;# MRQ, L 8 W 2
-    # N2: loads MNL1/2, MCD (vcmn) left, MCD2 (cd2) right.
-    set p [line $nl $w 2 0 $yN2 -AABBBBAAAABBBBAA- {A {vss vcmn xa} B {vss vcmn xb} - =} b]
-    line $nl $w 2 [expr {-11 * $p}] $yN2 MM {M {vss vcmn vcmn}} b
-    line $nl $w 2 [expr {11 * $p}] $yN2 MM {M {vss cd2 cd2}} b
-    # N3: cascodes MNC1/2 (regular Vt), MRSN (L 0.15, W 2).
-    line $nn $w 0.5 0 $yN3 BBBB|AAAAAAAA|BBBB {A {xa vbnc o1a} B {xb vbnc o1b}} t
-    row $nl 2 0.15 10.3 [expr {$yN3 - 1}] {o1a rst o1b} t
+    # fingers round vss columns, and the replica's series units c (MRNc, vss-mrn_2), b (MRNb,
+    # mrn_2-mrn_1), a (MRNa, mrn_1-rd): six of each in units cbaabc in the left and right pieces
+    # and in the middle one, which ends on rd. The right piece mirrors the left with A/B and C/D
+    # swapped; the odd fingers of MTA and MTB end the left and right pieces on their drains, at
+    # the breaks. Common centroid for A/B, for C/D and for the replica (KLayout-free check:
+    # finger centres, this script's sequences).
+    set L -AABBCCDDcbaabcDDBBAACCC
+    line $nl $w 0.5 0 $yN1 $L|-cbaabccba-|<[mirror $L {A B B A C D D C}] \
+        {A {vss o1a outp} B {vss o1b outn} C {vss vcmc outp} D {vss vcmc outn}
+         a {mrn_1 vr1 rd} b {mrn_2 vr1 mrn_1} c {vss vr1 mrn_2} - =} t
+    line $nl $w 0.5 -31.23 $yN1 FFFFFFFFFFFF {F {vr1 rd vdd}} t           ;# MRF
+    # N2a/N2b: MNL1 (A, xa), MNL2 (B, xb), MCD (M, mcdy) and MCD2 (D, cd2), L 3: N2a's lone M and
+    # D at its middle break, N2b mirrors N2a's A/B (so both have their centroid at the middle)
+    # with MM and DD at its middle.
+    set dev {A {vss vcmn xa} B {vss vcmn xb} M {vss vcmn mcdy} D {vss cd2 cd2} - =}
+    line $nl $w 3.0 -0.825 $yN2a -AABBAAM|<DBBAABB- $dev b          ;# centres on the 5 nm grid,
+    line $nl $w 3.0 0.82 $yN2b -BBAABBDDMMAABBAA- $dev t            ;# half a 3.29 pitch apart
+    # N3: cascodes MNC1/2 (regular Vt; B4|A8|B4, no net in common, so a break between groups)
+    # with MCDC's two fingers at the ends; MRQ (L 8, W 2) and MRI (L 10, W 0.42) left, MRSN
+    # (L 0.15, W 2) right.
+    line $nn $w 0.5 0 $yN3 M|BBBB|AAAAAAAA|BBBB|<M \
+        {A {xa vbnc o1a} B {xb vbnc o1b} M {mcdy vbnc vcmn}} t
+    row $nl 2 8 -24.0 [expr {$yN3 - 1}] {vr1 vr1 vss} t
+    row $nn 0.42 10 -36.0 [expr {$yN3 - 0.3}] {vr1 vdd vr1f} t
+    row $nl 2 0.15 12.7 [expr {$yN3 - 1}] {o1a rst o1b} t
+    # RZRD (rd -> rdz), folded once, end contacts on N2a's centre line (Magic extracts l = 20.0).
+    res 2 9.5 $xRZ $yN2a rdz rd
     # MPC1/2 (L written 1.0: row halves it, and in Tcl 1 / 2 is 0) and MRSP (L 0.35, W 2).
     line $pl $w 1.0 0 $yC AAAAAA|BBBBBBBBBBBBBBBB|AAAAAAAAAAAAAAAAAAAA|BBBBBBBBBBBBBBBB|AAAAAA \
         {A {d1a vbpc o1a} B {d1b vbpc o1b}} b
-    row $pl 2 0.35 48.5 [expr {$yC + 1}] {o1a rstb o1b} b
+    row $pl 2 0.35 47.4 [expr {$yC + 1}] {o1a rstb o1b} b
     # Input pair MP1 (A: d1a, inp) / MP2 (B: d1b, inn): AABBBBAA x4 over BBAAAABB x4, every
     # other column the shared tail s, dummies shorted on s.
     set dev {A {s inp d1a} B {s inn d1b} - =}
     line $pl $w 0.5 0 $yQ1 -[string repeat AABBBBAA 4]- $dev b
     line $pl $w 0.5 0 $yQ2 -[string repeat BBAAAABB 4]- $dev t
-    # P2: MT (T) and MCT (C) left, CM sense (R: MCR, A: MCA, B: MCB) in the middle, MT and MRP
-    # (R) right; dummies shorted on vdd.
-    line $pl $w 0.5 0 $yP2 RAARRBBRRBBRRAAR {R {vcmn vr1 sc} A {cd2 o1a sc} B {cd2 o1b sc}} t
-    line $pn $w 0.5 -22.12 $yP2 -[string repeat T 22][string repeat C 13] \
+    # P2a: MT (T, 25 pairs) and MCT (C, 6 pairs at pair places 2 7 12 18 23 28 of 31, a
+    # centroid at the middle), dummies shorted on vdd.
+    line $pn $w 0.5 0 $yP2a -[pairs TTCTTTTCTTTTCTTTTTCTTTTCTTTTCTT]- \
         {T {vdd vbp s} C {vdd vbp sc} - =} t
-    line $pn $w 0.5 22.91 $yP2 -[string repeat T 30]RRRRRR- {T {vdd vbp s} R {vdd vbp rd} - =} t
-    # P1: MLA/MLB, AABBBBAA x12 round vdd columns, dummies shorted on vdd.
-    line $pn $w 0.5 0 $yP1 -[string repeat AABBBBAA 12]- {A {vdd vbp outp} B {vdd vbp outn} - =} b
+    # P2b: the CM sense, MCR (R) between MCA (A) and MCB (B): units ARRBBRRA and BRRAARRB in
+    # pairs round sc columns, alternating, each device's centroid at the middle; dummies on sc.
+    line $pl $w 0.5 0 $yP2b -[string repeat [pairs ARRBBRRABRRAARRB] 3]- \
+        {A {sc o1a cd2} B {sc o1b cd2} R {sc vr1f vcmn} - =} b
+    # P1: MLA (A)/MLB (B) in AABBBBAA groups round vdd columns and the replica current MRP (R),
+    # one pair in each piece; the right piece mirrors the left with A/B swapped; the odd fingers
+    # of MLA and MLB end the left and right pieces on their drains at the breaks.
+    set L -[string repeat AABBBBAA 6]RRBBA
+    line $pn $w 0.5 0 $yP1 $L|RR|<[mirror $L {A B B A}] \
+        {A {vdd vbp outp} B {vdd vbp outn} R {vdd vbp rd} - =} b
 
     # Tracks, bottom up.
-    tracks C0 [expr {$yN1 - 2.5}] -$dy [side $yN1 t d] rd $xr outp -$xout outn $xout \
-        vr1 -$xr vdd $xv
+    tracks C0 [expr {$yN1 - 2.5}] -$dy [side $yN1 t d] rd $xr mrn_1 {} outp -$xout outn $xout \
+        mrn_2 {} vr1 -$xvr vdd -$xvn
     strap vss $yNB {} {*}[side $yN1 t d]
-    set y [tracks C1 [expr {$yN1 + 2.9}] $dy [side $yN1 t g] vcmc {} vr1 -$xr rd $xr \
-               o1a -$xo1 o1b $xo1]
-    strap vss $y [list -$xvss $xvss] [lindex [side $yN1 t g] 0] [lindex [side $yN2 b g] 1]
+    set y [tracks C1 [expr {$yN1 + 2.9}] $dy [side $yN1 t g] vcmc {} o1a -$xo1 o1b $xo1 \
+               vr1 -$xvr rd $xr]
+    strap vss $y [list -$xvss $xvss] [lindex [side $yN1 t g] 0] [lindex [side $yN2a b g] 1]
     set ty(C1.vss) $y
-    tracks C1 [expr {$y + $dy}] $dy [side $yN2 b g] vcmn -$xcm cd2 $xcm
-    set y [tracks C2 [expr {$yN2 + 2.5}] $dy [side $yN2 b d] vss [list -$xvss $xvss] vcmn -$xcm \
-               cd2 $xcm xa -$xx xb $xx]
-    tracks C2n $y $dy [side $yN3 t d] xa -$xx xb $xx o1a -$xo1 o1b $xo1
-    tracks C3 [expr {$yN3 + 2.9}] $dy [side $yN3 t g] vbnc {} rst 11.5
-    tracks C4 [expr {$yC - 2.9}] -$dy [side $yC b g] vbpc {} rstb 49.5
+    tracks C1 [expr {$y + $dy}] $dy [side $yN2a b g] vcmn -$xcm cd2 $xcm
+    strap rd $ty(C1.rd) {} [expr {$yN2a - 0.1}] [expr {$yN2a + 0.1}]       ;# RZRD's rd end
+    # C15's vss track is also a p+ tap strip (drawn first: a contact painted over a via1 would cut
+    # it), which keeps N2b's n+ within 15 um of a substrate tap (LU.2).
+    tap -$xvss [expr {$xRZ - 2.5}] [expr {$yN2a + 2.5 + 4 * $dy}]
+    tracks C15 [expr {$yN2a + 2.5}] $dy [list [expr {$yN2a + 0.1}] [expr {$yN2b - 0.1}]] \
+        mcdy -$xmy xa -$xx xb $xx cd2 $xcm vss [list -$xvss $xvss]
+    set y [expr {$yN2b + 2.9}]
+    set win [list [expr {$yN2b + 0.1}] [expr {$yN3 - 0.1}]]       ;# N2b's gates, N3's diffusion
+    set y [tracks C2 $y $dy $win vss [list -$xvss $xvss]]
+    set y [tracks C2 $y $dy [side $yN2b t g] cd2 $xcm]
+    set y [tracks C2 $y $dy $win vcmn -$xcm]
+    tracks C2 $y $dy [side $yN3 t d] mcdy -$xmy xa -$xx o1a -$xo1 o1b $xo1 xb $xx vr1 -$xvr \
+        vr1f -$xr
+    tracks C3 [expr {$yN3 + 2.9}] $dy [side $yN3 t g] vbnc {} rst 14.0 vdd -$xvn vr1 -$xvr
+    tracks C4 [expr {$yC - 2.9}] -$dy [side $yC b g] vbpc {} rstb 48.6
     tracks C5 [expr {$yC + 2.5}] $dy [side $yC b d] d1a -$xd1 o1a -$xo1 o1b $xo1 d1b $xd1
     tracks C6 [expr {$yQ1 - 2.9}] -$dy [side $yQ1 b g] s -$xs inp -$xin inn $xin
     set y [tracks C7 [expr {$yQ1 + 2.5}] $dy [side $yQ1 b d] d1b $xd1 d1a -$xd1]
@@ -567,46 +619,60 @@ proc draw_ota {} {
     set ty(C7.s) $y
     tracks C7u [expr {$y + $dy}] $dy [side $yQ2 t d] d1b $xd1 d1a -$xd1
     tracks C8 [expr {$yQ2 + 2.9}] $dy [side $yQ2 t g] inp -$xin inn $xin s -$xs
-    tracks C9 [expr {$yP2 - 2.5}] -$dy [side $yP2 t d] sc {} rd $xr cd2 $xcm vcmn -$xcm
-    strap vdd $yAB [list -$xvdd $xvdd] {*}[side $yP2 t d]
-    strap s $yQT [list -$xs $xs] {*}[side $yP2 t d]
-    tracks C10 [expr {$yP2 + 2.9}] $dy [side $yP2 t g] vr1 -$xr vdd [list -$xvdd $xvdd] \
-        o1a -$xo1 o1b $xo1
-    strap vbp [expr {$yP2 + 4.9}] {} [lindex [side $yP2 t g] 0] [lindex [side $yP1 b g] 1]
-    set ty(C10.vbp) [expr {$yP2 + 4.9}]
-    tracks C10p [expr {$yP2 + 5.4}] $dy [side $yP1 b g] vdd [list -$xvdd $xvdd]
-    tracks C11 [expr {$yP1 + 2.5}] $dy [side $yP1 b d] outp -$xout outn $xout
+    tracks C9 [expr {$yP2a - 2.5}] -$dy [side $yP2a t d] sc $xsc
+    strap vdd $yAB [list -$xvdd $xvdd] {*}[side $yP2a t d]
+    strap s $yQT [list -$xs $xs] {*}[side $yP2a t d]
+    set y [tracks C10 [expr {$yP2a + 2.9}] $dy [side $yP2a t g] vdd [list -$xvdd $xvdd] vbp -$xsc]
+    tracks C10 $y $dy [side $yP2b b g] sc $xsc o1a -$xo1 o1b $xo1 vr1f -$xr
+    set y [tracks C10b [expr {$yP2b + 2.5}] $dy [side $yP2b b d] vcmn -$xcm sc $xsc cd2 $xcm]
+    tracks C10b $y $dy [side $yP1 b g] vbp -$xsc vdd [list -$xvdd $xvdd]
+    tracks C11 [expr {$yP1 + 2.5}] $dy [side $yP1 b d] rd $xr outp -$xout outn $xout
     strap vdd $yAT [list -$xvdd $xvdd] {*}[side $yP1 b d]
 
-    # Rings: p+ round the NMOS, n+ (vdd) round the cascodes and round P1/P2, n+ (s) round the pair.
+    # Rings: p+ round the NMOS, n+ (vdd) round the cascodes and round P1/P2, n+ (s) round the pair;
     ring -$xN $yNB $xN $yNT p
-    ring -48.1 $yBB 50.1 $yBT n
+    ring -47.35 $yBB 48.95 $yBT n
     ring -$xQ $yQB $xQ $yQT n
     ring -$xA $yAB $xA $yAT n
 
-    # Vertical wiring: vss and vdd spines (metal2), the xa/xb links, then metal3 risers.
+    # Vertical wiring: metal2 links in the NMOS ring and the vdd ring, then metal3 risers.
     foreach k {-1 1} {
-        link [expr {$k * $xvss}] $yNB $ty(C1.vss) $ty(C2.vss) $yNT
-        link [expr {$k * $xvdd}] $yAB $ty(C10.vdd) $ty(C10p.vdd) $yAT
+        link [expr {$k * $xvss}] $yNB $ty(C1.vss) $ty(C15.vss) $ty(C2.vss) $yNT
+        link [expr {$k * $xvdd}] $yAB $ty(C10.vdd) $ty(C10b.vdd) $yAT
         riser [expr {$k * $xvdd}] [list $yBT $yAB]
         riser [expr {$k * $xs}] [list $ty(C6.s) $ty(C7.s) $ty(C8.s)]
     }
-    riser $xv [list $ty(C0.vdd) $yBT]                  ;# MRF's drain, away from outn's riser
+    link -$xvr $ty(C0.vr1) $ty(C1.vr1) $ty(C2.vr1) $ty(C3.vr1)
+    link -$xvn $ty(C0.vdd) $ty(C3.vdd) $yBB             ;# MRF's drain, MRI's gate
+    link -$xx $ty(C15.xa) $ty(C2.xa)
+    link $xx $ty(C15.xb) $ty(C2.xb)
+    link -$xmy $ty(C15.mcdy) $ty(C2.mcdy)
+    link $xsc $ty(C9.sc) $ty(C10.sc) $ty(C10b.sc)
+    link -$xsc $ty(C10.vbp) $ty(C10b.vbp)
     foreach x {-0.79 0 0.79} {link $x $ty(C8.s) $yQT}   ;# the tail current: QT to the pair
-    link -$xx $ty(C2.xa) $ty(C2n.xa)
-    link $xx $ty(C2.xb) $ty(C2n.xb)
     riser -$xd1 [list $ty(C5.d1a) $ty(C7.d1a) $ty(C7u.d1a)]
     riser $xd1 [list $ty(C5.d1b) $ty(C7.d1b) $ty(C7u.d1b)]
     riser -$xin [list $ty(C6.inp) $ty(C8.inp)]
     riser $xin [list $ty(C6.inn) $ty(C8.inn)]
-    riser -$xr [list $ty(C0.vr1) $ty(C1.vr1) $ty(C10.vr1)]
-    riser $xr [list $ty(C0.rd) $ty(C1.rd) $ty(C9.rd)]
-    riser -$xcm [list $ty(C1.vcmn) $ty(C2.vcmn) $ty(C9.vcmn)]
-    riser $xcm [list $ty(C1.cd2) $ty(C2.cd2) $ty(C9.cd2)]
+    riser $xr [list $ty(C0.rd) $ty(C1.rd) $ty(C11.rd)]
+    riser -$xcm [list $ty(C1.vcmn) $ty(C2.vcmn) $ty(C10b.vcmn)]
+    riser $xcm [list $ty(C1.cd2) $ty(C15.cd2) $ty(C2.cd2) $ty(C10b.cd2)]
+    riser -$xr [list $ty(C2.vr1f) $ty(C10.vr1f)]
+
+    # CRRD (rdz | vss), 22 um square over N2 and N3, bottom-plate contact left: its bottom plate
+    # from the ring's top line, its top plate on metal3 from RZRD's rdz end along N2a's centre
+    # line, up to metal4 by a via3 2 um right of the plate.
+    set yk [expr {$yNT - 2 - 22}]
+    mim 22 -11 $yk 1
+    rise 0 $yNT [expr {$yNT - 3}] 3
+    via 1 $xRZ $yN2a; via 2 $xRZ $yN2a
+    rect m3 13.0 [expr {$yN2a - 0.15}] $xRZ [expr {$yN2a + 0.15}]
+    via 3 13.0 $yN2a
+    rect m4 9.0 [expr {$yN2a - 0.2}] 13.2 [expr {$yN2a + 0.2}]
 
     # Miller caps CCA (left) and CCB (right), mirrored, bottom-plate contacts inward; bottom
     # plates (metal3) on outp/outn, top plates (metal4) on o1a/o1b.
-    set a 42.43                        ;# Cc 3.6 pF a side
+    set a 44.7                         ;# Cc 4.0 pF a side
     set g 2.2                          ;# half the gap between the plates
     set yc [expr {$yAT + 1.5}]         ;# lower edge of the plates
     set ym [expr {$yc + $a / 2}]
@@ -614,14 +680,14 @@ proc draw_ota {} {
     mim $a $g $yc 1
     foreach k {-1 1} o {a b} out {outp outn} {
         riser [expr {$k * $xout}] [list $ty(C0.$out) $ty(C11.$out) [expr {$yc + 1}]] 3
-        riser [expr {$k * $xo1}] [list $ty(C1.o1$o) $ty(C2n.o1$o) $ty(C5.o1$o) $ty(C10.o1$o) $ym] 4
+        riser [expr {$k * $xo1}] [list $ty(C1.o1$o) $ty(C2.o1$o) $ty(C5.o1$o) $ty(C10.o1$o) $ym] 4
         set x1 [expr {$k * ($xo1 + 0.2)}]; set x2 [expr {$k * ($g + $a - 2)}]
         rect m4 [expr {min($x1, $x2)}] [expr {$ym - 0.3}] [expr {max($x1, $x2)}] [expr {$ym + 0.3}]
     }
 
     # Ports, on metal1 away from vias.
-    foreach {net tag x} {inp C8 -14.4 inn C8 14.4 outp C0 -35 outn C0 35 vcmc C1 0
-                         rst C3 11.3 rstb C4 49.3 vbp C10 0 vbpc C4 0 vbnc C3 0} {
+    foreach {net tag x} {inp C8 -14.4 inn C8 14.4 outp C0 -42 outn C0 42 vcmc C1 0
+                         rst C3 13.8 rstb C4 48.5 vbp C10 0 vbpc C4 0 vbnc C3 0} {
         pin $net m1 $x $ty($tag.$net)
     }
     pin vdd m1 -39.1 $yAT
