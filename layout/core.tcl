@@ -243,7 +243,7 @@ proc draw_bias {} {
     set wu 4.0         ;# every matched MOS finger W (um): the kit's models bin by finger width
     set lu 1.0         ;# the NMOS mirror's L: MI0 and the legs, 2-finger units of 4 / 1 um
     set lm 0.5         ;# PMOS mirror, vbnc diode MBC, replica MDRa..c/MRFB, MA, MC: L 0.5
-    set lz 9.5        ;# RZRDB, 0.69 wide, folded once: Magic extracts l = 20.0 um
+    set lz 9.5        ;# RZRDB, 0.69 wide, folded once: Magic extracts l = 19.99 um
     set lq 8.0         ;# MRQB, the follower's small load: 2 / 8
     set lf 1.0         ;# MBL1/MBL2, the triode foot: 0.42 / 1
     set ls 0.15        ;# leg switches (W 2), MSB (W 1), inverter (MIN 0.5, MIP 1): minimum L
@@ -541,8 +541,8 @@ proc draw_ota {} {
     # mrn_2-mrn_1), a (MRNa, mrn_1-rd): six of each in units cbaabc in the left and right pieces
     # and in the middle one, which ends on rd. The right piece mirrors the left with A/B and C/D
     # swapped; the odd fingers of MTA and MTB end the left and right pieces on their drains, at
-    # the breaks. Common centroid for A/B, for C/D and for the replica (KLayout-free check:
-    # finger centres, this script's sequences).
+    # the breaks. From the sequences' finger centres: A, B, C, D and the replica's 21 fingers
+    # centred on the row's middle, its units a and c 0.11 um either side.
     set L -AABBCCDDcbaabcDDBBAACCC
     line $nl $w 0.5 0 $yN1 $L|-cbaabccba-|<[mirror $L {A B B A C D D C}] \
         {A {vss o1a outp} B {vss o1b outn} C {vss vcmc outp} D {vss vcmc outn}
@@ -550,7 +550,7 @@ proc draw_ota {} {
     line $nl $w 0.5 -31.23 $yN1 FFFFFFFFFFFF {F {vr1 rd vdd}} t           ;# MRF
     # N2a/N2b: MNL1 (A, xa), MNL2 (B, xb), MCD (M, mcdy) and MCD2 (D, cd2), L 3: N2a's lone M and
     # D at its middle break, N2b mirrors N2a's A/B (so both have their centroid at the middle)
-    # with MM and DD at its middle.
+    # with MM and DD at its middle; M and D centred 0.55 um either side of it.
     set dev {A {vss vcmn xa} B {vss vcmn xb} M {vss vcmn mcdy} D {vss cd2 cd2} - =}
     line $nl $w 3.0 -0.825 $yN2a -AABBAAM|<DBBAABB- $dev b          ;# centres on the 5 nm grid,
     line $nl $w 3.0 0.82 $yN2b -BBAABBDDMMAABBAA- $dev t            ;# half a 3.29 pitch apart
@@ -562,7 +562,7 @@ proc draw_ota {} {
     row $nl 2 8 -24.0 [expr {$yN3 - 1}] {vr1 vr1 vss} t
     row $nn 0.42 10 -36.0 [expr {$yN3 - 0.3}] {vr1 vdd vr1f} t
     row $nl 2 0.15 12.7 [expr {$yN3 - 1}] {o1a rst o1b} t
-    # RZRD (rd -> rdz), folded once, end contacts on N2a's centre line (Magic extracts l = 20.0).
+    # RZRD (rd -> rdz), folded once, end contacts on N2a's centre line (Magic extracts l = 19.99).
     res 2 9.5 $xRZ $yN2a rdz rd
     # MPC1/2 (L written 1.0: row halves it, and in Tcl 1 / 2 is 0) and MRSP (L 0.35, W 2).
     line $pl $w 1.0 0 $yC AAAAAA|BBBBBBBBBBBBBBBB|AAAAAAAAAAAAAAAAAAAA|BBBBBBBBBBBBBBBB|AAAAAA \
@@ -583,7 +583,8 @@ proc draw_ota {} {
         {A {sc o1a cd2} B {sc o1b cd2} R {sc vr1f vcmn} - =} b
     # P1: MLA (A)/MLB (B) in AABBBBAA groups round vdd columns and the replica current MRP (R),
     # one pair in each piece; the right piece mirrors the left with A/B swapped; the odd fingers
-    # of MLA and MLB end the left and right pieces on their drains at the breaks.
+    # of MLA and MLB end the left and right pieces on their drains at the breaks; the centres of
+    # MLA and MLB 0.2 um apart, MRP's on the middle.
     set L -[string repeat AABBBBAA 6]RRBBA
     line $pn $w 0.5 0 $yP1 $L|RR|<[mirror $L {A B B A}] \
         {A {vdd vbp outp} B {vdd vbp outn} R {vdd vbp rd} - =} b
@@ -598,8 +599,8 @@ proc draw_ota {} {
     set ty(C1.vss) $y
     tracks C1 [expr {$y + $dy}] $dy [side $yN2a b g] vcmn -$xcm cd2 $xcm
     strap rd $ty(C1.rd) {} [expr {$yN2a - 0.1}] [expr {$yN2a + 0.1}]       ;# RZRD's rd end
-    # C15's vss track is also a p+ tap strip (drawn first: a contact painted over a via1 would cut
-    # it), which keeps N2b's n+ within 15 um of a substrate tap (LU.2).
+    # C15's vss track is also a p+ tap strip, which keeps N2b's n+ within 15 um of a substrate tap
+    # (LU.2); it stops short of RZRD.
     tap -$xvss [expr {$xRZ - 2.5}] [expr {$yN2a + 2.5 + 4 * $dy}]
     tracks C15 [expr {$yN2a + 2.5}] $dy [list [expr {$yN2a + 0.1}] [expr {$yN2b - 0.1}]] \
         mcdy -$xmy xa -$xx xb $xx cd2 $xcm vss [list -$xvss $xvss]

@@ -247,6 +247,26 @@ deck at the corner named with one change (kept in the run folder, not committed)
   row. Fix: channels ordered d1a o1a o1b d1b (and likewise), the outer track 1 um from a vdd
   ring line, MRF's vdd riser 4.7 um from outn's: 250.7 / 248.3 fF and 264.6 / 268.1 fF
   (`signoff extract signoff/core.toml ota`).
+- **The redraw for issue 11's common-mode sizes (OTA and bias).** Met while drawing, each from
+  `make layout` and `signoff extract signoff/core.toml CELL` of 2026-12-25:
+  - *MRSP on the cascode row.* The ota failed Magic's full rules at x 44.8 to 45.6 (licon.1,
+    licon.14, diff/tap.1, met1.2, li.3, "can't abut or partially overlap between subcells"): MRSP
+    was placed by the cascode row's end read as +-43.86 um, where the row with its four breaks
+    ends at +-46.44. Fix: MRSP at 47.4, the cascode ring from -47.35 to 48.95.
+  - *Risers 0.6 um apart (met3.2).* The vdd riser from the cascode ring to the vdd ring at
+    +-46.1 and the outp/outn risers at +-46.7: their via2 pads closer than 0.3 um. Fix: the vdd
+    riser and links on the ring's own line, +-45.95.
+  - *A substrate tap too far (LU.2).* With two load rows the NMOS block grew to 37 um, and N2b's
+    n+ lay 15 to 20 um from the p+ ring. Fix: C15's vss track is also a p+ tap strip.
+  - *Dummies floating (LVS, DRC clean).* "nfet_01v8_lvt: 16 in the layout, 14 in the schematic
+    ... unmatched nets of the layout": the end dummies of N2a (right) and N2b (left) had no via1
+    on their stubs. Cause: N2a and N2b were centred at -+3.29/4 um (half a pitch apart), off the
+    5 nm grid, and the via boxes at those columns rounded to 0.255 um, too small for the kit's
+    via1, which then draws none. Fix: the rows centred at -0.825 and +0.82 um, on the grid and
+    still half a pitch apart.
+  - *RZRDB's length.* A res_high_po_0p69 folded once extracts as 2 l + 0.99 um on the 10 nm
+    grid: l 9.39 gave 19.77 um; l 9.505, off that grid, gave 20.235 um (also in a cell of its
+    own). Fix: l 9.5, 19.99 um, for RZRDB and RZRD.
 
 ## Extraction and the stage (signoff/vensettle.toml with the drawn core)
 
