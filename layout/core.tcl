@@ -115,6 +115,15 @@ proc mim {a x y {flip 0}} {
     lassign $geo($name) cx1 cy1
     place $name [expr {$flip ? -$cx1 - $a : $cx1}] $cy1 $x $y [expr {$flip ? "h" : ""}]
 }
+# A substrate tap strip (p+ diffusion, its contacts, local interconnect and metal1) along y from
+# x1 to x2: a vss track that also taps the substrate.
+proc tap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect psc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$x2 - 0.14}] [expr {$y + 0.145}]
+}
 # A port: its label on metal (layer m1..m4) at x y, in the cell's top.
 proc pin {net layer x y} {
     at [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
@@ -233,7 +242,8 @@ proc draw_bias {} {
     # Every size, here only (LVS holds them to the schematic):
     set wu 4.0         ;# every matched MOS finger W (um): the kit's models bin by finger width
     set lu 1.0         ;# the NMOS mirror's L: MI0 and the legs, 2-finger units of 4 / 1 um
-    set lm 0.5         ;# PMOS mirror, vbnc diode MBC, replica MDR/MRFB, MA, MC: L 0.5
+    set lm 0.5         ;# PMOS mirror, vbnc diode MBC, replica MDRa..c/MRFB, MA, MC: L 0.5
+    set lz 9.5        ;# RZRDB, 0.69 wide, folded once: Magic extracts l = 19.99 um
     set lq 8.0         ;# MRQB, the follower's small load: 2 / 8
     set lf 1.0         ;# MBL1/MBL2, the triode foot: 0.42 / 1
     set ls 0.15        ;# leg switches (W 2), MSB (W 1), inverter (MIN 0.5, MIP 1): minimum L
@@ -247,8 +257,8 @@ proc draw_bias {} {
     # vdd well and MA's own well, with tracks below and above; the cap band; the resistors under
     # the big caps. Tracks 0.5 apart; a ring 0.6 from the nearest track.
     set y1 4.125                             ;# N1: iref, lpb tracks at 0, 0.5; p+ ring at 1.1
-    set t1 [expr {$y1 + 3.35}]               ;# N1 drain tracks t1 .. t1 + 2.5, N2's t1 + 3 .. 4
-    set y2 [expr {$t1 + 7.35}]               ;# N2: p+ ring from y2 - 2.75 to y2 + 3.025
+    set t1 [expr {$y1 + 3.35}]               ;# N1 drain tracks t1 .. t1 + 2.5, N2's t1 + 3 .. 5
+    set y2 [expr {$t1 + 8.35}]               ;# N2: p+ ring from y2 - 2.75 to y2 + 3.025
     set t2 [expr {$y2 + 3.625}]              ;# N2 gate tracks t2 .. t2 + 2 (lp, shared with P)
     set y3 [expr {$t2 + 7.125}]              ;# P: gate tracks t2 + 2 .. 3.5, n+ rings at y3 - 3.025
     set t3 [expr {$y3 + 3.35}]               ;# P diffusion tracks t3 .. t3 + 2 (xn, shared)
@@ -279,19 +289,31 @@ proc draw_bias {} {
     foreach {net i} {vicm 0 vbpc 1 l2 2 l3 3 l4 4 vbp 5} {
         track $net [expr {$t1 + 0.5 * $i}] $y1 $t1
     }
-    # N2: MRQB, MDR, MRFB (LVT), the vbnc diode MBC over its triode foot MBL1/MBL2, MSB, MIN.
+    # N2: MRQB, the replica MDRa..c, MRFB (LVT), the vbnc diode MBC over its triode foot
+    # MBL1/MBL2, MSB, MIN. The replica is one diffusion of 21 fingers in series units, vss ->
+    # MDRc (7) -> mdr_2 -> MDRb (7) -> mdr_1 -> MDRa (7) -> rdb, a shorted dummy at each end.
+    set mdr {vss vss vss}
+    foreach {u n1 n2} {c mdr_2 vss b mdr_1 mdr_2 a rdb mdr_1} {
+        for {set k 0} {$k < 7} {incr k} {lappend mdr vcmref [expr {$k % 2 ? $n2 : $n1}]}
+    }
+    lappend mdr rdb rdb
     set mrfb vcmref
     for {set k 0} {$k < 6} {incr k} {lappend mrfb rdb vdd rdb vcmref}
     set xr2 [band 1.6 $y2 t 1.8 [list [list $nl 2.0 $lq 0 {vcmref vcmref vss}] \
-        [list $nl $wu $lm $pd {vss vcmref rdb vcmref vss}] [list $nl $wu $lm $pd $mrfb] \
+        [list $nl $wu $lm $pd $mdr] [list $nl $wu $lm $pd $mrfb] \
         [list $n $wu $lm $pd {ybc vbnc vbnc vbnc ybc}] [list $n 0.42 $lf 0 {ybc vbnc yb2 vbnc vss}] \
         [list $n 1.0 $ls 0 {yb2 lpb vss}] [list $n 0.5 $ls $pd {vss lp lpb}]]]
     ring 0.7 [expr {$y2 - 2.75}] [expr {$xr2 + 0.9}] [expr {$y2 + 3.025}] p
+    # RZRDB (rdb -> rdbz), right of the band, end contacts at its centre line: to rdb's track
+    # above, and on metal3 to CRRDB's top plate (below).
+    set xz 57.0
+    res 2 $lz $xz $y2 rdbz rdb
     set lo [expr {$t1 + 2.75}]; set hi [expr {$t2 + 2.25}]
-    foreach {net i} {ybc 0 yb2 1 vdd 2} {
+    foreach {net i} {ybc 0 yb2 1 vdd 2 mdr_2 3 mdr_1 4} {
         track $net [expr {$t1 + 3 + 0.5 * $i}] $lo $y2
     }
     track vss [expr {$y2 - 2.75}] $lo $y2
+    strap vss [expr {$y2 + 3.025}] {} $y2 $hi        ;# the replica's end dummy's gate, on the ring
     foreach {net i} {vbnc 0 lpb 1 vcmref 2 rdb 3} {
         track $net [expr {$t2 + 0.5 * $i}] $lo $hi
     }
@@ -326,12 +348,14 @@ proc draw_bias {} {
     ring 1.5 [expr {$yr - 2.2}] [expr {$xy + 1.5}] [expr {$yr + 33.75}] p
     lappend term(vss) [list 25.0 [expr {$yr - 2.2}]]
     strap xn [expr {$t3 + 2}]
-    # Caps: CDI (vicm) | CDC (vbpc) over the resistors, CDN (vbnc) over bands N2 and P; their
-    # bottom-plate contacts outward. Risers from the cap band: up to CDI and CDC, down to CDN, each
-    # top plate's via3 2 um from its plate (its metal3 1.34 um from any plate).
+    # Caps: CDI (vicm) | CDC (vbpc) over the resistors, CDN (vbnc) | CRRDB (rdbz) over bands N1,
+    # N2 and P; bottom-plate contacts outward but CDC's. Risers from the cap band: up to CDI and
+    # CDC, down to CDN and CRRDB, each top plate's via3 2 um from its plate (its metal3 1.34 um
+    # from any plate); CRRDB's top plate on metal3 from RZRDB at the band N2's centre line.
     set xdi 2.4; set xdc [expr {$xdi + 31.5 + 2}]      ;# CDI's and CDC's plates (left edges)
-    set xdn 26.2; set yq [expr {$tc - 24}]             ;# CDN's lower left corner
-    array set up {vss {10 30 60} vicm 20 vbpc 50 vbnc 40 yn {} vdd {}}
+    set xdn 2.0; set yq [expr {$tc - 24}]              ;# CDN's lower left corner
+    set xdr 27.0                                       ;# CRRDB's left edge, 1.34 from CDN's metal3
+    array set up {vss {10 18 30 60} vicm 20 vbpc 50 vbnc 14 yn {} vdd {}}
     foreach {net i} {vss 0 vicm 1 vbpc 2 vbnc 3 yn 4 vdd 5} {
         track $net [expr {$tc + 0.5 * $i}] [expr {$tc - 0.25}] 1e9 $up($net)
         set tcap($net) [expr {$tc + 0.5 * $i}]
@@ -343,14 +367,20 @@ proc draw_bias {} {
     set yc [expr {$yr + 1.12}]                         ;# CDI's and CDC's lower edge
     mim 31.5 $xdi $yc 1
     mim 31.5 $xdc $yc
-    mim 22 $xdn $yq
+    mim 22 $xdn $yq 1
+    mim 22 $xdr $yq 1
+    set xp [expr {$xdr + 22 + 2}]
+    via 1 $xz $y2; via 2 $xz $y2
+    rect m3 $xp [expr {$y2 - 0.15}] $xz [expr {$y2 + 0.15}]
+    via 3 $xp $y2
+    rect m4 [expr {$xdr + 20}] [expr {$y2 - 0.2}] [expr {$xp + 0.2}] [expr {$y2 + 0.2}]
     foreach {net yv yp} [list vicm [expr {$yc - 2}] [expr {$yc + 1.5}] vbpc [expr {$yc - 2}] \
             [expr {$yc + 1.5}] vbnc $tc [expr {$tc - 3.5}]] {
         set x $up($net)
         rise $x $tcap($net) $yv 4
         rect m4 [expr {$x - 0.2}] [expr {min($yv, $yp)}] [expr {$x + 0.2}] [expr {max($yv, $yp)}]
     }
-    foreach {x y} [list 10 [expr {$yc + 1}] 60 [expr {$yc + 1}] 30 [expr {$tc - 3}]] {
+    foreach {x y} [list 10 [expr {$yc + 1}] 60 [expr {$yc + 1}] 18 [expr {$tc - 3}] 30 [expr {$tc - 3}]] {
         rise $x $tcap(vss) $y 3                        ;# into a bottom plate
     }
     # Ports.
@@ -367,28 +397,41 @@ proc draw_bias {} {
 # ---- ota: two-stage Miller OTA (xschem/ota.sch) -------------------------------------------------
 # A row of several devices' fingers sharing diffusion, centred on xc. seq has one character a
 # finger: a letter is a device of devs (letter -> {a gate b}), - a dummy, | a break in the
-# diffusion (one empty column). Fingers alternate in direction, the first of each piece with its
-# a on the left, so neighbours share a diffusion; a dummy has both sides on its neighbour's net,
-# and its gate on devs' -, or on that net if - is = (a shorted dummy, which LVS drops). A column
-# that two neighbours see as different nets stops the script. Returns the pitch.
+# diffusion (one empty column). Each finger turns the side that its left neighbour's column has
+# to the left, so neighbours share a diffusion and a device with an odd count can end a piece
+# on its drain; the first finger of a piece has its a on the left, or its b after a < . A dummy
+# has both sides on its neighbour's net, and its gate on devs' -, or on that net if - is = (a
+# shorted dummy, which LVS drops). A finger that shares no net with its neighbour stops the
+# script. Returns the pitch.
 proc line {kind w l xc y seq devs side} {
     set p [expr {max($l + 0.29, 0.54)}]
-    set x [expr {$xc - ([string length $seq] + [regexp -all {\|} $seq]) * $p / 2}]
+    set x [expr {$xc - ([string length [string map {< ""} $seq]] + [regexp -all {\|} $seq]) * $p / 2}]
     foreach part [split $seq |] {
+        set flip [string match <* $part]
+        set part [string map {< ""} $part]
         set n [string length $part]
         set col [lrepeat [expr {$n + 1}] {}]
-        set o 0
+        set prev {}
         for {set i 0} {$i < $n} {incr i} {
             set c [string index $part $i]
             if {$c eq "-"} continue
             lassign [dict get $devs $c] a g b
-            foreach j [list $i [expr {$i + 1}]] e [expr {$o ? [list $b $a] : [list $a $b]}] {
-                if {[lindex $col $j] ni [list {} $e]} {
-                    error "line $part: column $j is [lindex $col $j] and $e"
-                }
-                lset col $j $e
+            if {$prev eq ""} {
+                set e [expr {$flip ? [list $b $a] : [list $a $b]}]
+            } elseif {$a eq $prev} {
+                set e [list $a $b]
+            } elseif {$b eq $prev} {
+                set e [list $b $a]
+            } else {
+                error "line $part: finger $i ($c) shares no net with $prev"
             }
-            set o [expr {!$o}]
+            foreach j [list $i [expr {$i + 1}]] v $e {
+                if {[lindex $col $j] ni [list {} $v]} {
+                    error "line $part: column $j is [lindex $col $j] and $v"
+                }
+                lset col $j $v
+            }
+            set prev [lindex $e 1]
         }
         foreach pass [split $part ""] {          ;# dummies take their neighbour's net
             for {set i 0} {$i < $n} {incr i} {
@@ -439,27 +482,37 @@ proc riser {x ys {end 1}} {
     }
 }
 
+# seq mirrored left to right, with the letters of map swapped (for the right half of a row).
+proc mirror {seq map} {return [string map $map [string reverse $seq]]}
+# A letter string with each letter written twice (pairs of fingers round a source column).
+proc pairs {s} {return [regsub -all {(.)} $s {\1\1}]}
+
 proc draw_ota {} {
     global ty
     set pn sky130_fd_pr__pfet_01v8      ;# vbp mirrors: tail, CM-sense tail, replica, loads
     set pl sky130_fd_pr__pfet_01v8_lvt  ;# input pair, cascodes, CM sense, reset switch
-    set nn sky130_fd_pr__nfet_01v8      ;# NMOS cascodes
-    set nl sky130_fd_pr__nfet_01v8_lvt  ;# loads, drivers, tracking, replica, reset switch
+    set nn sky130_fd_pr__nfet_01v8      ;# NMOS cascodes, MCD's cascode MCDC, MRI
+    set nl sky130_fd_pr__nfet_01v8_lvt  ;# loads, diodes, drivers, tracking, replica, reset switch
     set w 4                             ;# every matched finger 4 um wide (the models bin on it)
     set dy 0.5                          ;# track pitch
     # Rows bottom up (y: diffusion centre line). A row's first gate track is 2.9 from its centre,
     # its first diffusion track 2.5. Ring lines: 0.5 beyond the last track; 1.5 from a p ring to
-    # an n ring, 2.0 between n rings of two nets (n-well spacing).
-    # NMOS, in one p+ ring: N1 drivers and tracking transistors interdigitated, replica MRN, its
-    # follower MRF, MRQ; N2 loads MNL1/2 (AABBBBAA...) with the diodes MCD, MCD2; N3 cascodes
-    # MNC1/2 (B4|A8|B4: no net in common, so a break between groups) and the reset switch MRSN.
+    # an n ring, 2.0 between n rings of two nets (n-well spacing). Where two rows face one
+    # channel, each row's tracks are a set of their own, the lower row's below, so that no two
+    # stubs cross.
+    # NMOS, in one p+ ring: N1 drivers, tracking transistors and the replica MRNa..c
+    # interdigitated, MRF left; N2a/N2b the loads MNL1/2 with the diodes MCD, MCD2 (L 3, a
+    # two-row common centroid, N2b half a pitch right so that the rows' stubs alternate); N3
+    # cascodes MNC1/2 with MCDC at their ends, MRQ and MRI left, MRSN right; RZRD right of N2,
+    # the MIM CRRD over N2 and N3.
     set yNB 0
-    set yN1 [expr {$yNB + 0.5 + 4 * $dy + 2.5}]     ;# C0: rd outp outn vr1 vdd
-    set yN2 [expr {$yN1 + 2.9 + 7 * $dy + 2.9}]     ;# C1: 5 + vss + 2 gate tracks
-    set yN3 [expr {$yN2 + 2.5 + 8 * $dy + 2.5}]     ;# C2: 5 + 4 diffusion tracks
-    set yNT [expr {$yN3 + 2.9 + 2 * $dy}]           ;# C3: vbnc rst
+    set yN1 [expr {$yNB + 0.5 + 6 * $dy + 2.5}]     ;# C0: rd mrn_1 outp outn mrn_2 vr1 vdd
+    set yN2a [expr {$yN1 + 2.9 + 7 * $dy + 2.9}]    ;# C1: 5 + vss + 2 gate tracks
+    set yN2b [expr {$yN2a + 2.5 + 4 * $dy + 2.5}]   ;# C15: 5 diffusion tracks, both rows
+    set yN3 [expr {$yN2b + 2.9 + 9 * $dy + 2.5}]    ;# C2: 3 gate tracks (N2b), 7 diffusion (N3)
+    set yNT [expr {$yN3 + 2.9 + 3 * $dy + 0.5}]     ;# C3: vbnc rst vdd vr1
     # PMOS cascodes MPC1/2 in an n+ ring at vdd: A6|B16|A20|B16|A6, breaks at +-11 and +-29
-    # pitches; the d1 risers pass at the inner breaks. MRSP beside them.
+    # pitches; the d1 risers pass at the inner breaks. MRSP right of them.
     set yBB [expr {$yNT + 1.5}]
     set yC [expr {$yBB + 0.5 + $dy + 2.9}]          ;# C4: vbpc rstb
     set yBT [expr {$yC + 2.5 + 3 * $dy + 1.0}]      ;# C5: d1a o1a o1b d1b, d1b 1.0 from vdd
@@ -468,64 +521,98 @@ proc draw_ota {} {
     set yQ1 [expr {$yQB + 0.5 + 2 * $dy + 2.9}]     ;# C6: s inp inn
     set yQ2 [expr {$yQ1 + 2.5 + 4 * $dy + 2.5}]     ;# C7: d1a d1b s d1a d1b
     set yQT [expr {$yQ2 + 2.9 + 2 * $dy + 0.5}]     ;# C8: inp inn s
-    # vdd n+ ring: P2 tail MT, CM-sense tail MCT and replica MRP (vbp mirrors) round the CM sense
-    # MCA/MCB/MCR; P1 second-stage loads MLA/MLB (AABBBBAA...).
+    # vdd n+ ring: P2a tail MT with the CM-sense tail MCT (vbp mirrors, gates up), P2b the CM
+    # sense MCA/MCB/MCR (gates down), P1 the second-stage loads MLA/MLB with the replica's MRP.
     set yAB [expr {$yQT + 2.0}]
-    set yP2 [expr {$yAB + 0.5 + 3 * $dy + 2.5}]     ;# C9: sc rd cd2 vcmn (s, vdd pass)
-    set yP1 [expr {$yP2 + 2.9 + 5 * $dy + 2.9}]     ;# C10: 4 + vbp + vdd gate tracks
-    set yAT [expr {$yP1 + 2.5 + $dy + 1.0}]         ;# C11: outp outn, outn 1.0 from vdd
-    # Columns (x, um): rows within +-38.71 in the vdd ring and +-46.44 (cascodes); risers beyond.
-    set xout 39.61; set xvdd 40.41; set xA 41.11; set xcm 41.9; set xr 42.7; set xv 44.3
-    set xo1 47.3
-    set xs 15.0; set xin 15.8; set xd1 [expr {11 * 1.29}]; set xQ 16.5
-    set xvss 29.6; set xx 28.3; set xN 30.4
+    set yP2a [expr {$yAB + 0.5 + 2.5}]              ;# C9: sc (vdd on the ring, s on the pair's)
+    set yP2b [expr {$yP2a + 2.9 + 5 * $dy + 2.9}]   ;# C10: vdd vbp (P2a), sc o1a o1b vr1f (P2b)
+    set yP1 [expr {$yP2b + 2.5 + 4 * $dy + 2.9}]    ;# C10b: vcmn sc cd2 (P2b), vbp vdd (P1)
+    set yAT [expr {$yP1 + 2.5 + 2 * $dy + 1.0}]     ;# C11: rd outp outn, outn 1.0 from vdd
+    # Columns (x, um): rows within +-45.03 in the vdd ring, +-46.44 (cascodes), +-36 (NMOS);
+    # links inside the NMOS ring, risers beyond the vdd ring (o1 1.34 um and more from the
+    # Miller caps' plates).
+    set xN 39.6; set xvss 37.2; set xvr 38.0; set xvn 38.8; set xx 32.0; set xmy 32.8
+    set xA 45.95; set xvdd 45.95; set xout 46.7; set xcm 47.5; set xr 48.3; set xo1 49.1
+    set xs 15.0; set xin 15.8; set xd1 [expr {11 * 1.29}]; set xQ 16.5; set xsc 40.0
+    set xRZ 33.5                        ;# RZRD's rdz contact; rd's 1.17 right
 
     # N1: drivers A/B (MN2A/B: outp/outn, o1a/o1b) and tracking C/D (MTA/B, vcmc) in pairs of
-    # fingers round a vss column: A and B share a centroid, C and D share one 0.4 um from it.
-    set p [line $nl $w 0.5 0 $yN1 -AAAABBBBCCBBDDDDCCAADDCCAABBBBAA- \
-        {A {vss o1a outp} B {vss o1b outn} C {vss vcmc outp} D {vss vcmc outn} - =} t]
-    line $nl $w 0.5 [expr {-18 * $p - 4 * $p}] $yN1 -NN- {N {vss vr1 rd} - =} t
-    line $nl $w 0.5 [expr {18 * $p + 8 * $p}] $yN1 FFFFFFFFFFFF {F {vr1 rd vdd}} t
-    row $nl 2 8 -28.75 [expr {$yN1 - 1}] {vr1 vr1 vss} t            ;# MRQ, L 8 W 2
-    # N2: loads MNL1/2, MCD (vcmn) left, MCD2 (cd2) right.
-    set p [line $nl $w 2 0 $yN2 -AABBBBAAAABBBBAA- {A {vss vcmn xa} B {vss vcmn xb} - =} b]
-    line $nl $w 2 [expr {-11 * $p}] $yN2 MM {M {vss vcmn vcmn}} b
-    line $nl $w 2 [expr {11 * $p}] $yN2 MM {M {vss cd2 cd2}} b
-    # N3: cascodes MNC1/2 (regular Vt), MRSN (L 0.15, W 2).
-    line $nn $w 0.5 0 $yN3 BBBB|AAAAAAAA|BBBB {A {xa vbnc o1a} B {xb vbnc o1b}} t
-    row $nl 2 0.15 10.3 [expr {$yN3 - 1}] {o1a rst o1b} t
+    # fingers round vss columns, and the replica's series units c (MRNc, vss-mrn_2), b (MRNb,
+    # mrn_2-mrn_1), a (MRNa, mrn_1-rd): six of each in units cbaabc in the left and right pieces
+    # and in the middle one, which ends on rd. The right piece mirrors the left with A/B and C/D
+    # swapped; the odd fingers of MTA and MTB end the left and right pieces on their drains, at
+    # the breaks. From the sequences' finger centres: A, B, C, D and the replica's 21 fingers
+    # centred on the row's middle, its units a and c 0.11 um either side.
+    set L -AABBCCDDcbaabcDDBBAACCC
+    line $nl $w 0.5 0 $yN1 $L|-cbaabccba-|<[mirror $L {A B B A C D D C}] \
+        {A {vss o1a outp} B {vss o1b outn} C {vss vcmc outp} D {vss vcmc outn}
+         a {mrn_1 vr1 rd} b {mrn_2 vr1 mrn_1} c {vss vr1 mrn_2} - =} t
+    line $nl $w 0.5 -31.23 $yN1 FFFFFFFFFFFF {F {vr1 rd vdd}} t           ;# MRF
+    # N2a/N2b: MNL1 (A, xa), MNL2 (B, xb), MCD (M, mcdy) and MCD2 (D, cd2), L 3: N2a's lone M and
+    # D at its middle break, N2b mirrors N2a's A/B (so both have their centroid at the middle)
+    # with MM and DD at its middle; M and D centred 0.55 um either side of it.
+    set dev {A {vss vcmn xa} B {vss vcmn xb} M {vss vcmn mcdy} D {vss cd2 cd2} - =}
+    line $nl $w 3.0 -0.825 $yN2a -AABBAAM|<DBBAABB- $dev b          ;# centres on the 5 nm grid,
+    line $nl $w 3.0 0.82 $yN2b -BBAABBDDMMAABBAA- $dev t            ;# half a 3.29 pitch apart
+    # N3: cascodes MNC1/2 (regular Vt; B4|A8|B4, no net in common, so a break between groups)
+    # with MCDC's two fingers at the ends; MRQ (L 8, W 2) and MRI (L 10, W 0.42) left, MRSN
+    # (L 0.15, W 2) right.
+    line $nn $w 0.5 0 $yN3 M|BBBB|AAAAAAAA|BBBB|<M \
+        {A {xa vbnc o1a} B {xb vbnc o1b} M {mcdy vbnc vcmn}} t
+    row $nl 2 8 -24.0 [expr {$yN3 - 1}] {vr1 vr1 vss} t
+    row $nn 0.42 10 -36.0 [expr {$yN3 - 0.3}] {vr1 vdd vr1f} t
+    row $nl 2 0.15 12.7 [expr {$yN3 - 1}] {o1a rst o1b} t
+    # RZRD (rd -> rdz), folded once, end contacts on N2a's centre line (Magic extracts l = 19.99).
+    res 2 9.5 $xRZ $yN2a rdz rd
     # MPC1/2 (L written 1.0: row halves it, and in Tcl 1 / 2 is 0) and MRSP (L 0.35, W 2).
     line $pl $w 1.0 0 $yC AAAAAA|BBBBBBBBBBBBBBBB|AAAAAAAAAAAAAAAAAAAA|BBBBBBBBBBBBBBBB|AAAAAA \
         {A {d1a vbpc o1a} B {d1b vbpc o1b}} b
-    row $pl 2 0.35 48.5 [expr {$yC + 1}] {o1a rstb o1b} b
+    row $pl 2 0.35 47.4 [expr {$yC + 1}] {o1a rstb o1b} b
     # Input pair MP1 (A: d1a, inp) / MP2 (B: d1b, inn): AABBBBAA x4 over BBAAAABB x4, every
     # other column the shared tail s, dummies shorted on s.
     set dev {A {s inp d1a} B {s inn d1b} - =}
     line $pl $w 0.5 0 $yQ1 -[string repeat AABBBBAA 4]- $dev b
     line $pl $w 0.5 0 $yQ2 -[string repeat BBAAAABB 4]- $dev t
-    # P2: MT (T) and MCT (C) left, CM sense (R: MCR, A: MCA, B: MCB) in the middle, MT and MRP
-    # (R) right; dummies shorted on vdd.
-    line $pl $w 0.5 0 $yP2 RAARRBBRRBBRRAAR {R {vcmn vr1 sc} A {cd2 o1a sc} B {cd2 o1b sc}} t
-    line $pn $w 0.5 -22.12 $yP2 -[string repeat T 22][string repeat C 13] \
+    # P2a: MT (T, 25 pairs) and MCT (C, 6 pairs at pair places 2 7 12 18 23 28 of 31, a
+    # centroid at the middle), dummies shorted on vdd.
+    line $pn $w 0.5 0 $yP2a -[pairs TTCTTTTCTTTTCTTTTTCTTTTCTTTTCTT]- \
         {T {vdd vbp s} C {vdd vbp sc} - =} t
-    line $pn $w 0.5 22.91 $yP2 -[string repeat T 30]RRRRRR- {T {vdd vbp s} R {vdd vbp rd} - =} t
-    # P1: MLA/MLB, AABBBBAA x12 round vdd columns, dummies shorted on vdd.
-    line $pn $w 0.5 0 $yP1 -[string repeat AABBBBAA 12]- {A {vdd vbp outp} B {vdd vbp outn} - =} b
+    # P2b: the CM sense, MCR (R) between MCA (A) and MCB (B): units ARRBBRRA and BRRAARRB in
+    # pairs round sc columns, alternating, each device's centroid at the middle; dummies on sc.
+    line $pl $w 0.5 0 $yP2b -[string repeat [pairs ARRBBRRABRRAARRB] 3]- \
+        {A {sc o1a cd2} B {sc o1b cd2} R {sc vr1f vcmn} - =} b
+    # P1: MLA (A)/MLB (B) in AABBBBAA groups round vdd columns and the replica current MRP (R),
+    # one pair in each piece; the right piece mirrors the left with A/B swapped; the odd fingers
+    # of MLA and MLB end the left and right pieces on their drains at the breaks; the centres of
+    # MLA and MLB 0.2 um apart, MRP's on the middle.
+    set L -[string repeat AABBBBAA 6]RRBBA
+    line $pn $w 0.5 0 $yP1 $L|RR|<[mirror $L {A B B A}] \
+        {A {vdd vbp outp} B {vdd vbp outn} R {vdd vbp rd} - =} b
 
     # Tracks, bottom up.
-    tracks C0 [expr {$yN1 - 2.5}] -$dy [side $yN1 t d] rd $xr outp -$xout outn $xout \
-        vr1 -$xr vdd $xv
+    tracks C0 [expr {$yN1 - 2.5}] -$dy [side $yN1 t d] rd $xr mrn_1 {} outp -$xout outn $xout \
+        mrn_2 {} vr1 -$xvr vdd -$xvn
     strap vss $yNB {} {*}[side $yN1 t d]
-    set y [tracks C1 [expr {$yN1 + 2.9}] $dy [side $yN1 t g] vcmc {} vr1 -$xr rd $xr \
-               o1a -$xo1 o1b $xo1]
-    strap vss $y [list -$xvss $xvss] [lindex [side $yN1 t g] 0] [lindex [side $yN2 b g] 1]
+    set y [tracks C1 [expr {$yN1 + 2.9}] $dy [side $yN1 t g] vcmc {} o1a -$xo1 o1b $xo1 \
+               vr1 -$xvr rd $xr]
+    strap vss $y [list -$xvss $xvss] [lindex [side $yN1 t g] 0] [lindex [side $yN2a b g] 1]
     set ty(C1.vss) $y
-    tracks C1 [expr {$y + $dy}] $dy [side $yN2 b g] vcmn -$xcm cd2 $xcm
-    set y [tracks C2 [expr {$yN2 + 2.5}] $dy [side $yN2 b d] vss [list -$xvss $xvss] vcmn -$xcm \
-               cd2 $xcm xa -$xx xb $xx]
-    tracks C2n $y $dy [side $yN3 t d] xa -$xx xb $xx o1a -$xo1 o1b $xo1
-    tracks C3 [expr {$yN3 + 2.9}] $dy [side $yN3 t g] vbnc {} rst 11.5
-    tracks C4 [expr {$yC - 2.9}] -$dy [side $yC b g] vbpc {} rstb 49.5
+    tracks C1 [expr {$y + $dy}] $dy [side $yN2a b g] vcmn -$xcm cd2 $xcm
+    strap rd $ty(C1.rd) {} [expr {$yN2a - 0.1}] [expr {$yN2a + 0.1}]       ;# RZRD's rd end
+    # C15's vss track is also a p+ tap strip, which keeps N2b's n+ within 15 um of a substrate tap
+    # (LU.2); it stops short of RZRD.
+    tap -$xvss [expr {$xRZ - 2.5}] [expr {$yN2a + 2.5 + 4 * $dy}]
+    tracks C15 [expr {$yN2a + 2.5}] $dy [list [expr {$yN2a + 0.1}] [expr {$yN2b - 0.1}]] \
+        mcdy -$xmy xa -$xx xb $xx cd2 $xcm vss [list -$xvss $xvss]
+    set y [expr {$yN2b + 2.9}]
+    set win [list [expr {$yN2b + 0.1}] [expr {$yN3 - 0.1}]]       ;# N2b's gates, N3's diffusion
+    set y [tracks C2 $y $dy $win vss [list -$xvss $xvss]]
+    set y [tracks C2 $y $dy [side $yN2b t g] cd2 $xcm]
+    set y [tracks C2 $y $dy $win vcmn -$xcm]
+    tracks C2 $y $dy [side $yN3 t d] mcdy -$xmy xa -$xx o1a -$xo1 o1b $xo1 xb $xx vr1 -$xvr \
+        vr1f -$xr
+    tracks C3 [expr {$yN3 + 2.9}] $dy [side $yN3 t g] vbnc {} rst 14.0 vdd -$xvn vr1 -$xvr
+    tracks C4 [expr {$yC - 2.9}] -$dy [side $yC b g] vbpc {} rstb 48.6
     tracks C5 [expr {$yC + 2.5}] $dy [side $yC b d] d1a -$xd1 o1a -$xo1 o1b $xo1 d1b $xd1
     tracks C6 [expr {$yQ1 - 2.9}] -$dy [side $yQ1 b g] s -$xs inp -$xin inn $xin
     set y [tracks C7 [expr {$yQ1 + 2.5}] $dy [side $yQ1 b d] d1b $xd1 d1a -$xd1]
@@ -533,46 +620,60 @@ proc draw_ota {} {
     set ty(C7.s) $y
     tracks C7u [expr {$y + $dy}] $dy [side $yQ2 t d] d1b $xd1 d1a -$xd1
     tracks C8 [expr {$yQ2 + 2.9}] $dy [side $yQ2 t g] inp -$xin inn $xin s -$xs
-    tracks C9 [expr {$yP2 - 2.5}] -$dy [side $yP2 t d] sc {} rd $xr cd2 $xcm vcmn -$xcm
-    strap vdd $yAB [list -$xvdd $xvdd] {*}[side $yP2 t d]
-    strap s $yQT [list -$xs $xs] {*}[side $yP2 t d]
-    tracks C10 [expr {$yP2 + 2.9}] $dy [side $yP2 t g] vr1 -$xr vdd [list -$xvdd $xvdd] \
-        o1a -$xo1 o1b $xo1
-    strap vbp [expr {$yP2 + 4.9}] {} [lindex [side $yP2 t g] 0] [lindex [side $yP1 b g] 1]
-    set ty(C10.vbp) [expr {$yP2 + 4.9}]
-    tracks C10p [expr {$yP2 + 5.4}] $dy [side $yP1 b g] vdd [list -$xvdd $xvdd]
-    tracks C11 [expr {$yP1 + 2.5}] $dy [side $yP1 b d] outp -$xout outn $xout
+    tracks C9 [expr {$yP2a - 2.5}] -$dy [side $yP2a t d] sc $xsc
+    strap vdd $yAB [list -$xvdd $xvdd] {*}[side $yP2a t d]
+    strap s $yQT [list -$xs $xs] {*}[side $yP2a t d]
+    set y [tracks C10 [expr {$yP2a + 2.9}] $dy [side $yP2a t g] vdd [list -$xvdd $xvdd] vbp -$xsc]
+    tracks C10 $y $dy [side $yP2b b g] sc $xsc o1a -$xo1 o1b $xo1 vr1f -$xr
+    set y [tracks C10b [expr {$yP2b + 2.5}] $dy [side $yP2b b d] vcmn -$xcm sc $xsc cd2 $xcm]
+    tracks C10b $y $dy [side $yP1 b g] vbp -$xsc vdd [list -$xvdd $xvdd]
+    tracks C11 [expr {$yP1 + 2.5}] $dy [side $yP1 b d] rd $xr outp -$xout outn $xout
     strap vdd $yAT [list -$xvdd $xvdd] {*}[side $yP1 b d]
 
-    # Rings: p+ round the NMOS, n+ (vdd) round the cascodes and round P1/P2, n+ (s) round the pair.
+    # Rings: p+ round the NMOS, n+ (vdd) round the cascodes and round P1/P2, n+ (s) round the pair;
     ring -$xN $yNB $xN $yNT p
-    ring -48.1 $yBB 50.1 $yBT n
+    ring -47.35 $yBB 48.95 $yBT n
     ring -$xQ $yQB $xQ $yQT n
     ring -$xA $yAB $xA $yAT n
 
-    # Vertical wiring: vss and vdd spines (metal2), the xa/xb links, then metal3 risers.
+    # Vertical wiring: metal2 links in the NMOS ring and the vdd ring, then metal3 risers.
     foreach k {-1 1} {
-        link [expr {$k * $xvss}] $yNB $ty(C1.vss) $ty(C2.vss) $yNT
-        link [expr {$k * $xvdd}] $yAB $ty(C10.vdd) $ty(C10p.vdd) $yAT
+        link [expr {$k * $xvss}] $yNB $ty(C1.vss) $ty(C15.vss) $ty(C2.vss) $yNT
+        link [expr {$k * $xvdd}] $yAB $ty(C10.vdd) $ty(C10b.vdd) $yAT
         riser [expr {$k * $xvdd}] [list $yBT $yAB]
         riser [expr {$k * $xs}] [list $ty(C6.s) $ty(C7.s) $ty(C8.s)]
     }
-    riser $xv [list $ty(C0.vdd) $yBT]                  ;# MRF's drain, away from outn's riser
+    link -$xvr $ty(C0.vr1) $ty(C1.vr1) $ty(C2.vr1) $ty(C3.vr1)
+    link -$xvn $ty(C0.vdd) $ty(C3.vdd) $yBB             ;# MRF's drain, MRI's gate
+    link -$xx $ty(C15.xa) $ty(C2.xa)
+    link $xx $ty(C15.xb) $ty(C2.xb)
+    link -$xmy $ty(C15.mcdy) $ty(C2.mcdy)
+    link $xsc $ty(C9.sc) $ty(C10.sc) $ty(C10b.sc)
+    link -$xsc $ty(C10.vbp) $ty(C10b.vbp)
     foreach x {-0.79 0 0.79} {link $x $ty(C8.s) $yQT}   ;# the tail current: QT to the pair
-    link -$xx $ty(C2.xa) $ty(C2n.xa)
-    link $xx $ty(C2.xb) $ty(C2n.xb)
     riser -$xd1 [list $ty(C5.d1a) $ty(C7.d1a) $ty(C7u.d1a)]
     riser $xd1 [list $ty(C5.d1b) $ty(C7.d1b) $ty(C7u.d1b)]
     riser -$xin [list $ty(C6.inp) $ty(C8.inp)]
     riser $xin [list $ty(C6.inn) $ty(C8.inn)]
-    riser -$xr [list $ty(C0.vr1) $ty(C1.vr1) $ty(C10.vr1)]
-    riser $xr [list $ty(C0.rd) $ty(C1.rd) $ty(C9.rd)]
-    riser -$xcm [list $ty(C1.vcmn) $ty(C2.vcmn) $ty(C9.vcmn)]
-    riser $xcm [list $ty(C1.cd2) $ty(C2.cd2) $ty(C9.cd2)]
+    riser $xr [list $ty(C0.rd) $ty(C1.rd) $ty(C11.rd)]
+    riser -$xcm [list $ty(C1.vcmn) $ty(C2.vcmn) $ty(C10b.vcmn)]
+    riser $xcm [list $ty(C1.cd2) $ty(C15.cd2) $ty(C2.cd2) $ty(C10b.cd2)]
+    riser -$xr [list $ty(C2.vr1f) $ty(C10.vr1f)]
+
+    # CRRD (rdz | vss), 22 um square over N2 and N3, bottom-plate contact left: its bottom plate
+    # from the ring's top line, its top plate on metal3 from RZRD's rdz end along N2a's centre
+    # line, up to metal4 by a via3 2 um right of the plate.
+    set yk [expr {$yNT - 2 - 22}]
+    mim 22 -11 $yk 1
+    rise 0 $yNT [expr {$yNT - 3}] 3
+    via 1 $xRZ $yN2a; via 2 $xRZ $yN2a
+    rect m3 13.0 [expr {$yN2a - 0.15}] $xRZ [expr {$yN2a + 0.15}]
+    via 3 13.0 $yN2a
+    rect m4 9.0 [expr {$yN2a - 0.2}] 13.2 [expr {$yN2a + 0.2}]
 
     # Miller caps CCA (left) and CCB (right), mirrored, bottom-plate contacts inward; bottom
     # plates (metal3) on outp/outn, top plates (metal4) on o1a/o1b.
-    set a 42.43                        ;# Cc 3.6 pF a side
+    set a 44.7                         ;# Cc 4.0 pF a side
     set g 2.2                          ;# half the gap between the plates
     set yc [expr {$yAT + 1.5}]         ;# lower edge of the plates
     set ym [expr {$yc + $a / 2}]
@@ -580,14 +681,14 @@ proc draw_ota {} {
     mim $a $g $yc 1
     foreach k {-1 1} o {a b} out {outp outn} {
         riser [expr {$k * $xout}] [list $ty(C0.$out) $ty(C11.$out) [expr {$yc + 1}]] 3
-        riser [expr {$k * $xo1}] [list $ty(C1.o1$o) $ty(C2n.o1$o) $ty(C5.o1$o) $ty(C10.o1$o) $ym] 4
+        riser [expr {$k * $xo1}] [list $ty(C1.o1$o) $ty(C2.o1$o) $ty(C5.o1$o) $ty(C10.o1$o) $ym] 4
         set x1 [expr {$k * ($xo1 + 0.2)}]; set x2 [expr {$k * ($g + $a - 2)}]
         rect m4 [expr {min($x1, $x2)}] [expr {$ym - 0.3}] [expr {max($x1, $x2)}] [expr {$ym + 0.3}]
     }
 
     # Ports, on metal1 away from vias.
-    foreach {net tag x} {inp C8 -14.4 inn C8 14.4 outp C0 -35 outn C0 35 vcmc C1 0
-                         rst C3 11.3 rstb C4 49.3 vbp C10 0 vbpc C4 0 vbnc C3 0} {
+    foreach {net tag x} {inp C8 -14.4 inn C8 14.4 outp C0 -42 outn C0 42 vcmc C1 0
+                         rst C3 13.8 rstb C4 48.5 vbp C10 0 vbpc C4 0 vbnc C3 0} {
         pin $net m1 $x $ty($tag.$net)
     }
     pin vdd m1 -39.1 $yAT
