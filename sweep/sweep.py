@@ -77,10 +77,11 @@ SWEEPS = [
 ]
 
 # Sweeps run on a patched copy of the tree: name -> its patch (patch -p1, from the tree's top).
-# The comparison's patch cuts the tracking pair MTA/MTB back to the first cut's share of the
-# second stage, in the schematic and the drawn core alike; it is written once the pair's new
-# sizes are fixed.
-PATCHED = {"tracking_split_cut": "sweep/tracking_first_cut.patch"}
+# The comparison's patch puts the second stage's split back at the first cut's (the tracking pair
+# MTA/MTB at six fingers, the drivers at eleven), in the schematic and the drawn core alike; it is
+# also the planted fault of signoff/vensettle.toml for the rows tracking_share and
+# tracking_gm_ratio, whose first lines say so.
+PATCHED = {"tracking_split_cut": "tests/faults/tracking_first_cut_split.patch"}
 
 # Rows whose figures are the datasheet's offset: no limit, summarised as mean, sigma and worst.
 OFFSET_ROWS = ["offset_fast", "offset_lp"]
