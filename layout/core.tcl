@@ -525,7 +525,7 @@ proc draw_ota {} {
     # sense MCA/MCB/MCR (gates down), P1 the second-stage loads MLA/MLB with the replica's MRP.
     set yAB [expr {$yQT + 2.0}]
     set yP2a [expr {$yAB + 0.5 + 2.5}]              ;# C9: sc (vdd on the ring, s on the pair's)
-    set yP2b [expr {$yP2a + 2.9 + 5 * $dy + 2.9}]   ;# C10: vdd vbp (P2a), sc o1a o1b vr1f (P2b)
+    set yP2b [expr {$yP2a + 2.9 + 7 * $dy + 2.9}]   ;# C10: vbp vdd (P2a), o1a o1b sc vdd vr1f vdd (P2b)
     set yP1 [expr {$yP2b + 2.5 + 4 * $dy + 2.9}]    ;# C10b: vcmn sc cd2 (P2b), vbp vdd (P1)
     set yAT [expr {$yP1 + 2.5 + 2 * $dy + 1.0}]     ;# C11: rd outp outn, outn 1.0 from vdd
     # Columns (x, um): rows within +-45.03 in the vdd ring, +-46.44 (cascodes), +-36 (NMOS);
@@ -533,6 +533,7 @@ proc draw_ota {} {
     # Miller caps' plates).
     set xN 39.6; set xvss 37.2; set xvr 38.0; set xvn 38.8; set xx 32.0; set xmy 32.8
     set xA 45.95; set xvdd 45.95; set xout 46.7; set xcm 47.5; set xr 48.3; set xo1 49.1
+    set xvf 44.5                        ;# vr1f's riser, 4.6 um from o1a's, beside vdd's
     set xs 15.0; set xin 15.8; set xd1 [expr {11 * 1.29}]; set xQ 16.5; set xsc 40.0
     set xRZ 33.5                        ;# RZRD's rdz contact; rd's 1.17 right
 
@@ -610,7 +611,7 @@ proc draw_ota {} {
     set y [tracks C2 $y $dy [side $yN2b t g] cd2 $xcm]
     set y [tracks C2 $y $dy $win vcmn -$xcm]
     tracks C2 $y $dy [side $yN3 t d] mcdy -$xmy xa -$xx o1a -$xo1 o1b $xo1 xb $xx vr1 -$xvr \
-        vr1f -$xr
+        vr1f -$xvf
     tracks C3 [expr {$yN3 + 2.9}] $dy [side $yN3 t g] vbnc {} rst 14.0 vdd -$xvn vr1 -$xvr
     tracks C4 [expr {$yC - 2.9}] -$dy [side $yC b g] vbpc {} rstb 48.6
     tracks C5 [expr {$yC + 2.5}] $dy [side $yC b d] d1a -$xd1 o1a -$xo1 o1b $xo1 d1b $xd1
@@ -623,8 +624,15 @@ proc draw_ota {} {
     tracks C9 [expr {$yP2a - 2.5}] -$dy [side $yP2a t d] sc $xsc
     strap vdd $yAB [list -$xvdd $xvdd] {*}[side $yP2a t d]
     strap s $yQT [list -$xs $xs] {*}[side $yP2a t d]
-    set y [tracks C10 [expr {$yP2a + 2.9}] $dy [side $yP2a t g] vdd [list -$xvdd $xvdd] vbp -$xsc]
-    tracks C10 $y $dy [side $yP2b b g] sc $xsc o1a -$xo1 o1b $xo1 vr1f -$xr
+    # C10: vr1f (MCR's gate, 150 kohm from vr1 through MRI) between two vdd shields, away from
+    # o1a/o1b and sc: their coupling into vr1f slowed settle_fast (design failures notes).
+    set y [tracks C10 [expr {$yP2a + 2.9}] $dy [side $yP2a t g] vbp -$xsc vdd [list -$xvdd $xvdd]]
+    set y [tracks C10 $y $dy [side $yP2b b g] o1a -$xo1 o1b $xo1 sc $xsc]
+    foreach tag {C10s C10t} {                         ;# the shields, on either side of vr1f
+        strap vdd $y [list -$xvdd $xvdd] 1e9 1e9; set ty($tag.vdd) $y
+        set y [expr {$y + 2 * $dy}]
+    }
+    tracks C10 [expr {$y - 3 * $dy}] $dy [side $yP2b b g] vr1f -$xvf
     set y [tracks C10b [expr {$yP2b + 2.5}] $dy [side $yP2b b d] vcmn -$xcm sc $xsc cd2 $xcm]
     tracks C10b $y $dy [side $yP1 b g] vbp -$xsc vdd [list -$xvdd $xvdd]
     tracks C11 [expr {$yP1 + 2.5}] $dy [side $yP1 b d] rd $xr outp -$xout outn $xout
@@ -639,7 +647,7 @@ proc draw_ota {} {
     # Vertical wiring: metal2 links in the NMOS ring and the vdd ring, then metal3 risers.
     foreach k {-1 1} {
         link [expr {$k * $xvss}] $yNB $ty(C1.vss) $ty(C15.vss) $ty(C2.vss) $yNT
-        link [expr {$k * $xvdd}] $yAB $ty(C10.vdd) $ty(C10b.vdd) $yAT
+        link [expr {$k * $xvdd}] $yAB $ty(C10.vdd) $ty(C10s.vdd) $ty(C10t.vdd) $ty(C10b.vdd) $yAT
         riser [expr {$k * $xvdd}] [list $yBT $yAB]
         riser [expr {$k * $xs}] [list $ty(C6.s) $ty(C7.s) $ty(C8.s)]
     }
@@ -658,7 +666,7 @@ proc draw_ota {} {
     riser $xr [list $ty(C0.rd) $ty(C1.rd) $ty(C11.rd)]
     riser -$xcm [list $ty(C1.vcmn) $ty(C2.vcmn) $ty(C10b.vcmn)]
     riser $xcm [list $ty(C1.cd2) $ty(C15.cd2) $ty(C2.cd2) $ty(C10b.cd2)]
-    riser -$xr [list $ty(C2.vr1f) $ty(C10.vr1f)]
+    riser -$xvf [list $ty(C2.vr1f) $ty(C10.vr1f)]
 
     # CRRD (rdz | vss), 22 um square over N2 and N3, bottom-plate contact left: its bottom plate
     # from the ring's top line, its top plate on metal3 from RZRD's rdz end along N2a's centre

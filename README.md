@@ -114,11 +114,11 @@ KLayout's deck, LVS, extraction with capacitance, and one row on each block alon
 
 | cell | area | DRC errors (Magic, KLayout) | LVS | row on the block alone, extracted (tt, ss_cold, ff_cold) |
 |---|---|---|---|---|
-| ota | 11,703 um2 (98.7 x 118.5 um) | 0, 0 | match | ota_dc_gain_fast: 87.0, 87.5, 87.8 dB (at least 72) |
+| ota | 13,620 um2 (98.6 x 138.1 um) | 0, 0 | match | ota_dc_gain_fast: 85.7, 85.4, 86.3 dB (at least 72) |
 | cmfb | 1,322 um2 | 0, 0 | match | cmfb_cell_settle: 6, 6, 6 cycles (at most 29) |
-| bias | 4,897 um2 (69.1 x 70.9 um) | 0, 0 | match | bias_leg_ratio: 0.1276, 0.1279, 0.1275 (1/8 +- 5%) |
+| bias | 4,977 um2 (69.3 x 71.9 um) | 0, 0 | match | bias_leg_ratio: 0.1276, 0.1279, 0.1275 (1/8 +- 5%) |
 
-Core area 17,922 um2 (0.0179 mm2), against the plan's 0.02 mm2 (sum of the three cells' boxes). Left to right:
+Core area 19,919 um2 (0.0199 mm2), against the plan's 0.02 mm2 (sum of the three cells' boxes). Left to right:
 ota, cmfb, bias (doc/core.png, made by `make core-png` from layout/core_png.py):
 
 ![the drawn core](doc/core.png)
@@ -165,21 +165,25 @@ the bias have no vbn (the OTA's NMOS load is driven by its own CM loop).
   (the p1e summing-node switches 10 um, for the sampling's settling at mid-rail).
 - ota: LVT PMOS input pair with PMOS cascodes (L 1 um) and an NMOS cascoded load (LVT) held by a
   local CM loop that senses the first stage's own outputs against a replica of the second-stage
-  driver; LVT NMOS second stage with PMOS loads; tracking transistors on vcmc; plain Miller
-  compensation, 3.6 pF a side.
+  driver (three series units, a lead-lag RC at their drain rd) fed to the sense reference through
+  a triode MOS; LVT NMOS second stage with PMOS loads; tracking transistors on vcmc; plain Miller
+  compensation, 4.0 pF a side.
 - cmfb: passive switched-capacitor CMFB, 0.1 pF sense and 0.3 pF refresh caps a side (a cycle
   leaves a quarter of a CM step).
 - bias: 10 uA reference, binary-weighted legs 1+1+2+4 for the two modes, wide-swing cascode
-  bias, vicm and vcmref generators (the vcmref replica without a decoupling cap, for its loop's
-  margin).
+  bias, vicm and vcmref generators (the vcmref replica three series units like the OTA's, with a
+  lead-lag RC at its drain and no decoupling cap on vcmref, for its loop's margin).
 
-The core's layout (layout/core.tcl, one Magic Tcl script with the kit's device procedures; it
-places rows of fingers and draws its own straps): the OTA's input pair a two-row common centroid
-(AABBBBAA over BBAAAABB) with a shared tail diffusion and shorted end dummies, in its own n-well
-at the tail; cascodes, loads, drivers and tracking transistors interdigitated in A/B pairs; the
-two Miller caps mirrored about the axis, bottom plates on the outputs; the CMFB's sense and
-refresh caps mirrored side to side; the bias's mirror legs copies of one unit device in one row;
-guard rings and taps round each group; every port labelled on metal.
+The core's layout (layout/core.tcl, one Magic Tcl script with the kit's device procedures; it places
+rows of fingers and draws its own straps): the OTA's input pair a two-row common centroid (AABBBBAA
+over BBAAAABB) with a shared tail diffusion and shorted end dummies, in its own n-well at the tail;
+cascodes, loads, drivers and tracking transistors interdigitated in A/B pairs, the drivers' replica
+among the drivers, the load's diodes in the loads' two rows, the CM sense reference between its two
+sense devices, the centres of each matched group within 0.55 um of one another; the two Miller caps
+mirrored about the axis, bottom plates on the outputs; the replica's RC beside and over the NMOS
+rows; the CMFB's sense and refresh caps mirrored side to side; the bias's mirror legs copies of one
+unit device in one row, its replica one row of series units; guard rings and taps round each group;
+every port labelled on metal.
 
 ## Benches
 

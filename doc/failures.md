@@ -294,6 +294,24 @@ deck at the corner named with one change (kept in the run folder, not committed)
   gain_err_fast reads 0.50% at ss_hot (0.052% ss_cold, 0.014% tt and ff_cold; signoff sim of
   step_fast, extracted core), against 0.3%. A Cc slip in the layout alone is an LVS catch, the
   layout fault's kind.
+- **settle_fast on the redrawn core (issue 11): vr1f.** With the common-mode path redrawn, the
+  extracted core gave settle_fast 0.0163% at tt and 0.0256% at ss_hot against 0.0043% and 0.0026% on
+  the schematic (`signoff sim signoff/vensettle.toml step_fast`, 2026-12-25): met, but far from the
+  schematic. Cause, found by removing capacitors from the ota's extracted netlist in copies of the
+  tt run folder's deck, run by hand with its start-up file: without any of the ota's wiring
+  capacitance 0.0043%; the net is vr1f, MCR's gate, which MRI feeds through about 150 kohm, so that
+  what couples into it moves the first stage's CM reference. Its riser ran 0.8 um from o1a's and its
+  C10 track beside o1b's (18 fF to o1a/o1b); with those moved it still had 15 fF to sc and 8 fF to
+  vcmn, MCR's own source and drain beside its gates. Capacitance to a quiet net helps instead (the
+  schematic with 48.7 fF from vr1f to vss: 0.0013% at tt). Fix in the drawing: vr1f's riser 4.6 um
+  from o1a's, beside vdd's, and its track between two vdd shields: 6 fF to o1a/o1b, 7 fF to sc, 8 fF
+  to vcmn, 30 fF to vdd; settle_fast 0.0117% at tt, 0.0184% at ss_hot (signoff sim of inner_loops
+  and the loop, step and noise benches at the four locked corners on the extracted core,
+  2026-12-25). Of the rest, the Miller MIMs' metal4-over-metal3 overlap that Magic adds (listed in
+  signoff/pending as a tool row) is a part: without it 0.0086% at tt and 0.0085% at ss_hot (deck
+  copies); without it and without vr1f's coupling, 0.0045% at tt (on the extraction with one
+  shield). Kept: what is left is MCR's own fringe and the tool's overlap; a capacitor from vr1f to
+  vss is a change of the circuit, not of the drawing, and was not tried on the other rows.
 
 ## The model (model/vensettle_model.py, bench model; issue 7)
 
