@@ -380,7 +380,8 @@ proc draw_bias {} {
         rise $x $tcap($net) $yv 4
         rect m4 [expr {$x - 0.2}] [expr {min($yv, $yp)}] [expr {$x + 0.2}] [expr {max($yv, $yp)}]
     }
-    foreach {x y} [list 10 [expr {$yc + 1}] 60 [expr {$yc + 1}] 18 [expr {$tc - 3}] 30 [expr {$tc - 3}]] {
+    set yu [expr {$yc + 1}]; set yd [expr {$tc - 3}]
+    foreach {x y} [list 10 $yu 60 $yu 18 $yd 30 $yd] {
         rise $x $tcap(vss) $y 3                        ;# into a bottom plate
     }
     # Ports.
@@ -405,7 +406,8 @@ proc draw_bias {} {
 # script. Returns the pitch.
 proc line {kind w l xc y seq devs side} {
     set p [expr {max($l + 0.29, 0.54)}]
-    set x [expr {$xc - ([string length [string map {< ""} $seq]] + [regexp -all {\|} $seq]) * $p / 2}]
+    set n [expr {[string length [string map {< ""} $seq]] + [regexp -all {\|} $seq]}]
+    set x [expr {$xc - $n * $p / 2}]
     foreach part [split $seq |] {
         set flip [string match <* $part]
         set part [string map {< ""} $part]
@@ -525,7 +527,7 @@ proc draw_ota {} {
     # sense MCA/MCB/MCR (gates down), P1 the second-stage loads MLA/MLB with the replica's MRP.
     set yAB [expr {$yQT + 2.0}]
     set yP2a [expr {$yAB + 0.5 + 2.5}]              ;# C9: sc (vdd on the ring, s on the pair's)
-    set yP2b [expr {$yP2a + 2.9 + 7 * $dy + 2.9}]   ;# C10: vbp vdd (P2a), o1a o1b sc vdd vr1f vdd (P2b)
+    set yP2b [expr {$yP2a + 2.9 + 7 * $dy + 2.9}]   ;# C10: vbp vdd | o1a o1b sc vdd vr1f vdd
     set yP1 [expr {$yP2b + 2.5 + 4 * $dy + 2.9}]    ;# C10b: vcmn sc cd2 (P2b), vbp vdd (P1)
     set yAT [expr {$yP1 + 2.5 + 2 * $dy + 1.0}]     ;# C11: rd outp outn, outn 1.0 from vdd
     # Columns (x, um): rows within +-45.03 in the vdd ring, +-46.44 (cascodes), +-36 (NMOS);
@@ -539,11 +541,11 @@ proc draw_ota {} {
 
     # N1: drivers A/B (MN2A/B: outp/outn, o1a/o1b) and tracking C/D (MTA/B, vcmc) in pairs of
     # fingers round vss columns, and the replica's series units c (MRNc, vss-mrn_2), b (MRNb,
-    # mrn_2-mrn_1), a (MRNa, mrn_1-rd): six of each in units cbaabc in the left and right pieces
-    # and in the middle one, which ends on rd. The right piece mirrors the left with A/B and C/D
-    # swapped; the odd fingers of MTA and MTB end the left and right pieces on their drains, at
-    # the breaks. From the sequences' finger centres: A, B, C, D and the replica's 21 fingers
-    # centred on the row's middle, its units a and c 0.11 um either side.
+    # mrn_2-mrn_1), a (MRNa, mrn_1-rd): a unit cbaabc in each of the left and right pieces, and
+    # cbaabc cba in the middle one, which ends on rd. The right piece mirrors the left with A/B
+    # and C/D swapped; the odd fingers of MTA and MTB end the left and right pieces on their
+    # drains, at the breaks. From the sequences' finger centres: A, B, C, D and the replica's 21
+    # fingers centred on the row's middle, its units a and c 0.11 um either side.
     set L -AABBCCDDcbaabcDDBBAACCC
     line $nl $w 0.5 0 $yN1 $L|-cbaabccba-|<[mirror $L {A B B A C D D C}] \
         {A {vss o1a outp} B {vss o1b outn} C {vss vcmc outp} D {vss vcmc outn}
