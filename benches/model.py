@@ -8,6 +8,14 @@ runs one transistor step a mode, and prints (figures; low power with lp_ in fron
   agree_pct_fs        100 |e_model - e_transistor| / 1.6 V, signed errors at the sampling instant,
                       worst of both polarities and both modes (the row model_agree)
   fast_agree_pct_fs, lp_agree_pct_fs  the same a mode
+  t_diff_worst_pct    the times at which the settling error falls below 0.1, 0.05 and 0.02% of
+                      FS for good (tLEV_POL_tran_ns, tLEV_POL_model_ns; LEV 0p1, 0p05, 0p02, POL
+                      pos or neg), model against transistors: the worst 100 |t_m / t_t - 1| (the
+                      rows model_t_fast and model_t_lp)
+  ratio_row           the settling error at the sampling instant, model over transistors
+                      (err_ratio_POL), where the transistors' is above ten times floor_pct_fs (the
+                      change of their error when the step deck's reltol is halved); below it,
+                      1 + |e_model| / (4 floor) (the rows model_ratio_fast and model_ratio_lp)
   sfdr_db, snr_db     the model at 4 MS/s, a coherent 4096-sample sine at 0.99 of full scale,
                       noise off (SFDR, row sfdr_model) and on (SNR, seeded draws)
   every fitted parameter, the model's gain error, HD3 and CM error beside the transistors', and
@@ -19,10 +27,12 @@ Block runs a mode (decks written into $SIGNOFF_DIR, each through $SIGNOFF_HEADER
          summing nodes) the DM response to a CM current (k_cd)
   noise  benches/noise.inc: Cs + Cf + Cin and Cf (held p1), Cs (held p1, input AC), the p2 .noise
   otadc  the OTA alone (benches/ota_fixture.inc): incremental gain over the output swing
-  slew   the stage held in p2, a full-scale charge step into the summing nodes: each side's
-         largest rising and falling rate
+  slew   the stage held in p2, a full-scale charge step into the summing nodes, the DC paths
+         cancelled from 5 ns on: each side's largest rising and falling rate; the model's CM
+         terms (pc1, kappa) and the large-signal CM-to-DM share (k_ls) fitted to its +FS step
   step   the transistor step (benches/step.inc with the deck's own timing from step_fast.sp and
-         step_lp.sp), with an ammeter in each block's supply
+         step_lp.sp), with an ammeter in each block's supply; and the same deck with reltol
+         halved (step_half), for the numerical floor
 Files left in $SIGNOFF_DIR for the datasheet: params.json, settle_fast.csv, settle_lp.csv,
 loop_fast.csv, loop_lp.csv, noise_fast.csv, noise_lp.csv, spectrum.csv, equations.md.
 Exits non-zero, printing no figure, when a simulation fails or a parameter can't be fitted.
@@ -357,12 +367,18 @@ SLEW = """* model.py: the stage held in p2 ({mode}), a full-scale charge step in
 {head}.include {root}/spice/vensettle.spice
 .include {root}/benches/held_p2.inc
 * charge -Cs x 0.2 V into sp and +Cs x 0.2 V into sn in 0.5 ns, as p2 finds it after sampling
-* +FS (output to +0.8 V), back (to 0), then the same for -FS (to -0.8 V); with each step a DC
-* current that the DC path across Cf carries at the new output (0.2 V Cs/Cf over rdcf), so that
-* the held output does not drain through it
-.param iq = {iq} ih = {{0.2*{ghold}/rdcf}}
-ihp 0 xdut.sp pwl(0 0 5n 0 5.5n {{-ih}} {t2} {{-ih}} {t2b} 0 {t3} 0 {t3b} {{ih}})
-ihn 0 xdut.sn pwl(0 0 5n 0 5.5n {{ih}} {t2} {{ih}} {t2b} 0 {t3} 0 {t3b} {{-ih}})
+* +FS (output to +0.8 V), back (to 0), then the same for -FS (to -0.8 V). From 5 ns on, each DC
+* path of dcpath.inc is cancelled by a source that returns its current to the node it leaves:
+* the paths set the operating point, and the steps then run with the summing nodes, the bottom
+* plates and vcmc keeping their charge, as in p2 (with the paths left on, the DC path across Cs
+* drained the OTA's input error at full scale: 5 uV/us at the output in low power, tt)
+.param iq = {iq}
+vgate gate 0 pwl(0 0 5n 0 5.5n 1)
+bnfp 0 xdut.sp i = v(gate)*((v(xdut.sp)-v(dfp))/rdcf + (v(xdut.sp)-v(dsp))/rdcs + (v(xdut.sp)-v(xdut.vicm))/rdci)
+bnfn 0 xdut.sn i = v(gate)*((v(xdut.sn)-v(dfn))/rdcf + (v(xdut.sn)-v(dsn))/rdcs + (v(xdut.sn)-v(xdut.vicm))/rdci)
+bnbp 0 xdut.bp i = v(gate)*(v(xdut.bp)-v(vcm))/rdcs
+bnbn 0 xdut.bn i = v(gate)*(v(xdut.bn)-v(vcm))/rdcs
+bncm 0 xdut.vcmc i = v(gate)*(v(xdut.vcmc)-v(dcm))/rdcc
 iqp1 0 xdut.sp pulse(0 {{-iq}} 5n 0.1n 0.1n 0.4n 1)
 iqn1 0 xdut.sn pulse(0 {{iq}} 5n 0.1n 0.1n 0.4n 1)
 iqp2 0 xdut.sp pulse(0 {{iq}} {t2} 0.1n 0.1n 0.4n 1)
@@ -380,7 +396,7 @@ wrdata slew{tag}.dat v(outp) v(outn)
 
 STEP = """* model.py: the transistor step ({mode}), benches/step.inc, a supply ammeter in each block
 {head}{params}.include stage_probed.spice
-.include {root}/benches/step.inc
+.include {inc}
 .save i(v.xdut.vsup_xsamp) i(v.xdut.vsup_xota) i(v.xdut.vsup_xcmfb) i(v.xdut.vsup_xbias)
 {iref}.control
 print vsp vsn vfp vfn vinp_s vinn_s cmp cmn
@@ -390,7 +406,8 @@ meas tran m_icmfb avg i(v.xdut.vsup_xcmfb) from=$&tpw0 to=$&tpw1
 meas tran m_ibias avg i(v.xdut.vsup_xbias) from=$&tpw0 to=$&tpw1
 let m_tsp = t0 + nst*tper + tsoff
 let m_tfp = tfp
-print m_isamp m_iota m_icmfb m_ibias m_tsp m_tfp
+let m_tfn = tfn
+print m_isamp m_iota m_icmfb m_ibias m_tsp m_tfp m_tfn
 wrdata step{tag}.dat v(vod) v(voc)
 .endc
 """
@@ -414,6 +431,37 @@ def spice_number(text):
     return float(m.group(1)) * scale
 
 
+def levmar(residuals, x0, what, iters=40):
+    """Levenberg-Marquardt least squares of residuals(x) from x0 (numpy only; a forward-difference
+    Jacobian, steps relative to each parameter). Returns (x, sum of squares); fails when the
+    residuals are not finite or the fit does not converge."""
+    x = np.array(x0, dtype=float)
+    r = residuals(x)
+    if not np.all(np.isfinite(r)):
+        raise Failed(f"{what}: residuals not finite at the start")
+    cost, lam = float(r @ r), 1e-3
+    for _ in range(iters):
+        jac = np.empty((len(r), len(x)))
+        for j in range(len(x)):
+            h = 1e-6 * abs(x[j]) or 1e-12
+            xh = x.copy()
+            xh[j] += h
+            jac[:, j] = (residuals(xh) - r) / h
+        a, g = jac.T @ jac, jac.T @ r
+        for _ in range(15):
+            dx = -np.linalg.solve(a + lam * np.diag(np.diag(a)), g)
+            rn = residuals(x + dx)
+            if np.all(np.isfinite(rn)) and rn @ rn < cost:
+                break
+            lam *= 10
+        else:
+            return x, cost          # no step lowers the cost: a minimum
+        x, r, cost, lam = x + dx, rn, float(rn @ rn), lam / 10
+        if np.max(np.abs(dx) / np.maximum(np.abs(x), 1e-30)) < 1e-7:
+            return x, cost
+    raise Failed(f"{what}: no convergence in {iters} steps")
+
+
 def crossing(f, mag, ph):
     """Frequency where |T| falls through 1 (log interpolation) and the phase there, wrapped
     into (-360, 0]."""
@@ -429,6 +477,109 @@ def crossing(f, mag, ph):
     while p <= -360:
         p += 360
     return fc, 180 + p
+
+
+THRESHOLDS = (0.1, 0.05, 0.02)   # % of FS: the settling times' levels (0.1 -> "0p1" in names)
+
+
+def fit_held_step(m, t, dm, cm, name):
+    """The model's CM terms and the large-signal CM-to-DM share, fitted to the held-p2 +FS charge
+    step: t (s from the step), its DM and CM errors against the window's end (V).
+    pc1 and kappa_cm: least squares of the model's CM error against the step's at 40 instants from
+    0.05 to 1 times the sampling instant, each relative to the step's CM error there (plus 0.1% of
+    the dip): the CM equation is solved along the model's DM trajectory (vm.cm_along), which the
+    CM terms move only through k_cd, so the model is run again and the fit repeated once.
+    k_ls: least squares of the model's DM error against the step's, relative, at 60 instants from
+    the time the step's error stays below 0.2% of FS to the sampling instant (the DM error is linear
+    in k_ls, which acts past the loop: one model run with k_ls = 0)."""
+    tsmp = m.t_sample
+    grid = np.linspace(0.05, 1.0, 40) * tsmp
+    cmg = np.interp(grid, t, cm)
+    scale = np.abs(cmg) + 1e-3 * abs(cm.min())
+    target = vm.sampler_output(m, np.array([VIN_FS]))
+    for k in range(2):
+        ts, sts = vm.step(m, np.array([VIN_FS]), keep="states", cm_start=cm[0])
+        states = sts[:, :, 0].T
+        dw, dq, dvd, dvc = vm.derivatives(m, target, states)
+        d = dvc + m.kappa_cm * dvd ** 2 + vm.cm_rate(m) * states[3]
+        if k == 0:
+            # the start: the dip's charge over the squared rate's integral
+            m.kappa_cm = abs(cm.min()) / np.sum(0.5 * (dvd[1:] ** 2 + dvd[:-1] ** 2) * np.diff(ts))
+
+        def cm_misfit(x):
+            m.kappa_cm, m.pc1 = x
+            return (np.interp(grid, ts, vm.cm_along(m, ts, d, dvd, cm[0])) - cmg) / scale
+        (m.kappa_cm, m.pc1), _ = levmar(cm_misfit, [m.kappa_cm, m.pc1], f"{name}: CM fit")
+    if not (m.pc1 > 0 and math.isfinite(m.kappa_cm)):
+        raise Failed(f"{name}: CM fit pc1 {m.pc1}, kappa {m.kappa_cm}")
+    m.k_ls = 0.0
+    ts, sts = vm.step(m, np.array([VIN_FS]), keep="states", cm_start=cm[0])
+    states = sts[:, :, 0].T
+    dm0 = vm.measured_output(m, states) - vm.settled_output(m, VIN_FS)
+    unit = states[2] / 0.8 * states[3]
+    above = np.where(np.abs(dm) / vm.FS * 100 >= 0.2)[0]
+    if len(above) == 0 or t[above[-1]] >= 0.9 * tsmp:
+        raise Failed(f"{name}: the held step's error leaves 0.2% of FS at no usable time")
+    g = np.linspace(t[above[-1]], tsmp, 60)
+    h, d0, u = np.interp(g, t, dm), np.interp(g, ts, dm0), np.interp(g, ts, unit)
+    wt = 1 / np.abs(h) ** 2
+    m.k_ls = float(np.sum(wt * u * (h - d0)) / np.sum(wt * u * u))
+    if not math.isfinite(m.k_ls):
+        raise Failed(f"{name}: k_ls = {m.k_ls}")
+
+
+def tran_errors(datfile, st, tper, tsmp):
+    """The transistor step's signed settling error, % of FS, against time from p2's 50% point,
+    each polarity: {"pos": (t, e), "neg": (t, e)}, from its wrdata file (full precision; the
+    measures print seven digits). v_final is the same file's value at the long cycles' instants."""
+    d = load(datfile, 4)
+    t, vod = d[:, 0], d[:, 1]
+    out = {}
+    for pol, t2, tf, sign in (("pos", st["m_tsp"] - tsmp, st["m_tfp"], 1),
+                              ("neg", st["m_tsp"] + tper - tsmp, st["m_tfn"], -1)):
+        vf = float(np.interp(tf, t, vod))
+        if not sign * vf > 0.6:
+            raise Failed(f"{datfile}: v_final {vf:.4f} V for the {pol} step")
+        w = (t > t2) & (t < t2 + tsmp)
+        tt = np.concatenate([[t2], t[w], [t2 + tsmp]])
+        out[pol] = (tt - t2, (np.interp(tt, t, vod) - vf) / vm.FS * 100)
+        if w.sum() < 50:
+            raise Failed(f"{datfile}: {w.sum()} points in the {pol} step's p2")
+    return out
+
+
+def settle_times(t, e):
+    """For each level of THRESHOLDS (% of FS): the time after which |e| stays below it up to the
+    window's end (the sampling instant): the last point at or above the level and the next one,
+    interpolated on log |e|; the window's end where the error is above the level there, 0 where it
+    is never above it."""
+    a = np.abs(e)
+    out = []
+    for lev in THRESHOLDS:
+        i = np.where(a >= lev)[0]
+        if len(i) == 0:
+            out.append(0.0)
+        elif i[-1] == len(a) - 1:
+            out.append(t[-1])
+        else:
+            i = i[-1]
+            la, lb = math.log(a[i]), math.log(max(a[i + 1], 1e-300))
+            out.append(t[i] + (t[i + 1] - t[i]) * (la - math.log(lev)) / (la - lb))
+    return np.array(out)
+
+
+def ratio_figure(e_m, e_t, floor):
+    """The row model_ratio's figure for one polarity: where the transistors' error is more than ten
+    times the floor, the model's error over the transistors' (signed); below that, 1 + |e_m| /
+    (4 floor), which is within [0.8, 1.25] exactly when the model's error is below the floor."""
+    if abs(e_t) > 10 * floor:
+        return e_m / e_t
+    return 1 + abs(e_m) / (4 * floor) if floor > 0 else math.inf
+
+
+def ratio_badness(f):
+    """How far a ratio figure lies from [0.8, 1.25]: max(0.8 / f, f / 1.25) (1 or less inside)."""
+    return max(0.8 / f, f / 1.25) if f > 0 else math.inf
 
 
 def fit_mode(name, lpmode, step_deck, vdd, temp_k):
@@ -452,14 +603,28 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     if not (t0 > 10 and tc0 > 1.5 and 0 < pm < 90):
         raise Failed(f"{name}: loop gains out of the fit's range: T0 {t0}, Tc0 {tc0}, PM {pm}")
     wc = 2 * math.pi * fc
-    # T0 / (1 + s/p1) x (1 - s/z)/(1 + s/z) with the crossover and the phase margin met: the
-    # all-pass keeps |T| (the measured loop falls at 20 dB a decade through its crossover, its
-    # excess phase growing in proportion to f), so |T(wc)| = 1 gives p1, and the phase z
+    # T0 / (1 + s/p1) x (1 - s/zr)/(1 + s/p2). Start: zr = p2 = z, an all-pass that keeps |T|
+    # (the measured loop falls at 20 dB a decade through its crossover, its excess phase growing
+    # in proportion to f), so |T(wc)| = 1 gives p1, and the phase margin z. Then p1, zr and p2 by
+    # least squares on log T (gain and phase alike) from 0.2 to 5 times the crossover: the
+    # all-pass met at one frequency rang in the closed loop where the transistors' small-signal
+    # step does not (design failures notes, the model).
     p1 = wc / math.sqrt(t0 ** 2 - 1)
     lag = 180 - pm - math.degrees(math.atan(wc / p1))
     if not 0 < lag < 180:
         raise Failed(f"{name}: no excess phase to fit: PM {pm} deg")
     z = wc / math.tan(math.radians(lag / 2))
+    band = (f > 0.2 * fc) & (f < 5 * fc)
+    if band.sum() < 10:
+        raise Failed(f"{name}: {band.sum()} loop-gain points from 0.2 to 5 times the crossover")
+    sb, tb = 2j * math.pi * f[band], tdm[band]
+
+    def loop_misfit(x):
+        r = np.log(t0 / (1 + sb / x[0]) * (1 - sb / x[1]) / (1 + sb / x[2]) / tb)
+        return np.concatenate([r.real, r.imag])
+    (p1, zr, p2), _ = levmar(loop_misfit, [p1, z, z], f"{name}: loop fit")
+    if not (p1 > 0 and zr > 0 and p2 > 0):
+        raise Failed(f"{name}: loop fit p1 {p1}, zr {zr}, p2 {p2} not physical")
     b = load(f"beta{tag}.dat", 4)
     beta = float(np.interp(6.0, np.log10(b[:, 0]), np.hypot(b[:, 1], b[:, 3])))
     ks = []
@@ -497,14 +662,14 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     a = a[np.argsort(a[:, 0])]
     if not np.all(a[:, 1] > 1) or np.any(np.diff(a[:, 0]) <= 0):
         raise Failed(f"{name}: otadc gains or outputs not usable: {a.tolist()}")
-    # slewing: a full-scale charge step, each side's largest rates
-    tw = 250e-9 if lpmode == 0 else 1e-6
+    # slewing: a full-scale charge step, each side's largest rates. The windows hold each step
+    # until the output CM has recovered well past the sampling instant (in low power the CM loop's
+    # time constant reaches 190 ns: 2 us), so that the window's end is the step's settled value
+    tw = 250e-9 if lpmode == 0 else 2e-6
     tstep = 0.05e-9 if lpmode == 0 else 0.4e-9
     iq = cs * 0.2 / 0.5e-9
     run("slew" + tag, SLEW.format(mode=name, tag=tag, head=head(lpmode), root=ROOT, iq=f"{iq:.6g}",
-                                  ghold=f"{cs / cf:.6g}", t2=f"{5e-9 + tw:.6g}",
-                                  t2b=f"{5.5e-9 + tw:.6g}", t3=f"{5e-9 + 2 * tw:.6g}",
-                                  t3b=f"{5.5e-9 + 2 * tw:.6g}",
+                                  t2=f"{5e-9 + tw:.6g}", t3=f"{5e-9 + 2 * tw:.6g}",
                                   tstep=f"{tstep:.3g}", tend=f"{5e-9 + 3 * tw:.6g}",
                                   iref=iref_line()))
     sd = load(f"slew{tag}.dat", 4)
@@ -526,16 +691,16 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
         return (sign * np.gradient(v, t))[w][sel].max()
     sr = dict(sr_rise_p=rate(vp, w1, 1), sr_fall_n=rate(vn, w1, -1),
               sr_fall_p=rate(vp, w3, -1), sr_rise_n=rate(vn, w3, 1))
-    # the output CM's dip in the +FS step (below its value at the window's end), and where it
-    # started from
+    # the +FS step's errors against its window's end: the output CM's (its dip) and the DM's
     cm = 0.5 * (vp + vn)
-    cm_end = cm[w1][-1]
-    cm_dip = cm[w1].min() - cm_end
-    cm_start = cm[w1][0] - cm_end
+    held_t = t[w1] - 5e-9
+    held_cm = cm[w1] - cm[w1][-1]
+    held_dm = (vp - vn)[w1] - vd1
+    cm_dip = held_cm.min()
     # the CM's recovery after the dip: one closed-loop pole, fitted where the CM error is
-    # between 60% and 3% of the dip
-    i0 = int(np.argmin(cm[w1]))
-    tt, ce = t[w1][i0:], (cm[w1] - cm_end)[i0:]
+    # between 60% and 3% of the dip (the start of the fit of pc1 below)
+    i0 = int(np.argmin(held_cm))
+    tt, ce = held_t[i0:], held_cm[i0:]
     sel = (ce > 0.6 * cm_dip) & (ce < 0.03 * cm_dip)
     if sel.sum() < 10:
         raise Failed(f"{name}: the CM recovery has {sel.sum()} points to fit")
@@ -567,41 +732,39 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     sv = figures(log, [f"m_sv{k}" for k in range(len(levels))])
     f_s = np.array([sv[f"m_sv{k}"] for k in range(len(levels))]) * (1 + 1 / (1e6 * beta))
     # the model
-    m = vm.Mode(name=name, t_sample=tsmp, cs=cs, cf=cf, cin=cin, beta=beta, t0=t0, p1=p1, z=z,
-                a_vd=a[:, 0], a_inc=a[:, 1], tc0=tc0, pc1=pc1, k_cd=k_cd, kappa_cm=0.0,
+    m = vm.Mode(name=name, t_sample=tsmp, cs=cs, cf=cf, cin=cin, beta=beta, t0=t0, p1=p1, zr=zr,
+                p2=p2, a_vd=a[:, 0], a_inc=a[:, 1], tc0=tc0, pc1=pc1, k_cd=k_cd, kappa_cm=0.0,
+                k_ls=0.0,
                 s_vin=levels, s_out=f_s,
                 cm0=nz["op_p1_out_cm_v"] - held["m_cm0"], cm_dep=held["m_vcmc"] - held["m_vcmref"],
                 r_cm=(held["m_cm1"] - held["m_cm0"]) / 1e-6,
                 i2=0.5 * (held["m_i2p"] + held["m_i2n"]),
                 vn_sampled=nz["vn_sampled_uv"] * 1e-6, vn_amp=nz["vn_amp_uv"] * 1e-6,
                 temp_k=temp_k, **sr)
-    # kappa: the model's CM dip in the same +FS step (from the held step's CM) meets the measured
-    def dip(kappa):
-        m.kappa_cm = kappa
-        _, st = vm.step(m, np.array([VIN_FS]), t_end=tw / 2, keep="states", cm_start=cm_start)
-        vc = st[:, 3, 0] - st[:, 4, 0]
-        return vc.min()
-    d0 = dip(0.0)
-    k1 = 1e-10
-    d1 = dip(k1)
-    if not (cm_dip < 0 and d1 < d0):
-        raise Failed(f"{name}: CM dip {cm_dip} V measured, model {d0} -> {d1}: not fitted")
-    kappa = k1 * (cm_dip - d0) / (d1 - d0)
-    for _ in range(3):                  # the dip is nearly linear in kappa: a few secant steps
-        dk = dip(kappa)
-        if abs(dk - cm_dip) < 1e-4:
-            break
-        kappa, k1, d1 = kappa + (cm_dip - dk) * (kappa - k1) / (dk - d1), kappa, dk
-    m.kappa_cm = kappa
-    m.extra = dict(cm_dip_mv=cm_dip * 1e3, cm_dip_model_mv=dip(kappa) * 1e3,
-                   itail_ua=held["m_itail"] * 1e6, fc_dm_mhz=fc / 1e6, pm_dm_deg=pm,
-                   fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc)
-    # the transistor step
-    log = run("step" + tag, STEP.format(mode=name, tag=tag, head=head(), params=params, root=ROOT,
-                                        iref=iref_line()))
-    st = figures(log, ["vsp", "vsn", "vfp", "vfn", "vinp_s", "vinn_s", "cmp", "cmn", "m_isamp",
-                       "m_iota", "m_icmfb", "m_ibias", "m_tsp", "m_tfp", "power_mw",
-                       "settle_err_pct", "gain_err_pct", "cm_err_mv"])
+    fit_held_step(m, held_t, held_dm, held_cm, name)
+    m.extra = dict(cm_dip_mv=cm_dip * 1e3, itail_ua=held["m_itail"] * 1e6, fc_dm_mhz=fc / 1e6,
+                   pm_dm_deg=pm, fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc, tau_cm_recovery_ns=tau_cm * 1e9)
+    _, sm = vm.step(m, np.array([VIN_FS]), keep="states", cm_start=held_cm[0])
+    m.extra["cm_dip_model_mv"] = sm[:, 3, 0].min() * 1e3
+    # the transistor step, and the same deck with reltol halved (the bench's numerical floor)
+    figs = ["vsp", "vsn", "vfp", "vfn", "vinp_s", "vinn_s", "cmp", "cmn", "m_isamp", "m_iota",
+            "m_icmfb", "m_ibias", "m_tsp", "m_tfp", "m_tfn", "power_mw", "settle_err_pct", "gain_err_pct",
+            "cm_err_mv"]
+    log = run("step" + tag, STEP.format(mode=name, tag=tag, head=head(), params=params,
+                                        inc=f"{ROOT}/benches/step.inc", iref=iref_line()))
+    st = figures(log, figs)
+    with open(os.path.join(ROOT, "benches/step.inc")) as fi:
+        inc = fi.read()
+    if len(re.findall(r"^\.options reltol=1e-4$", inc, re.M)) != 1:
+        raise Failed("benches/step.inc: no single line '.options reltol=1e-4' to halve")
+    with open(os.path.join(WORK, "step_half.inc"), "w") as fo:
+        fo.write(re.sub(r"^\.options reltol=1e-4$", ".options reltol=5e-5", inc, flags=re.M))
+    log = run("step_half" + tag, STEP.format(mode=name + ", reltol halved", tag="_half" + tag,
+                                             head=head(), params=params, inc="step_half.inc",
+                                             iref=iref_line()))
+    st_half = figures(log, ["m_tsp", "m_tfp", "m_tfn"])
+    st["tran"] = tran_errors(f"step{tag}.dat", st, tper, tsmp)
+    st["tran_half"] = tran_errors(f"step_half{tag}.dat", st_half, tper, tsmp)
     return m, st, nd, (f, tdm, tcm)
 
 
@@ -638,6 +801,7 @@ def main():
                 (f"{pre}tran_err_neg_pct_fs", 100 * e_t[1] / vm.FS),
                 (f"{pre}model_err_pos_pct_fs", 100 * e_m[0] / vm.FS),
                 (f"{pre}model_err_neg_pct_fs", 100 * e_m[1] / vm.FS)]
+        out += settling_rows(m, st, pre)
         # static and CM terms beside the transistors'
         g_t = (st["vfp"] - st["vfn"]) / (st["vinp_s"] - st["vinn_s"])
         out += [(f"{pre}model_gain_err_pct", vm.gain_error_pct(m)),
@@ -657,7 +821,8 @@ def main():
                  sampler_gain=c1, sampler_offset_mv=c0 * 1e3,
                  beta=m.beta,
                  loop_t0_db=20 * math.log10(m.t0), p1_khz=m.p1 / 2e3 / math.pi,
-                 z_mhz=m.z / 2e6 / math.pi, gbw_mhz=vm.gbw(m) / 2e6 / math.pi,
+                 zr_mhz=m.zr / 2e6 / math.pi, p2_mhz=m.p2 / 2e6 / math.pi,
+                 gbw_mhz=vm.gbw(m) / 2e6 / math.pi,
                  a0_db=20 * math.log10(float(np.interp(0.0, m.a_vd, m.a_inc))),
                  a_fs_db=20 * math.log10(float(min(np.interp([-0.8, 0.8], m.a_vd, m.a_inc)))),
                  sr_rise_p_v_us=m.sr_rise_p / 1e6, sr_fall_p_v_us=m.sr_fall_p / 1e6,
@@ -665,7 +830,8 @@ def main():
                  itail_ua=m.extra["itail_ua"], i2_ua=m.i2 * 1e6, cc_area_pf=cc * 1e12,
                  sr_tail_limit_v_us=m.extra["itail_ua"] * 1e-6 / (2 * cc) / 1e6,
                  cm_loop_t0_db=20 * math.log10(m.tc0), pc1_mhz=m.pc1 / 2e6 / math.pi,
-                 k_cd=m.k_cd, kappa_cm_ns_per_v=m.kappa_cm * 1e9,
+                 tau_cm_ns=1e9 / vm.cm_rate(m), tau_cm_recovery_ns=m.extra["tau_cm_recovery_ns"],
+                 k_cd=m.k_cd, k_ls=m.k_ls, kappa_cm_ns_per_v=m.kappa_cm * 1e9,
                  cm_dip_mv=m.extra["cm_dip_mv"], cm_dip_model_mv=m.extra["cm_dip_model_mv"],
                  cm0_mv=m.cm0 * 1e3, cm_dep_mv=m.cm_dep * 1e3,
                  r_cm_kohm=m.r_cm / 1e3, vn_sampled_uv=m.vn_sampled * 1e6,
@@ -709,6 +875,38 @@ def main():
         if not math.isfinite(v):
             raise Failed(f"{k} = {v}")
         print(f"{k} = {v:.6g}")
+
+
+def settling_rows(m, st, pre):
+    """The settling times and the error ratio, model against transistors, with the figures of the
+    rows model_t_MODE and model_ratio_MODE. For each polarity: the times at which the settling
+    error falls below 0.1, 0.05 and 0.02% of FS for good (settle_times), ns from p2's 50% point,
+    transistors (their step, full precision) and model (its step from the reset output); the
+    error at the sampling instant of each. The numerical floor is the largest change of the
+    transistors' error at the sampling instant when the step deck's reltol (1e-4) is halved."""
+    tr, tr_half = st["tran"], st["tran_half"]
+    out, diffs, floor, errs = [], [], 0.0, {}
+    for pol, vin in (("pos", VIN_FS), ("neg", -VIN_FS)):
+        tm, ym = vm.step(m, np.array([vin]), keep=True)
+        e_m = (ym[:, 0] - vm.settled_output(m, vin)) / vm.FS * 100
+        t_t, t_m = settle_times(*tr[pol]), settle_times(tm, e_m)
+        for lev, a, b in zip(THRESHOLDS, t_t, t_m):
+            lab = f"{lev:g}".replace(".", "p")
+            out += [(f"{pre}t{lab}_{pol}_tran_ns", a * 1e9), (f"{pre}t{lab}_{pol}_model_ns", b * 1e9)]
+            if not a > 0:
+                raise Failed(f"{pre}{pol}: the transistors' error is never above {lev}% of FS")
+            diffs.append(100 * abs(b / a - 1))
+        errs[pol] = (e_m[-1], tr[pol][1][-1])
+        floor = max(floor, abs(tr[pol][1][-1] - tr_half[pol][1][-1]))
+    figs = []
+    for pol in ("pos", "neg"):
+        e_m, e_t = errs[pol]
+        figs.append(ratio_figure(e_m, e_t, floor))
+        out += [(f"{pre}err_ts_{pol}_tran_pct_fs", e_t), (f"{pre}err_ts_{pol}_model_pct_fs", e_m),
+                (f"{pre}err_ratio_{pol}", e_m / e_t if e_t else math.inf)]
+    out += [(f"{pre}t_diff_worst_pct", max(diffs)), (f"{pre}floor_pct_fs", floor),
+            (f"{pre}ratio_row", max(figs, key=ratio_badness))]
+    return out
 
 
 def write_settle(name, m, st):

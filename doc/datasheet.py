@@ -425,7 +425,10 @@ MODEL_RUN_FIGS = ["agree_pct_fs", "sfdr_db", "snr_db"]
 # Figures printed a mode (fast as named, low power with lp_ in front), beside the parameters.
 MODEL_MODE_FIGS = ["tran_err_pos_pct_fs", "tran_err_neg_pct_fs", "model_err_pos_pct_fs", "model_err_neg_pct_fs",
                    "model_gain_err_pct", "tran_gain_err_pct", "model_hd3_dbc", "model_cm_err_mv", "tran_cm_err_mv",
-                   "cm_mv_per_pct_mismatch", "mirror_mismatch_equiv_pct", "model_vn_uv", "model_vn_sampled_kt_c_uv"]
+                   "cm_mv_per_pct_mismatch", "mirror_mismatch_equiv_pct", "model_vn_uv", "model_vn_sampled_kt_c_uv",
+                   "t_diff_worst_pct", "ratio_row", "floor_pct_fs", "err_ratio_pos", "err_ratio_neg"]
+# The settling times that the bench prints a mode and polarity (tLEV_POL_tran_ns, tLEV_POL_model_ns)
+SETTLE_LEVELS = [("0p1", "0.1"), ("0p05", "0.05"), ("0p02", "0.02")]
 # The parameters of params.json a mode: unit and meaning (the names of benches/model.py and the
 # model's class Mode). A name the bench writes that is not here is an error of the generator.
 PARAMS = {
@@ -439,7 +442,8 @@ PARAMS = {
     "beta": ("V/V", "feedback factor in p2 (held p2, 1 MHz)"),
     "loop_t0_db": ("dB", "T0, the differential loop's DC gain (held p2)"),
     "p1_khz": ("kHz", "p1, the differential loop's dominant pole"),
-    "z_mhz": ("MHz", "z, the loop's excess-phase pair (1 - s/z)/(1 + s/z)"),
+    "zr_mhz": ("MHz", "zr, the loop's right-half-plane zero (1 - s/zr)"),
+    "p2_mhz": ("MHz", "p2, the loop's second pole 1/(1 + s/p2)"),
     "gbw_mhz": ("MHz", "omega_u = T0 p1 / beta, the OTA's unity-gain frequency"),
     "a0_db": ("dB", "A(0), the OTA's incremental DC gain at zero output"),
     "a_fs_db": ("dB", "A at +-0.8 V output, the lower of the two"),
@@ -452,11 +456,14 @@ PARAMS = {
     "itail_ua": ("uA", "the input pair's tail current (printed beside; not used by the model)"),
     "i2_ua": ("uA", "I2, the second stage's load current a side"),
     "cm_loop_t0_db": ("dB", "Tc0, the CM loop's DC gain (held p2)"),
-    "pc1_mhz": ("MHz", "pc1, the CM loop's pole"),
-    "k_cd": ("V/V", "k_cd, DM output per CM output error at +FS, inside the DM loop"),
-    "kappa_cm_ns_per_v": ("ns/V", "kappa, output CM rate per squared DM rate (the CM dip)"),
+    "pc1_mhz": ("MHz", "pc1, the CM loop's pole (fitted with kappa to the held-p2 step's CM)"),
+    "tau_cm_ns": ("ns", "1 / (pc1 (1 + Tc0)), the model's CM recovery time constant"),
+    "tau_cm_recovery_ns": ("ns", "the held-p2 step's CM recovery, one pole from 60% to 3% of the dip (the fit's start)"),
+    "k_cd": ("V/V", "k_cd, DM output per CM output error at +FS, inside the DM loop (small signal)"),
+    "k_ls": ("V/V", "k_ls, DM error per CM error at +FS past the DM loop (large signal, fitted to the held-p2 step)"),
+    "kappa_cm_ns_per_v": ("ns/V", "kappa, output CM rate per squared DM rate (the CM dip; fitted with pc1)"),
     "cm_dip_mv": ("mV", "CM dip of the held-p2 full-scale charge step, transistors"),
-    "cm_dip_model_mv": ("mV", "the same dip, model (kappa fitted to meet it)"),
+    "cm_dip_model_mv": ("mV", "the same dip, model (kappa and pc1 fitted to the whole CM error, not its minimum)"),
     "cm0_mv": ("mV", "cm0, output CM at p2's start less its value held in p2"),
     "cm_dep_mv": ("mV", "vcmc - vcmref held in p2: the model's output CM error"),
     "r_cm_kohm": ("kohm", "r_cm, output CM per CM current into the outputs, CM loop closed"),
@@ -497,6 +504,8 @@ def model_figs():
     for mode, _ in MODES:
         out.append(f"{mode}_agree_pct_fs")
         out += [mode_fig(mode, n) for n in MODEL_MODE_FIGS]
+        out += [mode_fig(mode, f"t{lev}_{pol}_{who}_ns") for lev, _ in SETTLE_LEVELS
+                for pol in ("pos", "neg") for who in ("tran", "model")]
         out += [f"{mode}_p_{b}_mw" for b in BLOCKS]
     return out
 
@@ -1430,6 +1439,34 @@ def model_section(w, model, corners, results):
       "tran_err_pos_pct_fs, model_err_pos_pct_fs and the -FS pair (lp_ in front in low power).")
     w("")
 
+    w("### Settling times and the tail")
+    w("")
+    rows = {r.row["name"]: r for r in results}
+    lims = ", ".join(f"{n} {rows[n].limit_text()}" for n in ("model_t_fast", "model_t_lp", "model_ratio_fast",
+                                                             "model_ratio_lp") if n in rows)
+    w("The times at which the settling error falls below 0.1, 0.05 and 0.02% of FS for good (it stays below up "
+      "to the sampling instant), ns from p2's 50% point, transistors against model, the +FS step (the -FS "
+      "step's are in the runs' logs); the worst relative difference of the six (both polarities), the rows "
+      "model_t_fast and model_t_lp; the model's settling error at the sampling instant over the "
+      "transistors', each polarity, and the bench's numerical floor (the change of the transistors' error "
+      "when the step deck's reltol is halved), which the rows model_ratio_fast and model_ratio_lp use"
+      + (f" ({lims})" if lims else "") + ":")
+    w("")
+    trow = []
+    for c in corners:
+        for mode, label in SHORT:
+            f = lambda n: model.mfig(c, mode, n)  # noqa: E731
+            cells = [f"{g(f(f't{lev}_pos_tran_ns'), 4)} / {g(f(f't{lev}_pos_model_ns'), 4)}" for lev, _ in SETTLE_LEVELS]
+            trow.append([c, label] + cells + [g(f("t_diff_worst_pct"), 3), g(f("err_ratio_pos"), 3),
+                                              g(f("err_ratio_neg"), 3), g(f("floor_pct_fs"), 2), g(f("ratio_row"), 3)])
+    w(table(["corner", "mode"] + [f"t({lab}% FS), transistors / model (ns)" for _, lab in SETTLE_LEVELS]
+            + ["worst time difference (%)", "error ratio +FS", "error ratio -FS", "floor (% FS)",
+               "model_ratio figure"], trow))
+    w("")
+    w(f"Run: command.log of each corner's model run ({model.runs_short()}; named above): tLEV_POL_tran_ns, "
+      "tLEV_POL_model_ns, t_diff_worst_pct, err_ratio_POL, floor_pct_fs, ratio_row (lp_ in front in low power).")
+    w("")
+
     w("### Gain error, CM error and the CMFB error against mirror mismatch")
     w("")
     w("The model's static terms beside the transistor step's: the gain error 100 |G/2 - 1| (G from the "
@@ -1477,26 +1514,15 @@ def model_section(w, model, corners, results):
 
     w("### What the model leaves out")
     w("")
-    tp, mp = model.mfig("tt", "fast", "tran_err_pos_pct_fs"), model.mfig("tt", "fast", "model_err_pos_pct_fs")
-    tl, ml = model.mfig("tt", "lp", "tran_err_pos_pct_fs"), model.mfig("tt", "lp", "model_err_pos_pct_fs")
-    ratios = [model.mfig(c, m, "tran_err_pos_pct_fs") / model.mfig(c, m, "model_err_pos_pct_fs")
-              for c in corners for m, _ in MODES
-              if model.mfig(c, m, "tran_err_pos_pct_fs") is not None and model.mfig(c, m, "model_err_pos_pct_fs")]
-    agrees = [model.fig(c, "agree_pct_fs") for c in corners if model.fig(c, "agree_pct_fs") is not None]
-    worst = max(agrees) if agrees else None
-    if None not in (tp, mp, tl, ml) and ratios:
-        w(f"The transistors' settling tail at the sampling instant is larger than the model's: at tt, "
-          f"{g(tp)}% of FS against the model's {g(mp)}% in fast mode ({tp / mp:.1f} times), {g(tl)}% against "
-          f"{g(ml)}% in low power ({tl / ml:.1f} times); {min(ratios):.1f} to {max(ratios):.1f} times over "
-          "the corners and modes of the table above. The document \"Design failures\", section \"The model\" "
-          "(its note \"The transistors' tail is 2.7 times the model's\"), gives the cause: both tails decay "
-          "with the CM loop after the output CM dips while the outputs slew (the second stage's square law, "
-          "which the model's kappa meets), but the model turns CM error into DM error with k_cd, the DM "
-          "share of a CM current at a small signal (1 MHz, both loops closed), while in the transistor step "
-          "the DM error is about 0.13 of the CM error from 50 ns on. The model leaves out that large-signal "
-          "share of the CM-to-DM conversion; the agreement figures above include it"
-          + (f" (worst {g(worst)}% of FS against the row's {lim})." if worst is not None else "."))
-        w("")
+    w("The model's two sides are alike outside their slew limits. After a full-scale step the transistors' "
+      "outputs approach their final values unequally (the side whose driver turns off, outp for +FS, lags; the "
+      "other arrives early and overshoots a little), and that large-signal approach settles slower than the "
+      "model's loop, which meets the small-signal step (the held-p2 step's return to zero, which carries no "
+      "CM-to-DM share, stays above the model's). "
+      "The fitted large-signal share k_ls takes up part of that difference, so its value is not the CM "
+      "mode's DM content alone. Where the rows of the table above miss, this is the cause: the document "
+      "\"Design failures\", section \"The model\", gives the runs and the attempts.")
+    w("")
     w("It is the nominal circuit: no mismatch, so no offset (the sampler's c0 is its charge injection "
       "alone) and no CM error from mismatch other than the one stated per 1% of mirror mismatch above.")
     w("")

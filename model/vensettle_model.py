@@ -9,13 +9,13 @@ output (+-0.8 V), t = 0 the 50% point of p2's rising edge. Full scale FS = 1.6 V
 
 The stage in p2 (amplification), charge conservation on each summing node:
     vx = beta (vd - G_id vin),  beta = Cf / (Cs + Cf + Cin),  G_id = Cs / Cf
-and the OTA drives vd = -A vx. The model carries five states:
+and the OTA drives vd = -A vx. The model carries four states:
     w    the first stage's integrator (Miller) output, V
-    q    the output stage's lag, V: vd = 2 q - w is the loop's excess phase as an all-pass
-         (1 - s/z) / (1 + s/z), the Miller capacitor's right-half-plane zero with a pole beside it
-    vd   the differential output, V (follows 2 q - w, at most at the sides' slew rates)
-    xc   the output CM disturbance that slewing leaves, V (open-loop)
-    y    the CM loop's correction: the CM error is vc = xc - y
+    q    the output stage's lag, V: the output follows (1 + a) q - a w, w through the loop's
+         excess phase (1 - s/zr) / (1 + s/p2), the Miller capacitor's right-half-plane zero zr
+         and the output pole p2 (a = p2 / zr)
+    vd   the differential output, V (follows that, at most at the sides' slew rates)
+    vc   the output CM error, V: what slewing leaves on the output nodes, returned by the CM loop
 """
 import math
 from dataclasses import dataclass, field
@@ -40,7 +40,8 @@ class Mode:
     beta: float               # feedback factor in p2, v(sp,sn)/v(outp,outn) at 1 MHz
     t0: float                 # DC loop gain, V/V (differential loop, held p2)
     p1: float                 # rad/s, the loop's dominant pole
-    z: float                  # rad/s, the loop's excess-phase pair (1 - s/z) / (1 + s/z)
+    zr: float                 # rad/s, the loop's right-half-plane zero (the Miller zero)
+    p2: float                 # rad/s, the loop's second pole (the output pole)
     a_vd: np.ndarray          # V, differential output points of the OTA's DC transfer
     a_inc: np.ndarray         # V/V, the OTA's incremental open-loop gain at those points
     sr_rise_p: float          # V/s, outp rising (largest rate seen in a full-scale charge step)
@@ -48,11 +49,15 @@ class Mode:
     sr_rise_n: float          # V/s, outn rising
     sr_fall_n: float          # V/s, outn falling
     tc0: float                # CM loop DC gain, V/V
-    pc1: float                # rad/s, CM loop pole (one-pole fit: DC gain and crossover met)
+    pc1: float                # rad/s, CM loop pole: the CM error returns at pc1 (1 + tc0)
+                              # (fitted with kappa_cm to the CM of a held-p2 charge step)
     k_cd: float               # V/V, DM output per CM output error at +FS, inside the DM loop
                               # (the closed-loop ratio at 1 MHz times 1 + T_dm; odd in vd)
     kappa_cm: float           # s/V, output CM rate per squared DM rate: the second stage's
-                              # square law (fitted to the CM dip of a held-p2 charge step)
+                              # square law (fitted to the CM of a held-p2 charge step)
+    k_ls: float               # V/V, DM error per CM error at +FS that the CM recovery carries
+                              # past the DM loop: the large-signal share of the CM-to-DM
+                              # conversion (fitted to the DM error of the same step)
     cm0: float                # V, output CM at the start of p2 less its value held in p2
     cm_dep: float             # V, vcmc - vcmref held in p2: the output CM error (passive CMFB)
     r_cm: float               # ohm, d(output CM)/d(CM current into the outputs), CM loop closed
@@ -136,7 +141,7 @@ def third_order_dbc(m, vin_amp=0.395):
 
 def gbw(m):
     """The OTA's unity-gain frequency, rad/s: omega_u = T0 p1 / beta, from the loop
-    T(s) = T0 / (1 + s/p1) x (1 - s/z) / (1 + s/z) divided by the feedback factor."""
+    T(s) = T0 / (1 + s/p1) x (1 - s/zr) / (1 + s/p2) divided by the feedback factor."""
     return m.t0 * m.p1 / m.beta
 
 
@@ -164,38 +169,70 @@ def side_rates(m, r):
     return p - n, 0.5 * (p + n)
 
 
+def cm_rate(m):
+    """The rate at which the CM loop returns the output CM error, 1/s: pc1 (1 + Tc0), the loop
+    Tc(s) = Tc0 / (1 + s/pc1) closed around the output nodes, where slewing leaves its charge
+    (the CM error decays to zero: the dip is charge, not a standing offset)."""
+    return m.pc1 * (1 + m.tc0)
+
+
 def derivatives(m, target, s):
-    """The state equations (s = [w, q, vd, xc, y]):
+    """The state equations (s = [w, q, vd, vc]):
         e    = beta (F_s(vin) - vo)                     the OTA's input (sign: drives vo up),
-                                                        vo = measured_output: the loop sees
-                                                        the CM error's share of the DM too
+                                                        vo = loop_output: the loop sees the
+                                                        CM error's small-signal share too
         w'   = omega_u S(e) - omega_u g(w)              Miller integrator; g(w) = w / A0 for a
                                                         constant gain, the DC transfer here
-        q'   = z (w - q)                                the all-pass's pole
-        r    = 2 q' - w' + z (2 q - w - vd)             the rate of vd = 2 q - w (the last term
-                                                        brings vd back after a clipped stretch)
+        q'   = p2 (w - q)                               the output pole
+        u    = (1 + a) q - a w,  a = p2 / zr            w through the loop's excess phase
+                                                        (1 - s/zr) / (1 + s/p2)
+        r    = (1 + a) q' - a w' + p2 (u - vd)          the rate of u (the last term brings vd
+                                                        back to u after a clipped stretch)
         vd', d = side_rates(r)                          each side clipped at its slew rate
-        xc'  = d - kappa vd'^2                          CM left by unequal sides, and pulled
+        vc'  = d - kappa vd'^2 - pc1 (1 + Tc0) vc       CM left by unequal sides and pulled
                                                         down while the drivers' gates are
-                                                        driven apart (i ~ (Vov +- dv)^2)
-        vc   = xc - y,   y' = pc1 (tc0 vc - y)          the CM loop, Tc(s) = tc0 / (1 + s/pc1)
+                                                        driven apart (i ~ (Vov +- dv)^2),
+                                                        returned by the CM loop
     """
-    w, q, vd, xc, y = s
-    e = m.beta * (target - measured_output(m, s))
+    w, q, vd, vc = s
+    e = m.beta * (target - loop_output(m, s))
     dw = first_stage(m, e, e >= 0) - gbw(m) * ota_input_for_output(m, w)
-    dq = m.z * (w - q)
-    r = 2 * dq - dw + m.z * (2 * q - w - vd)
+    dq = m.p2 * (w - q)
+    a = m.p2 / m.zr
+    r = (1 + a) * dq - a * dw + m.p2 * ((1 + a) * q - a * w - vd)
     dvd, dcm = side_rates(m, r)
-    dy = m.pc1 * (m.tc0 * (xc - y) - y)
-    return np.array([dw, dq, dvd, dcm - m.kappa_cm * dvd ** 2, dy])
+    return np.array([dw, dq, dvd, dcm - m.kappa_cm * dvd ** 2 - cm_rate(m) * vc])
+
+
+def loop_output(m, s):
+    """The differential output as the DM loop sees it: vd + k_cd (vd / 0.8 V) vc, the CM error
+    converted to DM by the two sides' unequal operating points at large swing, at a small signal
+    (k_cd the conversion inside the DM loop, which corrects it; it changes sign with vd)."""
+    w, q, vd, vc = s
+    return vd + m.k_cd * (vd / 0.8) * vc
 
 
 def measured_output(m, s):
-    """The differential output as the SAR sees it: vd + k_cd (vd / 0.8 V) vc, the CM error
-    converted to DM by the two sides' unequal operating points at large swing (k_cd the
-    conversion inside the DM loop, which corrects it; it changes sign with vd)."""
-    w, q, vd, xc, y = s
-    return vd + m.k_cd * (vd / 0.8) * (xc - y)
+    """The differential output as the SAR sees it:
+        vo_SAR = vo + k_ls (vd / 0.8 V) vc,   vo = loop_output
+    the large-signal share of the CM-to-DM conversion. After a full-scale step the output CM
+    recovers from the dip that slewing leaves, and the DM error recovers with it, k_ls (vd / 0.8)
+    of the CM error: the CM recovery carries that DM share past the DM loop, which settles far
+    faster and has nothing left to correct, so it decays with the CM loop. k_ls is fitted to the
+    DM error of the held-p2 full-scale charge step (least squares, from the time its error stays
+    below 0.2% of FS to the sampling instant), with the rest of the model in place."""
+    w, q, vd, vc = s
+    return loop_output(m, s) + m.k_ls * (vd / 0.8) * vc
+
+
+def cm_along(m, t, d, dvd, vc0):
+    """The CM equation alone along a given DM trajectory (d and vd' at the times t, linear between
+    them, vc(0) = vc0): vc(t) = exp(-k t) (vc0 + integral of (d - kappa vd'^2) exp(k t)),
+    k = pc1 (1 + Tc0). The bench fits kappa and pc1 with it."""
+    k = cm_rate(m)
+    u = (d - m.kappa_cm * dvd ** 2) * np.exp(k * t)
+    acc = np.concatenate([[0.0], np.cumsum(0.5 * (u[1:] + u[:-1]) * np.diff(t))])
+    return np.exp(-k * t) * (vc0 + acc)
 
 
 def step(m, vin, t_end=None, dt=None, keep=False, cm_start=None):
@@ -208,12 +245,12 @@ def step(m, vin, t_end=None, dt=None, keep=False, cm_start=None):
     t_end = m.t_sample if t_end is None else t_end
     if dt is None:
         # a fortieth of the fastest time constant in the model, at most 0.05 ns
-        fastest = max(m.z, gbw(m) * m.beta, m.pc1 * (1 + m.tc0))
+        fastest = max(m.zr, m.p2, gbw(m) * m.beta, cm_rate(m))
         dt = min(0.025 / fastest, 5e-11)
     n = int(math.ceil(t_end / dt))
     dt = t_end / n
     z = np.zeros_like(vin)
-    s = np.array([z, z, z, z + (m.cm0 if cm_start is None else cm_start), z])
+    s = np.array([z, z, z, z + (m.cm0 if cm_start is None else cm_start)])
     record = (lambda s: s.copy()) if keep == "states" else (lambda s: measured_output(m, s))
     ts, ys = [0.0], [record(s)]
     for k in range(n):
@@ -325,12 +362,13 @@ EQUATIONS = r"""
 | sampler | F_s(vin) = c0 + c1 vin + c2 vin^2 + c3 vin^3 (c1 = Cs/Cf with its parasitics) | the sampler alone with an ideal amplifier, ten input levels, the mode's timing |
 | static gain and nonlinearity | vd + g(vd) / beta = F_s(vin), g(vd) = integral of dv / A(v) | A(v): the OTA's incremental DC gain over its output swing |
 | gain error | 100 abs(G/2 - 1), G = (vd(+FS) - vd(-FS)) / 0.8 V | |
-| loop | T(s) = T0 / (1 + s/p1) x (1 - s/z) / (1 + s/z), omega_u = T0 p1 / beta | T0 (DC), p1 and z fitted to the held-p2 loop gain: its crossover and phase margin met |
+| loop | T(s) = T0 / (1 + s/p1) x (1 - s/zr) / (1 + s/p2), omega_u = T0 p1 / beta | T0 (DC); p1, zr and p2 fitted to the held-p2 loop gain from 0.2 to 5 times its crossover (least squares on log T) |
 | first stage (slewing) | w' = omega_u (S(e) - g(w)), S(e) = e_sl tanh(e / e_sl), e_sl = SR_int / omega_u | SR_int = 2 x the faster side's measured rate; beside it the current limits: the tail's Itail / (2 Cc) a side, and the second stage's load current I2 against its driver |
-| output stage | vd = 2 q - w, q' = z (w - q); vd' is r/2 a side, each side clipped at its own slew rate | SR rise/fall for outp and outn |
-| CM loop | vc = xc - y, xc' = (p' + n')/2, y' = pc1 (Tc0 vc - y) | Tc0 and pc1 (DC gain and crossover of the held-p2 CM loop gain met); vc(0) = cm0 |
-| CM to DM | vo = vd + k_cd (vd / 0.8 V) vc, inside the DM loop (e = beta (F_s(vin) - vo)) | k_cd: DM per CM output at +-FS, CM current injected, held p2, times 1 + T_dm at 1 MHz |
-| CM dip | xc' = (p' + n')/2 - kappa vd'^2 | kappa: the CM dip of a held-p2 full-scale charge step met |
+| output stage | vd follows (1 + a) q - a w, q' = p2 (w - q), a = p2 / zr; vd' is r/2 a side, each side clipped at its own slew rate | SR rise/fall for outp and outn |
+| CM loop | vc' = (p' + n')/2 - kappa vd'^2 - pc1 (1 + Tc0) vc | Tc0: DC gain of the held-p2 CM loop gain; pc1 with kappa: the CM of a held-p2 full-scale charge step met (least squares); vc(0) = cm0 |
+| CM to DM, small signal | vo = vd + k_cd (vd / 0.8 V) vc, inside the DM loop (e = beta (F_s(vin) - vo)) | k_cd: DM per CM output at +-FS, CM current injected, held p2, times 1 + T_dm at 1 MHz |
+| CM to DM, large signal | vo_SAR = vo + k_ls (vd / 0.8 V) vc, past the DM loop: the DM share that the CM recovery carries | k_ls: the DM error of the held-p2 full-scale charge step met (least squares, from 0.2% of FS to the sampling instant) |
+| CM dip | the term - kappa vd'^2 of the CM loop's equation | kappa: with pc1, the CM of the held-p2 full-scale charge step met |
 | CMFB error | vout_cm - vcm = vcmc - vcmref = dI2 r_cm; per 1% mirror mismatch 0.01 I2 r_cm | r_cm (CM current into the outputs, loop closed), I2 |
 | noise | vn^2 = 2 k T (Cs + Cf + Cin) / Cf^2 + vn_amp^2; a sample's noise a seeded draw | vn_amp: .noise held in p2, integrated |
 """
