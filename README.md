@@ -130,6 +130,7 @@ ota, cmfb, bias (doc/core.png, made by `make core-png` from layout/core_png.py):
     make layout    # the drawn core: layout/core.tcl in Magic -> build/layout/{ota,cmfb,bias}.gds
     make core-png  # the README's picture of the drawn core, doc/core.png
     make datasheet # the datasheet, its plots and this README's results table, from the sign-off runs
+    make model-check  # the model's rows against deliberately wrong models, at tt (outside CI)
 
 `make` alone builds every view from source (the leaf cells' netlists from their xschem
 schematics, the core's layout from its script). `make test` ends with the verdict of each
@@ -210,18 +211,25 @@ Planted faults, in `tests/faults/`: two circuit slips and a layout slip.
 
 `model/vensettle_model.py` (plain Python with numpy) is the stage one sample at a time, each term
 a function with its formula in its docstring: the sampler's charge transfer and the OTA's DC
-transfer (gain error and nonlinearity), the loop as T0/(1 + s/p1) times an all-pass
-(1 - s/z)/(1 + s/z) that carries the Miller zero's excess phase, a tanh-limited first stage with
-each output side clipped at its own measured slew rate (asymmetric slewing), the CM loop with the
-CM dip that slewing leaves and its conversion to DM at full scale, the CMFB error stated against
-the second stage's mirror mismatch, and kT/C plus the amplification phase's noise as a seeded
+transfer (gain error and nonlinearity), the loop as T0/(1 + s/p1) times (1 - s/zr)/(1 + s/p2),
+the Miller zero and the output pole, a tanh-limited first stage with each output side clipped at
+its own measured slew rate (asymmetric slewing), the CM loop with the CM dip that slewing leaves,
+its conversion to DM at full scale (a small-signal share inside the DM loop and a large-signal
+share that the CM recovery carries past it), the CMFB error stated against the second stage's
+mirror mismatch, and kT/C plus the amplification phase's noise as a seeded
 draw. The command bench `model` (benches/model.py) fits its parameters at each corner from block
 runs of the cells that signoff gives (the drawn cells extracted): the stage held in p2 (loop
 gains, operating point, CM responses), the noise bench's capacitances and .noise, the OTA alone
-over its output swing, a full-scale charge step held in p2 (slew rates, CM dip and recovery), and
-the sampler alone with an ideal amplifier. It then compares the model with one transistor step a
-mode (model_agree), runs a coherent 4096-sample sine at 4 MS/s through it (sfdr_model, noise off;
-SNR with noise), and prints every parameter. The datasheet has the equations, the parameters per
+over its output swing, a full-scale charge step held in p2 with its DC paths cancelled (slew rates;
+the CM dip and recovery and the large-signal CM-to-DM share, fitted by least squares), and the
+sampler alone with an ideal amplifier. It then compares the model with one transistor step a mode:
+the error at the sampling instant (model_agree), the times at which the error falls below 0.1,
+0.05 and 0.02% of FS for good (model_t_fast, model_t_lp, within 5%) and the ratio of the errors at
+the sampling instant (model_ratio_fast, model_ratio_lp, 0.8 to 1.25 above ten times the bench's
+numerical floor, the change when the step's reltol is halved). It runs a coherent 4096-sample sine
+at 4 MS/s through it (sfdr_model, noise off; SNR with noise), and prints every parameter. `make
+model-check` (outside CI) runs the bench at tt on copies with deliberately wrong models
+(tests/cases/model_*.patch) and prints whether the rows caught each. The datasheet has the equations, the parameters per
 corner and the figures.
 
 ## Documents
