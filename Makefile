@@ -6,6 +6,7 @@
 #   make run    the whole stage at typical, fast mode: prints its figures
 #   make test   signoff run on each configuration in signoff/, then signoff/pending
 #   make sweep  the sweeps outside CI (sweep/vensettle_sweep.toml), recorded in doc/sweeps.md
+#   make model-check  the model's rows against deliberately wrong models (tests/cases), outside CI
 SHELL := /bin/bash
 CELLS := sampler ota cmfb bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -15,7 +16,7 @@ LAYOUTS := build/layout/cmfb.gds build/layout/bias.gds build/layout/ota.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout core-png datasheet run test sweep tools clean
+.PHONY: all netlists layout core-png datasheet run test sweep model-check tools clean
 all: netlists layout
 
 tools:
@@ -84,6 +85,14 @@ test: netlists layout
 # About two hours at SWEEP_J=2 (signoff's -j) on a shared machine.
 sweep: netlists layout
 	python3 sweep/sweep.py run; rc=$$?; python3 sweep/sweep.py doc; exit $$rc
+
+# Do the model's rows catch a wrong model? tests/model_check.py runs the model bench at tt on a copy
+# of the project for the healthy model and for each deliberate test bug in tests/cases/model_*.patch
+# (a null model, a tail 2.7 times too small, the time constant 2% short and 2% long), and prints
+# each case's figures and whether the rows caught it (build/model-check/summary.md). A case that
+# does not do what it states is listed as a miss. Not part of make test; about 25 minutes.
+model-check: netlists layout
+	python3 tests/model_check.py
 
 clean:
 	rm -rf build
