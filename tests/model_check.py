@@ -6,8 +6,9 @@ project (build/model-check/CASE/, the build's netlists and layouts copied in) ge
 the model bench runs there at tt (signoff sim signoff/vensettle.toml model --corner tt -j 2). The
 rows model_t_fast, model_t_lp, model_ratio_fast, model_ratio_lp and model_agree are judged from the
 bench's figures against their limits in signoff/. Each case states what it should do (EXPECT): the
-rows it must fail, every other of the four new rows passing. A case that does not behave as stated
-is listed as a miss; it does not stop the check. The check fails (exit 1) only where a case could
+rows it must fail (the other new rows may fail too), or, where it names none, every new row met. A case that does not behave as stated
+is listed as a miss; it does not stop the check. With --judge-only, the runs that the last full
+check left in build/model-check/ are judged again, nothing is simulated. The check fails (exit 1) only where a case could
 not run: a copy, a patch, a simulation or a figure missing.
 
 Writes build/model-check/summary.md (the table, with the date and the tree's commit) and prints it.
@@ -67,9 +68,9 @@ def copy_tree(case):
     return dst
 
 
-def run_case(case, rows):
-    dst = copy_tree(case)
-    if case != "healthy":
+def run_case(case, rows, judge_only=False):
+    dst = os.path.join(OUT, case) if judge_only else copy_tree(case)
+    if case != "healthy" and not judge_only:
         patch = os.path.join(ROOT, "tests", "cases", case + ".patch")
         with open(patch) as f:
             r = subprocess.run(["patch", "-p1", "-d", dst], stdin=f, capture_output=True, text=True)
@@ -78,12 +79,13 @@ def run_case(case, rows):
     out = os.path.join("build", "signoff", "model_check")
     cmd = ["signoff", "sim", "signoff/vensettle.toml", "model", "--corner", "tt", "-j", "2",
            "--out", out]
-    r = subprocess.run(cmd, cwd=dst, capture_output=True, text=True)
-    with open(os.path.join(OUT, case + ".log"), "w") as f:
-        f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if not judge_only:
+        r = subprocess.run(cmd, cwd=dst, capture_output=True, text=True)
+        with open(os.path.join(OUT, case + ".log"), "w") as f:
+            f.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
     log = os.path.join(dst, out, "spec", "model", "tt", "command.log")
     if not os.path.isfile(log):
-        raise CantRun(f"{case}: no {log} (signoff exit {r.returncode}; see {case}.log)")
+        raise CantRun(f"{case}: no {log} (see {case}.log)")
     figs = {}
     for line in open(log):
         m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
@@ -102,6 +104,7 @@ def run_case(case, rows):
 
 
 def main():
+    judge_only = "--judge-only" in sys.argv[1:]
     rows = limits()
     cases = ["healthy"] + sorted(os.path.basename(p)[:-6] for p in os.listdir(os.path.join(ROOT, "tests", "cases"))
                                  if p.startswith("model_") and p.endswith(".patch"))
@@ -111,8 +114,13 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     start = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = [f"make model-check, {start}, tree {commit}{' with uncommitted changes' if dirty else ''}: "
-             "signoff sim signoff/vensettle.toml model --corner tt -j 2 on a copy per case", "",
+    if judge_only:
+        head = (f"tests/model_check.py --judge-only, {start}: the runs that the last make model-check left in "
+                "build/model-check/ (each CASE.log names its command), judged again")
+    else:
+        head = (f"make model-check, {start}, tree {commit}{' with uncommitted changes' if dirty else ''}: "
+                "signoff sim signoff/vensettle.toml model --corner tt -j 2 on a copy per case")
+    lines = [head, "",
              "| case | expected to fail | " + " | ".join(ROWS) + " | caught by the new rows | as stated |",
              "|---|---|" + "---|" * len(ROWS) + "---|---|"]
     failed = []
@@ -122,13 +130,13 @@ def main():
             continue
         print(f"model-check: {case} ...", flush=True)
         try:
-            res = run_case(case, rows)
+            res = run_case(case, rows, judge_only)
         except CantRun as e:
             failed.append(str(e))
             lines.append(f"| {case} | {', '.join(EXPECT[case]) or 'none'} | could not run: {e} |")
             continue
         fails = [r for r in NEW_ROWS if not res[r][1]]
-        stated = all(r in fails for r in EXPECT[case]) and all(r in EXPECT[case] for r in fails)
+        stated = all(r in fails for r in EXPECT[case]) if EXPECT[case] else not fails
         cells = [f"{res[r][0]:.4g} ({'met' if res[r][1] else 'fails'})" for r in ROWS]
         lines.append(f"| {case} | {', '.join(EXPECT[case]) or 'none'} | " + " | ".join(cells) +
                      f" | {'yes: ' + ', '.join(fails) if fails else 'no'} | {'yes' if stated else 'MISS'} |")

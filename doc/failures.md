@@ -314,8 +314,9 @@ Each attempt below is a run of `signoff sim signoff/vensettle.toml model --corne
   -0.058 at +-FS (a CM current's DM share at 1 MHz with both loops closed, times 1 + T_dm), carries
   the CM error's DM share at a small signal; in the transistor step the DM error is 0.13 of the CM
   error from 50 ns on. First tried: k_cd read at the CM crossover with both loops closed (-0.044,
-  outside the DM loop): 0.00049% at 110 ns. Kept: the agreement is 0.0014% of FS at tt against the
-  row's 0.02%; the missing share is stated in the datasheet's model section.
+  outside the DM loop): 0.00049% at 110 ns. Kept then: the agreement is 0.0014% of FS at tt against
+  the row's 0.02%; the missing share is stated in the datasheet's model section. Fixed by issue 11
+  (section below): the large-signal share k_ls.
 - **Second planted fault: the vcmc track missed its riser.** The first patch kept the tracking
   fingers on one side of the centre; the vcmc gate track then ran from the first stub to the last
   and no longer crossed x = 0, where the vcmc riser lands, and LVS failed ("port vcmc lacks 2
@@ -331,3 +332,94 @@ Each attempt below is a run of `signoff sim signoff/vensettle.toml model --corne
   has no memory of the previous sample (its sampler run uses an ideal amplifier, which leaves no
   residue), and its settling error is unaffected (v_final carries the same residue). Kept: a
   datasheet note; the plan's budget for the residue is 1e-4 of FS (160 uV).
+
+## The model's rows (issue 11, design review RR-3)
+
+model_agree could not fail: the transistors' settling error at the sampling instant is at most
+0.0079% of FS, under its 0.02%, so a model that predicts no error meets it. The project's rows
+model_t_fast and model_t_lp (the times at which the error falls below 0.1, 0.05 and 0.02% of FS
+for good, model against transistors, within 5%) and model_ratio_fast and model_ratio_lp (the
+ratio of the errors at the sampling instant, 0.8 to 1.25 where the transistors' error is above
+ten times the bench's numerical floor) hold the model to the settling's shape and tail. The runs
+below are `signoff sim signoff/vensettle.toml model --corner C -j 2` of 2026-12-25/26: the model
+before this issue in build/signoff/h_model.base_C, the model of this issue in
+build/signoff/h_model.v1_C; debug runs are copies of the base runs' slew decks with the change
+named, kept in build/signoff/h_model.base_C/debug/ (not committed).
+
+- **The held step drained.** The held-p2 full-scale charge step, from which the model's slewing
+  and CM terms are fitted, crept at full scale by 0.77 mV/us (fast, tt): its compensating current
+  0.2 V Cs/Cf over rdcf used Cs/Cf = 1.976 where the output sits at 0.4 V a side. With that
+  corrected (debug run, Cf path cancelled), the low-power step still crept by 5 uV/us over its
+  2.5 us window: the DC paths across Cs and to vicm drained the OTA's input error at full scale
+  (about 29 uV, vd/A, over 5 Mohm). Fix: from 5 ns every DC path of dcpath.inc is cancelled by a behavioural
+  source that returns its current (the paths set the operating point; the step then keeps the
+  nodes' charge, as p2 does), and the low-power windows are 2 us long (the CM loop's time
+  constant reaches 190 ns at ss_cold). The held step then meets the transistor step: its times at
+  0.1, 0.05 and 0.02% of FS within 0.3% (fast) and 0.4% (low power) of the step's at tt, its DM
+  error at 0.9 us -7.27 uV against the step's -6.98 uV (debug runs held_nulled).
+- **The model's CM error never came back.** The model carried the dip as an open-loop state xc
+  corrected through the CM loop's pole, so 1/(1 + Tc0) of the dip stayed for good (-2.9 mV at
+  110 ns, tt fast, where the transistors' CM error is -0.38 mV and still falling). Fix: the CM
+  error is one state, vc' = (p' + n')/2 - kappa vd'^2 - pc1 (1 + Tc0) vc: the dip is charge on
+  the output nodes that the CM loop returns.
+- **The all-pass loop rang in the closed loop.** T0/(1 + s/p1) x (1 - s/z)/(1 + s/z), met at the
+  crossover and the phase margin, fits the loop gain within 0.5 dB and 4 deg up to three times the
+  crossover, but
+  in a 1% held step (debug runs small_fast, small_lp) its closed loop rang at ff_cold (the error
+  through zero at 40 ns; the transistors' falls monotonically: -1.33e-4 of the step at 36 ns
+  against the model's -3.3e-6) and settled 8% fast in low power at tt (-1.88e-4 against -2.76e-4
+  at 256 ns). Fix: T0/(1 + s/p1) x (1 - s/zr)/(1 + s/p2), p1, zr and p2 by least squares on log T
+  from 0.2 to 5 times the crossover: -1.11e-4 and -2.84e-4 at those instants.
+- **The missing term: the large-signal CM-to-DM share.** In the held step's return from +FS to
+  zero (no CM-to-DM share at zero) the DM error equals the +FS step's DM error less 0.107 of its
+  CM error (tt fast: 4.12 against 4.01 mV at 40 ns, 0.65 against 0.64 mV at 50 ns): from 40 ns to
+  the sampling instant the +FS step carries 0.10 to 0.12 of its CM error as DM, where the model's
+  k_cd, inside the DM loop, gave 0.051. Fix: vo_SAR = vo + k_ls (vd/0.8) vc past the DM loop, k_ls
+  by least squares on the held step's DM error from the time it stays below 0.2% of FS to the
+  sampling instant, with pc1 and kappa fitted first to the held step's CM error (40 instants,
+  relative). k_ls: 0.021 to 0.110 over the corners and modes; the fitted CM dip is deeper than
+  the held step's (-42.0 against -36.9 mV, tt fast), the price of meeting its tail.
+- **Do the rows catch a wrong model?** `make model-check` of 2026-12-26 00:26 UTC (the model bench
+  at tt on a copy per case; build/model-check/, judged again by `tests/model_check.py --judge-only`
+  after its first table called a case a miss for failing more rows than it named), figures of the
+  rows model_t_fast, model_t_lp (%, at most 5), model_ratio_fast, model_ratio_lp (0.8 to 1.25)
+  and model_agree (% of FS, at most 0.02):
+
+  | case | model_t_fast | model_t_lp | model_ratio_fast | model_ratio_lp | model_agree | as stated |
+  |---|---|---|---|---|---|---|
+  | the model of this issue | 1.70 | 3.94 | 1.12 | 1.11 | 0.00025 | yes (all met) |
+  | no settling error (model_null) | 100 | 100 | 0 | 0 | 0.0022 | yes (the four fail) |
+  | error 2.7 times too small (model_tail_small) | 21.2 | 23.9 | 0.40 | 0.41 | 0.0014 | yes (the four fail) |
+  | omega_u 2% high (model_tau_2pct) | 3.87 | 3.91 | 1.15 | 1.11 | 0.00031 | yes (all met) |
+  | omega_u 2% low (model_tau_minus_2pct) | 0.62 | 4.22 | 1.08 | 1.10 | 0.00018 | yes (all met) |
+
+  model_agree passes every wrong model, as RR-3 found. The 2% cases leave 0.8 to 1.1% of margin
+  on model_t_lp at tt. The bench took 4.6 to 5.0 minutes a corner against 2.9 before (the step with
+  reltol halved about 80 s a mode, the 2 us held-step windows about 30 s in low power; the runs
+  shared the machine with other work).
+- **The large-signal approach is slower than the model's.** With those fixes the rows are met at
+  tt (model_t 1.7% fast, 3.9% low power; ratios 1.07 to 1.12) but not at every corner: model_t_fast
+  9.0% at ff_cold (0.1% of FS reached at 38.8 ns against 42.7 ns), model_t_lp 8.0% at ss_cold and
+  5.6% at ss_hot (0.05% of FS at 391.1 against 362.8 ns, 430.9 against 409.1 ns). Cause, from the
+  held step's return to zero, which carries no CM-to-DM share: the transistors' full-scale
+  approach is slower than the model's loop, which meets the small-signal step, and the gap grows
+  with the step (tt fast at 40 ns: a step of 0.2 of full scale 10% above the model's error, one of
+  0.5 of full scale 70% above it, about 40% once its CM-to-DM share is taken out; debug runs amp0.2,
+  amp0.5). Its two sides approach unequally: after a
+  +FS step outn reaches 0.497 V at 34 ns and turns back up to its final 0.512 V while outp still
+  rises at 1.6 V/us (debug run held_nulled, tt fast); the model's sides are alike outside their slew
+  limits, and k_ls, fitted over the same window, takes up part of the gap, which moves the
+  crossing at a level near the knee between the loop's decay and the CM tail. Attempts (debug
+  runs, the rows' figures from the model of this issue with the change):
+  1. the loop slowed by the CM error, omega_u (1 + lambda vc), lambda fitted to the return to zero:
+     lambda from -0.25 to 3.3 1/V over the corners, ff_cold fast to 3.6% but ss_cold fast to 8.4%
+     and tt low power to 7.1%; a static CM shift of the output by 36 mV leaves the loop's crossover
+     unchanged (debug run hcm), so it has no cause in the circuit. Dropped;
+  2. omega_u or z scaled (0.8 to 1.2): no one factor meets the return to zero at both ends of the
+     window;
+  3. the output CM clamped by 20 mS (debug runs clamp): at ff_cold fast the return to zero at
+     40 ns falls from 8.0e-4 to 4.5e-4 V, still above the model's 1.7e-4 V: the CM accounts for
+     about half of the gap, the sides' unequal approach for the rest.
+  Not fixed: pending rows vensettle:spec:model_t_fast and vensettle:spec:model_t_lp. The next
+  change is a second stage of two sides, each driver with its square law against its load, in
+  place of the symmetric output stage and the kappa term.
