@@ -21,7 +21,7 @@
 * old-mode sample was taken; an edge inside a p2 before its sampling instant spoils that sample too.
 .param tperf = 250n tp1f = 125n tp2f = 120n tsmpf = 110n
 .param tperl = 2u tp1l = 1.05u tp2l = 0.945u tsmpl = 0.9u
-.param nst = 30
+.param nst = 16
 .include ../spice/vensettle.spice
 
 .param tno = 2.5n     $ non-overlap between 50% points
