@@ -234,14 +234,35 @@ def sources_note(run):
 # ---------------------------------------------------------------------------------------------
 # The configuration: rows, limits, corners (signoff/vensettle.toml and the locked limits it includes)
 
+def load_toml(name):
+    """A configuration's rows and benches with those of the files it includes, each row marked
+    with its configuration's name and whether it is the project's own (not in a *.limits.toml)."""
+    rows, benches, corners = [], {}, []
+
+    def read(path, config):
+        with open(os.path.join(ROOT, path), "rb") as f:
+            t = tomllib.load(f)
+        inc = t.get("include", [])
+        for i in ([inc] if isinstance(inc, str) else inc):
+            read(i, config)
+        own = not path.endswith(".limits.toml")
+        rows.extend(dict(r, own=own, config=config) for r in t.get("spec", []))
+        benches.update({b["name"]: b for b in t.get("bench", [])})
+        corners.extend(t.get("corner", []))
+
+    read(f"signoff/{name}.toml", name)
+    return rows, benches, corners
+
+
 def load_config():
-    with open(os.path.join(ROOT, "signoff", "vensettle.toml"), "rb") as f:
-        own = tomllib.load(f)
-    with open(os.path.join(ROOT, own["include"]), "rb") as f:
-        locked = tomllib.load(f)
-    rows = [dict(r, own=False) for r in locked.get("spec", [])] + [dict(r, own=True) for r in own.get("spec", [])]
-    benches = {b["name"]: b for b in locked.get("bench", []) + own.get("bench", [])}
-    return rows, benches, locked["corner"]
+    """signoff/vensettle.toml with its locked limits, and signoff/mismatch.toml (the low-power
+    mismatch rows, on the schematic netlists): rows, benches, and vensettle's corners."""
+    rows, benches, corners = load_toml("vensettle")
+    mrows, mbenches, _ = load_toml("mismatch")
+    rows += mrows
+    for name, b in mbenches.items():
+        benches.setdefault(name, b)
+    return rows, benches, corners
 
 
 def load_pending():
@@ -290,6 +311,8 @@ def row_mode(row):
     """fast, lp or both: by the row's name (the project names rows ROW_fast, ROW_lp), or its
     bench's; the mismatch rows are fast mode (specification)."""
     n, bench = row["name"], row["figure"].split(".")[0]
+    if n.startswith("mismatch_") and (n.endswith("_lp") or "_lp_" in n):
+        return "lp"
     if n.endswith("_fast") or bench.endswith("_fast") or n.startswith("mismatch_"):
         return "fast"
     if n.endswith("_lp") or "_lp_" in n or bench.endswith("_lp"):
@@ -361,7 +384,7 @@ class RowResult:
             if len(kinds) > 1:
                 missing(f"row {row['name']}: the corners were simulated on different netlists: {sorted(kinds)}")
             self.netlist = kinds.pop() if kinds else None
-        key = f"vensettle:spec:{row['name']}"
+        key = f"{row.get('config', 'vensettle')}:spec:{row['name']}"
         self.pending = pending.get(key)
         if self.ran and self.status is None:
             missing(f"{run.path}/report.json: no spec item {row['name']}")
@@ -950,6 +973,7 @@ def main():
                     help="folder holding the whole runs vensettle/ and core/ (default build/signoff)")
     ap.add_argument("--vensettle-run", help="the whole run of signoff/vensettle.toml (default SIGNOFF/vensettle)")
     ap.add_argument("--core-run", help="the whole run of signoff/core.toml (default SIGNOFF/core)")
+    ap.add_argument("--mismatch-run", help="the whole run of signoff/mismatch.toml (default SIGNOFF/mismatch)")
     ap.add_argument("--model", help="model run folders DIR/CORNER/ (default: the whole run's spec/model)")
     ap.add_argument("--sweep", nargs="*", default=[], help="make sweep's signoff sim --out folders")
     ap.add_argument("--out", default="doc", help="folder for datasheet.md and the PNGs (default doc)")
@@ -962,7 +986,9 @@ def main():
                "signoff run signoff/vensettle.toml")
     crun = Run(args.core_run or os.path.join(args.signoff, "core"), "kind analog",
                "signoff run signoff/core.toml")
-    for run in (vrun, crun):
+    mrun = Run(args.mismatch_run or os.path.join(args.signoff, "mismatch"), "kind models",
+               "signoff run signoff/mismatch.toml")
+    for run in (vrun, crun, mrun):
         if run.report is None:
             missing(f"{run.path}/report.json: no such file (run `{run.command}` first)")
         elif run.report.get("not_run") or run.report["verdict"] == "PARTIAL":
@@ -973,7 +999,10 @@ def main():
         return fail()
 
     corners = [c["name"] for c in corner_cfg]
-    results = [RowResult(r, vrun, pending, benches, corners) for r in rows_cfg]
+    results = [RowResult(r, mrun if r["config"] == "mismatch" else vrun, pending, benches, corners)
+               for r in rows_cfg]
+    if not mrun.values:
+        missing(f"{mrun.path}/spec/values.csv: no such file or empty")
     known = {r["name"] for r in rows_cfg}
     for v in vrun.values:
         if v["row"] not in known:
