@@ -42,6 +42,31 @@ MODES = [("", 0), ("lp_", 1)]  # figure prefix, lpmode
 FIGURES = ["pm_deg", "fc_mhz", "dc_db", "dc_sign", "op_v"]
 
 
+def join_lines(text):
+    """A netlist's lines with SPICE continuation lines ('+ ...') joined: a device is one line.
+    tracking_op.py and tracking_split.py import it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def run_deck(path, cwd, trouble=None):
+    """ngspice -b on the deck PATH in CWD; its log (stdout and stderr) written beside the deck as
+    .log, and returned with the exit status and the log's lines that TROUBLE (or the caller's own
+    pattern) matches: the words in which ngspice reports a failure and still exits 0.
+    tracking_op.py and tracking_split.py import it."""
+    r = subprocess.run(["ngspice", "-b", path], cwd=cwd, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    with open(path[:-3] + ".log", "w") as f:
+        f.write(log)
+    pat = trouble or TROUBLE
+    return r.returncode, log, [l for l in log.splitlines() if pat.search(l)]
+
+
 def load_net(net):
     return net + "_pbload"
 
@@ -49,12 +74,7 @@ def load_net(net):
 def rewrite(text):
     """The cells with a probe per loop: the matching gates moved to NET_pbload, and at the end of
     the subckt vpb_LOOP (0 V, + on the load side) and ipb_LOOP (0 A into the driving net)."""
-    lines = []
-    for line in text.splitlines():  # join continuation lines: a device is one line here
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = join_lines(text)
     out, sub, nets, moved = [], None, set(), {loop[0]: 0 for loop in LOOPS}
     for line in lines:
         tok = line.split()
@@ -207,13 +227,10 @@ def main():
         sp = os.path.join(work, f"inner_loops_{pre or 'fast_'}deck.sp")
         with open(sp, "w") as f:
             f.write(deck(pre, lpmode, cells))
-        run = subprocess.run(["ngspice", "-b", sp], cwd=work, capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        with open(sp[:-3] + ".log", "w") as f:
-            f.write(log)
+        rc, log, _ = run_deck(sp, work)
         figures, bad = parse(log, pre)
-        if run.returncode != 0:
-            bad.insert(0, f"ngspice exited with {run.returncode}")
+        if rc != 0:
+            bad.insert(0, f"ngspice exited with {rc}")
         if bad:
             failed = True
             print(f"inner_loops: {'low-power' if lpmode else 'fast'} mode failed ({sp[:-3]}.log):",

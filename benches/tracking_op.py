@@ -28,11 +28,10 @@ fails or a figure is missing.
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from inner_loops import TROUBLE, iref_line  # noqa: E402  (benches/, this script's folder)
+from inner_loops import iref_line, join_lines, run_deck  # noqa: E402  (benches/, this script's folder)
 
 ROOT = os.getcwd()  # signoff starts a command in the project's root
 PATH = "xdut.xota"
@@ -58,14 +57,8 @@ def group(kind, d, g, s, model):
 
 def devices(text):
     """(group, instance, model) of every MOS line of subckt ota, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
     out, sub = [], None
-    for line in lines:
+    for line in join_lines(text):
         low = line.lower().split()
         if low[:1] == [".subckt"]:
             sub = low[1]
@@ -159,15 +152,11 @@ def main():
         sp = os.path.join(work, f"tracking_op_{pre or 'fast_'}deck.sp")
         with open(sp, "w") as f:
             f.write(deck(pre, lpmode, os.environ["SIGNOFF_NETLIST"], devs))
-        run = subprocess.run(["ngspice", "-b", sp], cwd=work, capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        with open(sp[:-3] + ".log", "w") as f:
-            f.write(log)
-        bad = [l for l in log.splitlines() if TROUBLE.search(l)]
+        rc, log, bad = run_deck(sp, work)
         figs, bad2 = figures(log, devs)
         bad += bad2
-        if run.returncode != 0:
-            bad.insert(0, f"ngspice exited with {run.returncode}")
+        if rc != 0:
+            bad.insert(0, f"ngspice exited with {rc}")
         if bad:
             failed = True
             print(f"tracking_op: {'low-power' if lpmode else 'fast'} mode failed ({sp[:-3]}.log):",

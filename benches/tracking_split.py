@@ -41,12 +41,11 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.getcwd()  # signoff starts a command in the project's root
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from inner_loops import iref_line  # noqa: E402  (signoff's iref_val after the includes)
+from inner_loops import iref_line, join_lines, run_deck  # noqa: E402  (signoff's iref_val after the includes)
 
 WORK = os.environ.get("SIGNOFF_DIR", "")
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
@@ -91,12 +90,7 @@ def probed_cells(text):
     a load; among the NMOS, a gate net shared by the outp and outn sides is the tracking pair's
     (MTA/MTB share vcmc, or whatever drives them), a gate net of one side only is a driver's
     (MN2A on o1a, MN2B on o1b). A MOS gated by a supply is an off dummy and stays on the output."""
-    lines = []
-    for line in text.splitlines():  # join continuation lines: a device is one line here
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = join_lines(text)
     # pass 1: the NMOS gate nets on each output
     gates, sub = {net: set() for net in OUTS}, None
     for line in lines:
@@ -187,13 +181,9 @@ def simulate(mode, lpmode, stepdeck, nst, nhold):
     with open(path, "w") as f:
         f.write(DECK.format(mode=mode, header=HEADER, root=ROOT, nst=nst, nhold=nhold,
                             lpmode=lpmode, iref=iref_line(), **t))
-    r = subprocess.run(["ngspice", "-b", path], cwd=WORK, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    with open(path[:-3] + ".log", "w") as f:
-        f.write(log)
-    bad = [l for l in log.splitlines() if TROUBLE.search(l)]
-    if r.returncode != 0 or bad:
-        raise Failed(f"{mode}: ngspice exit {r.returncode}; " + " | ".join(bad[:5]))
+    rc, log, bad = run_deck(path, WORK, TROUBLE)
+    if rc != 0 or bad:
+        raise Failed(f"{mode}: ngspice exit {rc}; " + " | ".join(bad[:5]))
     # the steps in order: 'step s' then one line per raw figure
     steps, cur = [], None
     for l in log.splitlines():

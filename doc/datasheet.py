@@ -354,11 +354,16 @@ class RowResult:
         self.per = {}      # corner -> (value text, value)
         self.samples = {}  # corner -> count
         worst_max = "max" in row
+        self.stat = {}     # corner -> (statistic, count), for a row judged on a statistic
         for v in vals:
             where = v["where"]
-            corner = where.split(" ")[0]
+            corner = where.split(" ")[0].rstrip(",")
             x = float(v["value"])
-            if " sample " in where:
+            m = re.search(r", (\w+) of (\d+) samples$", where)
+            if m:
+                self.stat[corner] = (m.group(1), int(m.group(2)))
+                self.per[corner] = x
+            elif " sample " in where:
                 self.samples[corner] = self.samples.get(corner, 0) + 1
                 old = self.per.get(corner)
                 if old is None or (x > old if worst_max else x < old):
@@ -374,7 +379,7 @@ class RowResult:
             kinds = set()
             for corner in self.per:
                 where = run.corner_folder(self.bench, corner)
-                if where is None and self.samples.get(corner):
+                if where is None and (self.samples.get(corner) or corner in self.stat):
                     where = f"{corner}_sample_1"
                 cells = run.netlist(self.bench, where) if where else []
                 if not cells:
@@ -416,6 +421,8 @@ class RowResult:
         t = g(self.per[corner])
         if self.samples.get(corner):
             t += f" (worst of {self.samples[corner]})"
+        if corner in self.stat:
+            t += f" ({self.stat[corner][0]} of {self.stat[corner][1]})"
         return t
 
     def met_text(self):
