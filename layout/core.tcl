@@ -683,8 +683,9 @@ proc draw_ota {} {
 
     # Miller caps CCA (left) and CCB (right), mirrored, bottom-plate contacts inward; bottom
     # plates (metal3) on outp/outn, top plates (metal4) on o1a/o1b.
-    set a 44.7                         ;# Cc 4.0 pF a side
-    set g 2.2                          ;# half the gap between the plates
+    set a 42.43                        ;# Cc 3.6 pF a side
+    set g [expr {46.9 - $a}]           ;# half the gap: the outer edges stay at +-46.9 um, over
+                                       ;# the output risers at +-xout (a 3.6 pF plate at g 2.2 missed them)
     set yc [expr {$yAT + 1.5}]         ;# lower edge of the plates
     set ym [expr {$yc + $a / 2}]
     mim $a [expr {-$g - $a}] $yc

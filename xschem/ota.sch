@@ -48,8 +48,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -1860 480 0 0 {name=MTA L=0.5 W=36 nf=9 mult=
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 480 0 1 {name=MTB L=0.5 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1480 100 0 1 {name=MLA L=0.5 W=204 nf=51 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 100 0 0 {name=MLB L=0.5 W=204 nf=51 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1300 390 2 0 {name=CCA model=cap_mim_m3_1 W=44.7 L=44.7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 390 2 0 {name=CCB model=cap_mim_m3_1 W=44.7 L=44.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1300 390 2 0 {name=CCA model=cap_mim_m3_1 W=42.43 L=42.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 390 2 0 {name=CCB model=cap_mim_m3_1 W=42.43 L=42.43 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 480 0 0 {name=MRSN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 480 2 0 {name=MRSP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -20 680 0 0 {name=MCDC L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -158,9 +158,10 @@ C {devices/lab_wire.sym} -800 480 0 0 {name=l22 lab=o1a}
 N -1300 420 -1300 480 {lab=o1a}
 N -1300 360 -1300 340 {lab=outp}
 N -1300 340 -1500 340 {lab=outp}
-T {CCA/CCB: Cc = 4.0 pF MIM, 44.7 um square (was 3.6 pF), bottom plate on the output. The tracking
-pair's own noise (gm_t up 2.4 times) took noise_fast to 347 uV at ff_cold, 125 C with 3.6 pF;
-4.0 pF gives 331 uV (noise 330.8 / 333.0 uV, fast / low power, worst corner) (lead).} -1220 380 0 0 0.2 0.2 {}
+T {CCA/CCB: Cc = 3.6 pF MIM, 42.43 um square, bottom plate on the output. 4.0 pF (tried for the
+tracking pair's noise) left a slow tail at the hot skew corners: settle_fast 0.031% at fs, 1.62 V,
+125 C against 0.011% with 3.6 pF; the load at L 3 um pays for the noise (noise 336 / 339 uV fast /
+low power at ff_cold, 125 C) (lead's schematic runs of 2026-12-26).} -1220 380 0 0 0.2 0.2 {}
 N -1500 130 -1500 260 {lab=outp}
 N -1500 260 -1500 340 {lab=outp}
 N -1500 340 -1500 450 {lab=outp}

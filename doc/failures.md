@@ -436,6 +436,31 @@ seed against nominal; 150 to 200 seeds, residual under 0.8 mV).
 - **A smaller sense tail cost the local loop.** MCT 8 fingers with MCD at two fingers:
   pm_s1cm_fast 48.2 deg at ff_cold. Not used.
 
+- **A slow tail at the hot skew corners (Cc 4.0 pF back to 3.6 pF).** make sweep's skew corners
+  (2026-12-26 02:10, extracted core) gave settle_fast 0.047% at fs, 1.62 V, 125 C (limit 0.05;
+  the first cut: 0.017% there, signoff sim of its tree at 0e35e2b), 0.029% at ff, 125 C and 0.022%
+  at sf, 125 C. The error after 60 ns decays with a time constant near 19 ns while the output CM,
+  down 22 mV at 30 ns, recovers: the CM loop's recovery, turned into DM. On the schematic at seven
+  corners (fs, 1.62 V, 125 C first): 0.031% with the design; MCR's gate straight on vr1 (MRI
+  removed) 0.0008% there but 0.018% at ss_hot; MRI at L 2 or 4 um 0.039 and 0.031% (sf, 125 C);
+  200 fF on vr1f 0.017%; Cc 3.6 pF 0.011% (worst 0.0144% at sf, 125 C); Cc 3.6 pF with 200 fF on
+  vr1f 0.0121%. Kept: Cc 3.6 pF (noise_fast 336, noise_lp 339 uV at ff_cold, 125 C on the
+  schematic, the load at L 3 um paying for it). In the layout the smaller plates at the old gap
+  missed the output risers (LVS: "port outp lacks 1 cap_mim_m3_1 bottom plate"): the plates keep
+  their outer edges at +-46.9 um and the gap between them grows.
+- **CI's time with the larger core.** The first whole run with the new sizes took 36.7 minutes
+  (`signoff run signoff/vensettle.toml -j 6` of 2026-12-26 00:27, on a machine shared with two
+  other workers) against CI's 30: the extracted OTA has more fingers (step_fast 112 s a run against
+  84 s before), and the over-range benches and the rows of this issue came with it. Fix: the step
+  benches measure after 20 (fast) and 12 (low power) start-up cycles instead of 40, mode_change
+  after 16 instead of 30, the over-range benches after 16 and 12 with 4 watched samples; each prints
+  how far the output CM moved over the last two start-up cycles, and rows hold it under 1 mV
+  (step_settled_*, mismatch_lp_settled; the over-range figure is not measured when it is not).
+  Figures at tt and ss_hot moved by under 3% (signoff sim of 2026-12-26 01:06 against the whole run
+  of 00:27); step_fast takes 69 s a run, step_lp 48 s. The cm_startup rows were tightened to the
+  shorter start-up (18 and 10 cycles, from 40). With 8 low-power start-up cycles the over-range
+  bench left 1.3 mV of drift at ss_cold (make test of 01:11: not measured); it has 12.
+
 ## The model's rows (issue 11, design review RR-3)
 
 model_agree could not fail: the transistors' settling error at the sampling instant is at most
