@@ -431,10 +431,16 @@ def spice_number(text):
     return float(m.group(1)) * scale
 
 
+FTOL = 1e-6   # the least-squares fits' convergence: the relative fall of the cost in a step
+
+
 def levmar(residuals, x0, what, iters=40):
     """Levenberg-Marquardt least squares of residuals(x) from x0 (numpy only; a forward-difference
-    Jacobian, steps relative to each parameter). Returns (x, sum of squares); fails when the
-    residuals are not finite or the fit does not converge."""
+    Jacobian, steps relative to each parameter). Converged where a step moves no parameter by
+    1e-7 of itself or lowers the sum of squares by less than FTOL of it (a long narrow valley, as
+    the CM fit's kappa and pc1 make, is walked in small alternating steps that change the cost in
+    its seventh digit: the held-p2 step at tt, 2026-12-26). Returns (x, sum of squares); fails
+    when the residuals are not finite or the fit does not converge."""
     x = np.array(x0, dtype=float)
     r = residuals(x)
     if not np.all(np.isfinite(r)):
@@ -456,8 +462,9 @@ def levmar(residuals, x0, what, iters=40):
             lam *= 10
         else:
             return x, cost          # no step lowers the cost: a minimum
+        drop = (cost - float(rn @ rn)) / cost
         x, r, cost, lam = x + dx, rn, float(rn @ rn), lam / 10
-        if np.max(np.abs(dx) / np.maximum(np.abs(x), 1e-30)) < 1e-7:
+        if np.max(np.abs(dx) / np.maximum(np.abs(x), 1e-30)) < 1e-7 or drop < FTOL:
             return x, cost
     raise Failed(f"{what}: no convergence in {iters} steps")
 
@@ -483,15 +490,12 @@ THRESHOLDS = (0.1, 0.05, 0.02)   # % of FS: the settling times' levels (0.1 -> "
 
 
 def fit_held_step(m, t, dm, cm, name):
-    """The model's CM terms and the large-signal CM-to-DM share, fitted to the held-p2 +FS charge
-    step: t (s from the step), its DM and CM errors against the window's end (V).
+    """The model's CM terms, fitted to the held-p2 +FS charge step: t (s from the step), its DM
+    and CM errors against the window's end (V).
     pc1 and kappa_cm: least squares of the model's CM error against the step's at 40 instants from
     0.05 to 1 times the sampling instant, each relative to the step's CM error there (plus 0.1% of
     the dip): the CM equation is solved along the model's DM trajectory (vm.cm_along), which the
-    CM terms move only through k_cd, so the model is run again and the fit repeated once.
-    k_ls: least squares of the model's DM error against the step's, relative, at 60 instants from
-    the time the step's error stays below 0.2% of FS to the sampling instant (the DM error is linear
-    in k_ls, which acts past the loop: one model run with k_ls = 0)."""
+    CM terms move only through k_cd, so the model is run again and the fit repeated once."""
     tsmp = m.t_sample
     grid = np.linspace(0.05, 1.0, 40) * tsmp
     cmg = np.interp(grid, t, cm)
@@ -500,7 +504,7 @@ def fit_held_step(m, t, dm, cm, name):
     for k in range(2):
         ts, sts = vm.step(m, np.array([VIN_FS]), keep="states", cm_start=cm[0])
         states = sts[:, :, 0].T
-        dw, dq, dvd, dvc = vm.derivatives(m, target, states)
+        dw, dq, dvd, dvc = vm.derivatives(m, target, states)[:4]
         d = dvc + m.kappa_cm * dvd ** 2 + vm.cm_rate(m) * states[3]
         if k == 0:
             # the start: the dip's charge over the squared rate's integral
@@ -512,20 +516,105 @@ def fit_held_step(m, t, dm, cm, name):
         (m.kappa_cm, m.pc1), _ = levmar(cm_misfit, [m.kappa_cm, m.pc1], f"{name}: CM fit")
     if not (m.pc1 > 0 and math.isfinite(m.kappa_cm)):
         raise Failed(f"{name}: CM fit pc1 {m.pc1}, kappa {m.kappa_cm}")
-    m.k_ls = 0.0
-    ts, sts = vm.step(m, np.array([VIN_FS]), keep="states", cm_start=cm[0])
-    states = sts[:, :, 0].T
-    dm0 = vm.measured_output(m, states) - vm.settled_output(m, VIN_FS)
-    unit = states[2] / 0.8 * states[3]
-    above = np.where(np.abs(dm) / vm.FS * 100 >= 0.2)[0]
-    if len(above) == 0 or t[above[-1]] >= 0.9 * tsmp:
-        raise Failed(f"{name}: the held step's error leaves 0.2% of FS at no usable time")
-    g = np.linspace(t[above[-1]], tsmp, 60)
-    h, d0, u = np.interp(g, t, dm), np.interp(g, ts, dm0), np.interp(g, ts, unit)
-    wt = 1 / np.abs(h) ** 2
-    m.k_ls = float(np.sum(wt * u * (h - d0)) / np.sum(wt * u * u))
-    if not math.isfinite(m.k_ls):
-        raise Failed(f"{name}: k_ls = {m.k_ls}")
+
+
+LSA_FROM = 1.0    # % of FS: the aftermath is fitted from the time the held step's error stays below
+LSA_SPAN = 1.3    # to 1.3 sampling instants
+LSA_FLOOR = 1e-6  # of FS: the relative weights' floor
+LSA_RANGE = (0.5, 200.0)   # the modes' rates, in units of 1 / t_sample (bounds of the fit)
+
+
+def filtered(t, u, lam):
+    """y(t) = integral from 0 to t of exp(-lam (t - t')) u(t') dt' on the grid t (lam real or
+    complex, Re lam > 0): trapezoids on exp(lam t') u(t'), in stretches short enough that the
+    exponential stays finite."""
+    y = np.zeros(len(t), dtype=complex)
+    start, y0 = 0, 0j
+    while start < len(t) - 1:
+        stop = int(np.searchsorted(t, t[start] + 300 / lam.real if lam.real > 0 else t[-1]))
+        stop = min(max(stop, start + 2), len(t))
+        tt = t[start:stop] - t[start]
+        g = np.exp(lam * tt) * u[start:stop]
+        acc = np.concatenate([[0], np.cumsum(0.5 * (g[1:] + g[:-1]) * np.diff(tt))])
+        y[start:stop] = np.exp(-lam * tt) * (y0 + acc)
+        start, y0 = stop - 1, y[stop - 1]
+    return y
+
+
+def fit_aftermath(m, held, name):
+    """The slewing's aftermath (vm.aftermath): its rates lsa_rates = [r_a, sigma, omega] and weights
+    lsa_c, fitted to the DM errors of the held-p2 +FS and -FS charge steps (held[pol] = (t, dm)),
+    from the time each stays below LSA_FROM % of FS to LSA_SPAN sampling instants, each point
+    relative (weight 1 / (the error's envelope + LSA_FLOOR FS)), so that every decade of the tail
+    counts alike. The aftermath acts past the DM loop: the model's trajectory (and its drive u) is
+    run once with the weights at zero; the modes are then the drive filtered at each set of
+    rates (filtered), the weights linear least squares at each set, and the rates Levenberg-
+    Marquardt (levmar) within LSA_RANGE, from twelve starts (the real mode's time constant 0.05,
+    0.14 or 0.36 sampling instants, the pair's decay 0.09 or 0.27 and period 0.36 or 0.73 of it),
+    the lowest misfit kept. Returns the rms relative misfit."""
+    tsmp = m.t_sample
+    m.lsa_c = np.zeros(6)
+    vin = np.array([VIN_FS, -VIN_FS])
+    ts, sts = vm.step(m, vin, t_end=LSA_SPAN * tsmp, keep="states")
+    nt = len(ts)
+    flat = sts.transpose(1, 0, 2).reshape(7, -1)
+    target = np.tile(vm.sampler_output(m, vin), nt)
+    u = vm.aftermath_drive(m, vm.derivatives(m, target, flat)[2]).reshape(nt, 2)
+    lin = np.array([vm.measured_output(m, sts[k]) for k in range(nt)]) - vm.settled_output(m, vin)
+    x = sts[:, 2, :] / 0.8
+    sel, want, wt = [], [], []
+    for i, pol in enumerate(("pos", "neg")):
+        t, dm = held[pol]
+        above = np.where(np.abs(dm) / vm.FS * 100 >= LSA_FROM)[0]
+        if len(above) == 0 or t[above[-1]] >= 0.8 * tsmp:
+            raise Failed(f"{name}: the held {pol} step's error leaves {LSA_FROM}% of FS at no usable time")
+        h = np.interp(ts, t, dm)
+        sel.append(ts >= t[above[-1]])
+        want.append(h - lin[:, i])
+        wt.append(1 / (np.maximum.accumulate(np.abs(h)[::-1])[::-1] + LSA_FLOOR * vm.FS))
+    lo, hi = LSA_RANGE[0] / tsmp, LSA_RANGE[1] / tsmp
+
+    def rates(p):
+        return lo * (hi / lo) ** (1 / (1 + np.exp(-np.clip(np.asarray(p, dtype=float), -50, 50))))
+
+    def columns(r):
+        cols = []
+        for i in range(2):
+            ya = filtered(ts, u[:, i], r[0]).real
+            z = filtered(ts, u[:, i], complex(r[1], -r[2]))
+            cols.append([x[:, i] * y for y in (ya, z.real, z.imag)]
+                        + [x[:, i] ** 2 * y for y in (ya, z.real, z.imag)])
+        return cols
+
+    def solve(p):
+        cols = columns(rates(p))
+        a = np.vstack([np.concatenate([cols[i][j][sel[i]] * wt[i][sel[i]] for i in range(2)])
+                       for j in range(6)]).T
+        b = np.concatenate([want[i][sel[i]] * wt[i][sel[i]] for i in range(2)])
+        c = np.linalg.lstsq(a, b, rcond=None)[0]
+        return c, a @ c - b
+
+    def start(tau):
+        return -np.log(np.log(hi / lo) / np.log(1 / np.array(tau) / lo) - 1)
+    best = None
+    for ta in (0.045, 0.14, 0.36):
+        for td in (0.09, 0.27):
+            for per in (0.36, 0.73):
+                try:
+                    p, cost = levmar(lambda p: solve(p)[1],
+                                     start([ta * tsmp, td * tsmp, per * tsmp / (2 * math.pi)]),
+                                     f"{name}: aftermath fit", iters=60)
+                except (Failed, np.linalg.LinAlgError):
+                    continue
+                if best is None or cost < best[1]:
+                    best = (p, cost)
+    if best is None:
+        raise Failed(f"{name}: aftermath fit: no start converged")
+    m.lsa_rates = rates(best[0])
+    m.lsa_c, r = solve(best[0])
+    if not (np.all(np.isfinite(m.lsa_c)) and np.all(np.isfinite(m.lsa_rates))):
+        raise Failed(f"{name}: aftermath fit: rates {m.lsa_rates}, weights {m.lsa_c}")
+    return float(np.sqrt(np.mean(r ** 2)))
 
 
 def tran_errors(datfile, st, tper, tsmp):
@@ -734,7 +823,7 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
     # the model
     m = vm.Mode(name=name, t_sample=tsmp, cs=cs, cf=cf, cin=cin, beta=beta, t0=t0, p1=p1, zr=zr,
                 p2=p2, a_vd=a[:, 0], a_inc=a[:, 1], tc0=tc0, pc1=pc1, k_cd=k_cd, kappa_cm=0.0,
-                k_ls=0.0,
+                lsa_rates=np.full(3, 1 / tsmp), lsa_c=np.zeros(6),
                 s_vin=levels, s_out=f_s,
                 cm0=nz["op_p1_out_cm_v"] - held["m_cm0"], cm_dep=held["m_vcmc"] - held["m_vcmref"],
                 r_cm=(held["m_cm1"] - held["m_cm0"]) / 1e-6,
@@ -742,8 +831,11 @@ def fit_mode(name, lpmode, step_deck, vdd, temp_k):
                 vn_sampled=nz["vn_sampled_uv"] * 1e-6, vn_amp=nz["vn_amp_uv"] * 1e-6,
                 temp_k=temp_k, **sr)
     fit_held_step(m, held_t, held_dm, held_cm, name)
+    lsa_rms = fit_aftermath(m, {"pos": (held_t, held_dm),
+                                "neg": (t[w3] - (5e-9 + 2 * tw), (vp - vn)[w3] - vd3)}, name)
     m.extra = dict(cm_dip_mv=cm_dip * 1e3, itail_ua=held["m_itail"] * 1e6, fc_dm_mhz=fc / 1e6,
-                   pm_dm_deg=pm, fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc, tau_cm_recovery_ns=tau_cm * 1e9)
+                   pm_dm_deg=pm, fc_cm_mhz=fcc / 1e6, pm_cm_deg=pmc, tau_cm_recovery_ns=tau_cm * 1e9,
+                   lsa_misfit=lsa_rms)
     _, sm = vm.step(m, np.array([VIN_FS]), keep="states", cm_start=held_cm[0])
     m.extra["cm_dip_model_mv"] = sm[:, 3, 0].min() * 1e3
     # the transistor step, and the same deck with reltol halved (the bench's numerical floor)
@@ -831,7 +923,11 @@ def main():
                  sr_tail_limit_v_us=m.extra["itail_ua"] * 1e-6 / (2 * cc) / 1e6,
                  cm_loop_t0_db=20 * math.log10(m.tc0), pc1_mhz=m.pc1 / 2e6 / math.pi,
                  tau_cm_ns=1e9 / vm.cm_rate(m), tau_cm_recovery_ns=m.extra["tau_cm_recovery_ns"],
-                 k_cd=m.k_cd, k_ls=m.k_ls, kappa_cm_ns_per_v=m.kappa_cm * 1e9,
+                 k_cd=m.k_cd, kappa_cm_ns_per_v=m.kappa_cm * 1e9,
+                 lsa_tau_a_ns=1e9 / m.lsa_rates[0], lsa_tau_b_ns=1e9 / m.lsa_rates[1],
+                 lsa_period_ns=2e9 * math.pi / m.lsa_rates[2],
+                 **{f"lsa_c{j + 1}_mv": 1e3 * m.lsa_c[j] for j in range(6)},
+                 lsa_misfit=m.extra["lsa_misfit"],
                  cm_dip_mv=m.extra["cm_dip_mv"], cm_dip_model_mv=m.extra["cm_dip_model_mv"],
                  cm0_mv=m.cm0 * 1e3, cm_dep_mv=m.cm_dep * 1e3,
                  r_cm_kohm=m.r_cm / 1e3, vn_sampled_uv=m.vn_sampled * 1e6,

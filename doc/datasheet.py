@@ -492,7 +492,16 @@ PARAMS = {
     "tau_cm_ns": ("ns", "1 / (pc1 (1 + Tc0)), the model's CM recovery time constant"),
     "tau_cm_recovery_ns": ("ns", "the held-p2 step's CM recovery, one pole from 60% to 3% of the dip (the fit's start)"),
     "k_cd": ("V/V", "k_cd, DM output per CM output error at +FS, inside the DM loop (small signal)"),
-    "k_ls": ("V/V", "k_ls, DM error per CM error at +FS past the DM loop (large signal, fitted to the held-p2 step)"),
+    "lsa_tau_a_ns": ("ns", "1 / r_a, the slewing aftermath's real mode (fitted to the held-p2 +FS and -FS steps' DM error)"),
+    "lsa_tau_b_ns": ("ns", "1 / sigma, the aftermath's ringing pair's decay"),
+    "lsa_period_ns": ("ns", "2 pi / omega, the ringing pair's period"),
+    "lsa_c1_mv": ("mV", "c1, the aftermath's odd weight of the real mode (see the equations)"),
+    "lsa_c2_mv": ("mV", "c2, odd weight of the pair's real part"),
+    "lsa_c3_mv": ("mV", "c3, odd weight of the pair's imaginary part"),
+    "lsa_c4_mv": ("mV", "c4, even weight of the real mode"),
+    "lsa_c5_mv": ("mV", "c5, even weight of the pair's real part"),
+    "lsa_c6_mv": ("mV", "c6, even weight of the pair's imaginary part"),
+    "lsa_misfit": ("1", "the aftermath fit's rms misfit, relative to the held steps' error envelope"),
     "kappa_cm_ns_per_v": ("ns/V", "kappa, output CM rate per squared DM rate (the CM dip; fitted with pc1)"),
     "cm_dip_mv": ("mV", "CM dip of the held-p2 full-scale charge step, transistors"),
     "cm_dip_model_mv": ("mV", "the same dip, model (kappa and pc1 fitted to the whole CM error, not its minimum)"),
@@ -1618,14 +1627,14 @@ def model_section(w, model, corners, results):
 
     w("### What the model leaves out")
     w("")
-    w("The model's two sides are alike outside their slew limits. After a full-scale step the transistors' "
-      "outputs approach their final values unequally (the side whose driver turns off, outp for +FS, lags; the "
-      "other arrives early and overshoots a little), and that large-signal approach settles slower than the "
-      "model's loop, which meets the small-signal step (the held-p2 step's return to zero, which carries no "
-      "CM-to-DM share, stays above the model's). "
-      "The fitted large-signal share k_ls takes up part of that difference, so its value is not the CM "
-      "mode's DM content alone. Where the rows of the table above miss, this is the cause: the document "
-      "\"Design failures\", section \"The model\", gives the runs and the attempts.")
+    w("The slewing's aftermath (the tail that the transistors' DM error keeps after a full-scale step, "
+      "beyond the small-signal loop) is a fitted term: one real mode and one ringing pair driven by the "
+      "squared output rate, with an odd and an even share at the output, their rates and weights fitted "
+      "to the held-p2 +FS and -FS steps' DM error. It stands for charge that slewing leaves in nodes "
+      "slower than the loop, which the model does not carry node by node; its rates are not read from a "
+      "node of the circuit, and for steps other than full scale it scales with the squared output rate "
+      "and the output, which no run here checks. The document \"Design failures\", section \"The model's "
+      "rows\", gives the runs and the attempts.")
     w("")
     w("It is the nominal circuit: no mismatch, so no offset (the sampler's c0 is its charge injection "
       "alone) and no CM error from mismatch other than the one stated per 1% of mirror mismatch above.")

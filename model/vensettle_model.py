@@ -9,13 +9,16 @@ output (+-0.8 V), t = 0 the 50% point of p2's rising edge. Full scale FS = 1.6 V
 
 The stage in p2 (amplification), charge conservation on each summing node:
     vx = beta (vd - G_id vin),  beta = Cf / (Cs + Cf + Cin),  G_id = Cs / Cf
-and the OTA drives vd = -A vx. The model carries four states:
+and the OTA drives vd = -A vx. The model carries seven states:
     w    the first stage's integrator (Miller) output, V
     q    the output stage's lag, V: the output follows (1 + a) q - a w, w through the loop's
          excess phase (1 - s/zr) / (1 + s/p2), the Miller capacitor's right-half-plane zero zr
          and the output pole p2 (a = p2 / zr)
     vd   the differential output, V (follows that, at most at the sides' slew rates)
     vc   the output CM error, V: what slewing leaves on the output nodes, returned by the CM loop
+    ya, yb, yc   what slewing leaves in the stage's slower nodes (aftermath): one real mode (ya)
+         and one ringing pair (yb + j yc), each driven by the squared output rate; the output
+         carries them past the DM loop (measured_output)
 """
 import math
 from dataclasses import dataclass, field
@@ -55,9 +58,11 @@ class Mode:
                               # (the closed-loop ratio at 1 MHz times 1 + T_dm; odd in vd)
     kappa_cm: float           # s/V, output CM rate per squared DM rate: the second stage's
                               # square law (fitted to the CM of a held-p2 charge step)
-    k_ls: float               # V/V, DM error per CM error at +FS that the CM recovery carries
-                              # past the DM loop: the large-signal share of the CM-to-DM
-                              # conversion (fitted to the DM error of the same step)
+    lsa_rates: np.ndarray     # 1/s, the slewing aftermath's modes: [r_a, sigma, omega], the
+                              # real mode's rate and the ringing pair's decay and frequency
+                              # (fitted to the DM error of the held-p2 +FS and -FS steps)
+    lsa_c: np.ndarray         # V, the aftermath's six weights: odd share (vd/0.8) of ya, yb, yc,
+                              # then even share (vd/0.8)^2 of the same (fitted with lsa_rates)
     cm0: float                # V, output CM at the start of p2 less its value held in p2
     cm_dep: float             # V, vcmc - vcmref held in p2: the output CM error (passive CMFB)
     r_cm: float               # ohm, d(output CM)/d(CM current into the outputs), CM loop closed
@@ -176,8 +181,15 @@ def cm_rate(m):
     return m.pc1 * (1 + m.tc0)
 
 
+def aftermath_drive(m, dvd):
+    """The aftermath's drive u = (vd' / SR)^2 / t_s, SR = the faster of outp's rise and outn's
+    fall, t_s the sampling instant: 1 / t_s while the output slews at full rate, about 0 in the
+    linear tail (so a mode's state is about the time spent slewing over t_s)."""
+    return (dvd / max(m.sr_rise_p, m.sr_fall_n)) ** 2 / m.t_sample
+
+
 def derivatives(m, target, s):
-    """The state equations (s = [w, q, vd, vc]):
+    """The state equations (s = [w, q, vd, vc, ya, yb, yc]):
         e    = beta (F_s(vin) - vo)                     the OTA's input (sign: drives vo up),
                                                         vo = loop_output: the loop sees the
                                                         CM error's small-signal share too
@@ -193,36 +205,57 @@ def derivatives(m, target, s):
                                                         down while the drivers' gates are
                                                         driven apart (i ~ (Vov +- dv)^2),
                                                         returned by the CM loop
+        ya'  = u - r_a ya                               the aftermath's real mode and ringing
+        (yb + j yc)' = u - (sigma - j omega)(yb + j yc)  pair, u = aftermath_drive(vd'),
+                                                        (vd' / SR)^2 / t_s
     """
-    w, q, vd, vc = s
+    w, q, vd, vc, ya, yb, yc = s
     e = m.beta * (target - loop_output(m, s))
     dw = first_stage(m, e, e >= 0) - gbw(m) * ota_input_for_output(m, w)
     dq = m.p2 * (w - q)
     a = m.p2 / m.zr
     r = (1 + a) * dq - a * dw + m.p2 * ((1 + a) * q - a * w - vd)
     dvd, dcm = side_rates(m, r)
-    return np.array([dw, dq, dvd, dcm - m.kappa_cm * dvd ** 2 - cm_rate(m) * vc])
+    u = aftermath_drive(m, dvd)
+    ra, sig, om = m.lsa_rates
+    return np.array([dw, dq, dvd, dcm - m.kappa_cm * dvd ** 2 - cm_rate(m) * vc,
+                     u - ra * ya, u - sig * yb - om * yc, om * yb - sig * yc])
 
 
 def loop_output(m, s):
     """The differential output as the DM loop sees it: vd + k_cd (vd / 0.8 V) vc, the CM error
     converted to DM by the two sides' unequal operating points at large swing, at a small signal
     (k_cd the conversion inside the DM loop, which corrects it; it changes sign with vd)."""
-    w, q, vd, vc = s
+    vd, vc = s[2], s[3]
     return vd + m.k_cd * (vd / 0.8) * vc
 
 
+def aftermath(m, s):
+    """The slewing's aftermath at the output, past the DM loop:
+        x = vd / 0.8 V,  y = [ya, yb, yc]
+        v_a = x (c1 ya + c2 yb + c3 yc) + x^2 (c4 ya + c5 yb + c6 yc)
+    After a full-scale step the transistors' DM error keeps a tail that the small-signal loop
+    (which meets the held-p2 loop gain to 0.1 dB up to its crossover) does not have: at tt, fast,
+    0.35% of FS at 44 ns where the loop alone leaves 0.008%, falling through zero near 77 ns and
+    back by 0.012% at 88 ns; the output CM does not explain it (the held step's CM error, through
+    any lag of 0.5 to 30 ns, meets it no better than 82% rms). Slewing leaves charge in nodes
+    slower than the loop; the tail is modelled as the modes that the squared output rate drives,
+    the odd share changing sign with the output (x) and the even share not (the two sides recover
+    unequally: -FS overshoots by 0.021% of FS where +FS overshoots by 0.012%). The rates and the
+    weights are fitted to the DM error of the held-p2 +FS and -FS steps (benches/model.py,
+    fit_aftermath); they are not read from a node of the circuit. (Figures: model runs of
+    2026-12-26 at tt, build/signoff/me.mod1_tt.)"""
+    x = s[2] / 0.8
+    y = s[4:7]
+    c = m.lsa_c
+    return x * (c[0] * y[0] + c[1] * y[1] + c[2] * y[2]) + x ** 2 * (c[3] * y[0] + c[4] * y[1]
+                                                                     + c[5] * y[2])
+
+
 def measured_output(m, s):
-    """The differential output as the SAR sees it:
-        vo_SAR = vo + k_ls (vd / 0.8 V) vc,   vo = loop_output
-    the large-signal share of the CM-to-DM conversion. After a full-scale step the output CM
-    recovers from the dip that slewing leaves, and the DM error recovers with it, k_ls (vd / 0.8)
-    of the CM error: the CM recovery carries that DM share past the DM loop, which settles far
-    faster and has nothing left to correct, so it decays with the CM loop. k_ls is fitted to the
-    DM error of the held-p2 full-scale charge step (least squares, from the time its error stays
-    below 0.2% of FS to the sampling instant), with the rest of the model in place."""
-    w, q, vd, vc = s
-    return loop_output(m, s) + m.k_ls * (vd / 0.8) * vc
+    """The differential output as the SAR sees it: vo_SAR = vo + v_a, vo = loop_output, v_a =
+    aftermath."""
+    return loop_output(m, s) + aftermath(m, s)
 
 
 def cm_along(m, t, d, dvd, vc0):
@@ -245,12 +278,13 @@ def step(m, vin, t_end=None, dt=None, keep=False, cm_start=None):
     t_end = m.t_sample if t_end is None else t_end
     if dt is None:
         # a fortieth of the fastest time constant in the model, at most 0.05 ns
-        fastest = max(m.zr, m.p2, gbw(m) * m.beta, cm_rate(m))
+        fastest = max(m.zr, m.p2, gbw(m) * m.beta, cm_rate(m), m.lsa_rates[0],
+                      math.hypot(m.lsa_rates[1], m.lsa_rates[2]))
         dt = min(0.025 / fastest, 5e-11)
     n = int(math.ceil(t_end / dt))
     dt = t_end / n
     z = np.zeros_like(vin)
-    s = np.array([z, z, z, z + (m.cm0 if cm_start is None else cm_start)])
+    s = np.array([z, z, z, z + (m.cm0 if cm_start is None else cm_start), z, z, z])
     record = (lambda s: s.copy()) if keep == "states" else (lambda s: measured_output(m, s))
     ts, ys = [0.0], [record(s)]
     for k in range(n):
@@ -367,7 +401,7 @@ EQUATIONS = r"""
 | output stage | vd follows (1 + a) q - a w, q' = p2 (w - q), a = p2 / zr; vd' is r/2 a side, each side clipped at its own slew rate | SR rise/fall for outp and outn |
 | CM loop | vc' = (p' + n')/2 - kappa vd'^2 - pc1 (1 + Tc0) vc | Tc0: DC gain of the held-p2 CM loop gain; pc1 with kappa: the CM of a held-p2 full-scale charge step met (least squares); vc(0) = cm0 |
 | CM to DM, small signal | vo = vd + k_cd (vd / 0.8 V) vc, inside the DM loop (e = beta (F_s(vin) - vo)) | k_cd: DM per CM output at +-FS, CM current injected, held p2, times 1 + T_dm at 1 MHz |
-| CM to DM, large signal | vo_SAR = vo + k_ls (vd / 0.8 V) vc, past the DM loop: the DM share that the CM recovery carries | k_ls: the DM error of the held-p2 full-scale charge step met (least squares, from 0.2% of FS to the sampling instant) |
+| slewing aftermath | vo_SAR = vo + x (c1 ya + c2 yb + c3 yc) + x^2 (c4 ya + c5 yb + c6 yc), x = vd / 0.8 V, past the DM loop; ya' = u - r_a ya, (yb + j yc)' = u - (sigma - j omega)(yb + j yc), u = (vd' / SR)^2 / t_s (t_s the sampling instant) | r_a, sigma, omega and c1 to c6: the DM errors of the held-p2 +FS and -FS charge steps met (least squares, relative, from the time each stays below 1% of FS to 1.3 sampling instants) |
 | CM dip | the term - kappa vd'^2 of the CM loop's equation | kappa: with pc1, the CM of the held-p2 full-scale charge step met |
 | CMFB error | vout_cm - vcm = vcmc - vcmref = dI2 r_cm; per 1% mirror mismatch 0.01 I2 r_cm | r_cm (CM current into the outputs, loop closed), I2 |
 | noise | vn^2 = 2 k T (Cs + Cf + Cin) / Cf^2 + vn_amp^2; a sample's noise a seeded draw | vn_amp: .noise held in p2, integrated |

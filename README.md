@@ -242,14 +242,16 @@ a function with its formula in its docstring: the sampler's charge transfer and 
 transfer (gain error and nonlinearity), the loop as T0/(1 + s/p1) times (1 - s/zr)/(1 + s/p2),
 the Miller zero and the output pole, a tanh-limited first stage with each output side clipped at
 its own measured slew rate (asymmetric slewing), the CM loop with the CM dip that slewing leaves,
-its conversion to DM at full scale (a small-signal share inside the DM loop and a large-signal
-share that the CM recovery carries past it), the CMFB error stated against the second stage's
+its conversion to DM at full scale (a small-signal share inside the DM loop), the slewing's
+aftermath (the DM tail that a full-scale step leaves past the loop: one real mode and one ringing
+pair driven by the squared output rate, fitted), the CMFB error stated against the second stage's
 mirror mismatch, and kT/C plus the amplification phase's noise as a seeded
 draw. The command bench `model` (benches/model.py) fits its parameters at each corner from block
 runs of the cells that signoff gives (the drawn cells extracted): the stage held in p2 (loop
 gains, operating point, CM responses), the noise bench's capacitances and .noise, the OTA alone
 over its output swing, a full-scale charge step held in p2 with its DC paths cancelled (slew rates;
-the CM dip and recovery and the large-signal CM-to-DM share, fitted by least squares), and the
+the CM dip and recovery, and from its +FS and -FS steps the aftermath's rates and weights, fitted
+by least squares), and the
 sampler alone with an ideal amplifier. It then compares the model with one transistor step a mode:
 the error at the sampling instant (model_agree), the times at which the error falls below 0.1,
 0.05 and 0.02% of FS for good (model_t_fast, model_t_lp, within 5%) and the ratio of the errors at

@@ -551,3 +551,61 @@ named, kept in build/signoff/h_model.base_C/debug/ (not committed).
   Not fixed: pending rows vensettle:spec:model_t_fast and vensettle:spec:model_t_lp. The next
   change is a second stage of two sides, each driver with its square law against its load, in
   place of the symmetric output stage and the kappa term.
+  On the redesigned stage these rows are met at the four corners with another term (the
+  subsection below); the pending rows were removed.
+
+### The model on the redesigned stage (issue 11, RR-3, after the CM redesign)
+
+The model's rows were met at tt on the first cut's circuit; the redesigned CM path (the tracking
+pair's share, the cascoded load diode, Cc 3.6 pF) changed the full-scale step, and the model bench
+was not run on it until `make test` of 2026-12-26 01:11 and the CI run that followed. Runs: `signoff
+sim signoff/vensettle.toml model --corner C -j 2` of 2026-12-26, build/signoff/me.mod1_C (the CM
+fit's convergence fixed, the model otherwise as before) and build/signoff/me.mod2_C (the model of
+this note); the attempts below were run on the me.mod2 folders' own block and step files
+(benches/model.py with its ngspice calls replaced by reading the saved logs; scratch scripts, not
+committed).
+
+- **The CM fit did not converge.** The bench exited 1 at tt ("fast: CM fit: no convergence in 40
+  steps") in make test, and at ff_cold in CI. Cause: kappa and pc1 lie along a long narrow valley;
+  Levenberg-Marquardt walked it in alternating steps that changed the cost in its seventh digit
+  (22.12391 to 22.12390 over the last ten steps at tt) and never met its only test, a parameter
+  step below 1e-7 of itself. Fix: the fit also ends where a step lowers the cost by less than 1e-6
+  of it (benches/model.py, FTOL); a fit that meets neither test in its steps still fails the bench.
+  The bench then ran at every corner (me.mod1).
+- **The large-signal share k_ls no longer meets the tail.** me.mod1: model_t_fast 45.1 / 30.1 /
+  41.0 / 43.0% at tt / ss_cold / ss_hot / ff_cold, ratio_row -0.0008 to -0.015 (the model's error
+  at the sampling instant 1e-6 to 3e-5% of FS against the transistors' 0.0002 to 0.01%). The
+  held-p2 step still meets the transistor step (tt fast: -0.346 against -0.355% of FS at 44 ns,
+  0.0125 against 0.0123% at 88 ns), but its DM error keeps a tail that the small-signal loop does
+  not have (the loop alone: 0.008% at 44 ns), falling through zero near 77 ns and overshooting by
+  0.012% (+FS) and 0.021% (-FS) of FS at 88 ns. The loop gain measured held in p2 meets the
+  model's T(s) within 0.1 dB and 0.3 deg from 10 Hz to 10 MHz (no doublet). The output CM does not
+  carry it: the DM excess fitted as k times the held step's CM error through a lag of 0.5 to 30 ns
+  leaves 82% or more rms misfit (relative) at tt fast.
+- **Attempt A (kept): the slewing's aftermath.** The tail as the modes that the squared output
+  rate drives, a real one and a ringing pair, seen at the output past the DM loop with an odd
+  share (vd/0.8) and an even share (vd/0.8)^2 (model/vensettle_model.py, aftermath; the equations
+  table). Rates and weights fitted to the held-p2 +FS and -FS steps' DM error from the time each
+  stays below 1% of FS to 1.3 sampling instants (benches/model.py, fit_aftermath; the rates by
+  Levenberg-Marquardt from twelve starts, the weights by linear least squares). With the odd share
+  alone the -FS step's overshoot stayed below 0.02% of FS and its 0.02% time came out 20% early
+  (tt fast). me.mod2, tt / ss_cold / ss_hot / ff_cold: model_t_fast 1.79 / 1.03 / 1.45 / 3.06%,
+  model_t_lp 0.36 / 1.57 / 2.07 / 0.30%, model_ratio_lp 1.03 / 0.93 / 1.04 / 1.00, model_ratio_fast
+  0.81 / 0.62 / 0.84 / 0.50, model_agree 0.00021 / 0.00078 / 0.0016 / 0.00018% of FS, sfdr_model
+  98.0 / 98.4 / 90.6 / 110.7 dB (the aftermath's amplitude dependence; the row asks 70). The bench
+  took 4.8 minutes a corner (four corners side by side, 8 cores), as before.
+- **model_ratio_fast at ss_cold and ff_cold (open).** The model follows the held steps, and there
+  the held steps' own error at the sampling instant is 0.76 (+FS) and 0.61 (-FS) of the transistor
+  step's at ss_cold (-0.00140 and -0.00125% of FS against -0.00184 and -0.00205%), 0.38 and 1.20 at
+  ff_cold (-0.000089 and -0.00078% against -0.00023 and -0.00065%): 2 to 13 uV apart, a difference
+  that decays over tens of ns from 80 ns on (ss_cold -FS: -0.0015% at 88 ns, -0.0008% at 110 ns),
+  so not a reference offset; the held step's output CM is still 0.7 mV from its end at 110 ns where
+  the transistor step's CM has settled. Attempts B and C, on the same files:
+  B. the fit's weights ten times larger within 10% of the sampling instant: model_ratio_fast 0.61
+     at ss_cold and 0.38 at ff_cold (the held steps' own ratios), and model_t_fast 22% at ff_cold;
+  C. the fit's window to two sampling instants (the held step's slow CM tail inside it): 0.59 and
+     0.19, model_t_fast 19.8% at ff_cold.
+  Not fixed: pending row vensettle:spec:model_ratio_fast. A model fitted to block runs reaches this
+  row only where the block run meets the transistor step to 20% at the sampling instant; the next
+  step is a held step that starts from the p1 -> p2 transition's state (the sampler's charge and
+  the output CM at p2's start), which the current-source step does not have.
