@@ -29,7 +29,8 @@ Block runs a mode (decks written into $SIGNOFF_DIR, each through $SIGNOFF_HEADER
   otadc  the OTA alone (benches/ota_fixture.inc): incremental gain over the output swing
   slew   the stage held in p2, a full-scale charge step into the summing nodes, the DC paths
          cancelled from 5 ns on: each side's largest rising and falling rate; the model's CM
-         terms (pc1, kappa) and the large-signal CM-to-DM share (k_ls) fitted to its +FS step
+         terms (pc1, kappa) fitted to its +FS step, the slewing aftermath (its rates and weights) to
+         its +FS and -FS steps
   step   the transistor step (benches/step.inc with the deck's own timing from step_fast.sp and
          step_lp.sp), with an ammeter in each block's supply; and the same deck with reltol
          halved (step_half), for the numerical floor
