@@ -46,15 +46,17 @@ Held on the signed-off stage (both configurations SIGNOFF PASS): its common-mode
 under ordinary mismatch in low-power mode and had no margin in fast mode, which the locked mismatch
 rows (fast mode only) could not see, and the model's agreement row could not fail. The plan's
 section 3 (output CM control) and its output-CM budget carry the fix; the attempts on the way are
-in the document "Design failures", section "The output CM under mismatch". "Sweep" is `make sweep`
-of 2026-12-25 (document "vensettle sweeps"; schematic netlists, signoff's fixed seeds); "before"
+in the document "Design failures", section "The output CM under mismatch". "Sweep" is `python3 sweep/sweep.py run` of
+2026-12-26 03:02 to 03:21 UTC on tree 06f580c, the stage as signed off in this issue (document
+"vensettle sweeps"; the mismatch sweeps on schematic netlists, the spot checks on the extracted
+core, signoff's fixed seeds); "before"
 is the same bench and seeds on the first cut's schematic (`signoff sim sweep/vensettle_sweep.toml
 mismatch_lp|step_fast --samples N --schematic` of 2026-12-25 23:03, before the new sizes).
 
 | id | finding | test or run | result | run |
 |---|---|---|---|---|
-| RR-1 | low-power mode loses its output CM under ordinary mismatch | the tracking pair's share of the second stage raised (9 of 17 fingers, the load at 51 fingers) and gm_t above gm2; the sense trio and the drivers' replica MRN at six and ten times their area; the load mirror's diode under a cascode and the sense tail set against the pair's tail; rows tracking_share_fast/_lp (at least 0.4), tracking_gm_ratio_fast/_lp (at least 1), mct_headroom_fast/_lp, cm_err_nominal_fast/_lp (20 mV), and in signoff/mismatch.toml the low-power twins of the locked mismatch rows (mismatch_settle_lp, mismatch_cm_lp, mismatch_cm_sigma_lp, mismatch_lp_settled) at ss_cold and ss_hot; sweep of 200 + 100 low-power samples; planted fault tracking_first_cut_split | low power, ss_cold, 200 samples: output CM error sigma 3.75 mV, worst 11.5 mV, settling worst 0.00098%; ss_hot, 100 samples: sigma 3.23 mV, worst 13.9 mV (before: sigma 48.1 and 13.3 mV, worst 417 mV at seed 193 and 61.7 mV at seed 49, 17 and 1 samples over 60 mV, settling 0.103% at seed 193). FIXED | sweep; before |
-| RR-2 | fast mode's output CM under mismatch has no margin | as RR-1; row mismatch_cm_sigma_fast (sigma at most 5 mV over the locked rows' 20 samples); sweep of 200 + 100 fast samples | fast, ss_cold, 200 samples: sigma 3.34 mV, worst 12.6 mV, settling worst 0.0065%; ss_hot, 100 samples: sigma 3.21 mV, worst 9.1 mV, settling worst 0.017% (before: the previous sweep's 200 samples at ss_cold, the error's magnitude mean 10.6 mV, sd 8.7 mV, worst 59.8 mV; 100 at ss_hot, signed sigma 9.75 mV, worst 28.0 mV). FIXED | sweep; before |
+| RR-1 | low-power mode loses its output CM under ordinary mismatch | the tracking pair's share of the second stage raised (9 of 17 fingers, the load at 51 fingers) and gm_t above gm2; the sense trio and the drivers' replica MRN at six and ten times their area; the load mirror's diode under a cascode and the sense tail set against the pair's tail; rows tracking_share_fast/_lp (at least 0.4), tracking_gm_ratio_fast/_lp (at least 1), mct_headroom_fast/_lp, cm_err_nominal_fast/_lp (20 mV), and in signoff/mismatch.toml the low-power twins of the locked mismatch rows (mismatch_settle_lp, mismatch_cm_lp, mismatch_cm_sigma_lp, mismatch_lp_settled) at ss_cold and ss_hot; sweep of 200 + 100 low-power samples; planted fault tracking_first_cut_split | low power, ss_cold, 200 samples: output CM error sigma 3.75 mV, worst 11.5 mV, settling worst 0.00017%; ss_hot, 100 samples: sigma 3.24 mV, worst 13.9 mV, settling worst 0.00030%; extracted core, ss_cold, 20 samples: sigma 4.46 mV, worst 11.6 mV (before: sigma 48.1 and 13.3 mV, worst 417 mV at seed 193 and 61.7 mV at seed 49, 17 and 1 samples over 60 mV, settling 0.103% at seed 193). FIXED | sweep; before |
+| RR-2 | fast mode's output CM under mismatch has no margin | as RR-1; row mismatch_cm_sigma_fast (sigma at most 5 mV over the locked rows' 20 samples); sweep of 200 + 100 fast samples | fast, ss_cold, 200 samples: sigma 3.35 mV, worst 12.6 mV, settling worst 0.0075%; ss_hot, 100 samples: sigma 3.18 mV, worst 8.9 mV, settling worst 0.025%; extracted core, ss_cold, 20 samples: sigma 3.71 mV, worst 10.5 mV (before: the previous sweep's 200 samples at ss_cold, the error's magnitude mean 10.6 mV, sd 8.7 mV, worst 59.8 mV; 100 at ss_hot, signed sigma 9.75 mV, worst 28.0 mV). FIXED | sweep; before |
 | RR-3 | model_agree cannot fail | RR3_TEST | RR3_RESULT | RR3_RUN |
 
 ## Drawn core

@@ -605,6 +605,19 @@ committed).
      at ss_cold and 0.38 at ff_cold (the held steps' own ratios), and model_t_fast 22% at ff_cold;
   C. the fit's window to two sampling instants (the held step's slow CM tail inside it): 0.59 and
      0.19, model_t_fast 19.8% at ff_cold.
+- **The large-signal CM-to-DM share beside the aftermath (dropped).** The term k_ls (vd/0.8) vc
+  kept with the aftermath, on the same files (tt / ss_cold / ss_hot / ff_cold):
+  D. k_ls fitted with the aftermath's weights (one linear least squares): the held steps met far
+     closer (rms misfit 0.022 against 0.24 at tt fast) with k_ls 0.20 to 1.97 (fast) and 2.7 to 8.8
+     (low power), a DM error larger than the CM error it stands for, and the rows worse:
+     model_ratio_fast 0.79 / 0.64 / 1.32 / -0.013, model_ratio_lp 1.34 at tt, model_t_fast 20.4% at
+     ff_cold;
+  E. k_ls fitted first on its own as before (least squares on the +FS held step from 0.2% of FS),
+     the aftermath then on what it leaves: k_ls -0.15 to -0.80, model_ratio_fast 0.79 at tt,
+     model_t_fast 20.7% at ff_cold.
+  The output CM of the redesigned stage does not carry its DM tail (the note above), and a term
+  in it only trades the fit of the held steps against the transistor step; the model carries the
+  aftermath alone (attempt A).
   Not fixed: pending row vensettle:spec:model_ratio_fast. A model fitted to block runs reaches this
   row only where the block run meets the transistor step to 20% at the sampling instant; the next
   step is a held step that starts from the p1 -> p2 transition's state (the sampler's charge and
