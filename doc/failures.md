@@ -605,6 +605,10 @@ committed).
      at ss_cold and 0.38 at ff_cold (the held steps' own ratios), and model_t_fast 22% at ff_cold;
   C. the fit's window to two sampling instants (the held step's slow CM tail inside it): 0.59 and
      0.19, model_t_fast 19.8% at ff_cold.
+  Not fixed: pending row vensettle:spec:model_ratio_fast. A model fitted to block runs reaches this
+  row only where the block run meets the transistor step to 20% at the sampling instant; the next
+  step is a held step that starts from the p1 -> p2 transition's state (the sampler's charge and
+  the output CM at p2's start), which the current-source step does not have.
 - **The large-signal CM-to-DM share beside the aftermath (dropped).** The term k_ls (vd/0.8) vc
   kept with the aftermath, on the same files (tt / ss_cold / ss_hot / ff_cold):
   D. k_ls fitted with the aftermath's weights (one linear least squares): the held steps met far
@@ -618,7 +622,17 @@ committed).
   The output CM of the redesigned stage does not carry its DM tail (the note above), and a term
   in it only trades the fit of the held steps against the transistor step; the model carries the
   aftermath alone (attempt A).
-  Not fixed: pending row vensettle:spec:model_ratio_fast. A model fitted to block runs reaches this
-  row only where the block run meets the transistor step to 20% at the sampling instant; the next
-  step is a held step that starts from the p1 -> p2 transition's state (the sampler's charge and
-  the output CM at p2's start), which the current-source step does not have.
+- **Do the rows still catch a wrong model?** `make model-check` of 2026-12-26 04:54 UTC (tree
+  2108ab8, the model of attempt A; build/model-check/summary.md, not committed), at tt:
+
+  | case | model_t_fast | model_t_lp | model_ratio_fast | model_ratio_lp | model_agree | as stated |
+  |---|---|---|---|---|---|---|
+  | the model (attempt A) | 1.79 | 0.36 | 0.814 | 1.03 | 0.00021 | yes (all met) |
+  | no settling error (model_null) | 100 | 100 | 0 | 1 | 0.0019 | yes (model_t fail; model_ratio_fast too) |
+  | error 2.7 times too small (model_tail_small) | 26.7 | 16.6 | 0.30 | 1.01 | 0.0013 | yes |
+  | omega_u 2% high (model_tau_2pct) | 2.08 | 0.37 | 0.790 | 1.03 | 0.00024 | MISS: model_ratio_fast fails |
+  | omega_u 2% low (model_tau_minus_2pct) | 1.66 | 0.35 | 0.845 | 1.03 | 0.00025 | yes (all met) |
+
+  model_ratio_lp reads about 1 in every case: at tt the transistors' low-power error at the
+  sampling instant is below ten times the floor, where the row asks the model's error to be below
+  the floor too. The miss stays listed: model_ratio_fast has 1.8% of margin at tt.
