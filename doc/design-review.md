@@ -57,7 +57,7 @@ mismatch_lp|step_fast --samples N --schematic` of 2026-12-25 23:03, before the n
 |---|---|---|---|---|
 | RR-1 | low-power mode loses its output CM under ordinary mismatch | the tracking pair's share of the second stage raised (9 of 17 fingers, the load at 51 fingers) and gm_t above gm2; the sense trio and the drivers' replica MRN at six and ten times their area; the load mirror's diode under a cascode and the sense tail set against the pair's tail; rows tracking_share_fast/_lp (at least 0.4), tracking_gm_ratio_fast/_lp (at least 1), mct_headroom_fast/_lp, cm_err_nominal_fast/_lp (20 mV), and in signoff/mismatch.toml the low-power twins of the locked mismatch rows (mismatch_settle_lp, mismatch_cm_lp, mismatch_cm_sigma_lp, mismatch_lp_settled) at ss_cold and ss_hot; sweep of 200 + 100 low-power samples; planted fault tracking_first_cut_split | low power, ss_cold, 200 samples: output CM error sigma 3.75 mV, worst 11.5 mV, settling worst 0.00017%; ss_hot, 100 samples: sigma 3.24 mV, worst 13.9 mV, settling worst 0.00030%; extracted core, ss_cold, 20 samples: sigma 4.46 mV, worst 11.6 mV (before: sigma 48.1 and 13.3 mV, worst 417 mV at seed 193 and 61.7 mV at seed 49, 17 and 1 samples over 60 mV, settling 0.103% at seed 193). FIXED | sweep; before |
 | RR-2 | fast mode's output CM under mismatch has no margin | as RR-1; row mismatch_cm_sigma_fast (sigma at most 5 mV over the locked rows' 20 samples); sweep of 200 + 100 fast samples | fast, ss_cold, 200 samples: sigma 3.35 mV, worst 12.6 mV, settling worst 0.0075%; ss_hot, 100 samples: sigma 3.18 mV, worst 8.9 mV, settling worst 0.025%; extracted core, ss_cold, 20 samples: sigma 3.71 mV, worst 10.5 mV (before: the previous sweep's 200 samples at ss_cold, the error's magnitude mean 10.6 mV, sd 8.7 mV, worst 59.8 mV; 100 at ss_hot, signed sigma 9.75 mV, worst 28.0 mV). FIXED | sweep; before |
-| RR-3 | model_agree cannot fail | the bench prints the times at which the settling error falls below 0.1, 0.05 and 0.02% of FS for good, model and transistors, both modes, and the error ratio at the sampling instant against the bench's floor (the change when the step's reltol is halved); rows model_t_fast/_lp (within 5%) and model_ratio_fast/_lp (0.8 to 1.25 above ten times the floor) at the four corners in CI; `make model-check` runs the bench on copies with deliberately wrong models (tests/cases: no settling error, a tail 2.7 times too small, the time constant 2% high and low). On the redesigned stage the model's CM-to-DM share k_ls no longer met the tail (model_t_fast 30 to 45%); the slewing aftermath took its place (document "Design failures", section "The model's rows", its subsection on the redesigned stage) | model_t_fast 1.79 / 1.03 / 1.45 / 3.06% and model_t_lp 0.36 / 1.57 / 2.07 / 0.30% at tt / ss_cold / ss_hot / ff_cold; model_ratio_lp 1.03 / 0.93 / 1.04 / 1.00; model_ratio_fast 0.81 / 0.62 / 0.84 / 0.50 (open at ss_cold and ff_cold: pending, the held steps that the model is fitted to differ there from the transistor step by 2 to 13 uV at the sampling instant); model_agree 0.00018 to 0.0016% of FS. model-check at tt: no settling error fails model_t_fast and model_t_lp (100%) and model_ratio_fast; a tail 2.7 times too small fails them (26.7 and 16.6%, ratio 0.30); the time constant 2% low meets every row; 2% high meets model_t (2.08 and 0.37%) but misses model_ratio_fast (0.790 against 0.8), a listed miss of the check. model_agree passes every wrong model, as found. FIXED for model_t and model_ratio_lp; model_ratio_fast OPEN at two corners | signoff sim model of 2026-12-26 (build/signoff/me.mod2_CORNER, 04:40 UTC, the tree of commit a9fb841); make model-check of 2026-12-26 04:54 UTC, tree 2108ab8 |
+| RR-3 | model_agree cannot fail | the bench prints the times at which the settling error falls below 0.1, 0.05 and 0.02% of FS for good, model and transistors, both modes, and the error ratio at the sampling instant against the bench's floor (the change when the step's reltol is halved); rows model_t_fast/_lp (within 5%) and model_ratio_fast/_lp (0.8 to 1.25 above ten times the floor) at the four corners in CI; `make model-check` runs the bench on copies with deliberately wrong models (tests/cases: no settling error, a tail 2.7 times too small, the time constant 2% high and low). On the redesigned stage the model's CM-to-DM share k_ls no longer met the tail (model_t_fast 30 to 45%); the slewing aftermath took its place (document "Design failures", section "The model's rows", its subsection on the redesigned stage) | model_t_fast 1.79 / 1.03 / 1.45 / 3.06% and model_t_lp 0.36 / 1.57 / 2.07 / 0.30% at tt / ss_cold / ss_hot / ff_cold; model_ratio_lp 1.03 / 0.93 / 1.04 / 1.00; model_ratio_fast 0.81 / 0.62 / 0.84 / 0.50 (open at ss_cold and ff_cold: pending, the held steps that the model is fitted to differ there from the transistor step by 2 to 13 uV at the sampling instant); model_agree 0.00018 to 0.0016% of FS. model-check at tt: no settling error fails model_t_fast and model_t_lp (100%) and model_ratio_fast; a tail 2.7 times too small fails them (26.7 and 16.6%, ratio 0.30); the time constant 2% low meets every row; 2% high meets model_t (2.08 and 0.37%) but misses model_ratio_fast (0.790 against 0.8), a listed miss of the check. model_agree passes every wrong model, as found. FIXED for model_t and model_ratio_lp; model_ratio_fast OPEN at two corners | signoff sim model of 2026-12-26 (build/signoff/me.mod2_CORNER, 04:40 UTC, the model then committed as a9fb841); make model-check of 2026-12-26 04:54 UTC, tree 2108ab8 |
 
 ## Drawn core
 
