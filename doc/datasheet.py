@@ -1633,7 +1633,9 @@ def model_section(w, model, corners, results):
       "to the held-p2 +FS and -FS steps' DM error. It stands for charge that slewing leaves in nodes "
       "slower than the loop, which the model does not carry node by node; its rates are not read from a "
       "node of the circuit, and for steps other than full scale it scales with the squared output rate "
-      "and the output, which no run here checks. The document \"Design failures\", section \"The model's "
+      "and the output, which no run here checks. Its weights are not separately meaningful: where the "
+      "real mode is fast it can take weights of volts (the parameter tables above) that shape only the start "
+      "of the fitted window, and the modes' sum is what meets the held steps. The document \"Design failures\", section \"The model's "
       "rows\", gives the runs and the attempts.")
     w("")
     w("It is the nominal circuit: no mismatch, so no offset (the sampler's c0 is its charge injection "

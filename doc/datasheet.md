@@ -67,16 +67,22 @@ The phases and their timing are the vensettle architecture's (section 2, "Phases
 
 Every figure below names one of these runs.
 
-- **Whole run**: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS; its 20 source inputs (benches, stage netlist, patches) equal this tree's. A run folder spec/BENCH/CORNER/ for each bench and corner; fixed-seed mismatch samples where a row asks for them.
-- **Core run**: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:35 UTC, SIGNOFF PASS. DRC (Magic's full rules and KLayout's deck), LVS, extraction with capacitance, and the rows on each drawn cell alone; its 5 source inputs (benches, stage netlist, patches) equal this tree's.
-- **Model runs**: the whole run's bench model, spec/model/CORNER/ (tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS) (logs of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic)). The bench's scripts (benches/model.py, model/vensettle_model.py) are not among the report's inputs: the report does not show which version of them ran.
-- **Sweep**: `signoff sim (make sweep) --out build/sweep/corners`, make sweep, 2026-12-25 15:05 UTC, no verdict (signoff sim).
-- **Sweep**: `signoff sim (make sweep) --out build/sweep/iref`, make sweep, 2026-12-25 15:30 UTC, no verdict (signoff sim).
-- **Sweep**: `signoff sim (make sweep) --out build/sweep/mismatch_ss_cold`, make sweep, 2026-12-25 15:47 UTC, no verdict (signoff sim).
-- **Sweep**: `signoff sim (make sweep) --out build/sweep/mismatch_ss_hot`, make sweep, 2026-12-25 16:05 UTC, no verdict (signoff sim).
-- **Sweep**: `signoff sim (make sweep) --out build/sweep/offset_tt_lp`, make sweep, 2026-12-25 16:41 UTC, no verdict (signoff sim).
-- **Sweep**: `signoff sim (make sweep) --out build/sweep/offset_tt_fast`, make sweep, 2026-12-25 16:27 UTC, no verdict (signoff sim).
-- **Sweep**: `signoff sim (make sweep) --out build/sweep/model_corners`, make sweep, 2026-12-25 17:10 UTC, no verdict (signoff sim).
+- **Whole run**: `signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN; its 24 source inputs (benches, stage netlist, patches) equal this tree's. A run folder spec/BENCH/CORNER/ for each bench and corner; fixed-seed mismatch samples where a row asks for them.
+- **Core run**: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-26 05:43 UTC, SIGNOFF PASS. DRC (Magic's full rules and KLayout's deck), LVS, extraction with capacitance, and the rows on each drawn cell alone; its 5 source inputs (benches, stage netlist, patches) equal this tree's.
+- **Model runs**: the whole run's bench model, spec/model/CORNER/ (tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN) (logs of 2026-12-26 05:59 UTC, 2026-12-26 06:00 UTC; netlist: core extracted, sampler schematic)). The bench's scripts (benches/model.py, model/vensettle_model.py) are not among the report's inputs: the report does not show which version of them ran.
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/corners`, make sweep, 2026-12-26 05:16 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/iref`, make sweep, 2026-12-26 05:28 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/mismatch_lp_ss_cold`, make sweep, 2026-12-26 03:05 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/mismatch_lp_ss_hot`, make sweep, 2026-12-26 03:07 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/mismatch_ss_cold`, make sweep, 2026-12-26 03:10 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/mismatch_ss_hot`, make sweep, 2026-12-26 03:13 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/model_corners`, make sweep, 2026-12-26 05:40 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/offset_tt_fast`, make sweep, 2026-12-26 05:35 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/offset_tt_lp`, make sweep, 2026-12-26 05:31 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/spot_fast_ss_cold`, make sweep, 2026-12-26 03:18 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/spot_lp_ss_cold`, make sweep, 2026-12-26 03:21 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/tracking_split`, make sweep, 2026-12-26 03:29 UTC, no verdict (signoff sim).
+- **Sweep**: `signoff sim (make sweep) --out build/sweep/tracking_split_cut`, make sweep, 2026-12-26 04:57 UTC, no verdict (signoff sim).
 
 ## Performance: every row at every corner
 
@@ -86,25 +92,34 @@ A limit is the specification's (or, for a row marked (own), the project's own ba
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|
-| settle_fast | <= 0.05 % | core extracted, sampler schematic | 0.00448 | 0.00989 | 0.0157 | 0.001 | met |
-| gain_err_fast | <= 0.3 % | core extracted, sampler schematic | 0.0135 | 0.0246 | 0.034 | 0.0131 | met |
-| mismatch_settle | <= 0.1 % | core extracted, sampler schematic | - | 0.0157 (worst of 20) | 0.0215 (worst of 20) | - | met |
-| mismatch_cm | <= 60 mV | core extracted, sampler schematic | - | 30.4 (worst of 20) | 23.2 (worst of 20) | - | met |
-| pm_dm_fast | >= 60 deg | core extracted, sampler schematic | 70.2 | 74.7 | 71 | 69.3 | met |
-| pm_cm_fast | >= 50 deg | core extracted, sampler schematic | 105 | 100 | 104 | 105 | met |
-| noise_fast (at 125 C) | <= 350 uV rms | core extracted, sampler schematic | 307 | 291 | 291 | 327 | met |
-| power_fast | <= 2 mW | core extracted, sampler schematic | 1.59 | - | - | - | met |
-| typical_fast (own) | <= 0.05 % | core extracted, sampler schematic | 0.00448 | - | - | - | met |
+| settle_fast | <= 0.05 % | core extracted, sampler schematic | 0.00374 | 0.00408 | 0.0202 | 0.0013 | met |
+| gain_err_fast | <= 0.3 % | core extracted, sampler schematic | 0.0168 | 0.0196 | 0.0422 | 0.0162 | met |
+| mismatch_settle | <= 0.1 % | core extracted, sampler schematic | - | 0.00916 (worst of 20) | 0.0371 (worst of 20) | - | met |
+| mismatch_cm | <= 60 mV | core extracted, sampler schematic | - | 10.5 (worst of 20) | 8.06 (worst of 20) | - | met |
+| pm_dm_fast | >= 60 deg | core extracted, sampler schematic | 66.5 | 69.8 | 67.2 | 65.3 | met |
+| pm_cm_fast | >= 50 deg | core extracted, sampler schematic | 95.3 | 91.9 | 96.1 | 93.5 | met |
+| noise_fast (at 125 C) | <= 350 uV rms | core extracted, sampler schematic | 311 | 297 | 297 | 327 | met |
+| power_fast | <= 2 mW | core extracted, sampler schematic | 1.62 | - | - | - | met |
+| typical_fast (own) | <= 0.05 % | core extracted, sampler schematic | 0.00374 | - | - | - | met |
 | cm_loop_negative_fast (own) | >= -1.5 and <= -0.5 sign | core extracted, sampler schematic | -1 | -1 | -1 | -1 | met |
-| vcmc_departure_fast (own) | <= 20 mV | core extracted, sampler schematic | 11.5 | 2.3 | 4.53 | 15.7 | met |
-| cm_startup_fast (own) | <= 40 cycles | core extracted, sampler schematic | 9 | 5 | 8 | 9 | met |
-| ota_dc_gain_fast (own) | >= 72 dB | ota, bias (extracted) | 87 | 87.5 | 78.2 | 87.8 | met |
-| pm_s1cm_fast (own) | >= 45 deg | core extracted, sampler schematic | 81.3 | 84.8 | 83.1 | 78.7 | met |
-| pm_ota_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 69.7 | 67.5 | 70.6 | 69.5 | met |
-| pm_bias_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 81.7 | 78.7 | 83.2 | 80.9 | met |
-| cmfb_error_fast (own) | <= 30 mV | core extracted, sampler schematic | 13.4 | 0.395 | 7.9 | 17.5 | met |
+| vcmc_departure_fast (own) | <= 20 mV | core extracted, sampler schematic | 4.06 | 3.07 | 1.52 | 7.23 | met |
+| cm_startup_fast (own) | <= 18 cycles | core extracted, sampler schematic | 6 | 10 | 8 | 6 | met |
+| ota_dc_gain_fast (own) | >= 72 dB | ota, bias (extracted) | 85.7 | 85.4 | 76.9 | 86.3 | met |
+| overrange_settle_fast (own) | <= 0.05 % | core extracted, sampler schematic | 0.00444 | 0.00439 | 0.0193 | 0.000888 | met |
+| pm_s1cm_fast (own) | >= 45 deg | core extracted, sampler schematic | 57.2 | 62.3 | 62 | 52.5 | met |
+| pm_ota_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 94.5 | 93.8 | 95.6 | 93.5 | met |
+| pm_bias_rep_fast (own) | >= 45 deg | core extracted, sampler schematic | 93.3 | 94.4 | 95 | 91.4 | met |
+| model_t_fast (own) | <= 5 % | core extracted, sampler schematic | 1.79 | 1.03 | 1.45 | 3.06 | met |
+| model_ratio_fast (own) | >= 0.8 and <= 1.25 ratio | core extracted, sampler schematic | 0.814 | 0.619 | 0.844 | 0.502 | missed (fail, pending) |
+| cmfb_error_fast (own) | <= 30 mV | core extracted, sampler schematic | 6.11 | 4.73 | 1.74 | 9.52 | met |
+| tracking_share_fast (own) | >= 0.4 ratio | core extracted, sampler schematic | 0.565 | 0.535 | 0.538 | 0.597 | met |
+| tracking_gm_ratio_fast (own) | >= 1 ratio | core extracted, sampler schematic | 1.24 | 1.14 | 1.15 | 1.36 | met |
+| mct_headroom_fast (own) | >= 50 mV | core extracted, sampler schematic | 537 | 179 | 435 | 677 | met |
+| step_settled_fast (own) | <= 1 mV | core extracted, sampler schematic | 0.102 | 0.127 | 0.0676 | 0.0868 | met |
+| cm_err_nominal_fast (own) | <= 20 mV | core extracted, sampler schematic | 4.24 | 3.54 | 1.61 | 7.55 | met |
+| mismatch_cm_sigma_fast (own) | <= 5 mV | core extracted, sampler schematic | - | 3.71 (sigma of 20) | 3.47 (sigma of 20) | - | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), spec/values.csv.
 
 - settle_fast: fast mode, full-scale step into 1 pF per side, error at 110 ns; extracted OTA.
 - gain_err_fast: closed-loop gain error from the settled output, untrimmed, fast mode.
@@ -117,34 +132,55 @@ Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c,
 - typical_fast: fast mode, full-scale step into 1 pF per side, error at 110 ns, typical corner, schematic.
 - cm_loop_negative_fast: DR-1: the common-mode loop's DC loop gain is negative feedback (-1), fast mode, held in p2.
 - vcmc_departure_fast: DR-2: vcmc within 20 mV of vcmref at the sampling instant without mismatch, fast mode.
-- cm_startup_fast: DR-6: the output CM comes within 5 mV of 0.9 V inside the bench's 40 start-up cycles, fast mode.
+- cm_startup_fast: DR-6: the output CM comes within 5 mV of 0.9 V inside the bench's 20 start-up cycles (two to spare), fast mode.
 - ota_dc_gain_fast: DR-11: OTA open-loop DC gain at 0 and +-0.4 V a side, fast mode (plan: 75 dB at 0, 72 dB at +-0.4 V).
+- overrange_settle_fast: fast mode: the full-scale sample after a 110% sample of the other sign settles within the settling row's 0.05% at 110 ns, worst sign.
 - pm_s1cm_fast: FR-3: the first stage's local CM loop (o1 CM -> MCA/MCB against MCR -> vcmn -> MNL1/2), broken at the NMOS loads' gates, fast mode, held in p2.
 - pm_ota_rep_fast: FR-3: the OTA's replica follower loop (vr1 -> MRN -> rd -> MRF -> vr1), broken at MRF's gate, fast mode, held in p2.
 - pm_bias_rep_fast: FR-3: the bias's replica follower loop (vcmref -> MDR -> rdb -> MRFB -> vcmref), broken at MRFB's gate, fast mode, held in p2.
+- model_t_fast: fast mode: the times at which the settling error falls below 0.1, 0.05 and 0.02% of FS for good (up to the sampling instant), ns from p2's 50% point, +FS and -FS steps, model against transistors; the figure is the worst of the six 100 |t_model / t_transistors - 1|.
+- model_ratio_fast: fast mode, the settling error at the sampling instant, each polarity: where the transistors' error is above ten times the bench's floor (the change of the transistors' error when the step deck's reltol 1e-4 is halved, worse polarity), the model's error over the transistors'; below that, 1 + |e_model| / (4 floor), inside [0.8, 1.25] only when the model's error is below the floor; the figure is the polarity farther from the range.
 - cmfb_error_fast: the model's CMFB error term: |vcmc - vcmref| held in p2, which the passive CMFB hands to the output CM, fast mode.
+- tracking_share_fast: RR-1: the tracking transistors' idle current over the second stage's PMOS load current, fast mode, held in p2.
+- tracking_gm_ratio_fast: RR-1: gm of the tracking transistors over gm of the drivers, fast mode, held in p2.
+- mct_headroom_fast: RR-1: the first stage's CM-sense tail MCT saturated, VSD - Vdsat, fast mode, held in p2 (the LVT sense devices' headroom at ss, 1.62 V).
+- step_settled_fast: the fast step bench's output CM moved less than 1 mV over the last two start-up cycles before each measured sample.
+- cm_err_nominal_fast: the output CM's distance from 0.9 V at the sampling instant, no mismatch, fast mode.
+- mismatch_cm_sigma_fast: RR-2: standard deviation of the signed output CM error over 20 fixed-seed mismatch samples, fast mode.
 
 ### Low-power mode (lp = 1, 500 kS/s)
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|
-| settle_lp | <= 0.05 % | core extracted, sampler schematic | 0.000938 | 0.00651 | 0.00474 | 7.5e-05 | met |
-| gain_err_lp | <= 0.3 % | core extracted, sampler schematic | 0.0115 | 0.0117 | 0.0145 | 0.0126 | met |
-| pm_dm_lp | >= 60 deg | core extracted, sampler schematic | 71.2 | 74.4 | 70.1 | 71.3 | met |
-| pm_cm_lp | >= 50 deg | core extracted, sampler schematic | 107 | 105 | 106 | 108 | met |
-| noise_lp (at 125 C) | <= 350 uV rms | core extracted, sampler schematic | 289 | 274 | 274 | 307 | met |
-| power_lp | <= 0.25 mW | core extracted, sampler schematic | 0.231 | - | - | - | met |
-| settle_lp_500ns (stretch) | <= 0.05 % | core extracted, sampler schematic | 0.034 | 0.0464 | 0.0605 | 0.0122 | missed (stretch) |
-| typical_lp (own) | <= 0.05 % | core extracted, sampler schematic | 0.000938 | - | - | - | met |
+| settle_lp | <= 0.05 % | core extracted, sampler schematic | 5e-05 | 0.000313 | 0.000825 | 2.5e-05 | met |
+| gain_err_lp | <= 0.3 % | core extracted, sampler schematic | 0.0159 | 0.0169 | 0.0201 | 0.0175 | met |
+| pm_dm_lp | >= 60 deg | core extracted, sampler schematic | 65.3 | 68.7 | 63.5 | 65.4 | met |
+| pm_cm_lp | >= 50 deg | core extracted, sampler schematic | 104 | 104 | 107 | 104 | met |
+| noise_lp (at 125 C) | <= 350 uV rms | core extracted, sampler schematic | 311 | 295 | 295 | 330 | met |
+| power_lp | <= 0.25 mW | core extracted, sampler schematic | 0.235 | - | - | - | met |
+| settle_lp_500ns (stretch) | <= 0.05 % | core extracted, sampler schematic | 0.00933 | 0.0339 | 0.0687 | 0.00351 | missed (stretch) |
+| typical_lp (own) | <= 0.05 % | core extracted, sampler schematic | 5e-05 | - | - | - | met |
 | cm_loop_negative_lp (own) | >= -1.5 and <= -0.5 sign | core extracted, sampler schematic | -1 | -1 | -1 | -1 | met |
-| vcmc_departure_lp (own) | <= 20 mV | core extracted, sampler schematic | 2.03 | 11.8 | 9.33 | 2.89 | met |
-| cm_startup_lp (own) | <= 40 cycles | core extracted, sampler schematic | 3 | 3 | 2 | 3 | met |
-| ota_dc_gain_lp (own) | >= 72 dB | ota, bias (extracted) | 89 | 88.8 | 86.9 | 88 | met |
-| pm_s1cm_lp (own) | >= 45 deg | core extracted, sampler schematic | 91.1 | 94.6 | 94 | 88.1 | met |
-| pm_ota_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 67.3 | 63.9 | 68.3 | 67.1 | met |
-| pm_bias_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 78.3 | 74.2 | 80.1 | 77.6 | met |
+| vcmc_departure_lp (own) | <= 20 mV | core extracted, sampler schematic | 3.43 | 0.568 | 4.21 | 3.94 | met |
+| cm_startup_lp (own) | <= 10 cycles | core extracted, sampler schematic | 3 | 4 | 1 | 3 | met |
+| ota_dc_gain_lp (own) | >= 72 dB | ota, bias (extracted) | 85.9 | 85.3 | 84.1 | 84.8 | met |
+| overrange_settle_lp (own) | <= 0.05 % | core extracted, sampler schematic | 5e-05 | 0.000313 | 0.000813 | 7.5e-05 | met |
+| pm_s1cm_lp (own) | >= 45 deg | core extracted, sampler schematic | 63.2 | 66.9 | 67.6 | 58.7 | met |
+| pm_ota_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 69 | 77.8 | 71.5 | 65.3 | met |
+| pm_bias_rep_lp (own) | >= 45 deg | core extracted, sampler schematic | 69.6 | 76.1 | 70.3 | 68.2 | met |
+| model_t_lp (own) | <= 5 % | core extracted, sampler schematic | 0.359 | 1.57 | 2.07 | 0.304 | met |
+| model_ratio_lp (own) | >= 0.8 and <= 1.25 ratio | core extracted, sampler schematic | 1.03 | 0.932 | 1.04 | 1 | met |
+| tracking_share_lp (own) | >= 0.4 ratio | core extracted, sampler schematic | 0.577 | 0.53 | 0.563 | 0.608 | met |
+| tracking_gm_ratio_lp (own) | >= 1 ratio | core extracted, sampler schematic | 1.34 | 1.13 | 1.28 | 1.5 | met |
+| mct_headroom_lp (own) | >= 50 mV | core extracted, sampler schematic | 797 | 403 | 738 | 909 | met |
+| step_settled_lp (own) | <= 1 mV | core extracted, sampler schematic | 0.001 | 0.0009 | 0 | 0.0061 | met |
+| cm_err_nominal_lp (own) | <= 20 mV | core extracted, sampler schematic | 3.7 | 0.627 | 4.46 | 4.2 | met |
+| mismatch_settle_lp (own) | <= 0.1 % | ota, cmfb, bias, sampler (schematic) | - | 0.000151 (worst of 20) | 0.000267 (worst of 20) | - | met |
+| mismatch_cm_lp (own) | <= 60 mV | ota, cmfb, bias, sampler (schematic) | - | 9.91 (worst of 20) | 13.9 (worst of 20) | - | met |
+| mismatch_cm_sigma_lp (own) | <= 5 mV | ota, cmfb, bias, sampler (schematic) | - | 4.26 (sigma of 20) | 3.84 (sigma of 20) | - | met |
+| mismatch_lp_settled (own) | <= 1 mV | ota, cmfb, bias, sampler (schematic) | - | 0.0109 (worst of 20) | 0.0083 (worst of 20) | - | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), spec/values.csv.
 
 - settle_lp: low-power mode, full-scale step into 1 pF per side, error at 0.9 us; extracted OTA.
 - gain_err_lp: closed-loop gain error from the settled output, untrimmed, low-power mode.
@@ -156,26 +192,38 @@ Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c,
 - typical_lp: low-power mode, full-scale step into 1 pF per side, error at 0.9 us, typical corner, schematic.
 - cm_loop_negative_lp: DR-1: the common-mode loop's DC loop gain is negative feedback (-1), low-power mode, held in p2.
 - vcmc_departure_lp: DR-2: vcmc within 20 mV of vcmref at the sampling instant without mismatch, low-power mode.
-- cm_startup_lp: DR-6: the output CM comes within 5 mV of 0.9 V inside the bench's 40 start-up cycles, low-power mode.
+- cm_startup_lp: DR-6: the output CM comes within 5 mV of 0.9 V inside the bench's 12 start-up cycles (two to spare), low-power mode.
 - ota_dc_gain_lp: DR-11: OTA open-loop DC gain at 0 and +-0.4 V a side, low-power mode.
+- overrange_settle_lp: low-power mode: the full-scale sample after a 110% sample of the other sign settles within the settling row's 0.05% at 0.9 us, worst sign.
 - pm_s1cm_lp: FR-3: the first stage's local CM loop, broken at the NMOS loads' gates, low-power mode, held in p2.
 - pm_ota_rep_lp: FR-3: the OTA's replica follower loop, broken at MRF's gate, low-power mode, held in p2.
 - pm_bias_rep_lp: FR-3: the bias's replica follower loop, broken at MRFB's gate, low-power mode, held in p2.
+- model_t_lp: low-power mode: the times at which the settling error falls below 0.1, 0.05 and 0.02% of FS for good (up to the sampling instant), +FS and -FS, model against transistors; the worst of the six 100 |t_model / t_transistors - 1|.
+- model_ratio_lp: low-power mode, as model_ratio_fast: the model's settling error over the transistors' at the sampling instant where theirs is above ten times the floor (reltol halved), else 1 + |e_model| / (4 floor); the polarity farther from [0.8, 1.25].
+- tracking_share_lp: RR-1: the tracking transistors' idle current over the second stage's PMOS load current, low-power mode, held in p2.
+- tracking_gm_ratio_lp: RR-1: gm of the tracking transistors over gm of the drivers, low-power mode, held in p2.
+- mct_headroom_lp: RR-1: the first stage's CM-sense tail MCT saturated, VSD - Vdsat, low-power mode, held in p2.
+- step_settled_lp: the low-power step bench's output CM moved less than 1 mV over the last two start-up cycles before each measured sample.
+- cm_err_nominal_lp: the output CM's distance from 0.9 V at the sampling instant, no mismatch, low-power mode.
+- mismatch_settle_lp: RR-1: every low-power mismatch sample settles within 0.1% at 0.9 us (the locked mismatch_settle's twin).
+- mismatch_cm_lp: RR-1: every low-power mismatch sample's output CM within 60 mV of 0.9 V at the sampling instant (the locked mismatch_cm's twin).
+- mismatch_cm_sigma_lp: RR-1: standard deviation of the signed output CM error over the same 20 low-power samples (the plan's bar).
+- mismatch_lp_settled: the low-power mismatch bench's output CM moved less than 1 mV over its last two start-up cycles, every sample.
 
 ### Both modes and the cells
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|
 | icm_window | >= 0 mV | ota, bias (extracted) | - | 90 | - | - | met |
-| model_agree | <= 0.02 % of FS | core extracted, sampler schematic | 0.00142 | 0.00312 | 0.0048 | 0.000367 | met |
-| sfdr_model (stretch) | >= 70 dB | core extracted, sampler schematic | 106 | 100 | 94.4 | 121 | met |
+| model_agree | <= 0.02 % of FS | core extracted, sampler schematic | 0.000214 | 0.000779 | 0.00158 | 0.000177 | met |
+| sfdr_model (stretch) | >= 70 dB | core extracted, sampler schematic | 98 | 98.4 | 90.6 | 111 | met |
 | cmfb_cell_settle (own) | <= 29 cycles | cmfb (extracted) | 6 | 6 | 6 | 6 | met |
 | tg_input_tau (own) | <= 12 ns | sampler (schematic) | 1.1 | 3.79 | 1.79 | 0.673 | met |
 | tg_sampling_tau (own) | <= 12 ns | sampler (schematic) | 2.85 | 7.43 | 4.35 | 1.78 | met |
 | tg_bottom_plate_tau (own) | <= 2 ns | sampler (schematic) | 0.33 | 1.12 | 0.533 | 0.202 | met |
-| mode_change_samples (own) | <= 1 samples | core extracted, sampler schematic | 0 | 0 | 0 | 0 | met |
+| mode_change_samples (own) | <= 1 samples | core extracted, sampler schematic | 0 | 0 | 1 | 0 | met |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), spec/values.csv.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), spec/values.csv.
 
 - icm_window: the OTA's operating input common mode lies inside the cascoded input pair's window.
 - model_agree: model against transistors on end-of-phase settling error, parameters from that corner's block runs.
@@ -192,28 +240,30 @@ offset_mv = 1000 (v_final(+FS) + v_final(-FS)) / 2, the differential output's of
 
 | mode | corner | samples | mean (mV) | sigma (mV) | worst (mV) | netlist | run |
 |---|---|---|---|---|---|---|---|
-| fast | ss_cold | 20 | -0.92 | 9.61 | 17.27 | core extracted, sampler schematic | whole run |
-| fast | ss_hot | 20 | -0.80 | 6.47 | 10.81 | core extracted, sampler schematic | whole run |
-| fast | ss_cold | 200 | 0.18 | 10.39 | -29.72 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/mismatch_ss_cold |
-| fast | ss_hot | 200 | 0.00 | 7.05 | -17.92 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/mismatch_ss_hot |
-| fast | tt | 200 | -0.02 | 6.27 | -15.71 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/offset_tt_fast |
-| low power | tt | 150 | 0.04 | 6.36 | 15.36 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/offset_tt_lp |
+| fast | ss_cold | 20 | 1.49 | 5.83 | 11.73 | core extracted, sampler schematic | whole run |
+| fast | ss_hot | 20 | 1.24 | 4.66 | 9.51 | core extracted, sampler schematic | whole run |
+| fast | ss_cold | 220 | 0.22 | 8.17 | -20.34 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/mismatch_ss_cold |
+| fast | ss_hot | 100 | -0.00 | 6.47 | 15.22 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/mismatch_ss_hot |
+| fast | tt | 200 | -0.07 | 5.86 | -14.66 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/offset_tt_fast |
+| low power | ss_cold | 220 | 0.11 | 5.95 | -15.03 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/mismatch_lp_ss_cold |
+| low power | ss_hot | 100 | -0.02 | 6.01 | 13.96 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/mismatch_lp_ss_hot |
+| low power | tt | 150 | -0.01 | 5.93 | 13.92 | ota, cmfb, bias, sampler (schematic) | sweep, build/sweep/offset_tt_lp |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), spec/step_fast/CORNER_sample_N/run.log; sweep: `signoff sim (make sweep) --out build/sweep/corners`, make sweep, 2026-12-25 15:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/iref`, make sweep, 2026-12-25 15:30 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_cold`, make sweep, 2026-12-25 15:47 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_hot`, make sweep, 2026-12-25 16:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_lp`, make sweep, 2026-12-25 16:41 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_fast`, make sweep, 2026-12-25 16:27 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/model_corners`, make sweep, 2026-12-25 17:10 UTC, no verdict (signoff sim).
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), spec/step_fast/CORNER_sample_N/run.log; sweep: `signoff sim (make sweep) --out build/sweep/corners`, make sweep, 2026-12-26 05:16 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/iref`, make sweep, 2026-12-26 05:28 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_lp_ss_cold`, make sweep, 2026-12-26 03:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_lp_ss_hot`, make sweep, 2026-12-26 03:07 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_cold`, make sweep, 2026-12-26 03:10 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_hot`, make sweep, 2026-12-26 03:13 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/model_corners`, make sweep, 2026-12-26 05:40 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_fast`, make sweep, 2026-12-26 05:35 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_lp`, make sweep, 2026-12-26 05:31 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/spot_fast_ss_cold`, make sweep, 2026-12-26 03:18 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/spot_lp_ss_cold`, make sweep, 2026-12-26 03:21 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/tracking_split`, make sweep, 2026-12-26 03:29 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/tracking_split_cut`, make sweep, 2026-12-26 04:57 UTC, no verdict (signoff sim).
 
 ## Area
 
 | cell | area (um2) | source |
 |---|---|---|
-| ota | 11,703 | drawn (layout/core.tcl), LVS match; signoff's area figure |
+| ota | 13,397 | drawn (layout/core.tcl), LVS match; signoff's area figure |
 | cmfb | 1,322 | drawn (layout/core.tcl), LVS match; signoff's area figure |
-| bias | 4,897 | drawn (layout/core.tcl), LVS match; signoff's area figure |
-| core (ota + cmfb + bias) | 17,922 (0.0179 mm2) | sum of the three cells' areas |
+| bias | 4,977 | drawn (layout/core.tcl), LVS match; signoff's area figure |
+| core (ota + cmfb + bias) | 19,695 (0.0197 mm2) | sum of the three cells' areas |
 | sampler (not drawn) | about 11,879 (an estimate) | estimated from its schematic, as below |
 
-Run: core run (`signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:35 UTC, SIGNOFF PASS), report.json figures CELL.area_um2; netlist: the drawn layouts.
+Run: core run (`signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-26 05:43 UTC, SIGNOFF PASS), report.json figures CELL.area_um2; netlist: the drawn layouts.
 
-The sampler's area is an estimate, not a drawn figure. Its schematic (the whole run's netlists/sampler.schematic.spice) holds 12 cap_mim_m3_1 units (4 + 2 units of 0.6 pF a side), each 17.155 x 17.155 um, and 12 switch transistors. Estimated as: each unit on a pitch of its plate plus 2 um (the metal3 bottom plate's enclosure and the spacing to the next unit), 19.2 um; the units in a 4 x 3 array inside a ring of dummies, 6 x 5 pitches, 11,007 um2; the switches at 20 times their 44 um2 of gate (diffusion, contacts, wells, taps and guard rings), 872 um2; in all about 11,879 um2, and with the core about 0.030 mm2 before the wiring between the blocks.
+The sampler's area is an estimate, not a drawn figure. Its schematic (the whole run's netlists/sampler.schematic.spice) holds 12 cap_mim_m3_1 units (4 + 2 units of 0.6 pF a side), each 17.155 x 17.155 um, and 12 switch transistors. Estimated as: each unit on a pitch of its plate plus 2 um (the metal3 bottom plate's enclosure and the spacing to the next unit), 19.2 um; the units in a 4 x 3 array inside a ring of dummies, 6 x 5 pitches, 11,007 um2; the switches at 20 times their 44 um2 of gate (diffusion, contacts, wells, taps and guard rings), 872 um2; in all about 11,879 um2, and with the core about 0.032 mm2 before the wiring between the blocks.
 
 ## Power
 
@@ -221,23 +271,23 @@ Mean supply power over whole clock cycles in steady operation, the reference cur
 
 | corner | fast (mW) | low power (mW) |
 |---|---|---|
-| tt | 1.59 | 0.231 |
-| ss_cold | 1.3 | 0.189 |
-| ss_hot | 1.43 | 0.21 |
-| ff_cold | 1.76 | 0.256 |
+| tt | 1.62 | 0.235 |
+| ss_cold | 1.32 | 0.192 |
+| ss_hot | 1.46 | 0.213 |
+| ff_cold | 1.8 | 0.26 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), step_fast and step_lp run.log, power_mw; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), step_fast and step_lp run.log, power_mw; netlist: core extracted, sampler schematic.
 
 By block and mode at tt: each block's mean supply current over whole cycles of the model bench's own transistor step (an ammeter in each block's supply), times vdd; iref is the rest of the step's power, the reference current's branch:
 
 | mode | ota (mW) | cmfb (mW) | bias (mW) | sampler (mW) | iref (mW) | sum (mW) |
 |---|---|---|---|---|---|---|
-| fast mode (lp = 0, 4 MS/s) | 1.47 | < 0.001 (-1.2e-06) | 0.101 | < 0.001 (-1.7e-05) | 0.018 | 1.59 |
-| low-power mode (lp = 1, 500 kS/s) | 0.191 | < 0.001 (-7.1e-08) | 0.0215 | < 0.001 (-2.5e-06) | 0.018 | 0.231 |
+| fast mode (lp = 0, 4 MS/s) | 1.5 | < 0.001 (-3.5e-06) | 0.101 | < 0.001 (-4.7e-05) | 0.018 | 1.62 |
+| low-power mode (lp = 1, 500 kS/s) | 0.195 | < 0.001 (-4e-07) | 0.0214 | < 0.001 (-6.4e-06) | 0.018 | 0.235 |
 
-Below 0.001 mW, as printed: cmfb (fast, -1.24e-06 mW), sampler (fast, -1.68e-05 mW), cmfb (low power, -7.14e-08 mW), sampler (low power, -2.53e-06 mW). The sampler's switches and the CMFB's capacitors draw no DC current from vdd: what their supply carries over a cycle is leakage and displacement current, zero to within the integration, and it can come out slightly negative.
+Below 0.001 mW, as printed: cmfb (fast, -3.51e-06 mW), sampler (fast, -4.7e-05 mW), cmfb (low power, -4.01e-07 mW), sampler (low power, -6.41e-06 mW). The sampler's switches and the CMFB's capacitors draw no DC current from vdd: what their supply carries over a cycle is leakage and displacement current, zero to within the integration, and it can come out slightly negative.
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic, command.log, MODE_p_BLOCK_mw.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), build/signoff/vensettle/spec/model/tt, log of 2026-12-26 05:59 UTC; netlist: core extracted, sampler schematic, command.log, MODE_p_BLOCK_mw.
 
 ## Noise
 
@@ -247,21 +297,21 @@ Fast mode:
 
 | corner (125 C) | Cs + Cf + Cin (pF) | Cf (pF) | sampled, kT/C (uV) | sampled, .noise (uV) | amplifier (uV) | total (uV rms) |
 |---|---|---|---|---|---|---|
-| tt | 3.92 | 1.21 | 171 | 158 | 254 | 307 |
-| ss_cold | 4.37 | 1.36 | 161 | 155 | 242 | 291 |
-| ss_hot | 4.37 | 1.36 | 161 | 155 | 242 | 291 |
-| ff_cold | 3.5 | 1.07 | 183 | 167 | 271 | 327 |
+| tt | 3.92 | 1.21 | 171 | 158 | 259 | 311 |
+| ss_cold | 4.37 | 1.36 | 161 | 154 | 250 | 297 |
+| ss_hot | 4.37 | 1.36 | 161 | 154 | 250 | 297 |
+| ff_cold | 3.5 | 1.07 | 183 | 167 | 272 | 327 |
 
 Low-power mode:
 
 | corner (125 C) | Cs + Cf + Cin (pF) | Cf (pF) | sampled, kT/C (uV) | sampled, .noise (uV) | amplifier (uV) | total (uV rms) |
 |---|---|---|---|---|---|---|
-| tt | 3.85 | 1.21 | 170 | 154 | 234 | 289 |
-| ss_cold | 4.3 | 1.36 | 160 | 145 | 222 | 274 |
-| ss_hot | 4.3 | 1.36 | 160 | 145 | 222 | 274 |
-| ff_cold | 3.42 | 1.07 | 181 | 164 | 248 | 307 |
+| tt | 3.85 | 1.21 | 170 | 154 | 261 | 311 |
+| ss_cold | 4.3 | 1.36 | 160 | 145 | 248 | 295 |
+| ss_hot | 4.3 | 1.36 | 160 | 145 | 248 | 295 |
+| ff_cold | 3.42 | 1.07 | 181 | 164 | 277 | 330 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), noise_fast and noise_lp run.log at 125 C; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), noise_fast and noise_lp run.log at 125 C; netlist: core extracted, sampler schematic.
 
 ## Loops: crossovers and margins
 
@@ -271,32 +321,32 @@ Fast mode:
 
 | corner | DM crossover (MHz) | DM margin (deg) | DM DC gain (dB) | CM crossover (MHz) | CM margin (deg) | CM DC gain (dB) | output CM (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.4 | 70.2 | 77.7 | 9.55 | 105 | 27.1 | 0.913 |
-| ss_cold | 16.5 | 74.7 | 78.3 | 7.3 | 100 | 25.6 | 0.9 |
-| ss_hot | 12.4 | 71 | 69.8 | 6.9 | 104 | 25.9 | 0.908 |
-| ff_cold | 19.4 | 69.3 | 78.2 | 13.2 | 105 | 27.8 | 0.917 |
+| tt | 14.9 | 66.5 | 75.9 | 12.4 | 95.3 | 29.7 | 0.906 |
+| ss_cold | 15.9 | 69.8 | 75.9 | 11.8 | 91.9 | 29.4 | 0.905 |
+| ss_hot | 12 | 67.2 | 68.3 | 9.28 | 96.1 | 28.7 | 0.902 |
+| ff_cold | 18.7 | 65.3 | 76.3 | 16.3 | 93.5 | 30.3 | 0.909 |
 
 Low-power mode:
 
 | corner | DM crossover (MHz) | DM margin (deg) | DM DC gain (dB) | CM crossover (MHz) | CM margin (deg) | CM DC gain (dB) | output CM (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.12 | 71.2 | 78.9 | 1.75 | 107 | 26.5 | 0.9 |
-| ss_cold | 2.99 | 74.4 | 78.6 | 1.09 | 105 | 24 | 0.892 |
-| ss_hot | 2.55 | 70.1 | 77.1 | 1.28 | 106 | 25.3 | 0.894 |
-| ff_cold | 3.8 | 71.3 | 77.9 | 2.44 | 108 | 27.2 | 0.905 |
+| tt | 2.99 | 65.3 | 75.9 | 2.91 | 104 | 30.2 | 0.906 |
+| ss_cold | 2.84 | 68.7 | 75.2 | 2.5 | 104 | 29.4 | 0.902 |
+| ss_hot | 2.44 | 63.5 | 74.1 | 2.22 | 107 | 29.4 | 0.908 |
+| ff_cold | 3.61 | 65.4 | 74.8 | 3.66 | 104 | 30.6 | 0.907 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), loop_fast and loop_lp run.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), loop_fast and loop_lp run.log; netlist: core extracted, sampler schematic.
 
 The loops inside the cells, each broken at a gate (bench inner_loops): phase margin (deg) and crossover (MHz).
 
 | corner | first-stage CM, fast | OTA replica, fast | bias replica, fast | first-stage CM, lp | OTA replica, lp | bias replica, lp |
 |---|---|---|---|---|---|---|
-| tt | 81.3 at 11.1 | 69.7 at 125 | 81.7 at 139 | 91.1 at 2.09 | 67.3 at 26.6 | 78.3 at 27.9 |
-| ss_cold | 84.8 at 9.01 | 67.5 at 138 | 78.7 at 152 | 94.6 at 1.45 | 63.9 at 29.6 | 74.2 at 31 |
-| ss_hot | 83.1 at 8.15 | 70.6 at 98.4 | 83.2 at 111 | 94 at 1.63 | 68.3 at 20.2 | 80.1 at 21.2 |
-| ff_cold | 78.7 at 15.3 | 69.5 at 155 | 80.9 at 172 | 88.1 at 2.76 | 67.1 at 33 | 77.6 at 34.6 |
+| tt | 57.2 at 22.9 | 94.5 at 31.4 | 93.3 at 31.6 | 63.2 at 6.42 | 69 at 3.66 | 69.6 at 4.3 |
+| ss_cold | 62.3 at 24.6 | 93.8 at 43 | 94.4 at 42.6 | 66.9 at 6.5 | 77.8 at 4.31 | 76.1 at 4.83 |
+| ss_hot | 62 at 18.6 | 95.6 at 23.4 | 95 at 23.3 | 67.6 at 5.71 | 71.5 at 2.57 | 70.3 at 2.97 |
+| ff_cold | 52.5 at 27.7 | 93.5 at 39.7 | 91.4 at 40.9 | 58.7 at 6.98 | 65.3 at 4.91 | 68.2 at 5.83 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), inner_loops command.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), inner_loops command.log; netlist: core extracted, sampler schematic.
 
 ## Input common mode, output common mode, mode change
 
@@ -304,69 +354,141 @@ The OTA's input common-mode window (where its gain falls 3 dB) and its operating
 
 | corner | mode | window, low (V) | vicm (V) | window, high (V) |
 |---|---|---|---|---|
-| ss_cold | fast | 0.567 | 0.657 | 0.767 |
+| ss_cold | fast | 0.567 | 0.657 | 0.777 |
 | ss_cold | low power | 0.527 | 0.657 | 0.887 |
 
-Smallest margin to an edge: 90 mV. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), icm run.log; netlist: ota, bias (extracted).
+Smallest margin to an edge: 90 mV. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), icm run.log; netlist: ota, bias (extracted).
 
 How far the reference current's tolerance moves it (make sweep; the run folder's name gives the corner and the sweep's values):
 
 | run folder | mode | low (V) | vicm (V) | high (V) | margin (mV) |
 |---|---|---|---|---|---|
-| ss_cold (whole run, 10 uA) | fast | 0.567 | 0.657 | 0.767 | 90 |
+| ss_cold (whole run, 10 uA) | fast | 0.567 | 0.657 | 0.777 | 90 |
 | ss_cold (whole run, 10 uA) | low power | 0.527 | 0.657 | 0.887 | 90 |
-| ff_125 | fast | 1.4 | 1.5 | 1.57 | 70 |
-| ff_125 | low power | 1.4 | 1.5 | 1.7 | 70 |
-| fs | fast | 1.11 | 1.19 | 1.29 | 80 |
-| fs | low power | 1.08 | 1.19 | 1.44 | 80 |
-| sf | fast | 0.819 | 0.919 | 1.01 | 90 |
+| ff_125 | fast | 1.42 | 1.5 | 1.58 | 80 |
+| ff_125 | low power | 1.4 | 1.5 | 1.7 | 80 |
+| fs | fast | 1.12 | 1.19 | 1.29 | 70 |
+| fs | low power | 1.08 | 1.19 | 1.44 | 70 |
+| fs_cold | fast | 0.843 | 0.913 | 1.01 | 70 |
+| fs_cold | low power | 0.803 | 0.913 | 1.13 | 70 |
+| fs_hot | fast | 1.09 | 1.15 | 1.26 | 60 |
+| fs_hot | low power | 1.05 | 1.15 | 1.3 | 60 |
+| sf | fast | 0.829 | 0.919 | 1.01 | 90 |
 | sf | low power | 0.789 | 0.919 | 1.15 | 90 |
-| ff_cold_iref_val_11u | fast | 1.12 | 1.21 | 1.31 | 90 |
-| ff_cold_iref_val_11u | low power | 1.08 | 1.21 | 1.43 | 90 |
-| ff_cold_iref_val_9u | fast | 1.2 | 1.27 | 1.33 | 60 |
-| ff_cold_iref_val_9u | low power | 1.18 | 1.27 | 1.46 | 60 |
+| sf_cold | fast | 0.557 | 0.637 | 0.727 | 80 |
+| sf_cold | low power | 0.517 | 0.637 | 0.847 | 80 |
+| sf_hot | fast | 0.792 | 0.892 | 0.982 | 90 |
+| sf_hot | low power | 0.772 | 0.892 | 1.14 | 90 |
+| ff_cold_iref_val_11u | fast | 1.13 | 1.21 | 1.31 | 80 |
+| ff_cold_iref_val_11u | low power | 1.09 | 1.21 | 1.43 | 80 |
+| ff_cold_iref_val_9u | fast | 1.2 | 1.27 | 1.34 | 70 |
+| ff_cold_iref_val_9u | low power | 1.18 | 1.27 | 1.46 | 70 |
 | ss_cold_iref_val_11u | fast | 0.532 | 0.622 | 0.752 | 90 |
-| ss_cold_iref_val_11u | low power | 0.482 | 0.622 | 0.862 | 90 |
-| ss_cold_iref_val_9u | fast | 0.603 | 0.693 | 0.783 | 90 |
-| ss_cold_iref_val_9u | low power | 0.573 | 0.693 | 0.903 | 90 |
-| ss_hot_iref_val_11u | fast | 0.764 | 0.864 | 1 | 100 |
-| ss_hot_iref_val_11u | low power | 0.714 | 0.864 | 1.16 | 100 |
-| ss_hot_iref_val_9u | fast | 0.857 | 0.947 | 1.04 | 90 |
-| ss_hot_iref_val_9u | low power | 0.827 | 0.947 | 1.21 | 90 |
-| tt_iref_val_11u | fast | 0.919 | 1.02 | 1.13 | 100 |
-| tt_iref_val_11u | low power | 0.879 | 1.02 | 1.28 | 100 |
-| tt_iref_val_9u | fast | 1.01 | 1.09 | 1.17 | 80 |
-| tt_iref_val_9u | low power | 0.981 | 1.09 | 1.31 | 80 |
+| ss_cold_iref_val_11u | low power | 0.492 | 0.622 | 0.862 | 90 |
+| ss_cold_iref_val_9u | fast | 0.613 | 0.693 | 0.783 | 80 |
+| ss_cold_iref_val_9u | low power | 0.573 | 0.693 | 0.903 | 80 |
+| ss_hot_iref_val_11u | fast | 0.774 | 0.864 | 1 | 90 |
+| ss_hot_iref_val_11u | low power | 0.714 | 0.864 | 1.16 | 90 |
+| ss_hot_iref_val_9u | fast | 0.867 | 0.947 | 1.05 | 80 |
+| ss_hot_iref_val_9u | low power | 0.827 | 0.947 | 1.21 | 80 |
+| tt_iref_val_11u | fast | 0.929 | 1.02 | 1.14 | 90 |
+| tt_iref_val_11u | low power | 0.879 | 1.02 | 1.28 | 90 |
+| tt_iref_val_9u | fast | 1.02 | 1.09 | 1.17 | 70 |
+| tt_iref_val_9u | low power | 0.991 | 1.09 | 1.31 | 70 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), icm run.log; sweep: `signoff sim (make sweep) --out build/sweep/corners`, make sweep, 2026-12-25 15:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/iref`, make sweep, 2026-12-25 15:30 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_cold`, make sweep, 2026-12-25 15:47 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_hot`, make sweep, 2026-12-25 16:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_lp`, make sweep, 2026-12-25 16:41 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_fast`, make sweep, 2026-12-25 16:27 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/model_corners`, make sweep, 2026-12-25 17:10 UTC, no verdict (signoff sim), icm run.log; netlist: ota, bias (extracted).
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), icm run.log; sweep: `signoff sim (make sweep) --out build/sweep/corners`, make sweep, 2026-12-26 05:16 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/iref`, make sweep, 2026-12-26 05:28 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_lp_ss_cold`, make sweep, 2026-12-26 03:05 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_lp_ss_hot`, make sweep, 2026-12-26 03:07 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_cold`, make sweep, 2026-12-26 03:10 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/mismatch_ss_hot`, make sweep, 2026-12-26 03:13 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/model_corners`, make sweep, 2026-12-26 05:40 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_fast`, make sweep, 2026-12-26 05:35 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/offset_tt_lp`, make sweep, 2026-12-26 05:31 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/spot_fast_ss_cold`, make sweep, 2026-12-26 03:18 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/spot_lp_ss_cold`, make sweep, 2026-12-26 03:21 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/tracking_split`, make sweep, 2026-12-26 03:29 UTC, no verdict (signoff sim); `signoff sim (make sweep) --out build/sweep/tracking_split_cut`, make sweep, 2026-12-26 04:57 UTC, no verdict (signoff sim), icm run.log; netlist: ota, bias (extracted).
 
 Output common mode at the sampling instant, without mismatch (target 0.9 V): its value, its error (worst polarity) and vcmc's departure from vcmref (the residual that the CMFB's refresh corrects):
 
 | corner | fast CM (V) | fast error (mV) | fast vcmc departure (mV) | lp CM (V) | lp error (mV) | lp vcmc departure (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.912 | 11.8 | 11.5 | 0.898 | 1.94 | 2.03 |
-| ss_cold | 0.898 | 2.32 | 2.3 | 0.888 | 12 | 11.8 |
-| ss_hot | 0.905 | 4.64 | 4.53 | 0.891 | 9.41 | 9.33 |
-| ff_cold | 0.916 | 16.2 | 15.7 | 0.903 | 3.05 | 2.89 |
+| tt | 0.904 | 4.24 | 4.06 | 0.904 | 3.7 | 3.43 |
+| ss_cold | 0.902 | 3.54 | 3.07 | 0.899 | 0.627 | 0.568 |
+| ss_hot | 0.898 | 1.61 | 1.52 | 0.904 | 4.46 | 4.21 |
+| ff_cold | 0.908 | 7.55 | 7.23 | 0.904 | 4.2 | 3.94 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), step_fast and step_lp run.log; netlist: core extracted, sampler schematic. Under mismatch, see the row mismatch_cm above.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), step_fast and step_lp run.log; netlist: core extracted, sampler schematic. Under mismatch, see the row mismatch_cm above.
 
 After lp changes: the samples to discard (mode_change_samples: those after the change that miss 0.05% settling or 60 mV of output CM), and the first sample's settling error and output CM error:
 
 | corner | samples to discard | to low power | to fast | first lp sample error (%) | its CM error (mV) | first fast sample error (%) | its CM error (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0.0012 | 44.6 | 0.00491 | 51 |
-| ss_cold | 0 | 0 | 0 | 0.021 | 46.6 | 0.00339 | 30.4 |
-| ss_hot | 0 | 0 | 0 | 0.0136 | 58.6 | 0.00129 | 51.2 |
-| ff_cold | 0 | 0 | 0 | 0.00203 | 36.6 | 0.00651 | 52 |
+| tt | 0 | 0 | 0 | 0.00479 | 48.7 | 0.0202 | 50.2 |
+| ss_cold | 0 | 0 | 0 | 0.00235 | 42.8 | 0.0306 | 47 |
+| ss_hot | 1 | 0 | 1 | 0.0044 | 57.3 | 0.0675 | 63.1 |
+| ff_cold | 0 | 0 | 0 | 0.00306 | 44.5 | 0.0156 | 50.5 |
 
-Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), mode_change run.log; netlist: core extracted, sampler schematic.
+Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), mode_change run.log; netlist: core extracted, sampler schematic.
+
+## The tracking transistors' worth
+
+A deliberate common-mode error of the second stage's PMOS loads (MLA, MLB): beside each load a current source of a share of that load's own current, both sides alike, in the switched stage (step bench timing, inputs at mid-scale), measured at the sampling instant once the output CM has settled, at tt. The injected current splits into the tracking pair's change (MTA + MTB), the drivers' change (MN2A + MN2B) and a remainder that neither carries (the loads' own output conductance, and the CMFB's and capacitors' share): the CMFB's residual. Currents are both sides together, changes against the first share-0 step. The passive CMFB's capacitors carry no DC current, so once settled an imbalance can only be carried by devices whose current moves with the output CM: the tracking pair takes most of it while vcmc can steer it, and what the pair's transconductance sets is the price, vcmc's departure and with it the output CM error per 1% of mismatch.
+
+Fast mode: loads 513.6 uA and tracking pair 289.7 uA at share 0 (both sides), an idle share of 56.4%; from -10 to +10% the output CM moves 1.25 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 4.1 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 6.12 | 5.98 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0047 |
+| -2 | 3.61 | 3.52 | -10.3 | -10 | -0.136 | -0.0888 | -0.0434 | -0.0454 | 97.8 | 0.0012 |
+| -5 | -0.282 | -0.294 | -25.7 | -25.1 | -0.252 | -0.33 | -0.308 | -0.0225 | 97.7 | 0.0029 |
+| -10 | -7.12 | -7 | -51.4 | -50.3 | -0.517 | -0.643 | -0.495 | -0.148 | 97.7 | 0.0021 |
+| 0 (return) | 6.14 | 6 | 0 | 0.0867 | -0.121 | 0.0344 | 0.148 | -0.114 | - | 0.004 |
+| +2 | 8.59 | 8.41 | 10.3 | 10.1 | 0.0145 | 0.16 | 0.185 | -0.0248 | 98.3 | 0.0026 |
+| +5 | 12.2 | 11.9 | 25.7 | 25.2 | 0.118 | 0.375 | 0.48 | -0.105 | 98.1 | 0.0029 |
+| +10 | 17.9 | 17.6 | 51.3 | 50.3 | 0.354 | 0.63 | 0.625 | 0.00509 | 98.1 | 0.001 |
+
+Low-power mode: loads 66.45 uA and tracking pair 38.21 uA at share 0 (both sides), an idle share of 57.5%; from -10 to +10% the output CM moves 0.814 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 0.815 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 6.21 | 6.07 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0 |
+| -2 | 4.57 | 4.46 | -1.33 | -1.31 | -0.0145 | -0.00682 | -0.0124 | 0.00557 | 98.4 | 0.0054 |
+| -5 | 2.01 | 1.95 | -3.32 | -3.26 | -0.055 | -0.00612 | 0.0908 | -0.0969 | 98.2 | 0.0021 |
+| -10 | -2.55 | -2.53 | -6.64 | -6.51 | -0.0944 | -0.0324 | 0.0824 | -0.115 | 98.1 | 0.001 |
+| 0 (return) | 6.21 | 6.07 | 0 | -0.00097 | -0.00534 | 0.00631 | 0.0273 | -0.021 | - | 0.0003 |
+| +2 | 7.8 | 7.63 | 1.33 | 1.3 | 0.0119 | 0.0151 | 0.0104 | 0.00468 | 98 | 0.0045 |
+| +5 | 10.1 | 9.89 | 3.32 | 3.25 | 0.0325 | 0.0396 | 0.00216 | 0.0374 | 97.8 | 0.0006 |
+| +10 | 13.7 | 13.5 | 6.63 | 6.51 | 0.0301 | 0.0878 | 0.188 | -0.101 | 98.2 | 0.0011 |
+
+Run: `signoff sim (make sweep) --out build/sweep/tracking_split`, make sweep, 2026-12-26 03:29 UTC, no verdict (signoff sim), spec/tracking_split/tt; netlist: drawn cells extracted (bias, cmfb, ota), sampler schematic.
+
+The comparison copy (its tracking pair's share cut to the first cut's), dashed in the plot:
+
+Fast mode: loads 513.2 uA and tracking pair 205.3 uA at share 0 (both sides), an idle share of 40%; from -10 to +10% the output CM moves 1.79 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 2.83 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 10.6 | 10.3 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0076 |
+| -2 | 6.97 | 6.82 | -10.3 | -9.91 | -0.223 | -0.137 | -0.141 | 0.00381 | 96.5 | 0.004 |
+| -5 | 1.36 | 1.31 | -25.7 | -24.7 | -0.434 | -0.51 | -0.525 | 0.015 | 96.3 | 0.0076 |
+| -10 | -8.74 | -8.59 | -51.4 | -49.5 | -0.925 | -0.988 | -0.987 | -0.00021 | 96.3 | 0.014 |
+| 0 (return) | 10.6 | 10.4 | 0 | 0.163 | -0.15 | -0.0121 | -0.0084 | -0.0037 | - | 0.017 |
+| +2 | 14.1 | 13.8 | 10.3 | 10 | 0.0953 | 0.162 | 0.156 | 0.00605 | 97.5 | 0.0056 |
+| +5 | 19.1 | 18.7 | 25.6 | 24.9 | 0.342 | 0.425 | 0.423 | 0.00223 | 97 | 0.0057 |
+| +10 | 27 | 26.5 | 51.2 | 49.7 | 0.712 | 0.838 | 0.836 | 0.00236 | 97 | 0.0062 |
+
+Low-power mode: loads 66.41 uA and tracking pair 27.59 uA at share 0 (both sides), an idle share of 41.6%; from -10 to +10% the output CM moves 1.13 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 0.58 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 10 | 9.81 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0 |
+| -2 | 7.75 | 7.58 | -1.33 | -1.27 | -0.0437 | -0.0163 | 0.0904 | -0.107 | 95.5 | 0.001 |
+| -5 | 4.15 | 4.05 | -3.32 | -3.21 | -0.0624 | -0.0524 | -0.0241 | -0.0283 | 96.5 | 0.0006 |
+| -10 | -2.45 | -2.43 | -6.64 | -6.42 | -0.163 | -0.0572 | 0.0454 | -0.103 | 96.7 | 0.0022 |
+| 0 (return) | 10 | 9.81 | 0 | 0.00172 | 0.00991 | -0.0116 | -0.0393 | 0.0277 | - | 0.0075 |
+| +2 | 12.2 | 12 | 1.33 | 1.29 | -0.00542 | 0.0432 | 0.13 | -0.0872 | 97.1 | 0.0017 |
+| +5 | 15.3 | 15 | 3.31 | 3.19 | -0.00906 | 0.127 | 0.244 | -0.117 | 96.4 | 0.001 |
+| +10 | 20.2 | 19.8 | 6.62 | 6.45 | 0.0696 | 0.0976 | 0.238 | -0.14 | 97.5 | 0.0092 |
+
+Run: `signoff sim (make sweep) --out build/sweep/tracking_split_cut`, make sweep, 2026-12-26 04:57 UTC, no verdict (signoff sim), spec/tracking_split/tt; netlist: drawn cells extracted (bias, cmfb, ota), sampler schematic.
+
+![a second-stage load mismatch: where its current goes](ds_tracking_split.png)
 
 ## The model
 
 The behavioural model (model/vensettle_model.py) steps the stage one sample at a time from the equations below. Its parameters come from block simulations of the cells at each corner (benches/model.py: the stage held in p2, the OTA alone, the sampler with an ideal amplifier, a full-scale charge step, the noise runs); nothing in it is tuned to the transistor step that it is compared with. The model bench then runs that transistor step, once a mode, at the same corner.
 
-Runs: tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS) (logs of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic).
+Runs: tt, ss_cold, ss_hot, ff_cold from whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN) (logs of 2026-12-26 05:59 UTC, 2026-12-26 06:00 UTC; netlist: core extracted, sampler schematic).
 
 ### Equations
 
@@ -378,12 +500,13 @@ As the model writes them (equations.md of the tt run, the same text at every cor
 | sampler | F_s(vin) = c0 + c1 vin + c2 vin^2 + c3 vin^3 (c1 = Cs/Cf with its parasitics) | the sampler alone with an ideal amplifier, ten input levels, the mode's timing |
 | static gain and nonlinearity | vd + g(vd) / beta = F_s(vin), g(vd) = integral of dv / A(v) | A(v): the OTA's incremental DC gain over its output swing |
 | gain error | 100 abs(G/2 - 1), G = (vd(+FS) - vd(-FS)) / 0.8 V | |
-| loop | T(s) = T0 / (1 + s/p1) x (1 - s/z) / (1 + s/z), omega_u = T0 p1 / beta | T0 (DC), p1 and z fitted to the held-p2 loop gain: its crossover and phase margin met |
+| loop | T(s) = T0 / (1 + s/p1) x (1 - s/zr) / (1 + s/p2), omega_u = T0 p1 / beta | T0 (DC); p1, zr and p2 fitted to the held-p2 loop gain from 0.2 to 5 times its crossover (least squares on log T) |
 | first stage (slewing) | w' = omega_u (S(e) - g(w)), S(e) = e_sl tanh(e / e_sl), e_sl = SR_int / omega_u | SR_int = 2 x the faster side's measured rate; beside it the current limits: the tail's Itail / (2 Cc) a side, and the second stage's load current I2 against its driver |
-| output stage | vd = 2 q - w, q' = z (w - q); vd' is r/2 a side, each side clipped at its own slew rate | SR rise/fall for outp and outn |
-| CM loop | vc = xc - y, xc' = (p' + n')/2, y' = pc1 (Tc0 vc - y) | Tc0 and pc1 (DC gain and crossover of the held-p2 CM loop gain met); vc(0) = cm0 |
-| CM to DM | vo = vd + k_cd (vd / 0.8 V) vc, inside the DM loop (e = beta (F_s(vin) - vo)) | k_cd: DM per CM output at +-FS, CM current injected, held p2, times 1 + T_dm at 1 MHz |
-| CM dip | xc' = (p' + n')/2 - kappa vd'^2 | kappa: the CM dip of a held-p2 full-scale charge step met |
+| output stage | vd follows (1 + a) q - a w, q' = p2 (w - q), a = p2 / zr; vd' is r/2 a side, each side clipped at its own slew rate | SR rise/fall for outp and outn |
+| CM loop | vc' = (p' + n')/2 - kappa vd'^2 - pc1 (1 + Tc0) vc | Tc0: DC gain of the held-p2 CM loop gain; pc1 with kappa: the CM of a held-p2 full-scale charge step met (least squares); vc(0) = cm0 |
+| CM to DM, small signal | vo = vd + k_cd (vd / 0.8 V) vc, inside the DM loop (e = beta (F_s(vin) - vo)) | k_cd: DM per CM output at +-FS, CM current injected, held p2, times 1 + T_dm at 1 MHz |
+| slewing aftermath | vo_SAR = vo + x (c1 ya + c2 yb + c3 yc) + x^2 (c4 ya + c5 yb + c6 yc), x = vd / 0.8 V, past the DM loop; ya' = u - r_a ya, (yb + j yc)' = u - (sigma - j omega)(yb + j yc), u = (vd' / SR)^2 / t_s (t_s the sampling instant) | r_a, sigma, omega and c1 to c6: the DM errors of the held-p2 +FS and -FS charge steps met (least squares, relative, from the time each stays below 1% of FS to 1.3 sampling instants) |
+| CM dip | the term - kappa vd'^2 of the CM loop's equation | kappa: with pc1, the CM of the held-p2 full-scale charge step met |
 | CMFB error | vout_cm - vcm = vcmc - vcmref = dI2 r_cm; per 1% mirror mismatch 0.01 I2 r_cm | r_cm (CM current into the outputs, loop closed), I2 |
 | noise | vn^2 = 2 k T (Cs + Cf + Cin) / Cf^2 + vn_amp^2; a sample's noise a seeded draw | vn_amp: .noise held in p2, integrated |
 
@@ -396,40 +519,53 @@ Fast mode (lp = 0, 4 MS/s):
 | `t_sample_ns` | ns | sampling instant after p2's 50% point | 110 | 110 | 110 | 110 |
 | `cs_pf` | pF | Cs a side with its parasitics (held p1, 1 MHz) | 2.396 | 2.701 | 2.701 | 2.109 |
 | `cf_pf` | pF | Cf a side (held p1) | 1.212 | 1.355 | 1.358 | 1.081 |
-| `cin_pf` | pF | Cin: the rest of the summing node (OTA input, switches, wiring) | 0.2908 | 0.2632 | 0.3127 | 0.2678 |
-| `gain_ideal` | V/V | G_id = Cs/Cf, the capacitors' charge gain alone | 1.976 | 1.994 | 1.989 | 1.951 |
+| `cin_pf` | pF | Cin: the rest of the summing node (OTA input, switches, wiring) | 0.2888 | 0.2633 | 0.3116 | 0.2656 |
+| `gain_ideal` | V/V | G_id = Cs/Cf, the capacitors' charge gain alone | 1.976 | 1.994 | 1.989 | 1.95 |
 | `sampler_gain` | V/V | c1 of F_s: the sampler's charge transfer with an ideal amplifier | 2 | 2 | 2 | 2 |
-| `sampler_offset_mv` | mV | c0 of F_s: the sampler's offset (charge injection) | -1.242e-13 | -1.158e-13 | -0.0008308 | -8.75e-06 |
-| `beta` | V/V | feedback factor in p2 (held p2, 1 MHz) | 0.3071 | 0.3119 | 0.3086 | 0.3048 |
-| `loop_t0_db` | dB | T0, the differential loop's DC gain (held p2) | 77.7 | 78.27 | 69.84 | 78.2 |
-| `p1_khz` | kHz | p1, the differential loop's dominant pole | 2.006 | 2.013 | 3.997 | 2.376 |
-| `z_mhz` | MHz | z, the loop's excess-phase pair (1 - s/z)/(1 + s/z) | 88.42 | 122.6 | 74.17 | 106.1 |
-| `gbw_mhz` | MHz | omega_u = T0 p1 / beta, the OTA's unity-gain frequency | 50.1 | 52.85 | 40.21 | 63.39 |
-| `a0_db` | dB | A(0), the OTA's incremental DC gain at zero output | 87.68 | 88.37 | 79.9 | 88.11 |
-| `a_fs_db` | dB | A at +-0.8 V output, the lower of the two | 87.04 | 87.52 | 78.24 | 87.78 |
-| `sr_rise_p_v_us` | V/us | slew rate, outp rising | 28.78 | 22.68 | 24.28 | 32.36 |
-| `sr_fall_p_v_us` | V/us | slew rate, outp falling | 30.2 | 27.67 | 25.61 | 36.47 |
-| `sr_rise_n_v_us` | V/us | slew rate, outn rising | 28.86 | 22.76 | 24.34 | 32.47 |
-| `sr_fall_n_v_us` | V/us | slew rate, outn falling | 30.12 | 27.6 | 25.55 | 36.38 |
-| `itail_ua` | uA | the input pair's tail current (printed beside; not used by the model) | 237.5 | 220.4 | 244.3 | 233.4 |
-| `i2_ua` | uA | I2, the second stage's load current a side | 241.4 | 219.2 | 240.2 | 246.7 |
+| `sampler_offset_mv` | mV | c0 of F_s: the sampler's offset (charge injection) | -9.586e-14 | 1.938e-05 | -0.0008308 | 1.313e-05 |
+| `beta` | V/V | feedback factor in p2 (held p2, 1 MHz) | 0.3072 | 0.3121 | 0.3087 | 0.305 |
+| `loop_t0_db` | dB | T0, the differential loop's DC gain (held p2) | 75.95 | 75.86 | 68.31 | 76.27 |
+| `p1_khz` | kHz | p1, the differential loop's dominant pole | 2.35 | 2.516 | 4.554 | 2.849 |
+| `zr_mhz` | MHz | zr, the loop's right-half-plane zero (1 - s/zr) | 65.79 | 69.43 | 52.34 | 80.27 |
+| `p2_mhz` | MHz | p2, the loop's second pole 1/(1 + s/p2) | 78.88 | 133.6 | 71.92 | 88.62 |
+| `gbw_mhz` | MHz | omega_u = T0 p1 / beta, the OTA's unity-gain frequency | 47.98 | 50.05 | 38.41 | 60.81 |
+| `a0_db` | dB | A(0), the OTA's incremental DC gain at zero output | 85.99 | 85.92 | 78.41 | 86.26 |
+| `a_fs_db` | dB | A at +-0.8 V output, the lower of the two | 85.66 | 85.38 | 76.89 | 86.41 |
+| `sr_rise_p_v_us` | V/us | slew rate, outp rising | 30.13 | 23.83 | 24.97 | 33.78 |
+| `sr_fall_p_v_us` | V/us | slew rate, outp falling | 29.35 | 27.67 | 24.78 | 35.64 |
+| `sr_rise_n_v_us` | V/us | slew rate, outn rising | 30.29 | 24.07 | 25.16 | 33.96 |
+| `sr_fall_n_v_us` | V/us | slew rate, outn falling | 29.24 | 27.52 | 24.71 | 35.49 |
+| `itail_ua` | uA | the input pair's tail current (printed beside; not used by the model) | 228.8 | 212 | 235.3 | 224.9 |
+| `i2_ua` | uA | I2, the second stage's load current a side | 256.7 | 232.8 | 255.4 | 262.4 |
 | `cc_area_pf` | pF | Cc a side, the ota's Miller MIM capacitors on outp/outn (area term only), from its netlist | 3.601 | 3.601 | 3.601 | 3.601 |
-| `sr_tail_limit_v_us` | V/us | Itail / (2 Cc), the tail's slew limit, beside the measured rates | 32.98 | 30.6 | 33.93 | 32.41 |
-| `cm_loop_t0_db` | dB | Tc0, the CM loop's DC gain (held p2) | 27.07 | 25.64 | 25.91 | 27.78 |
-| `pc1_mhz` | MHz | pc1, the CM loop's pole | 0.3715 | 0.3373 | 0.3081 | 0.4824 |
-| `k_cd` | V/V | k_cd, DM output per CM output error at +FS, inside the DM loop | -0.05811 | -0.05706 | -0.05719 | -0.06742 |
-| `kappa_cm_ns_per_v` | ns/V | kappa, output CM rate per squared DM rate (the CM dip) | 2.075 | 2.172 | 2.297 | 2.123 |
-| `cm_dip_mv` | mV | CM dip of the held-p2 full-scale charge step, transistors | -36.9 | -41.34 | -34.48 | -44.79 |
-| `cm_dip_model_mv` | mV | the same dip, model (kappa fitted to meet it) | -36.9 | -41.34 | -34.46 | -44.8 |
-| `cm0_mv` | mV | cm0, output CM at p2's start less its value held in p2 | 0.02149 | 0.01167 | -0.1352 | 0.02781 |
-| `cm_dep_mv` | mV | vcmc - vcmref held in p2: the model's output CM error | 13.44 | 0.3953 | 7.903 | 17.5 |
-| `r_cm_kohm` | kohm | r_cm, output CM per CM current into the outputs, CM loop closed | 0.6824 | 0.7478 | 0.8579 | 0.5496 |
-| `vn_sampled_uv` | uV rms | sampled kT/C referred to the output | 148.3 | 123.1 | 161.5 | 138 |
-| `vn_amp_uv` | uV rms | the amplification phase's noise (.noise held p2, integrated) | 211.4 | 173.9 | 241.9 | 192.4 |
-| `fc_dm_mhz` | MHz | crossover of the held-p2 differential loop gain | 15.38 | 16.49 | 12.41 | 19.32 |
-| `pm_dm_deg` | deg | its phase margin | 70.27 | 74.69 | 71.02 | 69.37 |
-| `fc_cm_mhz` | MHz | crossover of the held-p2 CM loop gain | 9.52 | 7.281 | 6.888 | 13.17 |
-| `pm_cm_deg` | deg | its phase margin | 104.6 | 100.5 | 103.8 | 104.7 |
+| `sr_tail_limit_v_us` | V/us | Itail / (2 Cc), the tail's slew limit, beside the measured rates | 31.77 | 29.44 | 32.67 | 31.23 |
+| `cm_loop_t0_db` | dB | Tc0, the CM loop's DC gain (held p2) | 29.73 | 29.41 | 28.72 | 30.29 |
+| `pc1_mhz` | MHz | pc1, the CM loop's pole (fitted with kappa to the held-p2 step's CM) | 0.6457 | 0.3813 | 0.3762 | 0.769 |
+| `tau_cm_ns` | ns | 1 / (pc1 (1 + Tc0)), the model's CM recovery time constant | 7.789 | 13.67 | 14.95 | 6.141 |
+| `tau_cm_recovery_ns` | ns | the held-p2 step's CM recovery, one pole from 60% to 3% of the dip (the fit's start) | 7.589 | 9.1 | 11.23 | 5.441 |
+| `k_cd` | V/V | k_cd, DM output per CM output error at +FS, inside the DM loop (small signal) | -0.0926 | -0.1032 | -0.09008 | -0.105 |
+| `kappa_cm_ns_per_v` | ns/V | kappa, output CM rate per squared DM rate (the CM dip; fitted with pc1) | 3.684 | 3.178 | 3.746 | 3.636 |
+| `lsa_tau_a_ns` | ns | 1 / r_a, the slewing aftermath's real mode (fitted to the held-p2 +FS and -FS steps' DM error) | 36.44 | 119.3 | 41.35 | 42.01 |
+| `lsa_tau_b_ns` | ns | 1 / sigma, the aftermath's ringing pair's decay | 13.1 | 12.3 | 19.79 | 12.67 |
+| `lsa_period_ns` | ns | 2 pi / omega, the ringing pair's period | 76.55 | 78.98 | 111.9 | 55.92 |
+| `lsa_c1_mv` | mV | c1, the aftermath's odd weight of the real mode (see the equations) | -0.07224 | -0.04992 | -1.481 | 0.4274 |
+| `lsa_c2_mv` | mV | c2, odd weight of the pair's real part | 324.8 | 270.1 | 87.24 | 294.3 |
+| `lsa_c3_mv` | mV | c3, odd weight of the pair's imaginary part | 83.44 | 159.3 | -12.68 | 141.4 |
+| `lsa_c4_mv` | mV | c4, even weight of the real mode | -1.112 | -0.1225 | -0.8981 | -0.1353 |
+| `lsa_c5_mv` | mV | c5, even weight of the pair's real part | -24.07 | -37.34 | -7.14 | -14.51 |
+| `lsa_c6_mv` | mV | c6, even weight of the pair's imaginary part | 16.83 | 11.59 | 1.207 | 11.31 |
+| `lsa_misfit` | 1 | the aftermath fit's rms misfit, relative to the held steps' error envelope | 0.2367 | 0.1508 | 0.06925 | 0.2446 |
+| `cm_dip_mv` | mV | CM dip of the held-p2 full-scale charge step, transistors | -48.95 | -51.41 | -46.37 | -57.49 |
+| `cm_dip_model_mv` | mV | the same dip, model (kappa and pc1 fitted to the whole CM error, not its minimum) | -45.1 | -51.7 | -47.91 | -52.48 |
+| `cm0_mv` | mV | cm0, output CM at p2's start less its value held in p2 | 0.02185 | 0.01116 | -0.1513 | 0.02824 |
+| `cm_dep_mv` | mV | vcmc - vcmref held in p2: the model's output CM error | 6.107 | 4.735 | 1.743 | 9.525 |
+| `r_cm_kohm` | kohm | r_cm, output CM per CM current into the outputs, CM loop closed | 0.4781 | 0.4648 | 0.5925 | 0.3906 |
+| `vn_sampled_uv` | uV rms | sampled kT/C referred to the output | 148.2 | 123.1 | 161.4 | 137.9 |
+| `vn_amp_uv` | uV rms | the amplification phase's noise (.noise held p2, integrated) | 220.9 | 187 | 249.8 | 201.7 |
+| `fc_dm_mhz` | MHz | crossover of the held-p2 differential loop gain | 14.84 | 15.87 | 11.97 | 18.63 |
+| `pm_dm_deg` | deg | its phase margin | 66.49 | 69.83 | 67.26 | 65.37 |
+| `fc_cm_mhz` | MHz | crossover of the held-p2 CM loop gain | 12.4 | 11.79 | 9.248 | 16.27 |
+| `pm_cm_deg` | deg | its phase margin | 95.27 | 91.86 | 96.06 | 93.44 |
 
 Low-power mode (lp = 1, 500 kS/s):
 
@@ -438,40 +574,53 @@ Low-power mode (lp = 1, 500 kS/s):
 | `t_sample_ns` | ns | sampling instant after p2's 50% point | 900 | 900 | 900 | 900 |
 | `cs_pf` | pF | Cs a side with its parasitics (held p1, 1 MHz) | 2.396 | 2.699 | 2.7 | 2.109 |
 | `cf_pf` | pF | Cf a side (held p1) | 1.212 | 1.354 | 1.358 | 1.081 |
-| `cin_pf` | pF | Cin: the rest of the summing node (OTA input, switches, wiring) | 0.2169 | 0.2108 | 0.243 | 0.1929 |
+| `cin_pf` | pF | Cin: the rest of the summing node (OTA input, switches, wiring) | 0.2163 | 0.2101 | 0.2421 | 0.1923 |
 | `gain_ideal` | V/V | G_id = Cs/Cf, the capacitors' charge gain alone | 1.976 | 1.993 | 1.989 | 1.95 |
 | `sampler_gain` | V/V | c1 of F_s: the sampler's charge transfer with an ideal amplifier | 2 | 2 | 2 | 2 |
-| `sampler_offset_mv` | mV | c0 of F_s: the sampler's offset (charge injection) | -8.07e-14 | -1.189e-13 | -1.116e-13 | -8.75e-06 |
-| `beta` | V/V | feedback factor in p2 (held p2, 1 MHz) | 0.3131 | 0.3165 | 0.3139 | 0.3117 |
-| `loop_t0_db` | dB | T0, the differential loop's DC gain (held p2) | 78.94 | 78.64 | 77.08 | 77.91 |
-| `p1_khz` | kHz | p1, the differential loop's dominant pole | 0.3524 | 0.3481 | 0.3566 | 0.481 |
-| `z_mhz` | MHz | z, the loop's excess-phase pair (1 - s/z)/(1 + s/z) | 18.8 | 21.77 | 14.49 | 23.07 |
-| `gbw_mhz` | MHz | omega_u = T0 p1 / beta, the OTA's unity-gain frequency | 9.957 | 9.405 | 8.114 | 12.14 |
-| `a0_db` | dB | A(0), the OTA's incremental DC gain at zero output | 89.04 | 88.8 | 87.22 | 87.97 |
-| `a_fs_db` | dB | A at +-0.8 V output, the lower of the two | 89.15 | 88.84 | 86.86 | 88.43 |
-| `sr_rise_p_v_us` | V/us | slew rate, outp rising | 3.692 | 2.928 | 3.298 | 4.099 |
-| `sr_fall_p_v_us` | V/us | slew rate, outp falling | 4.919 | 4.058 | 4.432 | 5.465 |
-| `sr_rise_n_v_us` | V/us | slew rate, outn rising | 3.711 | 2.941 | 3.312 | 4.122 |
-| `sr_fall_n_v_us` | V/us | slew rate, outn falling | 4.901 | 4.048 | 4.419 | 5.443 |
-| `itail_ua` | uA | the input pair's tail current (printed beside; not used by the model) | 31.41 | 28.67 | 32.59 | 30.51 |
-| `i2_ua` | uA | I2, the second stage's load current a side | 31.23 | 28.07 | 31.2 | 31.9 |
+| `sampler_offset_mv` | mV | c0 of F_s: the sampler's offset (charge injection) | -1.472e-13 | 1.938e-05 | -1.213e-13 | -8.75e-06 |
+| `beta` | V/V | feedback factor in p2 (held p2, 1 MHz) | 0.3132 | 0.3165 | 0.314 | 0.3117 |
+| `loop_t0_db` | dB | T0, the differential loop's DC gain (held p2) | 75.89 | 75.21 | 74.08 | 74.75 |
+| `p1_khz` | kHz | p1, the differential loop's dominant pole | 0.4739 | 0.4882 | 0.4751 | 0.6549 |
+| `zr_mhz` | MHz | zr, the loop's right-half-plane zero (1 - s/zr) | 12.34 | 13.62 | 9.276 | 15.24 |
+| `p2_mhz` | MHz | p2, the loop's second pole 1/(1 + s/p2) | 14.95 | 17.79 | 11.79 | 17.66 |
+| `gbw_mhz` | MHz | omega_u = T0 p1 / beta, the OTA's unity-gain frequency | 9.43 | 8.886 | 7.657 | 11.48 |
+| `a0_db` | dB | A(0), the OTA's incremental DC gain at zero output | 85.95 | 85.29 | 84.15 | 84.79 |
+| `a_fs_db` | dB | A at +-0.8 V output, the lower of the two | 86.87 | 86.19 | 84.4 | 86.3 |
+| `sr_rise_p_v_us` | V/us | slew rate, outp rising | 4.039 | 3.109 | 3.66 | 4.391 |
+| `sr_fall_p_v_us` | V/us | slew rate, outp falling | 4.825 | 4.007 | 4.327 | 5.309 |
+| `sr_rise_n_v_us` | V/us | slew rate, outn rising | 4.059 | 3.107 | 3.676 | 4.418 |
+| `sr_fall_n_v_us` | V/us | slew rate, outn falling | 4.798 | 3.984 | 4.304 | 5.277 |
+| `itail_ua` | uA | the input pair's tail current (printed beside; not used by the model) | 30.21 | 27.56 | 31.33 | 29.35 |
+| `i2_ua` | uA | I2, the second stage's load current a side | 33.16 | 29.78 | 33.1 | 33.89 |
 | `cc_area_pf` | pF | Cc a side, the ota's Miller MIM capacitors on outp/outn (area term only), from its netlist | 3.601 | 3.601 | 3.601 | 3.601 |
-| `sr_tail_limit_v_us` | V/us | Itail / (2 Cc), the tail's slew limit, beside the measured rates | 4.362 | 3.981 | 4.526 | 4.237 |
-| `cm_loop_t0_db` | dB | Tc0, the CM loop's DC gain (held p2) | 26.5 | 23.99 | 25.29 | 27.21 |
-| `pc1_mhz` | MHz | pc1, the CM loop's pole | 0.06378 | 0.05726 | 0.05599 | 0.08075 |
-| `k_cd` | V/V | k_cd, DM output per CM output error at +FS, inside the DM loop | -0.07615 | -0.06402 | -0.05688 | -0.09917 |
-| `kappa_cm_ns_per_v` | ns/V | kappa, output CM rate per squared DM rate (the CM dip) | 12.49 | 9.046 | 16.41 | 9.94 |
-| `cm_dip_mv` | mV | CM dip of the held-p2 full-scale charge step, transistors | -54.64 | -54.35 | -59.04 | -52.33 |
-| `cm_dip_model_mv` | mV | the same dip, model (kappa fitted to meet it) | -54.55 | -54.34 | -59.04 | -52.3 |
-| `cm0_mv` | mV | cm0, output CM at p2's start less its value held in p2 | 0.03061 | 0.01932 | -0.1364 | 0.03571 |
-| `cm_dep_mv` | mV | vcmc - vcmref held in p2: the model's output CM error | 0.1482 | -8.393 | -6.35 | 5.234 |
-| `r_cm_kohm` | kohm | r_cm, output CM per CM current into the outputs, CM loop closed | 3.703 | 4.483 | 4.906 | 2.874 |
-| `vn_sampled_uv` | uV rms | sampled kT/C referred to the output | 146.8 | 122.4 | 160.2 | 136.5 |
-| `vn_amp_uv` | uV rms | the amplification phase's noise (.noise held p2, integrated) | 193.1 | 154 | 222.3 | 173.7 |
-| `fc_dm_mhz` | MHz | crossover of the held-p2 differential loop gain | 3.118 | 2.976 | 2.547 | 3.784 |
-| `pm_dm_deg` | deg | its phase margin | 71.17 | 74.44 | 70.07 | 71.38 |
-| `fc_cm_mhz` | MHz | crossover of the held-p2 CM loop gain | 1.748 | 1.083 | 1.278 | 2.435 |
-| `pm_cm_deg` | deg | its phase margin | 107 | 104.7 | 106.2 | 107.7 |
+| `sr_tail_limit_v_us` | V/us | Itail / (2 Cc), the tail's slew limit, beside the measured rates | 4.195 | 3.828 | 4.351 | 4.075 |
+| `cm_loop_t0_db` | dB | Tc0, the CM loop's DC gain (held p2) | 30.21 | 29.4 | 29.41 | 30.57 |
+| `pc1_mhz` | MHz | pc1, the CM loop's pole (fitted with kappa to the held-p2 step's CM) | 0.1204 | 0.09464 | 0.09258 | 0.1493 |
+| `tau_cm_ns` | ns | 1 / (pc1 (1 + Tc0)), the model's CM recovery time constant | 39.6 | 55.14 | 56.25 | 30.68 |
+| `tau_cm_recovery_ns` | ns | the held-p2 step's CM recovery, one pole from 60% to 3% of the dip (the fit's start) | 47.04 | 62.88 | 67.29 | 34.52 |
+| `k_cd` | V/V | k_cd, DM output per CM output error at +FS, inside the DM loop (small signal) | -0.1576 | -0.1637 | -0.1323 | -0.1881 |
+| `kappa_cm_ns_per_v` | ns/V | kappa, output CM rate per squared DM rate (the CM dip; fitted with pc1) | 31.49 | 30.12 | 36.99 | 26.21 |
+| `lsa_tau_a_ns` | ns | 1 / r_a, the slewing aftermath's real mode (fitted to the held-p2 +FS and -FS steps' DM error) | 27.51 | 115.4 | 12.38 | 37.04 |
+| `lsa_tau_b_ns` | ns | 1 / sigma, the aftermath's ringing pair's decay | 51.05 | 65.69 | 87.89 | 50.19 |
+| `lsa_period_ns` | ns | 2 pi / omega, the ringing pair's period | 370.7 | 916 | 935.4 | 249.8 |
+| `lsa_c1_mv` | mV | c1, the aftermath's odd weight of the real mode (see the equations) | -10,571 | 6.408 | -69,529 | -1,267 |
+| `lsa_c2_mv` | mV | c2, odd weight of the pair's real part | 461.6 | 367.5 | 58.5 | 30.13 |
+| `lsa_c3_mv` | mV | c3, odd weight of the pair's imaginary part | 1,339 | -481.8 | -288 | 682.6 |
+| `lsa_c4_mv` | mV | c4, even weight of the real mode | -28.25 | 0.1482 | 8,699 | 3.81 |
+| `lsa_c5_mv` | mV | c5, even weight of the pair's real part | 59.76 | 40.41 | 7.827 | 9.779 |
+| `lsa_c6_mv` | mV | c6, even weight of the pair's imaginary part | 98.34 | -10.7 | -11.35 | 28.52 |
+| `lsa_misfit` | 1 | the aftermath fit's rms misfit, relative to the held steps' error envelope | 0.09819 | 0.05607 | 0.1085 | 0.07305 |
+| `cm_dip_mv` | mV | CM dip of the held-p2 full-scale charge step, transistors | -55.17 | -53.25 | -59.36 | -50.96 |
+| `cm_dip_model_mv` | mV | the same dip, model (kappa and pc1 fitted to the whole CM error, not its minimum) | -65.5 | -70.61 | -75.12 | -59.17 |
+| `cm0_mv` | mV | cm0, output CM at p2's start less its value held in p2 | 0.03059 | 0.01869 | -0.1464 | 0.03588 |
+| `cm_dep_mv` | mV | vcmc - vcmref held in p2: the model's output CM error | 6.121 | 2.439 | 7.285 | 6.813 |
+| `r_cm_kohm` | kohm | r_cm, output CM per CM current into the outputs, CM loop closed | 2.345 | 2.383 | 2.98 | 1.887 |
+| `vn_sampled_uv` | uV rms | sampled kT/C referred to the output | 146.9 | 122.3 | 160.2 | 136.5 |
+| `vn_amp_uv` | uV rms | the amplification phase's noise (.noise held p2, integrated) | 213.1 | 170.8 | 247.8 | 192.7 |
+| `fc_dm_mhz` | MHz | crossover of the held-p2 differential loop gain | 2.98 | 2.838 | 2.434 | 3.603 |
+| `pm_dm_deg` | deg | its phase margin | 65.3 | 68.66 | 63.54 | 65.45 |
+| `fc_cm_mhz` | MHz | crossover of the held-p2 CM loop gain | 2.902 | 2.501 | 2.22 | 3.647 |
+| `pm_cm_deg` | deg | its phase margin | 104.4 | 104.1 | 106.7 | 103.7 |
 
 Run: params.json of each corner's model run (tt, ss_cold, ss_hot, ff_cold from build/signoff/vensettle; named above).
 
@@ -481,23 +630,40 @@ The settling error at the sampling instant (110 ns fast, 0.9 us low power), sign
 
 | corner | agree_pct_fs (% FS) | fast (% FS) | low power (% FS) |
 |---|---|---|---|
-| tt | 0.00142 | 0.00142 | 0.000306 |
-| ss_cold | 0.00312 | 0.00312 | 0.0025 |
-| ss_hot | 0.0048 | 0.0048 | 0.00176 |
-| ff_cold | 0.000367 | 0.000367 | 5.88e-05 |
+| tt | 0.000214 | 0.000214 | 1.71e-05 |
+| ss_cold | 0.000779 | 0.000779 | 1.24e-05 |
+| ss_hot | 0.00158 | 0.00158 | 1.24e-05 |
+| ff_cold | 0.000177 | 0.000177 | 5.88e-06 |
 
 | corner | mode | +FS, transistors (% FS) | +FS, model (% FS) | -FS, transistors (% FS) | -FS, model (% FS) | transistors / model, +FS |
 |---|---|---|---|---|---|---|
-| tt | fast | -0.00224 | -0.000819 | 0.00214 | 0.000819 | 2.73 |
-| tt | low power | -0.000438 | -0.000139 | 0.000444 | 0.000138 | 3.15 |
-| ss_cold | fast | -0.00494 | -0.00182 | 0.00484 | 0.00182 | 2.72 |
-| ss_cold | low power | -0.00326 | -0.000757 | 0.00321 | 0.000752 | 4.30 |
-| ss_hot | fast | -0.00783 | -0.00302 | 0.00763 | 0.00302 | 2.59 |
-| ss_hot | low power | -0.00237 | -0.000607 | 0.00232 | 0.000605 | 3.90 |
-| ff_cold | fast | -0.0005 | -0.000133 | 0.000456 | 0.000133 | 3.77 |
-| ff_cold | low power | -6.88e-05 | -9.91e-06 | 5e-05 | 9.84e-06 | 6.94 |
+| tt | fast | -0.00112 | -0.00091 | -0.00187 | -0.00166 | 1.23 |
+| tt | low power | 1.25e-05 | 1.93e-06 | -1.87e-05 | -1.65e-06 | 6.47 |
+| ss_cold | fast | -0.00184 | -0.00116 | -0.00204 | -0.00127 | 1.58 |
+| ss_cold | low power | 0.00015 | 0.000148 | -0.00015 | -0.000138 | 1.02 |
+| ss_hot | fast | 0.00212 | 0.00251 | -0.0101 | -0.00853 | 0.85 |
+| ss_hot | low power | 0.000412 | 0.000425 | -0.000369 | -0.000381 | 0.97 |
+| ff_cold | fast | -0.000231 | -0.000117 | -0.00065 | -0.000473 | 1.98 |
+| ff_cold | low power | 6.25e-06 | 4.02e-07 | -6.25e-06 | -3.74e-07 | 15.53 |
 
 Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from build/signoff/vensettle; named above): agree_pct_fs, MODE_agree_pct_fs, tran_err_pos_pct_fs, model_err_pos_pct_fs and the -FS pair (lp_ in front in low power).
+
+### Settling times and the tail
+
+The times at which the settling error falls below 0.1, 0.05 and 0.02% of FS for good (it stays below up to the sampling instant), ns from p2's 50% point, transistors against model, the +FS step (the -FS step's are in the runs' logs); the worst relative difference of the six (both polarities), the rows model_t_fast and model_t_lp; the model's settling error at the sampling instant over the transistors', each polarity, and the bench's numerical floor (the change of the transistors' error when the step deck's reltol is halved), which the rows model_ratio_fast and model_ratio_lp use (model_t_fast <= 5 %, model_t_lp <= 5 %, model_ratio_fast >= 0.8 and <= 1.25 ratio, model_ratio_lp >= 0.8 and <= 1.25 ratio):
+
+| corner | mode | t(0.1% FS), transistors / model (ns) | t(0.05% FS), transistors / model (ns) | t(0.02% FS), transistors / model (ns) | worst time difference (%) | error ratio +FS | error ratio -FS | floor (% FS) | model_ratio figure |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | fast | 63.09 / 62.91 | 68.36 / 67.47 | 72.68 / 71.44 | 1.79 | 0.814 | 0.886 | 2.6e-06 | 0.814 |
+| tt | low power | 351.6 / 352.6 | 377.4 / 377 | 401.6 / 400.7 | 0.359 | 0.193 | 0.0727 | 1.4e-05 | 1.03 |
+| ss_cold | fast | 64.41 / 64.28 | 70.71 / 70.13 | 76.66 / 75.87 | 1.03 | 0.635 | 0.619 | 5.8e-06 | 0.619 |
+| ss_cold | low power | 402.2 / 396.7 | 446.3 / 439.3 | 492.4 / 487.7 | 1.57 | 0.959 | 0.932 | 6.7e-06 | 0.932 |
+| ss_hot | fast | 76.3 / 75.66 | 85.71 / 84.47 | 93.93 / 92.76 | 1.45 | 1.18 | 0.844 | 6e-06 | 0.844 |
+| ss_hot | low power | 437.3 / 429.6 | 480.8 / 470.9 | 523.1 / 515.1 | 2.07 | 1.04 | 1.03 | 1.6e-06 | 1.04 |
+| ff_cold | fast | 53.2 / 51.82 | 55.79 / 54.08 | 76.27 / 76.95 | 3.06 | 0.502 | 0.728 | 2.9e-06 | 0.502 |
+| ff_cold | low power | 291.6 / 291.1 | 306.4 / 305.5 | 319.2 / 318.3 | 0.304 | 0.051 | 0.0431 | 3.8e-05 | 1 |
+
+Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from build/signoff/vensettle; named above): tLEV_POL_tran_ns, tLEV_POL_model_ns, t_diff_worst_pct, err_ratio_POL, floor_pct_fs, ratio_row (lp_ in front in low power).
 
 ### Gain error, CM error and the CMFB error against mirror mismatch
 
@@ -505,14 +671,14 @@ The model's static terms beside the transistor step's: the gain error 100 |G/2 -
 
 | corner | mode | gain error, model (%) | gain error, transistors (%) | CM error, model (mV) | CM error, transistors (mV) | CM error per 1% mirror mismatch (mV) | nominal CM error as mismatch (%) | HD3, model (dBc) | noise, model (uV rms) | of it kT/C (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 0.0134 | 0.0135 | 13.4 | 11.8 | 1.65 | 8.16 | -120 | 258 | 148 |
-| tt | low power | 0.0109 | 0.0115 | 0.148 | 1.94 | 1.16 | 0.128 | -143 | 243 | 147 |
-| ss_cold | fast | 0.0123 | 0.0246 | 0.395 | 2.32 | 1.64 | 0.241 | -120 | 213 | 123 |
-| ss_cold | low power | 0.0112 | 0.0117 | 8.39 | 12 | 1.26 | -6.67 | -155 | 197 | 122 |
-| ss_hot | fast | 0.0346 | 0.034 | 7.9 | 4.64 | 2.06 | 3.83 | -106 | 291 | 161 |
-| ss_hot | low power | 0.0139 | 0.0145 | 6.35 | 9.41 | 1.53 | -4.15 | -128 | 274 | 160 |
-| ff_cold | fast | 0.0122 | 0.0131 | 17.5 | 16.2 | 1.36 | 12.9 | -130 | 237 | 138 |
-| ff_cold | low power | 0.0117 | 0.0126 | 5.23 | 3.05 | 0.917 | 5.71 | -124 | 221 | 136 |
+| tt | fast | 0.0161 | 0.0168 | 6.11 | 4.24 | 1.23 | 4.98 | -124 | 266 | 148 |
+| tt | low power | 0.0151 | 0.0159 | 6.12 | 3.71 | 0.778 | 7.87 | -118 | 259 | 147 |
+| ss_cold | fast | 0.0162 | 0.0196 | 4.73 | 3.54 | 1.08 | 4.38 | -122 | 224 | 123 |
+| ss_cold | low power | 0.0163 | 0.0169 | 2.44 | 0.626 | 0.71 | 3.44 | -117 | 210 | 122 |
+| ss_hot | fast | 0.0408 | 0.0422 | 1.74 | 1.61 | 1.51 | 1.15 | -106 | 297 | 161 |
+| ss_hot | low power | 0.0193 | 0.0201 | 7.28 | 4.46 | 0.986 | 7.39 | -125 | 295 | 160 |
+| ff_cold | fast | 0.015 | 0.0162 | 9.52 | 7.55 | 1.02 | 9.29 | -130 | 244 | 138 |
+| ff_cold | low power | 0.0165 | 0.0176 | 6.81 | 4.2 | 0.639 | 10.7 | -112 | 236 | 136 |
 
 The project's row cmfb_error_fast judges the model's CM error in fast mode, limit <= 30 mV: see the table of rows above.
 
@@ -524,16 +690,16 @@ The model in fast mode at 4 MS/s, a coherent 4096-sample record of a sine at 0.9
 
 | corner | SFDR (dB) | SNR (dB) |
 |---|---|---|
-| tt | 106 | 66.7 |
-| ss_cold | 100 | 68.4 |
-| ss_hot | 94.4 | 65.7 |
-| ff_cold | 121 | 67.5 |
+| tt | 98 | 66.5 |
+| ss_cold | 98.4 | 68 |
+| ss_hot | 90.6 | 65.5 |
+| ff_cold | 111 | 67.2 |
 
 Run: command.log of each corner's model run (tt, ss_cold, ss_hot, ff_cold from build/signoff/vensettle; named above): sfdr_db, snr_db.
 
 ### What the model leaves out
 
-The transistors' settling tail at the sampling instant is larger than the model's: at tt, -0.00224% of FS against the model's -0.000819% in fast mode (2.7 times), -0.000438% against -0.000139% in low power (3.2 times); 2.6 to 6.9 times over the corners and modes of the table above. The document "Design failures", section "The model" (its note "The transistors' tail is 2.7 times the model's"), gives the cause: both tails decay with the CM loop after the output CM dips while the outputs slew (the second stage's square law, which the model's kappa meets), but the model turns CM error into DM error with k_cd, the DM share of a CM current at a small signal (1 MHz, both loops closed), while in the transistor step the DM error is about 0.13 of the CM error from 50 ns on. The model leaves out that large-signal share of the CM-to-DM conversion; the agreement figures above include it (worst 0.0048% of FS against the row's <= 0.02 % of FS).
+The slewing's aftermath (the tail that the transistors' DM error keeps after a full-scale step, beyond the small-signal loop) is a fitted term: one real mode and one ringing pair driven by the squared output rate, with an odd and an even share at the output, their rates and weights fitted to the held-p2 +FS and -FS steps' DM error. It stands for charge that slewing leaves in nodes slower than the loop, which the model does not carry node by node; its rates are not read from a node of the circuit, and for steps other than full scale it scales with the squared output rate and the output, which no run here checks. Its weights are not separately meaningful: where the real mode is fast it can take weights of volts (the parameter tables above) that shape only the start of the fitted window, and the modes' sum is what meets the held steps. The document "Design failures", section "The model's rows", gives the runs and the attempts.
 
 It is the nominal circuit: no mismatch, so no offset (the sampler's c0 is its charge injection alone) and no CM error from mismatch other than the one stated per 1% of mirror mismatch above.
 
@@ -543,20 +709,20 @@ The model has no memory of the previous sample. Where the output reset in p1 is 
 
 ![Settling error against time, transistors and model, both modes, tt](ds_settle.png)
 
-Settling error against time, transistors and model, both modes, tt: |error| of the +FS step in % of FS on a log axis, from p2's 50% point to just past the sampling instant (p2 ends 10 ns after it in fast mode, 45 ns in low power); dotted, 0.05% of the settled value and the sampling instant. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic; files settle_fast.csv, settle_lp.csv.
+Settling error against time, transistors and model, both modes, tt: |error| of the +FS step in % of FS on a log axis, from p2's 50% point to just past the sampling instant (p2 ends 10 ns after it in fast mode, 45 ns in low power); dotted, 0.05% of the settled value and the sampling instant. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), build/signoff/vensettle/spec/model/tt, log of 2026-12-26 05:59 UTC; netlist: core extracted, sampler schematic; files settle_fast.csv, settle_lp.csv.
 
 ![DM and CM loop gain and phase, held in p2, fast and low power, tt](ds_loop.png)
 
-Differential (DM) and common-mode (CM) loop gain and phase of the stage held in p2, fast and low power, tt, from the model bench's held-p2 run (the transistors; the phase unwrapped, the margin its distance from -180 deg at the crossover). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic; files loop_fast.csv, loop_lp.csv.
+Differential (DM) and common-mode (CM) loop gain and phase of the stage held in p2, fast and low power, tt, from the model bench's held-p2 run (the transistors; the phase unwrapped, the margin its distance from -180 deg at the crossover). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), build/signoff/vensettle/spec/model/tt, log of 2026-12-26 05:59 UTC; netlist: core extracted, sampler schematic; files loop_fast.csv, loop_lp.csv.
 
 ![Differential output noise density held in p2, both modes, tt](ds_noise.png)
 
-Differential output noise density of the stage held in p2 (the transistors' .noise), both modes, tt. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic; files noise_fast.csv, noise_lp.csv.
+Differential output noise density of the stage held in p2 (the transistors' .noise), both modes, tt. Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), build/signoff/vensettle/spec/model/tt, log of 2026-12-26 05:59 UTC; netlist: core extracted, sampler schematic; files noise_fast.csv, noise_lp.csv.
 
 ![The model's output spectrum at 4 MS/s, noise off, tt](ds_spectrum.png)
 
-The model's output spectrum at 4 MS/s, fast mode, a sine at 0.99 of full scale, noise off, tt (the axis stops at -200 dBFS; the record's floor below it is the arithmetic's). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-25 17:01 UTC, SIGNOFF PASS), build/signoff/vensettle/spec/model/tt, log of 2026-12-25 16:53 UTC; netlist: core extracted, sampler schematic; files spectrum.csv.
+The model's output spectrum at 4 MS/s, fast mode, a sine at 0.99 of full scale, noise off, tt (the axis stops at -200 dBFS; the record's floor below it is the arithmetic's). Run: whole run (`signoff run signoff/vensettle.toml`, kind models, signoff 1.6c, 2026-12-26 06:13 UTC, SIGNOFF OPEN), build/signoff/vensettle/spec/model/tt, log of 2026-12-26 05:59 UTC; netlist: core extracted, sampler schematic; files spectrum.csv.
 
 ![the drawn core: ota, cmfb, bias, left to right](ds_core.png)
 
-The drawn core, left to right ota, cmfb and bias: a picture of the GDS that layout/core.tcl writes, made by `make core-png` (layout/core_png.py, doc/core.png); this page shows a copy of it at half size (ds_core.png), made by this generator. The core run that judged that script's layout: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-25 16:35 UTC, SIGNOFF PASS.
+The drawn core, left to right ota, cmfb and bias: a picture of the GDS that layout/core.tcl writes, made by `make core-png` (layout/core_png.py, doc/core.png); this page shows a copy of it at half size (ds_core.png), made by this generator. The core run that judged that script's layout: `signoff run signoff/core.toml`, kind analog, signoff 1.6c, 2026-12-26 05:43 UTC, SIGNOFF PASS.

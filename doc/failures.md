@@ -609,6 +609,14 @@ committed).
   row only where the block run meets the transistor step to 20% at the sampling instant; the next
   step is a held step that starts from the p1 -> p2 transition's state (the sampler's charge and
   the output CM at p2's start), which the current-source step does not have.
+- **At the sweep's corners (open).** The model of attempt A at sf, fs and ff_125 (sweep
+  model_corners of 2026-12-26 05:35, document "vensettle sweeps"): model_t_lp 1.3 to 3.8% and
+  model_t_fast 2.5 and 1.5% at sf and fs, but 23.6% at ff_125, where the -FS step's error leaves
+  0.02% of FS at 102.2 ns in the transistors and at 78.1 ns in the model (the transistors' -FS
+  tail is still -0.0115% of FS at the sampling instant, the aftermath's fit misses its held steps
+  by 0.43 rms there against 0.07 to 0.29 at the other corners in fast mode); model_ratio_fast 0.75 / 0.77 /
+  0.46 and model_ratio_lp 0.25 / 1.32 / 1.31. Listed in signoff/pending (model-skew-corners); not
+  attempted further in this issue.
 - **The large-signal CM-to-DM share beside the aftermath (dropped).** The term k_ls (vd/0.8) vc
   kept with the aftermath, on the same files (tt / ss_cold / ss_hot / ff_cold):
   D. k_ls fitted with the aftermath's weights (one linear least squares): the held steps met far

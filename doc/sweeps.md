@@ -12,200 +12,621 @@ Every row that signoff did not call met in a sweep (its row line; the worst corn
 
 | sweep | row | row's own corners | limit | signoff | signoff's row line |
 |---|---|---|---|---|---|
-| corners | power_lp | tt | at most 0.25 mW | missed on the schematic | 0.2771479 mW (at most 0.25) at ff_125; 3 values from 0.22887 to 0.27715, 1 outside |
-| corners | vcmc_departure_fast | all | at most 20 mV | missed on the schematic | 22.65314 mV (at most 20) at ff_125; 3 values from 5.415 to 22.653, 1 outside |
-| iref | power_lp | tt | at most 0.25 mW | missed on the schematic | 0.2809022 mW (at most 0.25) at ff_cold iref_val=11u; 8 values from 0.17001 to 0.2809, 2 outside |
-| iref | settle_lp_500ns (stretch) | all | at most 0.05 % | missed on the schematic | 0.08057355 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 0.0069508 to 0.080574, 3 outside |
+| corners | power_lp | tt | at most 0.25 mW | missed on the schematic | 0.2816091 mW (at most 0.25) at ff_125; 7 values from 0.19041 to 0.28161, 1 outside |
+| iref | power_lp | tt | at most 0.25 mW | missed on the schematic | 0.2857438 mW (at most 0.25) at ff_cold iref_val=11u; 8 values from 0.17266 to 0.28574, 2 outside |
+| iref | settle_lp_500ns (stretch) | all | at most 0.05 % | missed on the schematic | 0.1521416 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 0.00092515 to 0.15214, 2 outside |
+| model_corners | model_t_fast | all | at most 5 % | missed on the schematic | 23.5598 % (at most 5) at ff_125; 3 values from 1.5283 to 23.56, 1 outside |
+| model_corners | model_ratio_fast | all | at least 0.8, at most 1.25 ratio | missed on the schematic | 0.457995 ratio (at least 0.8, at most 1.25) at ff_125; 3 values from 0.45799 to 0.77189, 3 outside |
+| model_corners | model_ratio_lp | all | at least 0.8, at most 1.25 ratio | missed on the schematic | 0.249255 ratio (at least 0.8, at most 1.25) at sf; 3 values from 0.24926 to 1.3247, 3 outside |
 
-## Skew corners sf and fs (1.8 V, 27 C), and ff at 125 C (1.98 V)
+## Skew corners sf and fs (1.8 V, 27 C; 1.62 V at -40 and 125 C), and ff at 125 C (1.98 V)
 
-Command: `signoff sim sweep/vensettle_sweep.toml step_fast step_lp loop_fast loop_lp noise_fast noise_lp switches cmfb_check icm ota_dc mode_change inner_loops --corner sf,fs,ff_125 --samples 0 -j 2 --out build/sweep/corners`
+Command: `signoff sim sweep/vensettle_sweep.toml step_fast step_lp loop_fast loop_lp noise_fast noise_lp switches cmfb_check icm ota_dc mode_change inner_loops tracking_op --corner sf,fs,ff_125,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 5 --out build/sweep/corners`
 
-Run 2026-12-25 14:49:09 UTC to 2026-12-25 15:05:34 UTC (16.4 min), exit status 1 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic.
+Run 2026-12-26 04:57:20 UTC to 2026-12-26 05:16:35 UTC (19.2 min), exit status 1 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic. Tree: 2108ab8.
 
-| row | row's own corners | limit | unit | sf | fs | ff_125 | signoff | signoff's row line |
-|---|---|---|---|---|---|---|---|---|
-| settle_fast | all | at most 0.05 | % | 0.004688 | 0.005088 | 0.005052 | met on the schematic | 0.00508826 % (at most 0.05) at fs; 3 values from 0.0046881 to 0.0050883 |
-| settle_lp | all | at most 0.05 | % | 0.001425 | 0.0006751 | 0.00025 | met on the schematic | 0.001425165 % (at most 0.05) at sf; 3 values from 0.00025004 to 0.0014252 |
-| gain_err_fast | all | at most 0.3 | % | 0.01314 | 0.01491 | 0.03996 | met on the schematic | 0.0399625 % (at most 0.3) at ff_125; 3 values from 0.013144 to 0.039962 |
-| gain_err_lp | all | at most 0.3 | % | 0.01156 | 0.01128 | 0.01475 | met on the schematic | 0.01475 % (at most 0.3) at ff_125; 3 values from 0.011281 to 0.01475 |
-| pm_dm_fast | all | at least 60 | deg | 69.93 | 70.92 | 69.21 | met on the schematic | 69.2145 deg (at least 60) at ff_125; 3 values from 69.215 to 70.915 |
-| pm_cm_fast | all | at least 50 | deg | 104.2 | 105.4 | 108.3 | met on the schematic | 104.1541 deg (at least 50) at sf; 3 values from 104.15 to 108.26 |
-| pm_dm_lp | all | at least 60 | deg | 71.71 | 70.71 | 68.4 | met on the schematic | 68.4041 deg (at least 60) at ff_125; 3 values from 68.404 to 71.714 |
-| pm_cm_lp | all | at least 50 | deg | 105.7 | 108.5 | 107.6 | met on the schematic | 105.6631 deg (at least 50) at sf; 3 values from 105.66 to 108.46 |
-| noise_fast (at 125 C) | all | at most 350 | uV rms | 302.8 | 312 | 326.7 | met on the schematic | 326.6999 uV rms (at most 350) at ff_125 temp=125; 3 values from 302.79 to 326.7 |
-| noise_lp (at 125 C) | all | at most 350 | uV rms | 285.2 | 293.6 | 306.8 | met on the schematic | 306.7755 uV rms (at most 350) at ff_125 temp=125; 3 values from 285.2 to 306.78 |
-| power_fast | tt | at most 2 | mW | 1.572 | 1.598 | 1.888 | met on the schematic | 1.888479 mW (at most 2) at ff_125; 3 values from 1.5721 to 1.8885 |
-| power_lp | tt | at most 0.25 | mW | 0.2289 | 0.2331 | 0.2771 | missed on the schematic | 0.2771479 mW (at most 0.25) at ff_125; 3 values from 0.22887 to 0.27715, 1 outside |
-| icm_window | ss_cold | at least 0 | mV | 90 | 80 | 70 | met | 70 mV (at least 0) at ff_125; 3 values from 70 to 90 |
-| settle_lp_500ns (stretch) | all | at most 0.05 | % | 0.0351 | 0.03259 | 0.02038 | met on the schematic | 0.03510406 % (at most 0.05) at sf; 3 values from 0.020378 to 0.035104 |
-| typical_fast | tt | at most 0.05 | % | 0.004688 | 0.005088 | 0.005052 | met on the schematic | 0.00508826 % (at most 0.05) at fs; 3 values from 0.0046881 to 0.0050883 |
-| typical_lp | tt | at most 0.05 | % | 0.001425 | 0.0006751 | 0.00025 | met on the schematic | 0.001425165 % (at most 0.05) at sf; 3 values from 0.00025004 to 0.0014252 |
-| cm_loop_negative_fast | all | at least -1.5, at most -0.5 | sign | -1 | -1 | -1 | met on the schematic | -1 sign (at least -1.5, at most -0.5) at sf; 3 values from -1 to -1 |
-| cm_loop_negative_lp | all | at least -1.5, at most -0.5 | sign | -1 | -1 | -1 | met on the schematic | -1 sign (at least -1.5, at most -0.5) at sf; 3 values from -1 to -1 |
-| vcmc_departure_fast | all | at most 20 | mV | 5.415 | 17.48 | 22.65 | missed on the schematic | 22.65314 mV (at most 20) at ff_125; 3 values from 5.415 to 22.653, 1 outside |
-| vcmc_departure_lp | all | at most 20 | mV | 8.049 | 3.303 | 0.7508 | met on the schematic | 8.048809 mV (at most 20) at sf; 3 values from 0.7508 to 8.0488 |
-| cm_startup_fast | all | at most 40 | cycles | 8 | 10 | 13 | met on the schematic | 13 cycles (at most 40) at ff_125; 3 values from 8 to 13 |
-| cm_startup_lp | all | at most 40 | cycles | 3 | 3 | 2 | met on the schematic | 3 cycles (at most 40) at sf; 3 values from 2 to 3 |
-| cmfb_cell_settle | all | at most 29 | cycles | 6 | 6 | 6 | met | 6 cycles (at most 29) at sf; 3 values from 6 to 6 |
-| tg_input_tau | all | at most 12 | ns | 1.232 | 1.037 | 0.7904 | met on the schematic | 1.23208 ns (at most 12) at sf; 3 values from 0.79036 to 1.2321 |
-| tg_sampling_tau | all | at most 12 | ns | 3.178 | 2.676 | 1.919 | met on the schematic | 3.17834 ns (at most 12) at sf; 3 values from 1.9194 to 3.1783 |
-| tg_bottom_plate_tau | all | at most 2 | ns | 0.3692 | 0.3096 | 0.2383 | met on the schematic | 0.369217 ns (at most 2) at sf; 3 values from 0.23826 to 0.36922 |
-| ota_dc_gain_fast | all | at least 72 | dB | 87.34 | 86.01 | 77.71 | met | 77.709 dB (at least 72) at ff_125; 3 values from 77.709 to 87.345 |
-| ota_dc_gain_lp | all | at least 72 | dB | 89.1 | 88.84 | 86.85 | met | 86.8462 dB (at least 72) at ff_125; 3 values from 86.846 to 89.099 |
-| mode_change_samples | all | at most 1 | samples | 0 | 0 | 1 | met on the schematic | 1 samples (at most 1) at ff_125; 3 values from 0 to 1 |
-| pm_s1cm_fast | all | at least 45 | deg | 81.45 | 81.07 | 76.67 | met on the schematic | 76.6667 deg (at least 45) at ff_125; 3 values from 76.667 to 81.449 |
-| pm_s1cm_lp | all | at least 45 | deg | 91.92 | 90.42 | 89.04 | met on the schematic | 89.0374 deg (at least 45) at ff_125; 3 values from 89.037 to 91.915 |
-| pm_ota_rep_fast | all | at least 45 | deg | 71.25 | 68.19 | 72.64 | met on the schematic | 68.1923 deg (at least 45) at fs; 3 values from 68.192 to 72.635 |
-| pm_ota_rep_lp | all | at least 45 | deg | 69.32 | 65.4 | 71.34 | met on the schematic | 65.3955 deg (at least 45) at fs; 3 values from 65.395 to 71.336 |
-| pm_bias_rep_fast | all | at least 45 | deg | 83.35 | 80.23 | 85.39 | met on the schematic | 80.22634 deg (at least 45) at fs; 3 values from 80.226 to 85.392 |
-| pm_bias_rep_lp | all | at least 45 | deg | 80.76 | 76.09 | 83.39 | met on the schematic | 76.0907 deg (at least 45) at fs; 3 values from 76.091 to 83.393 |
+| row | row's own corners | limit | unit | sf | fs | ff_125 | sf_cold | sf_hot | fs_cold | fs_hot | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| settle_fast | all | at most 0.05 | % | 0.002375 | 0.006914 | 0.02307 | 0.006064 | 0.02919 | 0.008914 | 0.0241 | met on the schematic | 0.02918666 % (at most 0.05) at sf_hot; 7 values from 0.0023754 to 0.029187 |
+| settle_lp | all | at most 0.05 | % | 5.001e-05 | 0.0001 | 0.0002751 | 6.251e-05 | 0.0004626 | 0.0001375 | 0.0003626 | met on the schematic | 0.0004625957 % (at most 0.05) at sf_hot; 7 values from 5.0008e-05 to 0.0004626 |
+| gain_err_fast | all | at most 0.3 | % | 0.01642 | 0.01879 | 0.04102 | 0.01707 | 0.03973 | 0.02144 | 0.05867 | met on the schematic | 0.058675 % (at most 0.3) at fs_hot; 7 values from 0.016425 to 0.058675 |
+| gain_err_lp | all | at most 0.3 | % | 0.01612 | 0.01559 | 0.02022 | 0.01851 | 0.02049 | 0.01837 | 0.02668 | met on the schematic | 0.026675 % (at most 0.3) at fs_hot; 7 values from 0.015588 to 0.026675 |
+| pm_dm_fast | all | at least 60 | deg | 65.82 | 67.55 | 66.29 | 68.02 | 66.23 | 68.12 | 68.01 | met on the schematic | 65.8178 deg (at least 60) at sf; 7 values from 65.818 to 68.117 |
+| pm_cm_fast | all | at least 50 | deg | 94.35 | 96.29 | 96.69 | 92.44 | 94.57 | 93.55 | 107 | met on the schematic | 92.43657 deg (at least 50) at sf_cold; 7 values from 92.437 to 106.97 |
+| pm_dm_lp | all | at least 60 | deg | 65.58 | 65.07 | 61.58 | 68.3 | 63.13 | 66.87 | 62.65 | met on the schematic | 61.5832 deg (at least 60) at ff_125; 7 values from 61.583 to 68.295 |
+| pm_cm_lp | all | at least 50 | deg | 102.4 | 106.6 | 105.4 | 101.1 | 103.8 | 106.2 | 111.5 | met on the schematic | 101.0996 deg (at least 50) at sf_cold; 7 values from 101.1 to 111.45 |
+| noise_fast (at 125 C) | all | at most 350 | uV rms | 308.4 | 314.1 | 327.5 | 307.8 | 307.8 | 313.3 | 313.3 | met on the schematic | 327.4564 uV rms (at most 350) at ff_125 temp=125; 7 values from 307.84 to 327.46 |
+| noise_lp (at 125 C) | all | at most 350 | uV rms | 307.6 | 315.7 | 330.3 | 305.9 | 305.9 | 313.7 | 313.7 | met on the schematic | 330.2775 uV rms (at most 350) at ff_125 temp=125; 7 values from 305.86 to 330.28 |
+| power_fast | tt | at most 2 | mW | 1.604 | 1.631 | 1.93 | 1.313 | 1.458 | 1.343 | 1.479 | met on the schematic | 1.93016 mW (at most 2) at ff_125; 7 values from 1.3128 to 1.9302 |
+| power_lp | tt | at most 0.25 | mW | 0.2325 | 0.2368 | 0.2816 | 0.1904 | 0.2125 | 0.195 | 0.2161 | missed on the schematic | 0.2816091 mW (at most 0.25) at ff_125; 7 values from 0.19041 to 0.28161, 1 outside |
+| icm_window | ss_cold | at least 0 | mV | 90 | 70 | 80 | 80 | 90 | 70 | 60 | met | 60 mV (at least 0) at fs_hot; 7 values from 60 to 90 |
+| settle_lp_500ns (stretch) | all | at most 0.05 | % | 0.01036 | 0.008851 | 0.01973 | 0.0008752 | 0.005339 | 0.00115 | 0.03826 | met on the schematic | 0.0382603 % (at most 0.05) at fs_hot; 7 values from 0.00087516 to 0.03826 |
+| typical_fast | tt | at most 0.05 | % | 0.002375 | 0.006914 | 0.02307 | 0.006064 | 0.02919 | 0.008914 | 0.0241 | met on the schematic | 0.02918666 % (at most 0.05) at sf_hot; 7 values from 0.0023754 to 0.029187 |
+| typical_lp | tt | at most 0.05 | % | 5.001e-05 | 0.0001 | 0.0002751 | 6.251e-05 | 0.0004626 | 0.0001375 | 0.0003626 | met on the schematic | 0.0004625957 % (at most 0.05) at sf_hot; 7 values from 5.0008e-05 to 0.0004626 |
+| cm_loop_negative_fast | all | at least -1.5, at most -0.5 | sign | -1 | -1 | -1 | -1 | -1 | -1 | -1 | met on the schematic | -1 sign (at least -1.5, at most -0.5) at sf; 7 values from -1 to -1 |
+| cm_loop_negative_lp | all | at least -1.5, at most -0.5 | sign | -1 | -1 | -1 | -1 | -1 | -1 | -1 | met on the schematic | -1 sign (at least -1.5, at most -0.5) at sf; 7 values from -1 to -1 |
+| vcmc_departure_fast | all | at most 20 | mV | 1.433 | 6.757 | 5.705 | 0.3994 | 3.339 | 6.769 | 4.539 | met on the schematic | 6.769121 mV (at most 20) at fs_cold; 7 values from 0.39944 to 6.7691 |
+| vcmc_departure_lp | all | at most 20 | mV | 1.276 | 5.539 | 8.074 | 2.383 | 2.048 | 2.317 | 6.796 | met on the schematic | 8.074496 mV (at most 20) at ff_125; 7 values from 1.2761 to 8.0745 |
+| cm_startup_fast | all | at most 18 | cycles | 7 | 7 | 6 | 7 | 7 | 10 | 8 | met on the schematic | 10 cycles (at most 18) at fs_cold; 7 values from 6 to 10 |
+| cm_startup_lp | all | at most 10 | cycles | 2 | 3 | 3 | 4 | 3 | 4 | 3 | met on the schematic | 4 cycles (at most 10) at sf_cold; 7 values from 2 to 4 |
+| cmfb_cell_settle | all | at most 29 | cycles | 6 | 6 | 6 | 6 | 6 | 6 | 6 | met | 6 cycles (at most 29) at sf; 7 values from 6 to 6 |
+| tg_input_tau | all | at most 12 | ns | 1.232 | 1.037 | 0.7904 | 2.54 | 1.527 | 1.524 | 1.344 | met on the schematic | 2.53972 ns (at most 12) at sf_cold; 7 values from 0.79036 to 2.5397 |
+| tg_sampling_tau | all | at most 12 | ns | 3.178 | 2.676 | 1.919 | 5.552 | 3.814 | 3.634 | 3.381 | met on the schematic | 5.55194 ns (at most 12) at sf_cold; 7 values from 1.9194 to 5.5519 |
+| tg_bottom_plate_tau | all | at most 2 | ns | 0.3692 | 0.3096 | 0.2383 | 0.7571 | 0.4582 | 0.4533 | 0.4018 | met on the schematic | 0.757119 ns (at most 2) at sf_cold; 7 values from 0.23826 to 0.75712 |
+| ota_dc_gain_fast | all | at least 72 | dB | 85.93 | 84.67 | 78.16 | 85.92 | 77.71 | 83.49 | 74.74 | met | 74.7422 dB (at least 72) at fs_hot; 7 values from 74.742 to 85.931 |
+| ota_dc_gain_lp | all | at least 72 | dB | 85.88 | 85.87 | 83.9 | 84.7 | 83.99 | 84.66 | 83.09 | met | 83.0912 dB (at least 72) at fs_hot; 7 values from 83.091 to 85.884 |
+| mode_change_samples | all | at most 1 | samples | 0 | 0 | 1 | 0 | 1 | 0 | 1 | met on the schematic | 1 samples (at most 1) at ff_125; 7 values from 0 to 1 |
+| pm_s1cm_fast | all | at least 45 | deg | 56.33 | 58.47 | 56.6 | 57.47 | 57.88 | 58.97 | 70.39 | met on the schematic | 56.3295 deg (at least 45) at sf; 7 values from 56.33 to 70.391 |
+| pm_s1cm_lp | all | at least 45 | deg | 62.41 | 64.24 | 61.74 | 63.3 | 64.38 | 65.1 | 71.07 | met on the schematic | 61.7387 deg (at least 45) at ff_125; 7 values from 61.739 to 71.073 |
+| pm_ota_rep_fast | all | at least 45 | deg | 95.02 | 93.91 | 89.82 | 94.7 | 92.92 | 92.95 | 92.45 | met on the schematic | 89.81816 deg (at least 45) at ff_125; 7 values from 89.818 to 95.016 |
+| pm_ota_rep_lp | all | at least 45 | deg | 67.04 | 71.11 | 62.53 | 70.47 | 66.43 | 75.42 | 69.9 | met on the schematic | 62.5343 deg (at least 45) at ff_125; 7 values from 62.534 to 75.419 |
+| pm_bias_rep_fast | all | at least 45 | deg | 93.46 | 93.18 | 87.69 | 94.02 | 91.55 | 93.34 | 91.74 | met on the schematic | 87.69123 deg (at least 45) at ff_125; 7 values from 87.691 to 94.02 |
+| pm_bias_rep_lp | all | at least 45 | deg | 68.56 | 70.8 | 65 | 70.16 | 66.78 | 73.36 | 68.19 | met on the schematic | 64.9977 deg (at least 45) at ff_125; 7 values from 64.998 to 73.356 |
+| tracking_share_fast | all | at least 0.4 | ratio | 0.5513 | 0.5791 | 0.5913 | 0.5321 | 0.5386 | 0.5712 | 0.57 | met on the schematic | 0.532071 ratio (at least 0.4) at sf_cold; 7 values from 0.53207 to 0.5913 |
+| tracking_share_lp | all | at least 0.4 | ratio | 0.5598 | 0.5932 | 0.6109 | 0.525 | 0.5592 | 0.5694 | 0.5879 | met on the schematic | 0.524991 ratio (at least 0.4) at sf_cold; 7 values from 0.52499 to 0.61093 |
+| tracking_gm_ratio_fast | all | at least 1 | ratio | 1.194 | 1.289 | 1.338 | 1.133 | 1.154 | 1.266 | 1.261 | met on the schematic | 1.13343 ratio (at least 1) at sf_cold; 7 values from 1.1334 to 1.3379 |
+| tracking_gm_ratio_lp | all | at least 1 | ratio | 1.257 | 1.422 | 1.531 | 1.107 | 1.257 | 1.299 | 1.402 | met on the schematic | 1.10739 ratio (at least 1) at sf_cold; 7 values from 1.1074 to 1.5313 |
+| mct_headroom_fast | all | at least 50 | mV | 445.1 | 632.7 | 937.5 | 187.3 | 446.3 | 373 | 623.5 | met on the schematic | 187.334 mV (at least 50) at sf_cold; 7 values from 187.33 to 937.5 |
+| mct_headroom_lp | all | at least 50 | mV | 701.7 | 895.7 | 1244 | 408.5 | 745.4 | 600.4 | 928.2 | met on the schematic | 408.529 mV (at least 50) at sf_cold; 7 values from 408.53 to 1243.9 |
+| step_settled_fast | all | at most 1 | mV | 0.0772 | 0.1376 | 0.2429 | 0.0677 | 0.0756 | 0.0394 | 0.1887 | met on the schematic | 0.2429 mV (at most 1) at ff_125; 7 values from 0.0394 to 0.2429 |
+| step_settled_lp | all | at most 1 | mV | 0.0027 | 0.0002 | 0.0006 | 0.0007 | 0.0003 | 0.0001 | 0.0008 | met on the schematic | 0.0027 mV (at most 1) at sf; 7 values from 0.0001 to 0.0027 |
+| cm_err_nominal_fast | all | at most 20 | mV | 1.382 | 6.98 | 6.081 | 0.3836 | 3.408 | 7.085 | 4.87 | met on the schematic | 7.0846 mV (at most 20) at fs_cold; 7 values from 0.3836 to 7.0846 |
+| cm_err_nominal_lp | all | at most 20 | mV | 1.257 | 5.812 | 8.726 | 2.57 | 2.354 | 2.453 | 7.118 | met on the schematic | 8.7261 mV (at most 20) at ff_125; 7 values from 1.2571 to 8.7261 |
 
 ## Reference current at 9 and 11 uA (10 uA +-10%) at the four locked corners
 
-Command: `signoff sim sweep/vensettle_sweep.toml step_fast step_lp loop_fast loop_lp noise_fast noise_lp icm --corner tt,ss_cold,ss_hot,ff_cold --at iref_val=9u,11u --samples 0 -j 2 --out build/sweep/iref`
+Command: `signoff sim sweep/vensettle_sweep.toml step_fast step_lp loop_fast loop_lp noise_fast noise_lp icm --corner tt,ss_cold,ss_hot,ff_cold --at iref_val=9u,11u --samples 0 -j 5 --out build/sweep/iref`
 
-Run 2026-12-25 15:05:34 UTC to 2026-12-25 15:30:53 UTC (25.3 min), exit status 1 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic.
+Run 2026-12-26 05:16:35 UTC to 2026-12-26 05:28:38 UTC (12.1 min), exit status 1 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic. Tree: 2108ab8.
 
 | row | row's own corners | limit | unit | tt iref_val=9u | tt iref_val=11u | ss_cold iref_val=9u | ss_cold iref_val=11u | ss_hot iref_val=9u | ss_hot iref_val=11u | ff_cold iref_val=9u | ff_cold iref_val=11u | signoff | signoff's row line |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| settle_fast | all | at most 0.05 | % | 0.008089 | 0.002638 | 0.01592 | 0.00644 | 0.02462 | 0.01044 | 0.00195 | 0.0005501 | met on the schematic | 0.0246186 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 0.00055007 to 0.024619 |
-| settle_lp | all | at most 0.05 | % | 0.001863 | 0.0004751 | 0.01039 | 0.004138 | 0.008264 | 0.002763 | 0.0001875 | 3.75e-05 | met on the schematic | 0.01038874 % (at most 0.05) at ss_cold iref_val=9u; 8 values from 3.7504e-05 to 0.010389 |
-| gain_err_fast | all | at most 0.3 | % | 0.01375 | 0.0138 | 0.01849 | 0.03495 | 0.02471 | 0.05393 | 0.01413 | 0.01236 | met on the schematic | 0.053925 % (at most 0.3) at ss_hot iref_val=11u; 8 values from 0.012363 to 0.053925 |
-| gain_err_lp | all | at most 0.3 | % | 0.01218 | 0.01104 | 0.01189 | 0.01199 | 0.01353 | 0.01748 | 0.01366 | 0.01181 | met on the schematic | 0.01748125 % (at most 0.3) at ss_hot iref_val=11u; 8 values from 0.011044 to 0.017481 |
-| pm_dm_fast | all | at least 60 | deg | 70.33 | 70.18 | 74.39 | 75 | 70.93 | 71.06 | 69.47 | 69.24 | met on the schematic | 69.237 deg (at least 60) at ff_cold iref_val=11u; 8 values from 69.237 to 74.997 |
-| pm_cm_fast | all | at least 50 | deg | 105.6 | 104 | 101.3 | 99.82 | 104.6 | 103.2 | 105.6 | 104 | met on the schematic | 99.81704 deg (at least 50) at ss_cold iref_val=11u; 8 values from 99.817 to 105.62 |
-| pm_dm_lp | all | at least 60 | deg | 71.17 | 71.16 | 74.4 | 74.45 | 69.96 | 70.14 | 71.45 | 71.3 | met on the schematic | 69.9648 deg (at least 60) at ss_hot iref_val=9u; 8 values from 69.965 to 74.447 |
-| pm_cm_lp | all | at least 50 | deg | 107.4 | 106.7 | 105 | 104.4 | 106.6 | 106 | 108.1 | 107.4 | met on the schematic | 104.3817 deg (at least 50) at ss_cold iref_val=11u; 8 values from 104.38 to 108.11 |
-| noise_fast (at 125 C) | all | at most 350 | uV rms | 306.8 | 307.1 | 290.8 | 290.8 | 290.8 | 290.8 | 327.2 | 326.7 | met on the schematic | 327.1838 uV rms (at most 350) at ff_cold iref_val=9u temp=125; 8 values from 290.77 to 327.18 |
-| noise_lp (at 125 C) | all | at most 350 | uV rms | 288.7 | 289.7 | 273.5 | 274.4 | 273.5 | 274.4 | 306.1 | 307.3 | met on the schematic | 307.3453 uV rms (at most 350) at ff_cold iref_val=11u temp=125; 8 values from 273.52 to 307.35 |
-| power_fast | tt | at most 2 | mW | 1.428 | 1.742 | 1.168 | 1.429 | 1.291 | 1.574 | 1.587 | 1.938 | met on the schematic | 1.93755 mW (at most 2) at ff_cold iref_val=11u; 8 values from 1.1681 to 1.9376 |
-| power_lp | tt | at most 0.25 | mW | 0.2082 | 0.2536 | 0.17 | 0.2074 | 0.1891 | 0.2301 | 0.2307 | 0.2809 | missed on the schematic | 0.2809022 mW (at most 0.25) at ff_cold iref_val=11u; 8 values from 0.17001 to 0.2809, 2 outside |
-| icm_window | ss_cold | at least 0 | mV | 80 | 100 | 90 | 90 | 90 | 100 | 60 | 90 | met | 60 mV (at least 0) at ff_cold iref_val=9u; 8 values from 60 to 100 |
-| settle_lp_500ns (stretch) | all | at most 0.05 | % | 0.05047 | 0.02292 | 0.05791 | 0.03782 | 0.08057 | 0.04583 | 0.0219 | 0.006951 | missed on the schematic | 0.08057355 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 0.0069508 to 0.080574, 3 outside |
-| typical_fast | tt | at most 0.05 | % | 0.008089 | 0.002638 | 0.01592 | 0.00644 | 0.02462 | 0.01044 | 0.00195 | 0.0005501 | met on the schematic | 0.0246186 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 0.00055007 to 0.024619 |
-| typical_lp | tt | at most 0.05 | % | 0.001863 | 0.0004751 | 0.01039 | 0.004138 | 0.008264 | 0.002763 | 0.0001875 | 3.75e-05 | met on the schematic | 0.01038874 % (at most 0.05) at ss_cold iref_val=9u; 8 values from 3.7504e-05 to 0.010389 |
+| settle_fast | all | at most 0.05 | % | 0.01482 | 0.004913 | 0.01044 | 0.005014 | 0.01014 | 0.01871 | 0.006376 | 0.002975 | met on the schematic | 0.01871268 % (at most 0.05) at ss_hot iref_val=11u; 8 values from 0.0029755 to 0.018713 |
+| settle_lp | all | at most 0.05 | % | 7.501e-05 | 2.5e-05 | 0.0005251 | 0.000175 | 0.001825 | 0.0004126 | 3.751e-05 | 6.251e-05 | met on the schematic | 0.001825349 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 2.5004e-05 to 0.0018253 |
+| gain_err_fast | all | at most 0.3 | % | 0.01745 | 0.01702 | 0.01703 | 0.02441 | 0.03081 | 0.06766 | 0.01774 | 0.01521 | met on the schematic | 0.06765625 % (at most 0.3) at ss_hot iref_val=11u; 8 values from 0.015206 to 0.067656 |
+| gain_err_lp | all | at most 0.3 | % | 0.01695 | 0.0152 | 0.01723 | 0.01726 | 0.01894 | 0.02409 | 0.01909 | 0.01644 | met on the schematic | 0.0240875 % (at most 0.3) at ss_hot iref_val=11u; 8 values from 0.0152 to 0.024088 |
+| pm_dm_fast | all | at least 60 | deg | 66.55 | 66.41 | 69.56 | 70.01 | 67.19 | 67.33 | 65.43 | 65.28 | met on the schematic | 65.2784 deg (at least 60) at ff_cold iref_val=11u; 8 values from 65.278 to 70.011 |
+| pm_cm_fast | all | at least 50 | deg | 96.12 | 94.76 | 92.91 | 90.85 | 96.87 | 95.44 | 94.2 | 92.86 | met on the schematic | 90.85268 deg (at least 50) at ss_cold iref_val=11u; 8 values from 90.853 to 96.868 |
+| pm_dm_lp | all | at least 60 | deg | 65.14 | 65.41 | 68.54 | 68.74 | 63.3 | 63.74 | 65.42 | 65.48 | met on the schematic | 63.3014 deg (at least 60) at ss_hot iref_val=9u; 8 values from 63.301 to 68.741 |
+| pm_cm_lp | all | at least 50 | deg | 105 | 103.9 | 104.6 | 103.8 | 107.4 | 106.3 | 104.3 | 103.2 | met on the schematic | 103.1972 deg (at least 50) at ff_cold iref_val=11u; 8 values from 103.2 to 107.38 |
+| noise_fast (at 125 C) | all | at most 350 | uV rms | 311.7 | 310.3 | 298.2 | 296.6 | 298.2 | 296.6 | 328.9 | 326.5 | met on the schematic | 328.8636 uV rms (at most 350) at ff_cold iref_val=9u temp=125; 8 values from 296.61 to 328.86 |
+| noise_lp (at 125 C) | all | at most 350 | uV rms | 311.6 | 311.2 | 295.2 | 294.7 | 295.2 | 294.7 | 330.4 | 330.1 | met on the schematic | 330.4004 uV rms (at most 350) at ff_cold iref_val=9u temp=125; 8 values from 294.74 to 330.4 |
+| power_fast | tt | at most 2 | mW | 1.458 | 1.778 | 1.19 | 1.455 | 1.318 | 1.605 | 1.622 | 1.978 | met on the schematic | 1.978135 mW (at most 2) at ff_cold iref_val=11u; 8 values from 1.1898 to 1.9781 |
+| power_lp | tt | at most 0.25 | mW | 0.2116 | 0.2577 | 0.1727 | 0.2106 | 0.1919 | 0.2336 | 0.2347 | 0.2857 | missed on the schematic | 0.2857438 mW (at most 0.25) at ff_cold iref_val=11u; 8 values from 0.17266 to 0.28574, 2 outside |
+| icm_window | ss_cold | at least 0 | mV | 70 | 90 | 80 | 90 | 80 | 90 | 70 | 80 | met | 70 mV (at least 0) at tt iref_val=9u; 8 values from 70 to 90 |
+| settle_lp_500ns (stretch) | all | at most 0.05 | % | 0.009389 | 0.005163 | 0.08275 | 0.01248 | 0.1521 | 0.02606 | 0.005063 | 0.0009252 | missed on the schematic | 0.1521416 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 0.00092515 to 0.15214, 2 outside |
+| typical_fast | tt | at most 0.05 | % | 0.01482 | 0.004913 | 0.01044 | 0.005014 | 0.01014 | 0.01871 | 0.006376 | 0.002975 | met on the schematic | 0.01871268 % (at most 0.05) at ss_hot iref_val=11u; 8 values from 0.0029755 to 0.018713 |
+| typical_lp | tt | at most 0.05 | % | 7.501e-05 | 2.5e-05 | 0.0005251 | 0.000175 | 0.001825 | 0.0004126 | 3.751e-05 | 6.251e-05 | met on the schematic | 0.001825349 % (at most 0.05) at ss_hot iref_val=9u; 8 values from 2.5004e-05 to 0.0018253 |
 | cm_loop_negative_fast | all | at least -1.5, at most -0.5 | sign | -1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 | met on the schematic | -1 sign (at least -1.5, at most -0.5) at tt iref_val=9u; 8 values from -1 to -1 |
 | cm_loop_negative_lp | all | at least -1.5, at most -0.5 | sign | -1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 | met on the schematic | -1 sign (at least -1.5, at most -0.5) at tt iref_val=9u; 8 values from -1 to -1 |
-| vcmc_departure_fast | all | at most 20 | mV | 12.73 | 10.38 | 0.4024 | 4.438 | 6.013 | 3.003 | 16.59 | 14.92 | met on the schematic | 16.59256 mV (at most 20) at ff_cold iref_val=9u; 8 values from 0.40243 to 16.593 |
-| vcmc_departure_lp | all | at most 20 | mV | 1.574 | 2.548 | 11.26 | 12.49 | 8.882 | 9.895 | 3.211 | 2.539 | met on the schematic | 12.49178 mV (at most 20) at ss_cold iref_val=11u; 8 values from 1.5744 to 12.492 |
-| cm_startup_fast | all | at most 40 | cycles | 10 | 8 | 5 | 5 | 10 | 7 | 9 | 8 | met on the schematic | 10 cycles (at most 40) at tt iref_val=9u; 8 values from 5 to 10 |
-| cm_startup_lp | all | at most 40 | cycles | 3 | 3 | 3 | 3 | 3 | 2 | 3 | 3 | met on the schematic | 3 cycles (at most 40) at tt iref_val=9u; 8 values from 2 to 3 |
+| vcmc_departure_fast | all | at most 20 | mV | 4.945 | 3.333 | 3.848 | 2.457 | 1.838 | 2.985 | 7.848 | 6.68 | met on the schematic | 7.847886 mV (at most 20) at ff_cold iref_val=9u; 8 values from 1.8375 to 7.8479 |
+| vcmc_departure_lp | all | at most 20 | mV | 3.775 | 3.072 | 0.2394 | 0.9101 | 4.828 | 3.591 | 4.101 | 3.756 | met on the schematic | 4.827942 mV (at most 20) at ss_hot iref_val=9u; 8 values from 0.23935 to 4.8279 |
+| cm_startup_fast | all | at most 18 | cycles | 6 | 6 | 10 | 10 | 8 | 9 | 6 | 6 | met on the schematic | 10 cycles (at most 18) at ss_cold iref_val=9u; 8 values from 6 to 10 |
+| cm_startup_lp | all | at most 10 | cycles | 4 | 2 | 3 | 4 | 2 | 3 | 4 | 1 | met on the schematic | 4 cycles (at most 10) at tt iref_val=9u; 8 values from 1 to 4 |
+| step_settled_fast | all | at most 1 | mV | 0.1408 | 0.0774 | 0.1259 | 0.1411 | 0.1141 | 0.0327 | 0.113 | 0.0693 | met on the schematic | 0.1411 mV (at most 1) at ss_cold iref_val=11u; 8 values from 0.0327 to 0.1411 |
+| step_settled_lp | all | at most 1 | mV | 0.0021 | 0.0008 | 0.0006 | 0.0009 | 0.0005 | 0.0006 | 0.0002 | 0.0032 | met on the schematic | 0.0032 mV (at most 1) at ff_cold iref_val=11u; 8 values from 0.0002 to 0.0032 |
+| cm_err_nominal_fast | all | at most 20 | mV | 5.134 | 3.494 | 4.348 | 2.891 | 2.219 | 3.118 | 8.161 | 7 | met on the schematic | 8.1608 mV (at most 20) at ff_cold iref_val=9u; 8 values from 2.2186 to 8.1608 |
+| cm_err_nominal_lp | all | at most 20 | mV | 4.056 | 3.333 | 0.296 | 0.9741 | 5.082 | 3.82 | 4.358 | 4.004 | met on the schematic | 5.0825 mV (at most 20) at ss_hot iref_val=9u; 8 values from 0.296 to 5.0825 |
 
 ## Mismatch, fast mode, 200 fixed-seed samples at ss_cold
 
-Command: `signoff sim sweep/vensettle_sweep.toml step_fast --corner ss_cold --samples 200 --schematic -j 2 --out build/sweep/mismatch_ss_cold`
+Command: `signoff sim sweep/vensettle_sweep.toml step_fast --corner ss_cold --samples 200 --schematic -j 5 --out build/sweep/mismatch_ss_cold`
 
-Run 2026-12-25 15:30:53 UTC to 2026-12-25 15:47:32 UTC (16.6 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell).
+Run 2026-12-26 03:07:02 UTC to 2026-12-26 03:10:58 UTC (3.9 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell). Tree: 06f580c.
 
-| row | row's own corners | limit | unit | ss_cold | signoff | signoff's row line |
-|---|---|---|---|---|---|---|
-| settle_fast | all | at most 0.05 | % | 0.007414 | met on the schematic | 0.007414132 % (at most 0.05) at ss_cold |
-| gain_err_fast | all | at most 0.3 | % | 0.02201 | met on the schematic | 0.02200625 % (at most 0.3) at ss_cold |
-| power_fast | tt | at most 2 | mW | 1.299 | met on the schematic | 1.298804 mW (at most 2) at ss_cold |
-| typical_fast | tt | at most 0.05 | % | 0.007414 | met on the schematic | 0.007414132 % (at most 0.05) at ss_cold |
-| vcmc_departure_fast | all | at most 20 | mV | 1.56 | met on the schematic | 1.560012 mV (at most 20) at ss_cold |
-| cm_startup_fast | all | at most 40 | cycles | 5 | met on the schematic | 5 cycles (at most 40) at ss_cold |
-
-Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
-
-| row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
-|---|---|---|---|---|---|---|---|---|---|
-| mismatch_settle | at most 0.1 | % | ss_cold | 200 | 0.009059 | 0.002898 | 0.003041 | 0.01857 | met on the schematic: 0.01857187 % (at most 0.1) at ss_cold sample 180; 200 values from 0.0030413 to 0.018572 |
-| mismatch_cm | at most 60 | mV | ss_cold | 200 | 10.63 | 8.665 | 0.037 | 59.8 | met on the schematic: 59.7951 mV (at most 60) at ss_cold sample 193; 200 values from 0.037 to 59.795 |
-| offset_fast (no limit) | no limit | mV | ss_cold | 200 | 0.1772 | 10.39 | -29.72 | 25.65 | measured on the schematic: 2.9425 mV (no limit) at ss_cold sample 1; 200 values from -29.724 to 25.649 |
-
-Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
-- offset_fast at ss_cold: mean 0.1772 mV, sigma 10.39 mV (n-1), worst -29.72 mV (ss_cold sample 161), 200 samples.
-
-## Mismatch, fast mode, 200 fixed-seed samples at ss_hot
-
-Command: `signoff sim sweep/vensettle_sweep.toml step_fast --corner ss_hot --samples 200 --schematic -j 2 --out build/sweep/mismatch_ss_hot`
-
-Run 2026-12-25 15:47:32 UTC to 2026-12-25 16:05:42 UTC (18.2 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell).
-
-| row | row's own corners | limit | unit | ss_hot | signoff | signoff's row line |
-|---|---|---|---|---|---|---|
-| settle_fast | all | at most 0.05 | % | 0.01227 | met on the schematic | 0.01226665 % (at most 0.05) at ss_hot |
-| gain_err_fast | all | at most 0.3 | % | 0.03388 | met on the schematic | 0.03388125 % (at most 0.3) at ss_hot |
-| power_fast | tt | at most 2 | mW | 1.433 | met on the schematic | 1.433342 mW (at most 2) at ss_hot |
-| typical_fast | tt | at most 0.05 | % | 0.01227 | met on the schematic | 0.01226665 % (at most 0.05) at ss_hot |
-| vcmc_departure_fast | all | at most 20 | mV | 4.95 | met on the schematic | 4.950444 mV (at most 20) at ss_hot |
-| cm_startup_fast | all | at most 40 | cycles | 8 | met on the schematic | 8 cycles (at most 40) at ss_hot |
+| row | row's own corners | limit | unit | ss_cold | ss_cold, sigma of 200 samples | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|
+| settle_fast | all | at most 0.05 | % | 0.0007626 | - | met on the schematic | 0.0007626412 % (at most 0.05) at ss_cold |
+| gain_err_fast | all | at most 0.3 | % | 0.01856 | - | met on the schematic | 0.01855625 % (at most 0.3) at ss_cold |
+| power_fast | tt | at most 2 | mW | 1.323 | - | met on the schematic | 1.322718 mW (at most 2) at ss_cold |
+| typical_fast | tt | at most 0.05 | % | 0.0007626 | - | met on the schematic | 0.0007626412 % (at most 0.05) at ss_cold |
+| vcmc_departure_fast | all | at most 20 | mV | 2.751 | - | met on the schematic | 2.750594 mV (at most 20) at ss_cold |
+| cm_startup_fast | all | at most 18 | cycles | 9 | - | met on the schematic | 9 cycles (at most 18) at ss_cold |
+| step_settled_fast | all | at most 1 | mV | 0.1184 | - | met on the schematic | 0.1184 mV (at most 1) at ss_cold |
+| cm_err_nominal_fast | all | at most 20 | mV | 2.917 | - | met on the schematic | 2.9174 mV (at most 20) at ss_cold |
+| mismatch_cm_sigma_fast | ss_cold, ss_hot | at most 5 | mV | - | 3.351 | met on the schematic | 3.35145 mV (at most 5) at ss_cold, sigma of 200 samples |
 
 Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
 
 | row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
 |---|---|---|---|---|---|---|---|---|---|
-| mismatch_settle | at most 0.1 | % | ss_hot | 200 | 0.01417 | 0.002268 | 0.009908 | 0.02066 | met on the schematic: 0.0206593 % (at most 0.1) at ss_hot sample 159; 200 values from 0.0099076 to 0.020659 |
-| mismatch_cm | at most 60 | mV | ss_hot | 200 | 9.068 | 6.316 | 0.3327 | 27.99 | met on the schematic: 27.9905 mV (at most 60) at ss_hot sample 49; 200 values from 0.3327 to 27.991 |
-| offset_fast (no limit) | no limit | mV | ss_hot | 200 | 0.003717 | 7.051 | -17.92 | 16.49 | measured on the schematic: 3.12955 mV (no limit) at ss_hot sample 1; 200 values from -17.924 to 16.489 |
+| mismatch_settle | at most 0.1 | % | ss_cold | 200 | 0.002331 | 0.001218 | 0.0003243 | 0.007504 | met on the schematic: 0.0075041 % (at most 0.1) at ss_cold sample 190; 200 values from 0.00032432 to 0.0075041 |
+| mismatch_cm | at most 60 | mV | ss_cold | 200 | 4.363 | 2.517 | 0.3838 | 12.6 | met on the schematic: 12.5957 mV (at most 60) at ss_cold sample 16; 200 values from 0.3838 to 12.596 |
+| offset_fast (no limit) | no limit | mV | ss_cold | 200 | 0.09226 | 8.365 | -20.34 | 20.04 | measured on the schematic: 5.52945 mV (no limit) at ss_cold sample 1; 200 values from -20.335 to 20.035 |
+- mismatch_settle: no sample past its limit (0.1).
+- mismatch_cm: no sample past its limit (60).
+- mismatch_cm: no sample past the plan's bar (30).
 
 Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
-- offset_fast at ss_hot: mean 0.003717 mV, sigma 7.051 mV (n-1), worst -17.92 mV (ss_hot sample 195), 200 samples.
+- offset_fast at ss_cold: mean 0.09226 mV, sigma 8.365 mV (n-1), worst -20.34 mV (ss_cold sample 195), 200 samples.
+
+## Mismatch, fast mode, 100 fixed-seed samples at ss_hot
+
+Command: `signoff sim sweep/vensettle_sweep.toml step_fast --corner ss_hot --samples 100 --schematic -j 5 --out build/sweep/mismatch_ss_hot`
+
+Run 2026-12-26 03:10:58 UTC to 2026-12-26 03:13:12 UTC (2.2 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell). Tree: 06f580c.
+
+| row | row's own corners | limit | unit | ss_hot | ss_hot, sigma of 100 samples | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|
+| settle_fast | all | at most 0.05 | % | 0.0117 | - | met on the schematic | 0.01170488 % (at most 0.05) at ss_hot |
+| gain_err_fast | all | at most 0.3 | % | 0.04171 | - | met on the schematic | 0.04170625 % (at most 0.3) at ss_hot |
+| power_fast | tt | at most 2 | mW | 1.462 | - | met on the schematic | 1.461817 mW (at most 2) at ss_hot |
+| typical_fast | tt | at most 0.05 | % | 0.0117 | - | met on the schematic | 0.01170488 % (at most 0.05) at ss_hot |
+| vcmc_departure_fast | all | at most 20 | mV | 0.5299 | - | met on the schematic | 0.5299141 mV (at most 20) at ss_hot |
+| cm_startup_fast | all | at most 18 | cycles | 8 | - | met on the schematic | 8 cycles (at most 18) at ss_hot |
+| step_settled_fast | all | at most 1 | mV | 0.0597 | - | met on the schematic | 0.0597 mV (at most 1) at ss_hot |
+| cm_err_nominal_fast | all | at most 20 | mV | 0.3979 | - | met on the schematic | 0.3979 mV (at most 20) at ss_hot |
+| mismatch_cm_sigma_fast | ss_cold, ss_hot | at most 5 | mV | - | 3.182 | met on the schematic | 3.181642 mV (at most 5) at ss_hot, sigma of 100 samples |
+
+Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
+
+| row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
+|---|---|---|---|---|---|---|---|---|---|
+| mismatch_settle | at most 0.1 | % | ss_hot | 100 | 0.01248 | 0.003989 | 0.004349 | 0.02511 | met on the schematic: 0.02511245 % (at most 0.1) at ss_hot sample 16; 100 values from 0.0043492 to 0.025112 |
+| mismatch_cm | at most 60 | mV | ss_hot | 100 | 3.021 | 1.975 | 0.2192 | 8.917 | met on the schematic: 8.9168 mV (at most 60) at ss_hot sample 16; 100 values from 0.2192 to 8.9168 |
+| offset_fast (no limit) | no limit | mV | ss_hot | 100 | -0.002886 | 6.472 | -13.11 | 15.22 | measured on the schematic: 4.5587 mV (no limit) at ss_hot sample 1; 100 values from -13.113 to 15.219 |
+- mismatch_settle: no sample past its limit (0.1).
+- mismatch_cm: no sample past its limit (60).
+- mismatch_cm: no sample past the plan's bar (30).
+
+Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
+- offset_fast at ss_hot: mean -0.002886 mV, sigma 6.472 mV (n-1), worst 15.22 mV (ss_hot sample 7), 100 samples.
+
+## Mismatch, low-power mode, 200 fixed-seed samples at ss_cold
+
+Command: `signoff sim sweep/vensettle_sweep.toml step_lp --corner ss_cold --samples 200 --schematic -j 5 --out build/sweep/mismatch_lp_ss_cold`
+
+Run 2026-12-26 03:02:37 UTC to 2026-12-26 03:05:32 UTC (2.9 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell). Tree: 06f580c.
+
+| row | row's own corners | limit | unit | ss_cold | ss_cold, sigma of 200 samples | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|
+| settle_lp | all | at most 0.05 | % | 7.501e-05 | - | met on the schematic | 7.501249e-05 % (at most 0.05) at ss_cold |
+| gain_err_lp | all | at most 0.3 | % | 0.01664 | - | met on the schematic | 0.01664375 % (at most 0.3) at ss_cold |
+| power_lp | tt | at most 0.25 | mW | 0.1908 | - | met on the schematic | 0.1908376 mW (at most 0.25) at ss_cold |
+| settle_lp_500ns (stretch) | all | at most 0.05 | % | 0.01587 | - | met on the schematic | 0.01586514 % (at most 0.05) at ss_cold |
+| typical_lp | tt | at most 0.05 | % | 7.501e-05 | - | met on the schematic | 7.501249e-05 % (at most 0.05) at ss_cold |
+| vcmc_departure_lp | all | at most 20 | mV | 0.2232 | - | met on the schematic | 0.2232237 mV (at most 20) at ss_cold |
+| cm_startup_lp | all | at most 10 | cycles | 3 | - | met on the schematic | 3 cycles (at most 10) at ss_cold |
+| step_settled_lp | all | at most 1 | mV | 0.0016 | - | met on the schematic | 0.0016 mV (at most 1) at ss_cold |
+| cm_err_nominal_lp | all | at most 20 | mV | 0.1988 | - | met on the schematic | 0.1988 mV (at most 20) at ss_cold |
+| mismatch_cm_sigma_lp | ss_cold, ss_hot | at most 5 | mV | - | 3.753 | met on the schematic | 3.752946 mV (at most 5) at ss_cold, sigma of 200 samples |
+
+Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
+
+| row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
+|---|---|---|---|---|---|---|---|---|---|
+| mismatch_settle_lp | at most 0.1 | % | ss_cold | 200 | 8.389e-05 | 3.244e-05 | 2.478e-05 | 0.0001746 | met on the schematic: 0.0001745968 % (at most 0.1) at ss_cold sample 130; 200 values from 2.4776e-05 to 0.0001746 |
+| mismatch_cm_lp | at most 60 | mV | ss_cold | 200 | 3.683 | 2.337 | 0.1967 | 11.46 | met on the schematic: 11.4555 mV (at most 60) at ss_cold sample 56; 200 values from 0.1967 to 11.456 |
+| mismatch_lp_settled | at most 1 | mV | ss_cold | 200 | 0.00288 | 0.002675 | 0 | 0.011 | met on the schematic: 0.011 mV (at most 1) at ss_cold sample 179; 200 values from 0 to 0.011 |
+| offset_lp (no limit) | no limit | mV | ss_cold | 200 | -0.01442 | 6.051 | -15.03 | 14.5 | measured on the schematic: 3.9666 mV (no limit) at ss_cold sample 1; 200 values from -15.026 to 14.502 |
+- mismatch_settle_lp: no sample past its limit (0.1).
+- mismatch_cm_lp: no sample past its limit (60).
+- mismatch_cm_lp: no sample past the plan's bar (30).
+- mismatch_lp_settled: no sample past its limit (1).
+
+Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
+- offset_lp at ss_cold: mean -0.01442 mV, sigma 6.051 mV (n-1), worst -15.03 mV (ss_cold sample 195), 200 samples.
+
+## Mismatch, low-power mode, 100 fixed-seed samples at ss_hot
+
+Command: `signoff sim sweep/vensettle_sweep.toml step_lp --corner ss_hot --samples 100 --schematic -j 5 --out build/sweep/mismatch_lp_ss_hot`
+
+Run 2026-12-26 03:05:32 UTC to 2026-12-26 03:07:02 UTC (1.5 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell). Tree: 06f580c.
+
+| row | row's own corners | limit | unit | ss_hot | ss_hot, sigma of 100 samples | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|
+| settle_lp | all | at most 0.05 | % | 2.5e-05 | - | met on the schematic | 2.500491e-05 % (at most 0.05) at ss_hot |
+| gain_err_lp | all | at most 0.3 | % | 0.01965 | - | met on the schematic | 0.01965 % (at most 0.3) at ss_hot |
+| power_lp | tt | at most 0.25 | mW | 0.2121 | - | met on the schematic | 0.2120726 mW (at most 0.25) at ss_hot |
+| settle_lp_500ns (stretch) | all | at most 0.05 | % | 0.02769 | - | met on the schematic | 0.02769294 % (at most 0.05) at ss_hot |
+| typical_lp | tt | at most 0.05 | % | 2.5e-05 | - | met on the schematic | 2.500491e-05 % (at most 0.05) at ss_hot |
+| vcmc_departure_lp | all | at most 20 | mV | 4.477 | - | met on the schematic | 4.477335 mV (at most 20) at ss_hot |
+| cm_startup_lp | all | at most 10 | cycles | 3 | - | met on the schematic | 3 cycles (at most 10) at ss_hot |
+| step_settled_lp | all | at most 1 | mV | 0.0006 | - | met on the schematic | 0.0006 mV (at most 1) at ss_hot |
+| cm_err_nominal_lp | all | at most 20 | mV | 4.719 | - | met on the schematic | 4.7194 mV (at most 20) at ss_hot |
+| mismatch_cm_sigma_lp | ss_cold, ss_hot | at most 5 | mV | - | 3.235 | met on the schematic | 3.235259 mV (at most 5) at ss_hot, sigma of 100 samples |
+
+Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
+
+| row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
+|---|---|---|---|---|---|---|---|---|---|
+| mismatch_settle_lp | at most 0.1 | % | ss_hot | 100 | 0.0001174 | 6.944e-05 | 1.245e-05 | 0.0003002 | met on the schematic: 0.0003001633 % (at most 0.1) at ss_hot sample 96; 100 values from 1.2451e-05 to 0.00030016 |
+| mismatch_cm_lp | at most 60 | mV | ss_hot | 100 | 5.362 | 2.996 | 0.3157 | 13.92 | met on the schematic: 13.9235 mV (at most 60) at ss_hot sample 16; 100 values from 0.3157 to 13.924 |
+| mismatch_lp_settled | at most 1 | mV | ss_hot | 100 | 0.002854 | 0.00185 | 0 | 0.0091 | met on the schematic: 0.0091 mV (at most 1) at ss_hot sample 76; 100 values from 0 to 0.0091 |
+| offset_lp (no limit) | no limit | mV | ss_hot | 100 | -0.01597 | 6.012 | -12.51 | 13.96 | measured on the schematic: 4.20205 mV (no limit) at ss_hot sample 1; 100 values from -12.508 to 13.955 |
+- mismatch_settle_lp: no sample past its limit (0.1).
+- mismatch_cm_lp: no sample past its limit (60).
+- mismatch_cm_lp: no sample past the plan's bar (30).
+- mismatch_lp_settled: no sample past its limit (1).
+
+Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
+- offset_lp at ss_hot: mean -0.01597 mV, sigma 6.012 mV (n-1), worst 13.96 mV (ss_hot sample 7), 100 samples.
+
+## Mismatch on the extracted core, fast mode, 20 fixed-seed samples at ss_cold
+
+Command: `signoff sim sweep/vensettle_sweep.toml step_fast --corner ss_cold --samples 20 -j 5 --out build/sweep/spot_fast_ss_cold`
+
+Run 2026-12-26 03:13:12 UTC to 2026-12-26 03:18:07 UTC (4.9 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic. Tree: 06f580c.
+
+| row | row's own corners | limit | unit | ss_cold | ss_cold, sigma of 20 samples | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|
+| settle_fast | all | at most 0.05 | % | 0.004076 | - | met on the schematic | 0.004075793 % (at most 0.05) at ss_cold |
+| gain_err_fast | all | at most 0.3 | % | 0.01964 | - | met on the schematic | 0.01964375 % (at most 0.3) at ss_cold |
+| power_fast | tt | at most 2 | mW | 1.322 | - | met on the schematic | 1.322323 mW (at most 2) at ss_cold |
+| typical_fast | tt | at most 0.05 | % | 0.004076 | - | met on the schematic | 0.004075793 % (at most 0.05) at ss_cold |
+| vcmc_departure_fast | all | at most 20 | mV | 3.074 | - | met on the schematic | 3.073764 mV (at most 20) at ss_cold |
+| cm_startup_fast | all | at most 18 | cycles | 10 | - | met on the schematic | 10 cycles (at most 18) at ss_cold |
+| step_settled_fast | all | at most 1 | mV | 0.1274 | - | met on the schematic | 0.1274 mV (at most 1) at ss_cold |
+| cm_err_nominal_fast | all | at most 20 | mV | 3.537 | - | met on the schematic | 3.5369 mV (at most 20) at ss_cold |
+| mismatch_cm_sigma_fast | ss_cold, ss_hot | at most 5 | mV | - | 3.707 | met on the schematic | 3.706735 mV (at most 5) at ss_cold, sigma of 20 samples |
+
+Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
+
+| row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
+|---|---|---|---|---|---|---|---|---|---|
+| mismatch_settle | at most 0.1 | % | ss_cold | 20 | 0.00559 | 0.001594 | 0.003014 | 0.009162 | met on the schematic: 0.009162024 % (at most 0.1) at ss_cold sample 9; 20 values from 0.0030137 to 0.009162 |
+| mismatch_cm | at most 60 | mV | ss_cold | 20 | 4.841 | 2.959 | 0.6717 | 10.53 | met on the schematic: 10.533 mV (at most 60) at ss_cold sample 13; 20 values from 0.6717 to 10.533 |
+| offset_fast (no limit) | no limit | mV | ss_cold | 20 | 1.486 | 5.833 | -9.532 | 11.73 | measured on the schematic: 9.3692 mV (no limit) at ss_cold sample 1; 20 values from -9.5317 to 11.735 |
+- mismatch_settle: no sample past its limit (0.1).
+- mismatch_cm: no sample past its limit (60).
+- mismatch_cm: no sample past the plan's bar (30).
+
+Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
+- offset_fast at ss_cold: mean 1.486 mV, sigma 5.833 mV (n-1), worst 11.73 mV (ss_cold sample 15), 20 samples.
+
+## Mismatch on the extracted core, low-power mode, 20 fixed-seed samples at ss_cold
+
+Command: `signoff sim sweep/vensettle_sweep.toml step_lp --corner ss_cold --samples 20 -j 5 --out build/sweep/spot_lp_ss_cold`
+
+Run 2026-12-26 03:18:07 UTC to 2026-12-26 03:21:53 UTC (3.8 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic. Tree: 06f580c.
+
+| row | row's own corners | limit | unit | ss_cold | ss_cold, sigma of 20 samples | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|
+| settle_lp | all | at most 0.05 | % | 0.0003126 | - | met on the schematic | 0.0003125531 % (at most 0.05) at ss_cold |
+| gain_err_lp | all | at most 0.3 | % | 0.01695 | - | met on the schematic | 0.01695 % (at most 0.3) at ss_cold |
+| power_lp | tt | at most 0.25 | mW | 0.1916 | - | met on the schematic | 0.1916489 mW (at most 0.25) at ss_cold |
+| settle_lp_500ns (stretch) | all | at most 0.05 | % | 0.03386 | - | met on the schematic | 0.03385575 % (at most 0.05) at ss_cold |
+| typical_lp | tt | at most 0.05 | % | 0.0003126 | - | met on the schematic | 0.0003125531 % (at most 0.05) at ss_cold |
+| vcmc_departure_lp | all | at most 20 | mV | 0.5685 | - | met on the schematic | 0.5684545 mV (at most 20) at ss_cold |
+| cm_startup_lp | all | at most 10 | cycles | 4 | - | met on the schematic | 4 cycles (at most 10) at ss_cold |
+| step_settled_lp | all | at most 1 | mV | 0.0009 | - | met on the schematic | 0.0009 mV (at most 1) at ss_cold |
+| cm_err_nominal_lp | all | at most 20 | mV | 0.6273 | - | met on the schematic | 0.6273 mV (at most 20) at ss_cold |
+| mismatch_cm_sigma_lp | ss_cold, ss_hot | at most 5 | mV | - | 4.465 | met on the schematic | 4.464901 mV (at most 5) at ss_cold, sigma of 20 samples |
+
+Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
+
+| row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
+|---|---|---|---|---|---|---|---|---|---|
+| mismatch_settle_lp | at most 0.1 | % | ss_cold | 20 | 0.0003153 | 0.0001121 | 0.0001613 | 0.0006207 | met on the schematic: 0.0006207465 % (at most 0.1) at ss_cold sample 9; 20 values from 0.00016126 to 0.00062075 |
+| mismatch_cm_lp | at most 60 | mV | ss_cold | 20 | 4.258 | 2.545 | 0.8085 | 11.56 | met on the schematic: 11.5599 mV (at most 60) at ss_cold sample 1; 20 values from 0.8085 to 11.56 |
+| mismatch_lp_settled | at most 1 | mV | ss_cold | 20 | 0.001375 | 0.001145 | 0.0001 | 0.0043 | met on the schematic: 0.0043 mV (at most 1) at ss_cold sample 20; 20 values from 0.0001 to 0.0043 |
+| offset_lp (no limit) | no limit | mV | ss_cold | 20 | 1.335 | 4.782 | -5.617 | 9.231 | measured on the schematic: 6.15275 mV (no limit) at ss_cold sample 1; 20 values from -5.6173 to 9.2306 |
+- mismatch_settle_lp: no sample past its limit (0.1).
+- mismatch_cm_lp: no sample past its limit (60).
+- mismatch_cm_lp: no sample past the plan's bar (30).
+- mismatch_lp_settled: no sample past its limit (1).
+
+Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
+- offset_lp at ss_cold: mean 1.335 mV, sigma 4.782 mV (n-1), worst 9.231 mV (ss_cold sample 8), 20 samples.
 
 ## Offset, low-power mode, 150 fixed-seed samples at tt
 
-Command: `signoff sim sweep/vensettle_sweep.toml step_lp --corner tt --samples 150 --schematic -j 2 --out build/sweep/offset_tt_lp`
+Command: `signoff sim sweep/vensettle_sweep.toml step_lp --corner tt --samples 150 --schematic -j 5 --out build/sweep/offset_tt_lp`
 
-Run 2026-12-25 16:28:41 UTC to 2026-12-25 16:41:45 UTC (13.1 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell).
+Run 2026-12-26 05:28:38 UTC to 2026-12-26 05:31:04 UTC (2.4 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell). Tree: 0b8ae2e.
 
-| row | row's own corners | limit | unit | tt | signoff | signoff's row line |
-|---|---|---|---|---|---|---|
-| settle_lp | all | at most 0.05 | % | 0.0006001 | met on the schematic | 0.0006000668 % (at most 0.05) at tt |
-| gain_err_lp | all | at most 0.3 | % | 0.01116 | met on the schematic | 0.01115625 % (at most 0.3) at tt |
-| power_lp | tt | at most 0.25 | mW | 0.2309 | met on the schematic | 0.2309157 mW (at most 0.25) at tt |
-| settle_lp_500ns (stretch) | all | at most 0.05 | % | 0.02693 | met on the schematic | 0.026928 % (at most 0.05) at tt |
-| typical_lp | tt | at most 0.05 | % | 0.0006001 | met on the schematic | 0.0006000668 % (at most 0.05) at tt |
-| vcmc_departure_lp | all | at most 20 | mV | 2.007 | met on the schematic | 2.007189 mV (at most 20) at tt |
-| cm_startup_lp | all | at most 40 | cycles | 3 | met on the schematic | 3 cycles (at most 40) at tt |
+| row | row's own corners | limit | unit | tt | tt, sigma of 150 samples | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|
+| settle_lp | all | at most 0.05 | % | 1.25e-05 | - | met on the schematic | 1.250193e-05 % (at most 0.05) at tt |
+| gain_err_lp | all | at most 0.3 | % | 0.01544 | - | met on the schematic | 0.01544375 % (at most 0.3) at tt |
+| power_lp | tt | at most 0.25 | mW | 0.2346 | - | met on the schematic | 0.2346329 mW (at most 0.25) at tt |
+| settle_lp_500ns (stretch) | all | at most 0.05 | % | 0.002375 | - | met on the schematic | 0.002375367 % (at most 0.05) at tt |
+| typical_lp | tt | at most 0.05 | % | 1.25e-05 | - | met on the schematic | 1.250193e-05 % (at most 0.05) at tt |
+| vcmc_departure_lp | all | at most 20 | mV | 3.427 | - | met on the schematic | 3.426514 mV (at most 20) at tt |
+| cm_startup_lp | all | at most 10 | cycles | 1 | - | met on the schematic | 1 cycles (at most 10) at tt |
+| step_settled_lp | all | at most 1 | mV | 0.0193 | - | met on the schematic | 0.0193 mV (at most 1) at tt |
+| cm_err_nominal_lp | all | at most 20 | mV | 3.718 | - | met on the schematic | 3.7176 mV (at most 20) at tt |
+| mismatch_cm_sigma_lp | ss_cold, ss_hot | at most 5 | mV | - | 3.039 | met on the schematic | 3.038784 mV (at most 5) at tt, sigma of 150 samples |
 
 Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
 
 | row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
 |---|---|---|---|---|---|---|---|---|---|
-| offset_lp (no limit) | no limit | mV | tt | 150 | 0.03694 | 6.357 | -13.54 | 15.36 | measured on the schematic: 3.6909 mV (no limit) at tt sample 1; 150 values from -13.543 to 15.363 |
+| mismatch_settle_lp | at most 0.1 | % | tt | 150 | 2.76e-05 | 1.888e-05 | 0 | 0.0001014 | met on the schematic: 0.0001013933 % (at most 0.1) at tt sample 32; 150 values from 0 to 0.00010139 |
+| mismatch_cm_lp | at most 60 | mV | tt | 150 | 4.59 | 2.624 | 0.068 | 12.43 | met on the schematic: 12.4343 mV (at most 60) at tt sample 16; 150 values from 0.068 to 12.434 |
+| mismatch_lp_settled | at most 1 | mV | tt | 150 | 0.0124 | 0.009172 | 0.0002 | 0.0328 | met on the schematic: 0.0328 mV (at most 1) at tt sample 35; 150 values from 0.0002 to 0.0328 |
+| offset_lp (no limit) | no limit | mV | tt | 150 | -0.01177 | 5.927 | -12.6 | 13.92 | measured on the schematic: 4.1793 mV (no limit) at tt sample 1; 150 values from -12.603 to 13.925 |
+- mismatch_settle_lp: no sample past its limit (0.1).
+- mismatch_cm_lp: no sample past its limit (60).
+- mismatch_cm_lp: no sample past the plan's bar (30).
+- mismatch_lp_settled: no sample past its limit (1).
 
 Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
-- offset_lp at tt: mean 0.03694 mV, sigma 6.357 mV (n-1), worst 15.36 mV (tt sample 7), 150 samples.
+- offset_lp at tt: mean -0.01177 mV, sigma 5.927 mV (n-1), worst 13.92 mV (tt sample 7), 150 samples.
 
 ## Offset, fast mode, 200 fixed-seed samples at tt
 
-Command: `signoff sim sweep/vensettle_sweep.toml step_fast --corner tt --samples 200 --schematic -j 2 --out build/sweep/offset_tt_fast`
+Command: `signoff sim sweep/vensettle_sweep.toml step_fast --corner tt --samples 200 --schematic -j 5 --out build/sweep/offset_tt_fast`
 
-Run 2026-12-25 16:10:11 UTC to 2026-12-25 16:28:00 UTC (17.8 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell).
+Run 2026-12-26 05:31:04 UTC to 2026-12-26 05:35:21 UTC (4.3 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: schematic (every cell). Tree: 0b8ae2e.
 
-| row | row's own corners | limit | unit | tt | signoff | signoff's row line |
-|---|---|---|---|---|---|---|
-| settle_fast | all | at most 0.05 | % | 0.003088 | met on the schematic | 0.003087908 % (at most 0.05) at tt |
-| gain_err_fast | all | at most 0.3 | % | 0.01322 | met on the schematic | 0.01321875 % (at most 0.3) at tt |
-| power_fast | tt | at most 2 | mW | 1.585 | met on the schematic | 1.585107 mW (at most 2) at tt |
-| typical_fast | tt | at most 0.05 | % | 0.003088 | met on the schematic | 0.003087908 % (at most 0.05) at tt |
-| vcmc_departure_fast | all | at most 20 | mV | 11.76 | met on the schematic | 11.75644 mV (at most 20) at tt |
-| cm_startup_fast | all | at most 40 | cycles | 9 | met on the schematic | 9 cycles (at most 40) at tt |
+| row | row's own corners | limit | unit | tt | tt, sigma of 200 samples | signoff | signoff's row line |
+|---|---|---|---|---|---|---|---|
+| settle_fast | all | at most 0.05 | % | 0.0007626 | - | met on the schematic | 0.0007626257 % (at most 0.05) at tt |
+| gain_err_fast | all | at most 0.3 | % | 0.01644 | - | met on the schematic | 0.01644375 % (at most 0.3) at tt |
+| power_fast | tt | at most 2 | mW | 1.618 | - | met on the schematic | 1.61788 mW (at most 2) at tt |
+| typical_fast | tt | at most 0.05 | % | 0.0007626 | - | met on the schematic | 0.0007626257 % (at most 0.05) at tt |
+| vcmc_departure_fast | all | at most 20 | mV | 3.853 | - | met on the schematic | 3.852782 mV (at most 20) at tt |
+| cm_startup_fast | all | at most 18 | cycles | 6 | - | met on the schematic | 6 cycles (at most 18) at tt |
+| step_settled_fast | all | at most 1 | mV | 0.0998 | - | met on the schematic | 0.0998 mV (at most 1) at tt |
+| cm_err_nominal_fast | all | at most 20 | mV | 4.104 | - | met on the schematic | 4.104 mV (at most 20) at tt |
+| mismatch_cm_sigma_fast | ss_cold, ss_hot | at most 5 | mV | - | 3.135 | met on the schematic | 3.134762 mV (at most 5) at tt, sigma of 200 samples |
 
 Mismatch rows (every sample; samples are signoff's fixed seeds 1 to N):
 
 | row | limit | unit | corner | samples | mean | sigma (n-1) | least | greatest | signoff's verdict on the row |
 |---|---|---|---|---|---|---|---|---|---|
-| mismatch_settle | at most 0.1 | % | tt | 200 | 0.003781 | 0.001111 | 0.001467 | 0.007268 | met on the schematic: 0.007268281 % (at most 0.1) at tt sample 163; 200 values from 0.0014668 to 0.0072683 |
-| mismatch_cm | at most 60 | mV | tt | 200 | 13.09 | 7.191 | 0.2701 | 32.31 | met on the schematic: 32.309 mV (at most 60) at tt sample 13; 200 values from 0.2701 to 32.309 |
-| offset_fast (no limit) | no limit | mV | tt | 200 | -0.02062 | 6.269 | -15.71 | 14.68 | measured on the schematic: 3.3159 mV (no limit) at tt sample 1; 200 values from -15.712 to 14.677 |
+| mismatch_settle | at most 0.1 | % | tt | 200 | 0.001942 | 0.001206 | 8.759e-05 | 0.006736 | met on the schematic: 0.006736058 % (at most 0.1) at tt sample 16; 200 values from 8.7592e-05 to 0.0067361 |
+| mismatch_cm | at most 60 | mV | tt | 200 | 4.983 | 2.843 | 0.1079 | 13.16 | met on the schematic: 13.1617 mV (at most 60) at tt sample 16; 200 values from 0.1079 to 13.162 |
+| offset_fast (no limit) | no limit | mV | tt | 200 | -0.06536 | 5.863 | -14.66 | 13.72 | measured on the schematic: 4.28895 mV (no limit) at tt sample 1; 200 values from -14.662 to 13.719 |
+- mismatch_settle: no sample past its limit (0.1).
+- mismatch_cm: no sample past its limit (60).
+- mismatch_cm: no sample past the plan's bar (30).
 
 Output offset before trim (offset_mv = 1000 (vfp + vfn)/2 of the step bench): the worst is the sample of largest magnitude, with its sign.
-- offset_fast at tt: mean -0.02062 mV, sigma 6.269 mV (n-1), worst -15.71 mV (tt sample 195), 200 samples.
+- offset_fast at tt: mean -0.06536 mV, sigma 5.863 mV (n-1), worst -14.66 mV (tt sample 195), 200 samples.
 
 ## The model against the transistors at sf, fs and ff at 125 C
 
-Command: `signoff sim sweep/vensettle_sweep.toml model --corner sf,fs,ff_125 --samples 0 -j 3 --out build/sweep/model_corners`
+Command: `signoff sim sweep/vensettle_sweep.toml model --corner sf,fs,ff_125 --samples 0 -j 5 --out build/sweep/model_corners`
 
-Run 2026-12-25 17:07:06 UTC to 2026-12-25 17:10:24 UTC (3.3 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic. Tree: b3f66c1.
+Run 2026-12-26 05:35:38 UTC to 2026-12-26 05:40:08 UTC (4.5 min), exit status 1 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic. Tree: 0b8ae2e.
 
 | row | row's own corners | limit | unit | sf | fs | ff_125 | signoff | signoff's row line |
 |---|---|---|---|---|---|---|---|---|
-| model_agree | all | at most 0.02 | % of FS | 0.001448 | 0.001647 | 0.001575 | met on the schematic | 0.00164726 % of FS (at most 0.02) at fs; 3 values from 0.0014483 to 0.0016473 |
-| sfdr_model (stretch) | all | at least 70 | dB | 106.2 | 103.5 | 102.8 | met on the schematic | 102.803 dB (at least 70) at ff_125; 3 values from 102.8 to 106.23 |
-| cmfb_error_fast | all | at most 30 | mV | 7.199 | 19.57 | 25.14 | met on the schematic | 25.1426 mV (at most 30) at ff_125; 3 values from 7.1993 to 25.143 |
+| model_agree | all | at most 0.02 | % of FS | 0.0002581 | 0.0004733 | 0.006244 | met on the schematic | 0.00624412 % of FS (at most 0.02) at ff_125; 3 values from 0.00025809 to 0.0062441 |
+| sfdr_model (stretch) | all | at least 70 | dB | 101 | 95.11 | 91.8 | met on the schematic | 91.7985 dB (at least 70) at ff_125; 3 values from 91.799 to 100.96 |
+| model_t_fast | all | at most 5 | % | 2.525 | 1.528 | 23.56 | missed on the schematic | 23.5598 % (at most 5) at ff_125; 3 values from 1.5283 to 23.56, 1 outside |
+| model_t_lp | all | at most 5 | % | 1.299 | 1.567 | 3.808 | met on the schematic | 3.80845 % (at most 5) at ff_125; 3 values from 1.299 to 3.8085 |
+| model_ratio_fast | all | at least 0.8, at most 1.25 | ratio | 0.7489 | 0.7719 | 0.458 | missed on the schematic | 0.457995 ratio (at least 0.8, at most 1.25) at ff_125; 3 values from 0.45799 to 0.77189, 3 outside |
+| model_ratio_lp | all | at least 0.8, at most 1.25 | ratio | 0.2493 | 1.325 | 1.31 | missed on the schematic | 0.249255 ratio (at least 0.8, at most 1.25) at sf; 3 values from 0.24926 to 1.3247, 3 outside |
+| cmfb_error_fast | all | at most 30 | mV | 3.388 | 8.838 | 7.842 | met on the schematic | 8.83763 mV (at most 30) at fs; 3 values from 3.3885 to 8.8376 |
+
+## The tracking transistors' worth: a second-stage load mismatch of -10 to +10% and where its current goes, at the four locked corners
+
+Command: `signoff sim sweep/vensettle_sweep.toml tracking_split --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 5 --out build/sweep/tracking_split`
+
+Run 2026-12-26 03:21:53 UTC to 2026-12-26 03:29:22 UTC (7.5 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: core extracted (ota, cmfb, bias), sampler schematic. Tree: 06f580c.
+
+### tt: where a second-stage load mismatch's current goes (drawn cells extracted (bias, cmfb, ota), sampler schematic)
+
+Fast mode: loads 513.6 uA and tracking pair 289.7 uA at share 0 (both sides), an idle share of 56.4%; from -10 to +10% the output CM moves 1.25 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 4.1 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 6.12 | 5.98 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0047 |
+| -2 | 3.61 | 3.52 | -10.3 | -10 | -0.136 | -0.0888 | -0.0434 | -0.0454 | 97.8 | 0.0012 |
+| -5 | -0.282 | -0.294 | -25.7 | -25.1 | -0.252 | -0.33 | -0.308 | -0.0225 | 97.7 | 0.0029 |
+| -10 | -7.12 | -7 | -51.4 | -50.3 | -0.517 | -0.643 | -0.495 | -0.148 | 97.7 | 0.0021 |
+| 0 (return) | 6.14 | 6 | 0 | 0.0867 | -0.121 | 0.0344 | 0.148 | -0.114 | - | 0.004 |
+| +2 | 8.59 | 8.41 | 10.3 | 10.1 | 0.0145 | 0.16 | 0.185 | -0.0248 | 98.3 | 0.0026 |
+| +5 | 12.2 | 11.9 | 25.7 | 25.2 | 0.118 | 0.375 | 0.48 | -0.105 | 98.1 | 0.0029 |
+| +10 | 17.9 | 17.6 | 51.3 | 50.3 | 0.354 | 0.63 | 0.625 | 0.00509 | 98.1 | 0.001 |
+
+Low-power mode: loads 66.45 uA and tracking pair 38.21 uA at share 0 (both sides), an idle share of 57.5%; from -10 to +10% the output CM moves 0.814 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 0.815 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 6.21 | 6.07 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0 |
+| -2 | 4.57 | 4.46 | -1.33 | -1.31 | -0.0145 | -0.00682 | -0.0124 | 0.00557 | 98.4 | 0.0054 |
+| -5 | 2.01 | 1.95 | -3.32 | -3.26 | -0.055 | -0.00612 | 0.0908 | -0.0969 | 98.2 | 0.0021 |
+| -10 | -2.55 | -2.53 | -6.64 | -6.51 | -0.0944 | -0.0324 | 0.0824 | -0.115 | 98.1 | 0.001 |
+| 0 (return) | 6.21 | 6.07 | 0 | -0.00097 | -0.00534 | 0.00631 | 0.0273 | -0.021 | - | 0.0003 |
+| +2 | 7.8 | 7.63 | 1.33 | 1.3 | 0.0119 | 0.0151 | 0.0104 | 0.00468 | 98 | 0.0045 |
+| +5 | 10.1 | 9.89 | 3.32 | 3.25 | 0.0325 | 0.0396 | 0.00216 | 0.0374 | 97.8 | 0.0006 |
+| +10 | 13.7 | 13.5 | 6.63 | 6.51 | 0.0301 | 0.0878 | 0.188 | -0.101 | 98.2 | 0.0011 |
+
+### ss_cold: where a second-stage load mismatch's current goes (drawn cells extracted (bias, cmfb, ota), sampler schematic)
+
+Fast mode: loads 465.5 uA and tracking pair 248.8 uA at share 0 (both sides), an idle share of 53.4%; from -10 to +10% the output CM moves 1.1 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 4.2 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 4.77 | 4.7 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0059 |
+| -2 | 2.54 | 2.5 | -9.31 | -9.15 | 0.0103 | -0.178 | -0.177 | -0.00127 | 98.2 | 0.0005 |
+| -5 | -0.904 | -0.888 | -23.3 | -22.8 | -0.0741 | -0.4 | -0.522 | 0.123 | 98 | 0.0013 |
+| -10 | -6.98 | -6.86 | -46.6 | -45.6 | -0.308 | -0.726 | -0.821 | 0.0949 | 97.8 | 0.0032 |
+| 0 (return) | 4.77 | 4.69 | 0 | 0.004 | 0.0513 | -0.0553 | -0.0571 | 0.0018 | - | 0.0049 |
+| +2 | 6.92 | 6.81 | 9.31 | 9.08 | 0.204 | 0.032 | -0.102 | 0.134 | 97.5 | 0.0019 |
+| +5 | 10.1 | 9.9 | 23.3 | 22.7 | 0.33 | 0.205 | 0.091 | 0.114 | 97.7 | 0.0025 |
+| +10 | 15.1 | 14.8 | 46.5 | 45.5 | 0.54 | 0.471 | 0.305 | 0.166 | 97.8 | 0.0027 |
+
+Low-power mode: loads 59.36 uA and tracking pair 31.58 uA at share 0 (both sides), an idle share of 53.2%; from -10 to +10% the output CM moves 0.745 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 0.796 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.43 | 2.4 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0 |
+| -2 | 0.934 | 0.93 | -1.19 | -1.19 | 0.00769 | -0.00647 | -0.153 | 0.147 | 100 | 0.0008 |
+| -5 | -1.41 | -1.38 | -2.98 | -2.93 | 0.0007 | -0.0459 | -0.237 | 0.191 | 98.5 | 0.003 |
+| -10 | -5.62 | -5.52 | -5.96 | -5.84 | -0.0341 | -0.0892 | -0.271 | 0.181 | 97.9 | 0.0001 |
+| 0 (return) | 2.43 | 2.41 | 0 | -0.00272 | 0.0032 | -0.00048 | -0.0204 | 0.02 | - | 0.0013 |
+| +2 | 3.89 | 3.83 | 1.19 | 1.14 | 0.0408 | 0.0119 | -0.175 | 0.187 | 95.6 | 0.0004 |
+| +5 | 5.98 | 5.89 | 2.97 | 2.89 | 0.0408 | 0.0417 | -0.0566 | 0.0982 | 97.2 | 0.0007 |
+| +10 | 9.27 | 9.13 | 5.93 | 5.83 | 0.0527 | 0.0456 | 0.0848 | -0.0392 | 98.3 | 0.0001 |
+
+### ss_hot: where a second-stage load mismatch's current goes (drawn cells extracted (bias, cmfb, ota), sampler schematic)
+
+Fast mode: loads 511 uA and tracking pair 274.5 uA at share 0 (both sides), an idle share of 53.7%; from -10 to +10% the output CM moves 1.54 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 3.29 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.69 | 1.65 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.004 |
+| -2 | -1.41 | -1.39 | -10.2 | -9.93 | -0.14 | -0.153 | -0.0078 | -0.146 | 97.1 | 0.0024 |
+| -5 | -6.21 | -6.11 | -25.6 | -24.9 | -0.255 | -0.422 | -0.433 | 0.012 | 97.4 | 0.0035 |
+| -10 | -14.7 | -14.4 | -51.2 | -49.8 | -0.485 | -0.889 | -0.922 | 0.0327 | 97.3 | 0.0057 |
+| 0 (return) | 1.72 | 1.69 | 0 | 0.127 | -0.138 | 0.0109 | 0.0308 | -0.0199 | - | 0.0083 |
+| +2 | 4.73 | 4.64 | 10.2 | 10.1 | 0.0143 | 0.143 | 0.134 | 0.00861 | 98.5 | 0.003 |
+| +5 | 9.13 | 8.96 | 25.5 | 25 | 0.153 | 0.375 | 0.364 | 0.011 | 97.9 | 0.003 |
+| +10 | 16.2 | 15.9 | 51 | 49.9 | 0.371 | 0.736 | 0.661 | 0.0754 | 97.8 | 0.0042 |
+
+Low-power mode: loads 66.33 uA and tracking pair 37.24 uA at share 0 (both sides), an idle share of 56.1%; from -10 to +10% the output CM moves 1.03 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 0.638 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 7.41 | 7.23 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0003 |
+| -2 | 5.32 | 5.18 | -1.33 | -1.3 | -0.01 | -0.0219 | -0.0359 | 0.014 | 97.6 | 0.0019 |
+| -5 | 2.07 | 1.99 | -3.31 | -3.24 | -0.0537 | -0.0225 | 0.102 | -0.125 | 97.7 | 0.0035 |
+| -10 | -3.74 | -3.73 | -6.65 | -6.47 | -0.0596 | -0.114 | -0.147 | 0.0332 | 97.4 | 0.0001 |
+| 0 (return) | 7.41 | 7.23 | 0 | 0.00093 | 0.00464 | -0.00557 | -0.0319 | 0.0263 | - | 0.0017 |
+| +2 | 9.42 | 9.21 | 1.33 | 1.3 | 0.00849 | 0.0221 | 0.041 | -0.0189 | 97.7 | 0.0001 |
+| +5 | 12.3 | 12.1 | 3.31 | 3.24 | 0.0134 | 0.0589 | 0.153 | -0.0943 | 97.8 | 0.0002 |
+| +10 | 16.9 | 16.6 | 6.6 | 6.48 | 0.0276 | 0.101 | 0.284 | -0.183 | 98.1 | 0.0006 |
+
+### ff_cold: where a second-stage load mismatch's current goes (drawn cells extracted (bias, cmfb, ota), sampler schematic)
+
+Fast mode: loads 524.8 uA and tracking pair 312.4 uA at share 0 (both sides), an idle share of 59.5%; from -10 to +10% the output CM moves 1.05 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 5.03 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 9.61 | 9.39 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0015 |
+| -2 | 7.51 | 7.33 | -10.5 | -10.3 | -0.091 | -0.121 | -0.0978 | -0.023 | 98 | 0.0013 |
+| -5 | 4.26 | 4.15 | -26.3 | -25.7 | -0.22 | -0.295 | -0.281 | -0.0136 | 98 | 0.0004 |
+| -10 | -1.42 | -1.42 | -52.5 | -51.5 | -0.432 | -0.631 | -0.638 | 0.00734 | 98 | 0.0022 |
+| 0 (return) | 9.61 | 9.4 | 0 | 0.0081 | -0.0763 | 0.0682 | 0.0875 | -0.0193 | - | 0.0037 |
+| +2 | 11.7 | 11.4 | 10.5 | 10.3 | 0.102 | 0.0589 | 0.015 | 0.0439 | 98.5 | 0.0008 |
+| +5 | 14.7 | 14.4 | 26.2 | 25.8 | 0.182 | 0.289 | 0.296 | -0.00722 | 98.2 | 0.0014 |
+| +10 | 19.5 | 19.1 | 52.4 | 51.5 | 0.358 | 0.568 | 0.613 | -0.0457 | 98.2 | 0.0014 |
+
+Low-power mode: loads 67.86 uA and tracking pair 41.17 uA at share 0 (both sides), an idle share of 60.7%; from -10 to +10% the output CM moves 0.667 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 1.01 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 6.94 | 6.77 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0 |
+| -2 | 5.6 | 5.45 | -1.35 | -1.35 | -0.0741 | 0.0735 | 0.209 | -0.135 | 100 | 0.0047 |
+| -5 | 3.49 | 3.4 | -3.39 | -3.33 | -0.0447 | -0.017 | 0.0424 | -0.0594 | 98.2 | 0.0002 |
+| -10 | -0.216 | -0.247 | -6.8 | -6.65 | -0.0463 | -0.0995 | -0.114 | 0.0148 | 97.9 | 0.0024 |
+| 0 (return) | 6.94 | 6.77 | 0 | -0.00067 | 0.00348 | -0.00281 | -0.0171 | 0.0143 | - | 0.0035 |
+| +2 | 8.24 | 8.05 | 1.35 | 1.31 | -0.0469 | 0.0928 | 0.209 | -0.116 | 96.6 | 0.0064 |
+| +5 | 10.1 | 9.91 | 3.39 | 3.34 | 0.0381 | 0.0196 | -0.0148 | 0.0344 | 98.3 | 0.0008 |
+| +10 | 13.1 | 12.9 | 6.76 | 6.63 | -0.0132 | 0.138 | 0.275 | -0.137 | 98.1 | 0.003 |
+
+## The same on a copy whose tracking pair's share is cut to the first cut's (the comparison)
+
+Command: `signoff sim sweep/vensettle_sweep.toml tracking_split --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 5 --out ../tracking_split_cut`, run in a copy of the tree with tests/faults/tracking_first_cut_split.patch applied (build/sweep/tracking_split_cut.tree)
+
+Run 2026-12-26 04:48:23 UTC to 2026-12-26 04:57:20 UTC (8.9 min), exit status 0 (signoff sim exits 1 when a row is missed); netlist: the patched copy's core extracted (ota, cmfb, bias), sampler schematic. Tree: 87b76d0.
+
+### tt: where a second-stage load mismatch's current goes (drawn cells extracted (bias, cmfb, ota), sampler schematic)
+
+Fast mode: loads 513.2 uA and tracking pair 205.3 uA at share 0 (both sides), an idle share of 40%; from -10 to +10% the output CM moves 1.79 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 2.83 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 10.6 | 10.3 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0076 |
+| -2 | 6.97 | 6.82 | -10.3 | -9.91 | -0.223 | -0.137 | -0.141 | 0.00381 | 96.5 | 0.004 |
+| -5 | 1.36 | 1.31 | -25.7 | -24.7 | -0.434 | -0.51 | -0.525 | 0.015 | 96.3 | 0.0076 |
+| -10 | -8.74 | -8.59 | -51.4 | -49.5 | -0.925 | -0.988 | -0.987 | -0.00021 | 96.3 | 0.014 |
+| 0 (return) | 10.6 | 10.4 | 0 | 0.163 | -0.15 | -0.0121 | -0.0084 | -0.0037 | - | 0.017 |
+| +2 | 14.1 | 13.8 | 10.3 | 10 | 0.0953 | 0.162 | 0.156 | 0.00605 | 97.5 | 0.0056 |
+| +5 | 19.1 | 18.7 | 25.6 | 24.9 | 0.342 | 0.425 | 0.423 | 0.00223 | 97 | 0.0057 |
+| +10 | 27 | 26.5 | 51.2 | 49.7 | 0.712 | 0.838 | 0.836 | 0.00236 | 97 | 0.0062 |
+
+Low-power mode: loads 66.41 uA and tracking pair 27.59 uA at share 0 (both sides), an idle share of 41.6%; from -10 to +10% the output CM moves 1.13 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 0.58 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 10 | 9.81 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0 |
+| -2 | 7.75 | 7.58 | -1.33 | -1.27 | -0.0437 | -0.0163 | 0.0904 | -0.107 | 95.5 | 0.001 |
+| -5 | 4.15 | 4.05 | -3.32 | -3.21 | -0.0624 | -0.0524 | -0.0241 | -0.0283 | 96.5 | 0.0006 |
+| -10 | -2.45 | -2.43 | -6.64 | -6.42 | -0.163 | -0.0572 | 0.0454 | -0.103 | 96.7 | 0.0022 |
+| 0 (return) | 10 | 9.81 | 0 | 0.00172 | 0.00991 | -0.0116 | -0.0393 | 0.0277 | - | 0.0075 |
+| +2 | 12.2 | 12 | 1.33 | 1.29 | -0.00542 | 0.0432 | 0.13 | -0.0872 | 97.1 | 0.0017 |
+| +5 | 15.3 | 15 | 3.31 | 3.19 | -0.00906 | 0.127 | 0.244 | -0.117 | 96.4 | 0.001 |
+| +10 | 20.2 | 19.8 | 6.62 | 6.45 | 0.0696 | 0.0976 | 0.238 | -0.14 | 97.5 | 0.0092 |
+
+### ss_cold: where a second-stage load mismatch's current goes (drawn cells extracted (bias, cmfb, ota), sampler schematic)
+
+Fast mode: loads 465.5 uA and tracking pair 167.4 uA at share 0 (both sides), an idle share of 36%; from -10 to +10% the output CM moves 1.63 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 2.79 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 5.34 | 5.25 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.015 |
+| -2 | 2.03 | 1.99 | -9.31 | -9.06 | -0.0446 | -0.209 | -0.167 | -0.0423 | 97.3 | 0.0002 |
+| -5 | -3.14 | -3.09 | -23.3 | -22.5 | -0.251 | -0.535 | -0.583 | 0.0483 | 96.6 | 0.0057 |
+| -10 | -12.5 | -12.3 | -46.6 | -44.9 | -0.801 | -0.94 | -0.935 | -0.00498 | 96.3 | 0.012 |
+| 0 (return) | 5.34 | 5.25 | 0 | -0.002 | 0.0281 | -0.0261 | -0.0382 | 0.0121 | - | 0.015 |
+| +2 | 8.47 | 8.33 | 9.31 | 8.9 | 0.277 | 0.136 | 0.129 | 0.00617 | 95.6 | 0.0059 |
+| +5 | 13 | 12.8 | 23.3 | 22.3 | 0.516 | 0.4 | 0.425 | -0.0256 | 96.1 | 0.0052 |
+| +10 | 20.1 | 19.8 | 46.5 | 44.8 | 0.963 | 0.725 | 0.604 | 0.12 | 96.4 | 0.0071 |
+
+Low-power mode: loads 59.52 uA and tracking pair 21.04 uA at share 0 (both sides), an idle share of 35.4%; from -10 to +10% the output CM moves 1.11 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 0.525 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.46 | 2.43 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0012 |
+| -2 | 0.233 | 0.24 | -1.19 | -1.15 | -0.0414 | 0.00483 | 0.0315 | -0.0267 | 96.9 | 0.001 |
+| -5 | -3.33 | -3.26 | -2.98 | -2.85 | -0.0533 | -0.0799 | -0.0832 | 0.00326 | 95.5 | 0.0001 |
+| -10 | -9.96 | -9.79 | -5.96 | -5.7 | -0.135 | -0.134 | -0.117 | -0.0175 | 95.5 | 0.0001 |
+| 0 (return) | 2.46 | 2.43 | 0 | 0.0014 | 0.00191 | -0.00331 | -0.00519 | 0.00188 | - | 0.0008 |
+| +2 | 4.59 | 4.52 | 1.19 | 1.15 | 0.0191 | 0.0167 | 0.0566 | -0.0399 | 97 | 0.0007 |
+| +5 | 7.61 | 7.49 | 2.97 | 2.87 | 0.031 | 0.0674 | 0.166 | -0.0982 | 96.7 | 0.0001 |
+| +10 | 12.2 | 12.1 | 5.94 | 5.77 | 0.104 | 0.066 | 0.167 | -0.101 | 97.1 | 0.0001 |
+
+### ss_hot: where a second-stage load mismatch's current goes (drawn cells extracted (bias, cmfb, ota), sampler schematic)
+
+Fast mode: loads 511 uA and tracking pair 185.8 uA at share 0 (both sides), an idle share of 36.4%; from -10 to +10% the output CM moves 2.27 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 2.2 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.95 | 2.89 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0051 |
+| -2 | -1.6 | -1.58 | -10.2 | -9.81 | -0.202 | -0.213 | -0.191 | -0.0226 | 95.9 | 0.0067 |
+| -5 | -8.76 | -8.62 | -25.6 | -24.5 | -0.479 | -0.598 | -0.566 | -0.0323 | 95.8 | 0.011 |
+| -10 | -21.8 | -21.4 | -51.2 | -49 | -0.963 | -1.31 | -1.3 | -0.00099 | 95.6 | 0.022 |
+| 0 (return) | 3.05 | 2.98 | 0 | 0.203 | -0.284 | 0.0818 | 0.258 | -0.177 | - | 0.025 |
+| +2 | 7.39 | 7.25 | 10.2 | 9.91 | 0.0637 | 0.238 | 0.244 | -0.00543 | 97 | 0.011 |
+| +5 | 13.7 | 13.5 | 25.5 | 24.6 | 0.346 | 0.569 | 0.549 | 0.0195 | 96.4 | 0.0095 |
+| +10 | 23.6 | 23.2 | 51 | 49.1 | 0.728 | 1.11 | 1.11 | -0.00339 | 96.4 | 0.013 |
+
+Low-power mode: loads 66.2 uA and tracking pair 26.32 uA at share 0 (both sides), an idle share of 39.8%; from -10 to +10% the output CM moves 1.46 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 0.445 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 10.9 | 10.6 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0 |
+| -2 | 7.93 | 7.74 | -1.33 | -1.27 | -0.0123 | -0.0396 | -0.087 | 0.0474 | 96.1 | 0.0001 |
+| -5 | 3.27 | 3.16 | -3.31 | -3.19 | -0.0716 | -0.0536 | -0.0205 | -0.033 | 96.2 | 0.0025 |
+| -10 | -5.33 | -5.29 | -6.64 | -6.37 | -0.124 | -0.147 | -0.191 | 0.0442 | 95.9 | 0.0004 |
+| 0 (return) | 10.9 | 10.6 | 0 | 0.00126 | 0.00603 | -0.00729 | -0.031 | 0.0237 | - | 0.0011 |
+| +2 | 13.7 | 13.4 | 1.32 | 1.28 | 0.015 | 0.0314 | 0.0657 | -0.0343 | 96.5 | 0.0001 |
+| +5 | 17.7 | 17.3 | 3.3 | 3.19 | 0.0357 | 0.0738 | 0.164 | -0.0903 | 96.7 | 0.0001 |
+| +10 | 23.8 | 23.4 | 6.61 | 6.4 | 0.106 | 0.105 | 0.118 | -0.0134 | 96.8 | 0.0001 |
+
+### ff_cold: where a second-stage load mismatch's current goes (drawn cells extracted (bias, cmfb, ota), sampler schematic)
+
+Fast mode: loads 524.4 uA and tracking pair 231.9 uA at share 0 (both sides), an idle share of 44.2%; from -10 to +10% the output CM moves 1.45 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 3.58 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 16.5 | 16.2 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0.0018 |
+| -2 | 13.6 | 13.3 | -10.5 | -10.2 | -0.165 | -0.171 | -0.116 | -0.0551 | 96.8 | 0.002 |
+| -5 | 9.09 | 8.88 | -26.2 | -25.4 | -0.408 | -0.427 | -0.374 | -0.0528 | 96.8 | 0.003 |
+| -10 | 1.02 | 0.957 | -52.5 | -50.8 | -0.819 | -0.899 | -0.908 | 0.00938 | 96.7 | 0.0061 |
+| 0 (return) | 16.6 | 16.2 | 0 | 0.05 | -0.107 | 0.0572 | 0.0828 | -0.0256 | - | 0.0084 |
+| +2 | 19.4 | 19 | 10.5 | 10.2 | 0.0974 | 0.195 | 0.245 | -0.0501 | 97.2 | 0.0031 |
+| +5 | 23.5 | 23 | 26.2 | 25.4 | 0.316 | 0.445 | 0.467 | -0.0216 | 97.1 | 0.0031 |
+| +10 | 30 | 29.4 | 52.4 | 50.9 | 0.666 | 0.802 | 0.828 | -0.0267 | 97.2 | 0.0034 |
+
+Low-power mode: loads 67.87 uA and tracking pair 31.09 uA at share 0 (both sides), an idle share of 45.8%; from -10 to +10% the output CM moves 0.892 mV per 1% of mismatch, and the tracking pair's transconductance from vcmc (its current change over vcmc's, both sides) is 0.751 mS.
+
+| load share (%) | output CM - 0.9 V (mV) | vcmc - vcmref (mV) | injected (uA) | tracking pair (uA) | drivers (uA) | remainder (uA) | of it, loads' output conductance (uA) | of it, CMFB and capacitors (uA) | tracking pair's share (%) | CM drift, last two cycles (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 12.1 | 11.8 | 0 | 0 | 0 | 0 | 0 | 0 | - | 0 |
+| -2 | 10.3 | 10.1 | -1.36 | -1.32 | -0.0288 | -0.00819 | 0.00629 | -0.0145 | 97.3 | 0.009 |
+| -5 | 7.46 | 7.28 | -3.39 | -3.3 | -0.0671 | -0.0293 | -0.00157 | -0.0277 | 97.2 | 0.0068 |
+| -10 | 2.34 | 2.25 | -6.78 | -6.59 | -0.179 | -0.00483 | 0.122 | -0.126 | 97.3 | 0.014 |
+| 0 (return) | 12.1 | 11.8 | 0 | -0.00067 | -0.00593 | 0.0066 | 0.0196 | -0.013 | - | 0.0009 |
+| +2 | 13.8 | 13.5 | 1.36 | 1.32 | 0.0148 | 0.0254 | 0.0297 | -0.00426 | 97 | 0.0098 |
+| +5 | 16.3 | 16 | 3.39 | 3.3 | 0.0425 | 0.0532 | 0.0557 | -0.00246 | 97.2 | 0.0019 |
+| +10 | 20.2 | 19.8 | 6.76 | 6.57 | 0.0095 | 0.178 | 0.297 | -0.119 | 97.2 | 0.024 |
 
 ## What was not run
 
@@ -254,7 +675,7 @@ with the extracted core are about 4.7 hours of one core a corner, so the mismatc
 the schematic (--schematic), as the specification judges mismatch. Each sweep's own time is in
 its section.
 
-**Cores.** The sweeps ran with signoff's -j 2 (SWEEP_J), the project's rule for a shared machine.
+**Cores.** signoff's -j is SWEEP_J: 2 on a shared machine (the project's rule); each sweep's command above shows the -j it ran with (the runs of 2026-12-26 had the machine to themselves and ran with -j 5, beside a model-check at -j 2).
 
 **Corners.** sf and fs carry no res and cap keys (signoff accepts a corner without them, and
 then includes the kit's res_typical__cap_typical); ff_125 takes ff_cold's low resistors and
@@ -266,7 +687,7 @@ table). The power rows include iref's own current, which the benches draw from v
 
 **Left out, and why.**
 - Mismatch with the extracted core: 200 samples of step_fast are about 4.7 hours of one core a
-  corner (84 s a run), against 17 and 18 minutes a corner at -j 2 on the schematic;
+  corner (84 s a run), against 17 and 18 minutes a corner at -j 2 on the schematic (issue 7's runs);
   the specification judges mismatch on the schematic.
 - iref at 9 and 11 uA runs the benches of the rows that iref moves (step_fast, step_lp,
   loop_fast, loop_lp, noise_fast, noise_lp, icm; their other rows are printed with them) at the
@@ -286,3 +707,19 @@ configuration as on main at 10ae111, sweep/vensettle_sweep.toml's corners and ro
 values.csv): mismatch_cm at ss_cold, the worst of 200 samples is 59.80 mV against 60 (sample
 193: output CM 0.8408 V, vcmc 58.8 mV below vcmref); the next are 51.7 mV (sample 49) and 44.9 mV
 (sample 180), with a mean of 10.6 mV. The sign-off's 20 samples reach 30.4 mV there.
+
+**The tracking split** (sweeps tracking_split and tracking_split_cut; benches/tracking_split.py).
+The passive CMFB's capacitors carry no DC current, so once the CM has settled a load imbalance
+can only go into devices whose current follows the output CM. At the four locked corners the
+tracking pair took 94.9 to 97.4% of +-10% of the loads' current, the drivers 0.9 to 3.9%
+(run tracking_split of 2026-12-25 22:43, extracted core, both modes). The pair's size shows in
+the price more than in the share: a test of the patched-copy path, run through sweep.py's own
+functions at tt with the planted fault's patch (tests/faults/tracking_third_width.patch, the pair
+at a third of its width) standing in for the comparison's patch, 2026-12-25 22:37, extracted
+core, gave a share of 95.4% at +10% (97.3% in the design), an output CM 110 mV above 0.9 V at
+share 0 (13.2 mV) and 2.66 mV of output CM per 1% of mismatch (1.67 mV) in fast mode; 53.3 mV
+(0.12 mV) and 1.47 mV per 1% (1.23 mV) in low power. So the comparison with the first cut's share
+is to be read in the CM columns (output CM error, vcmc's departure, mV per 1%) and in the idle
+share, as much as in the tracking pair's share. The remainder's resolution is about 0.1 uA (the
+low-power rows at +-2% move by that much between neighbouring steps; the CM drift over a step's
+last two cycles is at most 0.03 mV).

@@ -41,7 +41,7 @@ with the extracted core are about 4.7 hours of one core a corner, so the mismatc
 the schematic (--schematic), as the specification judges mismatch. Each sweep's own time is in
 its section.
 
-**Cores.** The sweeps ran with signoff's -j 2 (SWEEP_J), the project's rule for a shared machine.
+**Cores.** signoff's -j is SWEEP_J: 2 on a shared machine (the project's rule); each sweep's command above shows the -j it ran with (the runs of 2026-12-26 had the machine to themselves and ran with -j 5, beside a model-check at -j 2).
 
 **Corners.** sf and fs carry no res and cap keys (signoff accepts a corner without them, and
 then includes the kit's res_typical__cap_typical); ff_125 takes ff_cold's low resistors and
@@ -53,7 +53,7 @@ table). The power rows include iref's own current, which the benches draw from v
 
 **Left out, and why.**
 - Mismatch with the extracted core: 200 samples of step_fast are about 4.7 hours of one core a
-  corner (84 s a run), against 17 and 18 minutes a corner at -j 2 on the schematic;
+  corner (84 s a run), against 17 and 18 minutes a corner at -j 2 on the schematic (issue 7's runs);
   the specification judges mismatch on the schematic.
 - iref at 9 and 11 uA runs the benches of the rows that iref moves (step_fast, step_lp,
   loop_fast, loop_lp, noise_fast, noise_lp, icm; their other rows are printed with them) at the
