@@ -550,7 +550,7 @@ def fit_aftermath(m, held, name):
     counts alike. The aftermath acts past the DM loop: the model's trajectory (and its drive u) is
     run once with the weights at zero; the modes are then the drive filtered at each set of
     rates (filtered), the weights linear least squares at each set, and the rates Levenberg-
-    Marquardt (levmar) within LSA_RANGE, from twelve starts (the real mode's time constant 0.05,
+    Marquardt (levmar) within LSA_RANGE, from twelve starts (the real mode's time constant 0.045,
     0.14 or 0.36 sampling instants, the pair's decay 0.09 or 0.27 and period 0.36 or 0.73 of it),
     the lowest misfit kept. Returns the rms relative misfit."""
     tsmp = m.t_sample
@@ -561,7 +561,7 @@ def fit_aftermath(m, held, name):
     flat = sts.transpose(1, 0, 2).reshape(7, -1)
     target = np.tile(vm.sampler_output(m, vin), nt)
     u = vm.aftermath_drive(m, vm.derivatives(m, target, flat)[2]).reshape(nt, 2)
-    lin = np.array([vm.measured_output(m, sts[k]) for k in range(nt)]) - vm.settled_output(m, vin)
+    lin = vm.measured_output(m, sts.transpose(1, 0, 2)) - vm.settled_output(m, vin)
     x = sts[:, 2, :] / 0.8
     sel, want, wt = [], [], []
     for i, pol in enumerate(("pos", "neg")):
