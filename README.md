@@ -5,7 +5,10 @@ telemetry SAR ADC of a power-management chip. It samples a differential input on
 bottom-plate sampling (phase p1) and moves the charge onto Cf = Cs/2 (phase p2), handing the SAR
 a 1.6 Vpp differential sample settled to 0.05% in 110 ns at 4 MS/s. The mode pin `lp` selects a
 500 kS/s mode at one eighth of every bias current. Both modes work from 1.62 to 1.98 V and from
--40 to 125 C.
+-40 to 125 C, driven from a low-impedance source (every row is measured with an ideal source; a
+source of several kilohms fails the 0.3% gain-error row) and with the phases running continuously
+(after they stop, the first samples fail 0.05% settling until vicm has recovered, as after
+power-up, and must be discarded).
 
 Every block is transistors (kit devices only), and the whole stage is simulated at the locked
 corners. The core (ota, cmfb, bias) is drawn by one Magic Tcl script, clean in DRC and LVS, and

@@ -39,6 +39,7 @@ The specification's conditions (vensettle specification, "The brief"):
 | reference current iref | 10 uA into the pin (the sweep moves it by +-10%) |
 | output CM reference vcm | 0.9 V |
 | input full scale | +-0.4 V differential |
+| input source | low impedance. Every row is measured with an ideal source. A source resistance adds to the input switch's in the sampling time constant (Cs = 2.4 pF a side), and a source of several kilohms fails the 0.3% gain-error row. |
 | output full scale (FS) | 1.6 Vpp differential (+-0.8 V) about 0.9 V |
 | load | 1 pF from each output to ground (the SAR) |
 | clock phases | p1, p1e, p2 and complements from outside, 0 to vdd, 0.2 ns edges, 2.5 ns non-overlap |
@@ -54,7 +55,7 @@ Corners of every table (the specification's locked corners):
 
 ## Modes
 
-The pin lp selects the mode; it switches bias legs only (the bias cell's binary-weighted legs 1 + 1 + 2 + 4), so the OTA, the CMFB and the sampler see scaled bias voltages, and the reference current itself does not scale. It is static between samples: after a change, discard the samples that the table "After lp changes" below gives (mode_change_samples).
+The pin lp selects the mode; it switches bias legs only (the bias cell's binary-weighted legs 1 + 1 + 2 + 4), so the OTA, the CMFB and the sampler see scaled bias voltages, and the reference current itself does not scale. It is static between samples: after a change, discard the samples that the table "After lp changes" below gives (mode_change_samples). The phases must run continuously. After they stop, the first samples fail 0.05% settling until vicm has recovered, as after power-up, and must be discarded.
 
 | mode | lp | bias legs | period | p1 | p2 | sampling instant | settling to 0.05% | power at tt |
 |---|---|---|---|---|---|---|---|---|
